@@ -1,0 +1,30 @@
+TCLSH ?= tclsh
+NETLISTS := fcicon
+
+.PHONY: all netlists test spec signoff clean
+
+all: netlists
+
+# Netlists
+netlists: $(NETLISTS:%=build/netlists/%.spice)
+
+build/netlists/%.spice: design/%.spice sizer/devrules.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) sizer/devrules.tcl $<
+	cp $< $@
+
+# Tests
+test:
+	$(TCLSH) tests/all.tcl
+
+# Specification copy from the lock
+spec:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# Sign-off of both configurations
+signoff: all
+	signoff run signoff/channel.toml
+	signoff run signoff/column.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+* Device-rule case for the project tests.
+.subckt ncase a b vss
+XM1 a b vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1
+R1 a b 10k
+.ends ncase

@@ -1,0 +1,4 @@
+* Device-rule case for the project tests.
+.subckt ncase a b vss
+XM1 a b vss vss sky130_fd_pr__nfet_03v3_nvt W=2 L=0.49 nf=1
+.ends ncase

@@ -1,0 +1,6 @@
+* Device-rule case for the project tests.
+.subckt ncase a b vss
+XM1 a b vss vss sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 nf=1
+XM2 a b vss vss sky130_fd_pr__nfet_03v3_nvt
++ W=2 L=0.9 nf=1
+.ends ncase

@@ -1,0 +1,7 @@
+* Device-rule case for the project tests.
+.subckt unit a b vss
+XM1 a b vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1
+.ends unit
+.subckt ncase a b vss
+X1 a b vss unit m=4
+.ends ncase
