@@ -70,6 +70,10 @@ XMr2 ref_pgate ref_drain ref_gate vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=
 XMr3 ref_pgate ref_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1
 XMr4 ref_drain ref_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1
 
+* reference loop compensation
+* Without this cap the loop of Mr1 and Mr2 oscillated near 50 MHz at ff_cold.
+XCr vdd ref_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=5 nf=4
+
 * start-up
 * The long pair Ms1a and Ms1b pulls start high until the reference runs and Ms2 wins.
 XMs1a start vss start_mid vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1

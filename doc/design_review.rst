@@ -1,0 +1,272 @@
+Design review
+=============
+
+The design review (*Design review of the plan*) read the plan against the
+statement of work before any design work began, and a second review, a review
+of the changed plan and probe decks of the whole core brought its findings up
+to R22. The failing case and the fix of every finding are now part of the plan
+(*arlfrontsizer architecture*), and the design review gives them in full. The
+table below names the bench, test or run that must show each fix, and where it
+stands.
+
+Findings
+--------
+
+Steps refer to the plan, section Order of work. The severities are the
+design review's own. S1 to S3 are the three smaller points of the review of
+the changed plan, which the design review lists without a number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 27 8 22 22
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - INL at full scale with a weak-inversion input pair
+     - Behavioural models of the first cut gave 3 to 7 % INL at 27 C against
+       the specification's 1 % limit.
+     - high
+     - A wide pair near 4 ns passes the detector current, and an output pole
+       near 18 ns shapes the pulse.
+     - The linearity bench at tt, ss_cold and ff_cold, printing the input
+       node's excursion and the smallest current in Mp2 and Mn2. Not built
+       yet, step 4.
+   * - R2
+     - The 16-level ramp repeats with the ring
+     - A pointer that writes over the only protected cell writes the same
+       level again, so the read-back error stays at 0 mV.
+     - high
+     - The ramp has 17 levels of 30 mV from 0.68 V to 1.16 V, one more than
+       the ring.
+     - The pointer-fault patch with one isolated trigger, which must fail the
+       pattern test by at least 30 mV. Not built yet, step 9.
+   * - R3
+     - Equations 8 and 9 cannot predict the bench's ENC
+     - The bench would read about 4100 e at tt against 2970 e predicted, 28 %
+       apart against the specification's 25 % limit.
+     - high
+     - The tool passes the noise densities of equations 6 and 7 and the 4 fC
+       signal through the bench's own chain of poles and triangle.
+     - A unit test of the tool's shape factors against a numerical
+       convolution (step 3) and ``spec:model_enc`` at tt and ff_hot
+       (step 6). Not built yet.
+   * - R4
+     - Bias-gate noise at the hot corners
+     - A 5 uA bias diode mirrored at a ratio of 7.2, with its NMOS leg, raises
+       ENC to 6180 e at 85 C against the specification's 5000 e limit.
+     - high
+     - Every bias gate in the signal path is filtered near 100 kHz, and
+       equation 7 counts the bias network.
+     - The noise bench at ss_hot and ff_hot, printing each device's
+       contribution (step 4), held against equation 7 by ``spec:model_enc``
+       (step 6). Not built yet.
+   * - R5
+     - Two fault patches pass their named checks
+     - Mn3 at half width keeps 1.72 mV of gain, which passes
+       ``spec:gain_pos``.
+     - high
+     - The patches act on the writers and the layout generator after the
+       predictions, with ``spec:model_gain`` and ``spec:model_ri`` entries
+       added.
+     - Both patches at the five corners, printing gain, ENC and
+       ``gain_error_pct`` beside the clean run. Not built yet, step 6.
+   * - R6
+     - The gain rows leave the channel's sign open
+     - Read as the largest rise, ``gain_pos`` of the inverting channel is near
+       0 mV at every corner.
+     - medium
+     - ``gain_pos`` is the baseline minus the output minimum for +4 fC, and
+       ``gain_neg`` the output maximum minus the baseline for -4 fC.
+     - The +4 fC pulse at tt on the schematic, where ``gain_pos`` must read
+       near +1.9 mV and a sign-swapped copy of the measurement near zero. Not
+       built yet, step 4.
+   * - R7
+     - The follower's Vgs lands in every read value
+     - A follower after the flip-around loop shifts every read by up to
+       +200 mV at ff_hot.
+     - medium
+     - The loop closes at the follower's output, and the follower runs in
+       weak inversion.
+     - The offset bench (step 8) and the pattern test (step 9) at ss_cold and
+       ff_hot, printing the error at every ramp level. Not built yet.
+   * - R8
+     - Gain falls below 1.5 mV at ff_hot
+     - R_L at 10.4 kOhm and a slower input gave a peak of 1.40 to 1.51 mV
+       against the specification's 1.5 mV limit.
+     - medium
+     - The output network sets the gain, whose nominal keeps every corner at
+       1.6 mV or more over the passives' spread, and the reference has a
+       start-up circuit.
+     - The pulse bench on the extracted channel at ff_hot and ss_cold
+       (step 5) and the power-up bench at the five corners (step 4). Not
+       built yet.
+   * - R9
+     - A read bus parked at ``vcm`` drains the stored cells
+     - A native switch facing a bus at 0.5 V leaks 1.75 mV/us, up to 10 mV
+       for a cell that waits 6 us.
+     - medium
+     - The read bus is parked at ``vref``, the column's range moves to 0.68 V
+       to 1.16 V, and the switches shrink to about W = 1 um, L = 0.5 um.
+     - The pattern test at ff_hot with 16 triggers back to back, printing the
+       error against waiting time. Not built yet, step 9.
+   * - R10
+     - Quiescent current above the stretch row
+     - The channel would draw about 160 uA against the specification's
+       150 uA stretch limit.
+     - medium
+     - Branch b becomes a 1:4 copy, and the stretch row may stay unmet.
+     - The operating-point bench printing every branch current, with the
+       channel's feedback source in place. Not built yet, step 4.
+   * - R11
+     - Old cell contents kick the write bus. From the second review, raised
+       as an issue on the project's tracker.
+     - A cell holding an old full-scale value stored 14.7 mV of false signal
+       in the probe, and 29.5 mV after a 480 mV change.
+     - high
+     - The column gets a ``vref`` port, and each cell is reset to ``vref`` in
+       the slot before its write.
+     - The write bench through the channel's output network, printing
+       ``history_error_mv`` and the write gain. Not built yet, step 8.
+   * - R12
+     - A burst of triggers protects a sample that is gone. From the second
+       review, raised as an issue on the project's tracker.
+     - With latency 10, the eighth trigger of a burst on eight successive
+       cycles asks for a sample that the pointer overwrote at t+6.
+     - high
+     - A trigger is accepted only if more than ``latency`` cells stay free.
+       R18's stricter rule supersedes this fix.
+     - The Icarus testbench with bursts up to the limit and one past it. Not
+       built yet, step 9.
+   * - R13
+     - The offset bench starves the read pair. From the second review, raised
+       as an issue on the project's tracker.
+     - With its gate at 0.92 V at ss_cold, a 20/1 um PMOS carried 0.4 nA
+       against 7.4 uA at 0.5 V.
+     - high
+     - Both OTA inputs sit at ``vcm``, and the feedback passes through a
+       bench source of 0.92 V minus ``vcm``.
+     - The offset bench at ss_cold and ff_hot, printing the pair's current
+       beside the offset. Not built yet, step 8.
+   * - R14
+     - The replica's middle node is undefined and its native half sits in
+       triode
+     - With a diode-connected native replica, the pair took 61 to 66 uA of
+       the 65 uA and left 0.5 to 3.5 uA to the branches.
+     - high
+     - A follower holds the middle node at the input node's target, and a
+       small loop drives the native half's gate with its drain near node A.
+     - ``core_op`` at the five corners, printing the input node, the
+       replica's middle node, the replica's native Vds and each branch
+       current. Covered in step 1.
+   * - R15
+     - Mirror ratios of unequal widths move the output off ``vref``
+     - Branch b drawn as 2 um devices against 8 um ones put ``outa`` 90 to
+       130 mV below ``vref``.
+     - medium
+     - Every mirror ratio is made of repeated unit devices of one width and
+       length.
+     - ``core_op`` at the five corners, printing ``outa`` minus ``vref`` with
+       the unit mirrors. Covered in step 1.
+   * - R16
+     - The branches run short of current at ss_cold
+     - With a constant-gm reference I_bm falls to about 27 uA, and the rising
+       branch keeps 3 uA or less at 400 fC.
+     - high
+     - A threshold-referenced reference, 0.84 to 1.23 of its tt current, with
+       I_bm sized at the lowest corner.
+     - ``core_op`` prints the branch currents with the real reference at every
+       corner, which covers part of it in step 1. The linearity bench at
+       ss_cold, printing the smallest current in Mp2 and Mn2 at +400 fC and
+       -400 fC, comes in step 4.
+   * - R17
+     - The leakage loop runs out of range at ss_cold
+     - A fixed 12 uA source falls near 8 uA, against 10 uA of leakage plus up
+       to 7.6 uA of imbalance.
+     - high
+     - Push-pull feedback covers both in each direction, and the project's
+       configuration holds ``lcc_margin_ua`` above zero.
+     - The leakage bench at the five corners with both signs. Not built yet,
+       step 4.
+   * - R18
+     - The reset before a write shortens a sample's life by one slot
+     - A trigger that finds twelve cells free passes R12's rule while its
+       sample is being reset, and the read returns ``vref``, 30 to 240 mV
+       off.
+     - medium
+     - A trigger is accepted only if more than ``latency`` + 1 cells stay
+       unprotected after it.
+     - The Icarus testbench, whose scoreboard treats a reset as destroying the
+       sample, with a trigger just after a read has released a cell. Not
+       built yet, step 9.
+   * - R19
+     - ngspice drops the temperature coefficient of ``res_xhigh_po``
+     - The probe gave 25.56 kOhm at -40 C, 27 C and 85 C alike, where the
+       model card means about +17 % and -14 %.
+     - medium
+     - Predictions stay on the simulated values with a silicon estimate
+       beside them, and the crossings study applies the coefficients.
+     - A unit test of the tool's silicon factor against the model card at
+       -40 C and 85 C (step 3), and the crossings study (step 10). Not built
+       yet.
+   * - R20
+     - The power-up row watches the reference and not the channel
+     - With its integrator discharged, ``out`` starts up to 240 mV from
+       ``vref`` and is still 67 mV off at 20 us.
+     - medium
+     - The integrator is preset to its zero-leakage level, and the bench
+       prints ``out_settle_mv`` 100 us after the ramp.
+     - The power-up bench at the five corners. Not built yet, step 4.
+   * - R21
+     - INL of the whole core fails at the slow corners
+     - With 20 kOhm and 0.9 pF, Mp3 ran out of headroom and INL reached
+       3.63 % at ss_hot.
+     - high
+     - Output mirrors of L = 2 um units with a wide PMOS side, and R_L of
+       16 kOhm with 1.125 pF.
+     - The linearity bench at the five corners on the schematic (step 4) and
+       after extraction (step 5), printing the output's highest point at
+       -400 fC beside INL. Not built yet.
+   * - R22
+     - ENC of the whole core is far above the plan's estimate
+     - The probe gave 12800 e at tt with unfiltered bias gates, and 8170 to
+       8400 e with filtered ones.
+     - high
+     - Every current source and mirror in the signal path is degenerated,
+       with low-voltage mirror inputs, and equation 7 counts each device.
+     - The noise bench at the five corners, printing each device's
+       contribution (step 4), and ``spec:model_enc`` (step 6). Not built yet.
+   * - S1
+     - The column loads the write bus like a 125 kOhm resistor
+     - A 0.2 pF cell reset 40 million times a second lowers a slowly varying
+       output by about 14 %.
+     - small
+     - The tool sizes the channel's gain and the cell capacitor for this
+       load.
+     - The write gain printed by the write bench. Not built yet, step 8.
+   * - S2
+     - The reset charge returns to ``vref``
+     - Each reset returns up to 48 fC to ``vref``, which is also R_L's return.
+     - small
+     - The column carries its own decoupling on ``vref``, and the write bench
+       feeds ``vref`` through 10 kOhm.
+     - The write bench. Not built yet, step 8.
+   * - S3
+     - Branch mismatch lands on ``out`` through R_L
+     - The three-sigma spread of the mismatch comes off the roughly 170 mV
+       that -400 fC needs above ``vref``.
+     - small
+     - The spread is taken off the output range that +/-400 fC may use.
+     - 30 fixed-seed mismatch samples of ``core_op`` at tt, printing ``outa``
+       minus ``vref``. Covered in step 1.
+
+Open cases
+----------
+
+The column's cases R11, R12, R13 and R18 each stand on the project's pending
+list until their benches exist. R11 is ``todo:row:history_error``, R12 and
+R18 share ``todo:row:trigger_refusal``, and R13 is ``todo:row:offset_at_vcm``.
