@@ -28,3 +28,10 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Layout picture, written by layout/picture.py
+.PHONY: picture
+picture: doc/fcicon_layout.png
+
+doc/fcicon_layout.png: build/gds/fcicon.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@

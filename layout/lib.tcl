@@ -1,0 +1,502 @@
+# Layout procedures shared by every cell of the project, run inside Magic.
+#
+# Coordinates are in um on the 5 nm grid. Devices come from the kit's
+# generators. The router knows three kinds of wire only, m2 stubs from a pin
+# to its channel, m3 tracks along a channel and m4 spines at the right edge.
+
+namespace eval layout {
+    variable top ""
+    variable scratch ""
+    variable views {}
+    variable pins {}
+    variable rows {}
+    variable channels {}
+    variable spines {}
+    variable right 0
+    variable direction up
+    variable ports {}
+
+    # wire widths and pitches
+    variable stub_width 0.16
+    variable track_width 0.34
+    variable track_pitch 0.7
+    variable spine_width 0.34
+    variable spine_pitch 0.8
+}
+
+# Grid and box
+
+proc layout::snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc layout::setbox {x1 y1 x2 y2} {
+    set values {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend values "[snap $value]um"
+    }
+    box values {*}$values
+}
+
+proc layout::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Cell set-up
+
+proc layout::start {cell scratch_folder} {
+    variable top $cell
+    variable scratch $scratch_folder
+    variable views {}
+    variable pins {}
+    variable rows {}
+    variable channels {}
+    variable spines {}
+    variable right 0
+    variable ports {}
+    file mkdir $scratch
+    load $cell -force
+    box values 0 0 0 0
+}
+
+# Device views
+
+# The generator's own .mag text is read back to find its pins, because Magic
+# offers no query for the shapes inside a subcell.
+proc layout::read_view {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set layers {}
+    set layer ""
+    set fixed {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend layers $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set fixed [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    if {$fixed eq ""} {
+        error "device view $path has no FIXED_BBOX"
+    }
+    return [dict create layers $layers fixed $fixed]
+}
+
+# The shapes of a generated cell for each distinct parameter set, read once.
+# Each placement generates its own cell again, because a cell that Magic has
+# written elsewhere can no longer be placed with getcell.
+proc layout::view {type parameters} {
+    variable views
+    variable scratch
+    variable top
+    set key [list $type $parameters]
+    if {[dict exists $views $key]} {
+        return [dict get $views $key]
+    }
+    set before [cellname list children $top]
+    box values 0 0 0 0
+    set defaults [sky130::sky130_fd_pr__${type}_defaults]
+    foreach {name value} $parameters {
+        dict set defaults $name $value
+    }
+    magic::gencell sky130::sky130_fd_pr__$type scratch_[dict size $views] {*}$defaults
+    set cell ""
+    foreach child [cellname list children $top] {
+        if {$child ni $before} {
+            set cell $child
+        }
+    }
+    if {$cell eq ""} {
+        error "the generator made no cell for $type $parameters"
+    }
+    # write the view, then take the scratch instance away again
+    load $cell
+    save [file join $scratch $cell.mag]
+    load $top
+    select cell scratch_[dict size $views]
+    delete
+    set view [read_view [file join $scratch $cell.mag]]
+    dict set view cell $cell
+    dict set view type $type
+    dict set views $key $view
+    return $view
+}
+
+proc layout::shift {rectangles dx dy} {
+    set result {}
+    foreach r $rectangles {
+        lassign $r a b c d
+        lappend result [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+    }
+    return $result
+}
+
+# Placement of a device, lower left corner of its fixed box at x y.
+# Returns the placed device: its box, ring and pin shapes in top coordinates.
+proc layout::place {instance type parameters x y} {
+    set view [view $type $parameters]
+    lassign [dict get $view fixed] fx1 fy1 fx2 fy2
+    set dx [snap [expr {$x - $fx1}]]
+    set dy [snap [expr {$y - $fy1}]]
+    setbox $x $y $x $y
+    set defaults [sky130::sky130_fd_pr__${type}_defaults]
+    foreach {name value} $parameters {
+        dict set defaults $name $value
+    }
+    magic::gencell sky130::sky130_fd_pr__$type $instance {*}$defaults
+    set layers [dict get $view layers]
+    set placed [dict create name $instance type $type \
+        box [lindex [shift [list [dict get $view fixed]] $dx $dy] 0]]
+    foreach layer {viali xpolycontact metal3 metal4 mimcapcontact via3} {
+        if {[dict exists $layers $layer]} {
+            dict set placed $layer [shift [dict get $layers $layer] $dx $dy]
+        } else {
+            dict set placed $layer {}
+        }
+    }
+    return $placed
+}
+
+# Vias, each centred on a point
+
+proc layout::mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+proc layout::via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc layout::via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.17}] [expr {$x + 0.21}] [expr {$y + 0.17}]
+}
+
+proc layout::via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.17}] [expr {$x + 0.21}] [expr {$y + 0.17}]
+    rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+# Metal path with its vias, straight or with one bend at the corner x2 y1.
+proc layout::path {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$y1 != $y2} {
+        rect $layer [expr {$x2 - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {$x2 + $half}] [expr {max($y1, $y2) + $half}]
+    }
+    if {$x1 != $x2} {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    }
+}
+
+# Guard ring
+
+# A ring of tap on the centre line of the box x1 y1 x2 y2, kind ptap (p+ in
+# the substrate) or ntap (n+ in an n-well), with local interconnect and metal
+# 1 over its whole length.
+proc layout::guard_ring {kind x1 y1 x2 y2} {
+    switch -- $kind {
+        ptap { set contact psc; set diffusion psd }
+        ntap { set contact nsc; set diffusion nsd }
+        default { error "guard ring of unknown kind '$kind'" }
+    }
+    foreach side [list \
+        [list $x1 $y1 $x2 $y1 horizontal] [list $x1 $y2 $x2 $y2 horizontal] \
+        [list $x1 $y1 $x1 $y2 vertical] [list $x2 $y1 $x2 $y2 vertical]] {
+        lassign $side a b c d direction
+        set ga [expr {$a - 0.085}]; set gb [expr {$b - 0.085}]
+        set gc [expr {$c + 0.085}]; set gd [expr {$d + 0.085}]
+        rect $diffusion $ga $gb $gc $gd
+        rect li $ga $gb $gc $gd
+        rect m1 [expr {$ga - 0.03}] [expr {$gb - 0.03}] [expr {$gc + 0.03}] [expr {$gd + 0.03}]
+        if {$direction eq "horizontal"} {
+            rect $contact [expr {$ga + 0.3}] $gb [expr {$gc - 0.3}] $gd
+            rect mcon [expr {$ga + 0.3}] $gb [expr {$gc - 0.3}] $gd
+        } else {
+            rect $contact $ga [expr {$gb + 0.3}] $gc [expr {$gd - 0.3}]
+            rect mcon $ga [expr {$gb + 0.3}] $gc [expr {$gd - 0.3}]
+        }
+    }
+    if {$kind eq "ntap"} {
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    }
+}
+
+# Pins
+
+# A stub starts at a point on a pin and runs to its net's track in the
+# channel above (up, on metal 2) or below (down, on metal 4), so that stubs
+# from the rows on both sides of a channel never meet. A pin on metal 1 gets
+# its via stack here.
+proc layout::pin {net x y {direction ""} {from m1}} {
+    variable pins
+    if {$direction eq ""} {
+        set direction $layout::direction
+    }
+    set x [snap $x]
+    set y [snap $y]
+    if {$from eq "m1"} {
+        via1 $x $y
+        if {$direction eq "down"} {
+            via2 $x $y
+            via3 $x $y
+            rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        }
+    }
+    lappend pins [dict create net $net x $x y $y direction $direction]
+}
+
+# Connections of a placed MOS device: source and drain stripes alternate from
+# the left, the top gate contacts are joined by metal 1 and taken out to the
+# left of the device, and the device's own tap ring joins at its top right.
+proc layout::connect_mos {device drain gate source body} {
+    lassign [dict get $device box] bx1 by1 bx2 by2
+    set stripes {}
+    set gates {}
+    set lower {}
+    set centre [expr {($by1 + $by2) / 2.0}]
+    foreach r [dict get $device viali] {
+        lassign $r a b c d
+        if {($d - $b) > ($c - $a)} {
+            lappend stripes $r
+        } elseif {$b > $centre} {
+            lappend gates $r
+        } else {
+            lappend lower $r
+        }
+    }
+    if {![llength $stripes] || ![llength $gates]} {
+        error "device [dict get $device name] shows no source, drain or gate contact"
+    }
+
+    # lower gate contacts joined, which also gives them metal 1 area
+    if {[llength $lower]} {
+        set lower [lsort -real -index 0 $lower]
+        rect m1 [expr {[lindex $lower 0 0] - 0.03}] [expr {[lindex $lower 0 1] - 0.03}] \
+            [expr {[lindex $lower end 2] + 0.03}] [expr {[lindex $lower 0 3] + 0.03}]
+    }
+    set stripes [lsort -real -index 0 $stripes]
+    set index 0
+    foreach r $stripes {
+        lassign $r a b c d
+        set net [expr {$index % 2 == 0 ? $source : $drain}]
+        set x [expr {($a + $c) / 2.0}]
+        set y [expr {$d - 0.2}]
+        pin $net $x $y
+        incr index
+    }
+
+    # gate strip to the left
+    set gates [lsort -real -index 0 $gates]
+    set low [lindex $gates 0 1]
+    set high [lindex $gates 0 3]
+    set right [lindex $gates end 2]
+    set x [expr {$bx1 - 0.45}]
+    set y [expr {($low + $high) / 2.0}]
+    rect m1 [expr {$x - 0.18}] [expr {$low - 0.03}] [expr {$right - 0.03}] [expr {$high + 0.03}]
+    foreach r $gates {
+        lassign $r a b c d
+        rect m1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
+    }
+    pin $gate $x $y
+
+    # tap ring
+    mcon $bx2 $by2
+    pin $body $bx2 $by2
+}
+
+# Connections of a placed poly resistor, first and second terminal from the
+# left, and its tap ring.
+proc layout::connect_resistor {device first second body} {
+    lassign [dict get $device box] bx1 by1 bx2 by2
+    set ends [lsort -real -index 0 [dict get $device xpolycontact]]
+    if {[llength $ends] != 2} {
+        error "resistor [dict get $device name] shows [llength $ends] terminals, not 2"
+    }
+    foreach r $ends net [list $first $second] {
+        lassign $r a b c d
+        set x [expr {($a + $c) / 2.0}]
+        set y [expr {($b + $d) / 2.0}]
+        set covered 0
+        foreach v [dict get $device viali] {
+            lassign $v va vb vc vd
+            if {$va < $x && $x < $vc && $vb < $y && $y < $vd} {
+                set covered 1
+            }
+        }
+        if {!$covered} {
+            mcon $x $y
+        }
+        pin $net $x $y
+    }
+    mcon $bx2 $by2
+    pin $body $bx2 $by2
+}
+
+# Connections of a placed MIM capacitor: both plates leave on metal 4 from
+# the bottom edge, to the channel below.
+proc layout::connect_mim {device top_plate bottom_plate} {
+    set plate [lindex [dict get $device mimcapcontact] 0]
+    lassign $plate a b c d
+    pin $top_plate [expr {($a + $c) / 2.0}] [expr {$b + 0.2}] down m4
+    set strip [lindex [dict get $device via3] 0]
+    lassign $strip a b c d
+    pin $bottom_plate [expr {($a + $c) / 2.0}] [expr {$b + 0.2}] down m4
+}
+
+# An n-well over a row of PMOS devices that share one body net.
+proc layout::well {x1 y1 x2 y2} {
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+# Rows and channels
+
+proc layout::row {name devices} {
+    variable rows
+    variable right
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach device $devices {
+        lassign [dict get $device box] a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    set right [expr {max($right, $x2)}]
+    dict set rows $name [list $x1 $y1 $x2 $y2]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Net tracks of one channel from its bottom edge; returns the channel's top.
+proc layout::channel {name bottom nets} {
+    variable channels
+    variable track_pitch
+    set y [expr {$bottom + 0.5}]
+    set tracks {}
+    foreach net [lsort -unique $nets] {
+        dict set tracks $net [snap $y]
+        set y [expr {$y + $track_pitch}]
+    }
+    dict set channels $name $tracks
+    return [snap [expr {$y - $track_pitch + 0.5}]]
+}
+
+# Stubs, tracks and spines for every pin; pins of a channel are those whose
+# stub meets it first in their direction.
+proc layout::route {} {
+    variable pins
+    variable channels
+    variable right
+    variable stub_width
+    variable track_width
+    variable spine_width
+    variable spine_pitch
+    variable spines
+
+    # channel of each pin
+    set extent {}
+    set used {}
+    foreach p $pins {
+        set net [dict get $p net]
+        set best ""
+        set distance 1e9
+        dict for {name tracks} $channels {
+            if {![dict exists $tracks $net]} continue
+            set y [dict get $tracks $net]
+            set d [expr {$y - [dict get $p y]}]
+            if {[dict get $p direction] eq "down"} { set d [expr {-$d}] }
+            if {$d > 0 && $d < $distance} {
+                set distance $d
+                set best $name
+            }
+        }
+        if {$best eq ""} {
+            error "pin of net $net at [dict get $p x] [dict get $p y] has no track [dict get $p direction] of it"
+        }
+        set ty [dict get $channels $best $net]
+        set x [dict get $p x]
+        if {[dict get $p direction] eq "up"} {
+            path m2 $stub_width $x [dict get $p y] $x $ty
+            via2 $x $ty
+        } else {
+            path m4 $spine_width $x [dict get $p y] $x $ty
+            via3 $x $ty
+        }
+        dict lappend extent [list $best $net] $x
+        dict set used $net $best 1
+    }
+
+    # spines for nets on more than one channel
+    set x [expr {$right + 1.5}]
+    set spines {}
+    variable ports
+    foreach net [lsort [dict keys $used]] {
+        if {[dict size [dict get $used $net]] > 1 || $net in $ports} {
+            dict set spines $net [snap $x]
+            set x [expr {$x + $spine_pitch}]
+        }
+    }
+
+    # tracks, then spines
+    dict for {key xs} $extent {
+        lassign $key name net
+        set ty [dict get $channels $name $net]
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $spines $net]} {
+            set high [dict get $spines $net]
+            via3 $high $ty
+        }
+        path m3 $track_width $low $ty $high $ty
+    }
+    dict for {net sx} $spines {
+        set ys {}
+        dict for {name tracks} $channels {
+            if {[dict exists $used $net $name]} {
+                lappend ys [dict get $tracks $net]
+            }
+        }
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$net in $ports} {
+            set high [expr {$high + 1.0}]
+        }
+        path m4 $spine_width $sx [tcl::mathfunc::min {*}$ys] $sx $high
+    }
+}
+
+# A port labelled on the end of its net's spine, clear of the vias, which
+# would take the label from metal 4.
+proc layout::label_port {net index} {
+    variable spines
+    variable channels
+    if {![dict exists $spines $net]} {
+        error "port $net has no spine; name it in layout::ports before routing"
+    }
+    set x [dict get $spines $net]
+    set ys {}
+    dict for {name tracks} $channels {
+        if {[dict exists $tracks $net]} { lappend ys [dict get $tracks $net] }
+    }
+    set y [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net FreeSans 0.2um 0 0 0 c metal4
+    select area label
+    # Magic's port command fails without a message when called from inside
+    # a namespace, so it runs at the global level.
+    uplevel #0 [list port make $index]
+    uplevel #0 [list port use signal]
+}

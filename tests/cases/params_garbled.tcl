@@ -1,0 +1,4 @@
+# Written as a case of the parameter reader's tests: a line with its units missing.
+#      name  type               width  length  fingers  units
+device Mn1   nfet_01v8_lvt      6      2       1
+device Mn2   nfet_01v8_lvt      4      2       1        4
