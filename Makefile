@@ -1,9 +1,13 @@
 TCLSH ?= tclsh
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK_ROOT ?= /opt/pdk
 NETLISTS := fcicon
+LAYOUTS := fcicon
 
-.PHONY: all netlists test spec signoff clean
+.PHONY: all netlists layout test spec signoff clean
 
-all: netlists
+all: netlists layout
 
 # Netlists
 netlists: $(NETLISTS:%=build/netlists/%.spice)
@@ -12,6 +16,13 @@ build/netlists/%.spice: design/%.spice sizer/devrules.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) sizer/devrules.tcl $<
 	cp $< $@
+
+# Layouts from their Magic scripts
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params.tcl layout/batch.tcl design/%_params.tcl design/%.spice
+	@mkdir -p $(@D)
+	LAYOUT_SCRIPT=$< $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null > build/$*_layout.log 2>&1 || { tail -30 build/$*_layout.log; exit 1; }
 
 # Tests
 test:

@@ -1,5 +1,6 @@
 # Written by hand for the FCICON first cut; the sizing tool writes this file from step 3 of the plan on.
-# The sizes equal those of the core's netlist. Widths and lengths in um, and the fingers of a resistor are its segments.
+# The sizes equal those of the core's netlist. Widths and lengths in um. The fingers of a resistor are its
+# segments, an even count, so that both of its ends lie at its foot.
 #      name  type               width  length  fingers  units
 device Mni   nfet_03v3_nvt      60     0.5     10       1
 device Mpi   pfet_01v8_lvt      120    0.35    20       1
@@ -14,7 +15,7 @@ device Mp2   pfet_01v8_lvt      16     2       1        4
 device Mp3   pfet_01v8_lvt      16     2       1        4
 device Mp4   pfet_01v8_lvt      16     2       1        1
 device Mr1   nfet_01v8_lvt      16     2       1        1
-device Rr    res_xhigh_po_0p35  0.35   12      1        1
+device Rr    res_xhigh_po_0p35  0.35   12      2        1
 device Mr2   nfet_03v3_nvt      20     0.9     1        1
 device Mr3   pfet_01v8_lvt      20     1       1        1
 device Mr4   pfet_01v8_lvt      20     1       1        1
@@ -35,24 +36,24 @@ device Mrn   nfet_03v3_nvt      12     0.5     2        1
 device Mrp   pfet_01v8_lvt      24     0.35    4        1
 device Mb5   pfet_01v8_lvt      8      2       1        1
 device Mb6   nfet_01v8_lvt      6      2       1        1
-device Rs1   res_xhigh_po_0p35  0.35   70      5        1
-device Rs2   res_xhigh_po_0p35  0.35   130     7        1
+device Rs1   res_xhigh_po_0p35  0.35   70      6        1
+device Rs2   res_xhigh_po_0p35  0.35   130     8        1
 device Mf    nfet_03v3_nvt      4      0.5     1        1
 device Mb7   nfet_01v8_lvt      6      2       1        1
 device Mb8   pfet_01v8_lvt      8      2       1        1
 device Md    nfet_01v8_lvt      20     1       1        1
-device Rd    res_xhigh_po_0p35  0.35   3       1        1
+device Rd    res_xhigh_po_0p35  0.35   3       2        1
 device Rf3   res_xhigh_po_0p35  0.35   200     10       1
 device Cf3   cap_mim_m3_1       25     25      1        1
 device Rf4   res_xhigh_po_0p35  0.35   200     10       1
 device Cf4   cap_mim_m3_1       25     25      1        1
 device Mb9   pfet_01v8_lvt      8      2       1        2
-device Ra    res_xhigh_po_0p35  0.35   9       1        1
+device Ra    res_xhigh_po_0p35  0.35   9       2        1
 device Mb10  nfet_01v8_lvt      4      2       1        1
 device Mb11  pfet_01v8_lvt      6      0.35    1        1
 device Mb12  nfet_01v8_lvt      6      2       1        1
 device Mb13  pfet_01v8_lvt      16     2       1        1
-device Rb    res_xhigh_po_0p35  0.35   10      1        1
+device Rb    res_xhigh_po_0p35  0.35   10      2        1
 device Mb14  nfet_01v8_lvt      6      2       1        2
 device Mb15  nfet_01v8_lvt      6      0.5     1        1
 device Mb16  pfet_01v8_lvt      8      2       1        1

@@ -288,8 +288,12 @@ proc layout::connect_mos {device drain gate source body} {
     # lower gate contacts joined, which also gives them metal 1 area
     if {[llength $lower]} {
         set lower [lsort -real -index 0 $lower]
-        rect m1 [expr {[lindex $lower 0 0] - 0.03}] [expr {[lindex $lower 0 1] - 0.03}] \
-            [expr {[lindex $lower end 2] + 0.03}] [expr {[lindex $lower 0 3] + 0.03}]
+        set a [expr {[lindex $lower 0 0] - 0.03}]
+        set c [expr {[lindex $lower end 2] + 0.03}]
+        set middle [expr {($a + $c) / 2.0}]
+        set a [expr {min($a, $middle - 0.225)}]
+        set c [expr {max($c, $middle + 0.225)}]
+        rect m1 $a [expr {[lindex $lower 0 1] - 0.03}] $c [expr {[lindex $lower 0 3] + 0.03}]
     }
     set stripes [lsort -real -index 0 $stripes]
     set index 0

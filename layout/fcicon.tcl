@@ -1,0 +1,311 @@
+# FCICON core layout, drawn in Magic from the core's parameter file and its
+# netlist. Run by `make layout`, which writes build/gds/fcicon.gds.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout lib.tcl]
+source [file join $root layout params.tcl]
+
+# Instances of the core's netlist, name -> {model nets}.
+proc netlist_instances {path cell} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set inside 0
+    set instances [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] ne "x"} {
+            continue
+        }
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        set position [lsearch -exact $words $model]
+        if {$model eq "" || $position < 3} {
+            error "$path: cannot read the instance '$line'"
+        }
+        set sizes {}
+        foreach word [lrange $words [expr {$position + 1}] end] {
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                error "$path: cannot read '$word' in '$line'"
+            }
+            dict set sizes [string tolower $key] $value
+        }
+        dict set instances [lindex $words 0] [dict create \
+            model [string range $model 14 end] \
+            nets [lrange $words 1 [expr {$position - 1}]] sizes $sizes]
+    }
+    if {![dict size $instances]} {
+        error "$path: no instance of $cell"
+    }
+    return $instances
+}
+
+# Parameter name of an instance, XMp1_3 -> Mp1.
+proc base_name {instance} {
+    regsub {^X} $instance {} name
+    regsub {_[0-9]+$} $name {} name
+    return $name
+}
+
+# Generator parameters of one entry of the parameter file. The extracted
+# length of a bent resistor exceeds the sum of its segments by 1.07 um plus
+# 0.13 um a segment (read from Magic's extraction of the generator's
+# resistors with 2 to 10 segments), so the segments are shortened by that
+# much. Segment lengths stay on a 10 nm grid, which the generator keeps.
+proc generator_parameters {entry} {
+    set width [dict get $entry width]
+    set length [dict get $entry length]
+    set fingers [dict get $entry fingers]
+    switch -- [dict get $entry type] {
+        res_xhigh_po_0p35 {
+            if {$fingers % 2} {
+                error "a resistor needs an even count of segments, not $fingers"
+            }
+            set extra [expr {1.07 + 0.13 * $fingers}]
+            set segment [expr {round(100.0 * ($length - $extra) / $fingers) / 100.0}]
+            return [list l [format %.2f $segment] nx $fingers snake 1]
+        }
+        cap_mim_m3_1 {
+            return [list w $width l $length]
+        }
+        default {
+            return [list w [layout::snap [expr {double($width) / $fingers}]] l $length nf $fingers]
+        }
+    }
+}
+
+# Check of the netlist's sizes against the parameter file.
+proc check_sizes {instances sizes} {
+    set faults {}
+    set counts [dict create]
+    dict for {name instance} $instances {
+        set base [base_name $name]
+        if {![dict exists $sizes $base]} {
+            lappend faults "$name has no entry in the parameter file"
+            continue
+        }
+        dict incr counts $base
+        set entry [dict get $sizes $base]
+        if {[dict get $instance model] ne [dict get $entry type]} {
+            lappend faults "$name is [dict get $instance model] in the netlist and [dict get $entry type] in the parameter file"
+        }
+        foreach {key field} {w width l length} {
+            if {[dict exists $instance sizes $key] &&
+                abs([dict get $instance sizes $key] - [dict get $entry $field]) > 1e-9} {
+                lappend faults "$name has $key = [dict get $instance sizes $key] in the netlist and [dict get $entry $field] in the parameter file"
+            }
+        }
+    }
+    dict for {base entry} $sizes {
+        set count [expr {[dict exists $counts $base] ? [dict get $counts $base] : 0}]
+        if {$count != [dict get $entry units]} {
+            lappend faults "$base has $count instances in the netlist and [dict get $entry units] units in the parameter file"
+        }
+    }
+    if {[llength $faults]} {
+        error [join $faults \n]
+    }
+}
+
+# Inputs
+set instances [netlist_instances [file join $root design fcicon.spice] fcicon]
+set sizes [params::read [file join $root design fcicon_params.tcl]]
+check_sizes $instances $sizes
+
+# Dummies at the row ends, all terminals on their rail.
+foreach {name base rail} {
+    DNM_left Mn2 vss  DNM_right Mn2 vss
+    DN1_left Mn1 vss  DN1_right Mn1 vss
+    DP1_left Mp1 vdd  DP1_right Mp1 vdd
+    DPM_left Mp2 vdd  DPM_right Mp2 vdd
+} {
+    set entry [dict get $sizes $base]
+    dict set instances $name [dict create model [dict get $entry type] \
+        nets [list $rail $rail $rail $rail] sizes {} base $base]
+}
+
+# Floor plan, bottom to top. The mirrors are common-centroid about their
+# single branch b unit, with a dummy at each end.
+set floorplan {
+    nbias  up   {XMr1 XMr2 XMs2 XMs3 XMb2 XMb3 XMb6 XMb7 XMd XMb10 XMb12 XMb14_1 XMb14_2 XMb15}
+    nmirror up  {DNM_left XMn3_1 XMn2_1 XMn3_2 XMn2_2 XMn4 XMn2_3 XMn3_3 XMn2_4 XMn3_4 DNM_right XMnc}
+    n1     up   {DN1_left XMn1_1 XMn1_2 XMn1_3 XMn1_4 XMn1_5 XMn1_6 XMn1_7 XMn1_8 XMn1_9 XMn1_10 XMn1_11 XMn1_12 XMn1_13 XMn1_14 DN1_right}
+    input  up   {XMf XMrn XMni XMpi XMrp}
+    p1     up   {DP1_left XMp1_1 XMp1_2 XMp1_3 XMp1_4 XMp1_5 XMp1_6 XMp1_7 XMp1_8 XMp1_9 XMp1_10 XMp1_11 XMp1_12 XMp1_13 XMp1_14 DP1_right}
+    pmirror up  {DPM_left XMp3_1 XMp2_1 XMp3_2 XMp2_2 XMp4 XMp2_3 XMp3_3 XMp2_4 XMp3_4 DPM_right XMpc}
+    pbias  up   {XMr3 XMr4 XMb1 XMs1a XMs1b XMb4 XMb5 XMb8 XMb9_1 XMb9_2 XMb11 XMb13 XMb16}
+    caps   up   {XCf1 XCf2 XCr}
+    res    down {XRr XRd XRa XRb XRs1 XRs2 XRf1 XRf2 XRf3 XRf4}
+    mim    down {XCf3 XCf4}
+}
+
+# every instance placed once
+set placed_names {}
+foreach {row direction names} $floorplan {
+    lappend placed_names {*}$names
+}
+foreach name [dict keys $instances] {
+    if {[llength [lsearch -all -exact $placed_names $name]] != 1} {
+        error "instance $name is not placed exactly once in the floor plan"
+    }
+}
+
+proc instance_nets {instance} {
+    return [dict get $instance nets]
+}
+
+proc is_pmos {instance} {
+    return [string match pfet* [dict get $instance model]]
+}
+
+proc is_native {instance} {
+    return [string match *nvt [dict get $instance model]]
+}
+
+# Gap between neighbours: wider between wells of other nets, between thick
+# and thin oxide, and between NMOS and PMOS.
+proc gap {left right} {
+    if {$left eq ""} {
+        return 0
+    }
+    set wide 2.0
+    if {[is_native $left] || [is_native $right]} { return $wide }
+    if {[is_pmos $left] != [is_pmos $right]} { return $wide }
+    if {[is_pmos $left] && [lindex [instance_nets $left] 3] ne [lindex [instance_nets $right] 3]} {
+        return $wide
+    }
+    if {[string match cap_mim* [dict get $left model]]} { return 4.0 }
+    return 1.0
+}
+
+# Nets of each row that leave it up or down
+set row_nets [dict create]
+foreach {row direction names} $floorplan {
+    set nets {}
+    foreach name $names {
+        lappend nets {*}[instance_nets [dict get $instances $name]]
+    }
+    if {$row eq "input"} {
+        lappend nets vss
+    }
+    dict set row_nets $row [lsort -unique $nets]
+}
+
+# Channel above each row but the last, holding the nets that the rows on
+# either side bring to it.
+set rows [dict keys $row_nets]
+set channel_nets [dict create]
+for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+    set below [lindex $rows $index]
+    set above [lindex $rows [expr {$index + 1}]]
+    set nets {}
+    if {[lindex $floorplan [expr {3 * $index + 1}]] eq "up"} {
+        lappend nets {*}[dict get $row_nets $below]
+    }
+    if {[lindex $floorplan [expr {3 * ($index + 1) + 1}]] eq "down"} {
+        lappend nets {*}[dict get $row_nets $above]
+    }
+    dict set channel_nets $below [lsort -unique $nets]
+}
+
+# Drawing
+layout::start fcicon [file join $root build layout fcicon]
+set layout::ports {in outa outb vdd vss}
+set ring_margin 1.5
+set y 0
+foreach {row direction names} $floorplan {
+    set layout::direction $direction
+    if {$row eq "input"} {
+        set y [expr {$y + $ring_margin}]
+    }
+    if {$row eq "mim"} {
+        set y [expr {$y + 0.6}]
+    }
+
+    # devices left to right
+    set x 0
+    set previous ""
+    set devices {}
+    foreach name $names {
+        set instance [dict get $instances $name]
+        set base [expr {[dict exists $instance base] ? [dict get $instance base] : [base_name $name]}]
+        set entry [dict get $sizes $base]
+        set x [expr {$x + [gap $previous $instance]}]
+        set device [layout::place $name [dict get $entry type] [generator_parameters $entry] $x $y]
+        dict set device instance $instance
+        lappend devices $device
+        set x [lindex [dict get $device box] 2]
+        set previous $instance
+    }
+
+    # wells of PMOS neighbours on one body net
+    set group {}
+    foreach device [concat $devices [list {}]] {
+        set instance [expr {$device eq "" ? "" : [dict get $device instance]}]
+        set body [expr {$instance ne "" && [is_pmos $instance] ? [lindex [instance_nets $instance] 3] : ""}]
+        if {[llength $group] && ($body eq "" || $body ne [lindex $group 0])} {
+            set boxes [lrange $group 1 end]
+            if {[llength $boxes] > 1} {
+                layout::well [expr {[lindex $boxes 0 0] - 0.3}] \
+                    [expr {[tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] - 0.3}] \
+                    [expr {[lindex $boxes end 2] + 0.3}] \
+                    [expr {[tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]] + 0.3}]
+            }
+            set group {}
+        }
+        if {$body ne ""} {
+            if {![llength $group]} { set group [list $body] }
+            lappend group [dict get $device box]
+        }
+    }
+
+    # terminals
+    foreach device $devices {
+        set nets [instance_nets [dict get $device instance]]
+        switch -glob -- [dict get $device type] {
+            res_* { layout::connect_resistor $device {*}$nets }
+            cap_mim* { layout::connect_mim $device {*}$nets }
+            default { layout::connect_mos $device {*}$nets }
+        }
+    }
+    set extent [layout::row $row $devices]
+    set top [lindex $extent 3]
+
+    # guard ring of the input pair and its replica
+    if {$row eq "input"} {
+        lassign $extent x1 y1 x2 y2
+        set x1 [expr {$x1 - $ring_margin}]
+        set y1 [expr {$y1 - $ring_margin + 0.3}]
+        set x2 [expr {$x2 + $ring_margin}]
+        set y2 [expr {$y2 + $ring_margin - 0.3}]
+        layout::guard_ring ptap $x1 $y1 $x2 $y2
+        layout::pin vss $x1 $y2
+        set top $y2
+    }
+
+    # channel above
+    if {[dict exists $channel_nets $row]} {
+        set y [layout::channel $row [expr {$top + 1.0}] [dict get $channel_nets $row]]
+        set y [expr {$y + 1.0}]
+    }
+}
+
+layout::route
+set index 1
+foreach net {in outa outb vdd vss} {
+    layout::label_port $net $index
+    incr index
+}
+
+# Output
+select top cell
+file mkdir [file join $root build gds]
+gds write [file join $root build gds fcicon.gds]
