@@ -6,6 +6,7 @@ NETLISTS := fcicon
 LAYOUTS := fcicon
 
 .PHONY: all netlists layout test spec signoff clean
+.DELETE_ON_ERROR:
 
 all: netlists layout
 
@@ -22,6 +23,7 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params.tcl layout/batch.tcl design/%_params.tcl design/%.spice
 	@mkdir -p $(@D)
+	@rm -f $@
 	LAYOUT_SCRIPT=$< $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null > build/$*_layout.log 2>&1 || { tail -30 build/$*_layout.log; exit 1; }
 
 # Tests

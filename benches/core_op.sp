@@ -21,6 +21,61 @@ Bloop 0 in I=20u*tanh(100*(v(outb)-v(vref)))
 * solver can reach that false solution on a node fed only through one.
 .nodeset v(xcore.vgn)=0.6 v(xcore.vgp)=0.4 v(xcore.n1_gate)=0.7 v(xcore.p1_gate)=0.8
 
+* copies of the probed devices
+* The extracted core splits and renumbers its devices, so we read currents and margins
+* from copies at top level whose terminals follow the core's nodes through ideal sources.
+* Under mismatch sampling each copy draws its own mismatch, so that in a mismatch run
+* only the node voltages are exact.
+
+* node followers
+Ecopy_vdd copy_vdd 0 vdd 0 1
+Ecopy_vss copy_vss 0 vss 0 1
+Ecopy_in copy_in 0 in 0 1
+Ecopy_outa copy_outa 0 outa 0 1
+Ecopy_outb copy_outb 0 outb 0 1
+Ecopy_a copy_a 0 xcore.a 0 1
+Ecopy_b copy_b 0 xcore.b 0 1
+Ecopy_n2 copy_n2 0 xcore.n2 0 1
+Ecopy_p2 copy_p2 0 xcore.p2 0 1
+Ecopy_vgn copy_vgn 0 xcore.vgn 0 1
+Ecopy_vgp copy_vgp 0 xcore.vgp 0 1
+Ecopy_p1_gate copy_p1_gate 0 xcore.p1_gate 0 1
+Ecopy_n1_gate copy_n1_gate 0 xcore.n1_gate 0 1
+Ecopy_pc_gate copy_pc_gate 0 xcore.pc_gate 0 1
+Ecopy_nc_gate copy_nc_gate 0 xcore.nc_gate 0 1
+Ecopy_rep_drain copy_rep_drain 0 xcore.rep_drain 0 1
+Ecopy_gn_drive copy_gn_drive 0 xcore.gn_drive 0 1
+Ecopy_mid copy_mid 0 xcore.mid 0 1
+Ecopy_ref_pgate copy_ref_pgate 0 xcore.ref_pgate 0 1
+Ecopy_ref_drain copy_ref_drain 0 xcore.ref_drain 0 1
+Ecopy_ref_gate copy_ref_gate 0 xcore.ref_gate 0 1
+
+* input pair
+XMni_copy copy_a copy_vgn copy_in copy_vss sky130_fd_pr__nfet_03v3_nvt W=60 L=0.5 nf=10
+XMpi_copy copy_b copy_vgp copy_in copy_in sky130_fd_pr__pfet_01v8_lvt W=120 L=0.35 nf=20
+
+* current source units
+XMp1_copy copy_a copy_p1_gate copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XMn1_copy copy_b copy_n1_gate copy_vss copy_vss sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=1
+
+* folded cascodes
+XMpc_copy copy_n2 copy_pc_gate copy_a copy_vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=8
+XMnc_copy copy_p2 copy_nc_gate copy_b copy_vss sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8
+
+* nmos mirror units
+XMn2_copy copy_n2 copy_n2 copy_vss copy_vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+XMn3_copy copy_outa copy_n2 copy_vss copy_vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+XMn4_copy copy_outb copy_n2 copy_vss copy_vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+
+* pmos mirror units
+XMp2_copy copy_p2 copy_p2 copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp3_copy copy_outa copy_p2 copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp4_copy copy_outb copy_p2 copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+
+* replica and reference natives
+XMrn_copy copy_rep_drain copy_gn_drive copy_mid copy_vss sky130_fd_pr__nfet_03v3_nvt W=12 L=0.5 nf=2
+XMr2_copy copy_ref_pgate copy_ref_drain copy_ref_gate copy_vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=2
+
 .control
 set noaskquit
 op
@@ -42,29 +97,29 @@ let outa_vref_mv = 1000*(v(outa)-v(vref))
 echo "outa_vref_mv = $&outa_vref_mv"
 
 * replica native drain-source voltage
-let mrn_vds_mv = 1000*@m.xcore.xmrn.msky130_fd_pr__nfet_03v3_nvt[vds]
+let mrn_vds_mv = 1000*@m.xmrn_copy.msky130_fd_pr__nfet_03v3_nvt[vds]
 echo "mrn_vds_mv = $&mrn_vds_mv"
 
 * branch currents in uA
-let i_ni_ua = abs(@m.xcore.xmni.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
+let i_ni_ua = abs(@m.xmni_copy.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
 echo "i_ni_ua = $&i_ni_ua"
-let i_pi_ua = abs(@m.xcore.xmpi.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let i_pi_ua = abs(@m.xmpi_copy.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 echo "i_pi_ua = $&i_pi_ua"
-let i_p1_ua = abs(@m.xcore.xmp1_1.msky130_fd_pr__pfet_01v8_lvt[id])*14e6
+let i_p1_ua = abs(@m.xmp1_copy.msky130_fd_pr__pfet_01v8_lvt[id])*14e6
 echo "i_p1_ua = $&i_p1_ua"
-let i_n1_ua = abs(@m.xcore.xmn1_1.msky130_fd_pr__nfet_01v8_lvt[id])*14e6
+let i_n1_ua = abs(@m.xmn1_copy.msky130_fd_pr__nfet_01v8_lvt[id])*14e6
 echo "i_n1_ua = $&i_n1_ua"
-let i_pc_ua = abs(@m.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let i_pc_ua = abs(@m.xmpc_copy.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 echo "i_pc_ua = $&i_pc_ua"
-let i_nc_ua = abs(@m.xcore.xmnc.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+let i_nc_ua = abs(@m.xmnc_copy.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
 echo "i_nc_ua = $&i_nc_ua"
-let i_outa_ua = abs(@m.xcore.xmn3_1.msky130_fd_pr__nfet_01v8_lvt[id])*4e6
+let i_outa_ua = abs(@m.xmn3_copy.msky130_fd_pr__nfet_01v8_lvt[id])*4e6
 echo "i_outa_ua = $&i_outa_ua"
-let i_outb_ua = abs(@m.xcore.xmn4.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+let i_outb_ua = abs(@m.xmn4_copy.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
 echo "i_outb_ua = $&i_outb_ua"
-let i_mid_ua = abs(@m.xcore.xmrn.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
+let i_mid_ua = abs(@m.xmrn_copy.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
 echo "i_mid_ua = $&i_mid_ua"
-let i_ref_ua = abs(@m.xcore.xmr2.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
+let i_ref_ua = abs(@m.xmr2_copy.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
 echo "i_ref_ua = $&i_ref_ua"
 let i_loop_ua = 20*tanh(100*(v(outb)-v(vref)))
 echo "i_loop_ua = $&i_loop_ua"
@@ -72,29 +127,29 @@ let idd_ua = -1e6*i(vdd)
 echo "idd_ua = $&idd_ua"
 
 * Vds beyond Vdsat of the folded stack in mV
-let margin_mp1_mv = 1000*(abs(@m.xcore.xmp1_1.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xcore.xmp1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_mp1_mv = 1000*(abs(@m.xmp1_copy.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xmp1_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_mp1_mv = $&margin_mp1_mv"
-let margin_mn1_mv = 1000*(abs(@m.xcore.xmn1_1.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xcore.xmn1_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_mn1_mv = 1000*(abs(@m.xmn1_copy.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xmn1_copy.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "margin_mn1_mv = $&margin_mn1_mv"
-let margin_mni_mv = 1000*(abs(@m.xcore.xmni.msky130_fd_pr__nfet_03v3_nvt[vds])-abs(@m.xcore.xmni.msky130_fd_pr__nfet_03v3_nvt[vdsat]))
+let margin_mni_mv = 1000*(abs(@m.xmni_copy.msky130_fd_pr__nfet_03v3_nvt[vds])-abs(@m.xmni_copy.msky130_fd_pr__nfet_03v3_nvt[vdsat]))
 echo "margin_mni_mv = $&margin_mni_mv"
-let margin_mpi_mv = 1000*(abs(@m.xcore.xmpi.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xcore.xmpi.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_mpi_mv = 1000*(abs(@m.xmpi_copy.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xmpi_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_mpi_mv = $&margin_mpi_mv"
-let margin_mpc_mv = 1000*(abs(@m.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_mpc_mv = 1000*(abs(@m.xmpc_copy.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xmpc_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_mpc_mv = $&margin_mpc_mv"
-let margin_mnc_mv = 1000*(abs(@m.xcore.xmnc.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xcore.xmnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_mnc_mv = 1000*(abs(@m.xmnc_copy.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xmnc_copy.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "margin_mnc_mv = $&margin_mnc_mv"
-let margin_mn2_mv = 1000*(abs(@m.xcore.xmn2_1.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xcore.xmn2_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_mn2_mv = 1000*(abs(@m.xmn2_copy.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xmn2_copy.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "margin_mn2_mv = $&margin_mn2_mv"
-let margin_mp2_mv = 1000*(abs(@m.xcore.xmp2_1.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xcore.xmp2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_mp2_mv = 1000*(abs(@m.xmp2_copy.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xmp2_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_mp2_mv = $&margin_mp2_mv"
-let margin_mn3_mv = 1000*(abs(@m.xcore.xmn3_1.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xcore.xmn3_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_mn3_mv = 1000*(abs(@m.xmn3_copy.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xmn3_copy.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "margin_mn3_mv = $&margin_mn3_mv"
-let margin_mp3_mv = 1000*(abs(@m.xcore.xmp3_1.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xcore.xmp3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_mp3_mv = 1000*(abs(@m.xmp3_copy.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xmp3_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_mp3_mv = $&margin_mp3_mv"
-let margin_mn4_mv = 1000*(abs(@m.xcore.xmn4.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xcore.xmn4.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_mn4_mv = 1000*(abs(@m.xmn4_copy.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xmn4_copy.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "margin_mn4_mv = $&margin_mn4_mv"
-let margin_mp4_mv = 1000*(abs(@m.xcore.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xcore.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_mp4_mv = 1000*(abs(@m.xmp4_copy.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xmp4_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_mp4_mv = $&margin_mp4_mv"
 let margin_min_mv = min(min(min(min(min(min(min(min(min(min(min(margin_mp1_mv, margin_mn1_mv), margin_mni_mv), margin_mpi_mv), margin_mpc_mv), margin_mnc_mv), margin_mn2_mv), margin_mp2_mv), margin_mn3_mv), margin_mp3_mv), margin_mn4_mv), margin_mp4_mv)
 echo "margin_min_mv = $&margin_min_mv"

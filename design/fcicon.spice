@@ -52,27 +52,27 @@ XMn3_4 outa n2 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
 XMn4 outb n2 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
 
 * pmos mirror, branch a 4 units, branch b 1 unit
-XMp2_1 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
-XMp2_2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
-XMp2_3 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
-XMp2_4 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
-XMp3_1 outa p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
-XMp3_2 outa p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
-XMp3_3 outa p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
-XMp3_4 outa p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
-XMp4 outb p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
+XMp2_1 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp2_2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp2_3 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp2_4 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp3_1 outa p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp3_2 outa p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp3_3 outa p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp3_4 outa p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
+XMp4 outb p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
 
 * threshold-referenced reference
 * Mr1's Vgs across Rr sets the current; the native Mr2 closes the loop.
-XMr1 ref_drain ref_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1
+XMr1 ref_drain ref_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2
 XRr ref_gate vss vss sky130_fd_pr__res_xhigh_po_0p35 L=12
-XMr2 ref_pgate ref_drain ref_gate vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=1
-XMr3 ref_pgate ref_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1
-XMr4 ref_drain ref_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1
+XMr2 ref_pgate ref_drain ref_gate vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=2
+XMr3 ref_pgate ref_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2
+XMr4 ref_drain ref_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2
 
 * reference loop compensation
 * Without this cap the loop of Mr1 and Mr2 oscillated near 50 MHz at ff_cold.
-XCr vdd ref_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=5 nf=4
+XCr vdd ref_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=5 nf=2
 
 * start-up
 * The long pair Ms1a and Ms1b pulls start high until the reference runs and Ms2 wins.
@@ -82,16 +82,16 @@ XMs2 start nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=1
 XMs3 ref_pgate start vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1
 
 * bias lines
-XMb1 nbias ref_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1
+XMb1 nbias ref_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2
 XMb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=1
 XMb3 pbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=1
 XMb4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
 
 * gate filters of Mp1 and Mn1
 XRf1 nbias n1_gate vss sky130_fd_pr__res_xhigh_po_0p35 L=200
-XCf1 vss n1_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=24 L=5 nf=4
+XCf1 vss n1_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=24 L=5 nf=2
 XRf2 pbias p1_gate vss sky130_fd_pr__res_xhigh_po_0p35 L=200
-XCf2 vdd p1_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=5 nf=4
+XCf2 vdd p1_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=5 nf=2
 
 * replica of the input pair at one fifth
 XMrn rep_drain gn_drive mid vss sky130_fd_pr__nfet_03v3_nvt W=12 L=0.5 nf=2
@@ -109,7 +109,7 @@ XRs2 gn_drive vss vss sky130_fd_pr__res_xhigh_po_0p35 L=130
 XMf vdd mid_set mid vss sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 nf=1
 XMb7 mid nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=1
 XMb8 mid_set pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
-XMd mid_set mid_set set_low vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1
+XMd mid_set mid_set set_low vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2
 XRd set_low vss vss sky130_fd_pr__res_xhigh_po_0p35 L=3
 
 * replica gate filters
@@ -127,7 +127,7 @@ XMb11 pc_gate pc_gate pc_set vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1
 XMb12 pc_gate nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=1
 
 * gate of Mnc, node b one resistor drop below an Mp2 unit
-XMb13 nc_diode nc_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1
+XMb13 nc_diode nc_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
 XRb nc_diode nc_set vss sky130_fd_pr__res_xhigh_po_0p35 L=10
 XMb14_1 nc_set nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=1
 XMb14_2 nc_set nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=1

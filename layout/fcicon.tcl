@@ -60,7 +60,7 @@ proc base_name {instance} {
 # 0.13 um a segment (read from Magic's extraction of the generator's
 # resistors with 2 to 10 segments), so the segments are shortened by that
 # much. Segment lengths stay on a 10 nm grid, which the generator keeps.
-proc generator_parameters {entry} {
+proc generator_parameters {entry {guard 1}} {
     set width [dict get $entry width]
     set length [dict get $entry length]
     set fingers [dict get $entry fingers]
@@ -77,7 +77,7 @@ proc generator_parameters {entry} {
             return [list w $width l $length]
         }
         default {
-            return [list w [layout::snap [expr {double($width) / $fingers}]] l $length nf $fingers]
+            return [list w [layout::snap [expr {double($width) / $fingers}]] l $length nf $fingers guard $guard]
         }
     }
 }
@@ -97,7 +97,7 @@ proc check_sizes {instances sizes} {
         if {[dict get $instance model] ne [dict get $entry type]} {
             lappend faults "$name is [dict get $instance model] in the netlist and [dict get $entry type] in the parameter file"
         }
-        foreach {key field} {w width l length} {
+        foreach {key field} {w width l length nf fingers} {
             if {[dict exists $instance sizes $key] &&
                 abs([dict get $instance sizes $key] - [dict get $entry $field]) > 1e-9} {
                 lappend faults "$name has $key = [dict get $instance sizes $key] in the netlist and [dict get $entry $field] in the parameter file"
@@ -132,17 +132,18 @@ foreach {name base rail} {
         nets [list $rail $rail $rail $rail] sizes {} base $base]
 }
 
-# Floor plan, bottom to top. The mirrors are common-centroid about their
-# single branch b unit, with a dummy at each end.
+# Floor plan, bottom to top. Each MOS row shares one tap ring, and the
+# input pair with its replica sits inside a p+ guard ring of its own. The
+# mirrors are common-centroid about their single branch b unit, with a dummy
+# at each end.
 set floorplan {
-    nbias  up   {XMr1 XMr2 XMs2 XMs3 XMb2 XMb3 XMb6 XMb7 XMd XMb10 XMb12 XMb14_1 XMb14_2 XMb15}
+    nbias  up   {XMr1 XMs2 XMs3 XMb2 XMb3 XMb6 XMb7 XMd XMb10 XMb12 XMb14_1 XMb14_2 XMb15 XCf1 XMr2}
     nmirror up  {DNM_left XMn3_1 XMn2_1 XMn3_2 XMn2_2 XMn4 XMn2_3 XMn3_3 XMn2_4 XMn3_4 DNM_right XMnc}
     n1     up   {DN1_left XMn1_1 XMn1_2 XMn1_3 XMn1_4 XMn1_5 XMn1_6 XMn1_7 XMn1_8 XMn1_9 XMn1_10 XMn1_11 XMn1_12 XMn1_13 XMn1_14 DN1_right}
     input  up   {XMf XMrn XMni XMpi XMrp}
-    p1     up   {DP1_left XMp1_1 XMp1_2 XMp1_3 XMp1_4 XMp1_5 XMp1_6 XMp1_7 XMp1_8 XMp1_9 XMp1_10 XMp1_11 XMp1_12 XMp1_13 XMp1_14 DP1_right}
+    p1     up   {DP1_left XMp1_1 XMp1_2 XMp1_3 XMp1_4 XMp1_5 XMp1_6 XMp1_7 XMp1_8 XMp1_9 XMp1_10 XMp1_11 XMp1_12 XMp1_13 XMp1_14 DP1_right XCr}
     pmirror up  {DPM_left XMp3_1 XMp2_1 XMp3_2 XMp2_2 XMp4 XMp2_3 XMp3_3 XMp2_4 XMp3_4 DPM_right XMpc}
-    pbias  up   {XMr3 XMr4 XMb1 XMs1a XMs1b XMb4 XMb5 XMb8 XMb9_1 XMb9_2 XMb11 XMb13 XMb16}
-    caps   up   {XCf1 XCf2 XCr}
+    pbias  up   {XMr3 XMr4 XMb1 XMb4 XMb5 XMb8 XMb9_1 XMb9_2 XMb11 XMb13 XMb16 XCf2 XMs1a XMs1b}
     res    down {XRr XRd XRa XRb XRs1 XRs2 XRf1 XRf2 XRf3 XRf4}
     mim    down {XCf3 XCf4}
 }
@@ -170,20 +171,28 @@ proc is_native {instance} {
     return [string match *nvt [dict get $instance model]]
 }
 
-# Gap between neighbours: wider between wells of other nets, between thick
-# and thin oxide, and between NMOS and PMOS.
+# Gap between neighbours: room for the gate via between MOS devices of a
+# shared ring, and more between wells of other nets, between thick and thin
+# oxide and beside a MIM capacitor.
 proc gap {left right} {
     if {$left eq ""} {
         return 0
     }
-    set wide 2.0
-    if {[is_native $left] || [is_native $right]} { return $wide }
-    if {[is_pmos $left] != [is_pmos $right]} { return $wide }
-    if {[is_pmos $left] && [lindex [instance_nets $left] 3] ne [lindex [instance_nets $right] 3]} {
-        return $wide
-    }
     if {[string match cap_mim* [dict get $left model]]} { return 4.0 }
-    return 1.0
+    if {[is_native $left] || [is_native $right]} { return 2.0 }
+    if {[is_pmos $left] != [is_pmos $right]} { return 2.0 }
+    if {[is_pmos $left] && [lindex [instance_nets $left] 3] ne [lindex [instance_nets $right] 3]} {
+        return 2.0
+    }
+    if {[string match res_* [dict get $left model]]} { return 1.0 }
+    return 0.8
+}
+
+# Devices that keep their own tap ring: the PMOS devices of the input row,
+# whose wells sit on in and mid, and the resistors.
+proc own_ring {row instance} {
+    if {[string match res_* [dict get $instance model]]} { return 1 }
+    return [expr {$row eq "input" && [is_pmos $instance]}]
 }
 
 # Nets of each row that leave it up or down
@@ -193,8 +202,11 @@ foreach {row direction names} $floorplan {
     foreach name $names {
         lappend nets {*}[instance_nets [dict get $instances $name]]
     }
-    if {$row eq "input"} {
+    if {$row in {input nbias nmirror n1}} {
         lappend nets vss
+    }
+    if {$row in {p1 pmirror pbias}} {
+        lappend nets vdd
     }
     dict set row_nets $row [lsort -unique $nets]
 }
@@ -225,6 +237,8 @@ foreach {row direction names} $floorplan {
     set layout::direction $direction
     if {$row eq "input"} {
         set y [expr {$y + $ring_margin}]
+    } elseif {$row in {nbias nmirror n1 p1 pmirror pbias}} {
+        set y [expr {$y + 1.0}]
     }
     if {$row eq "mim"} {
         set y [expr {$y + 0.6}]
@@ -239,32 +253,13 @@ foreach {row direction names} $floorplan {
         set base [expr {[dict exists $instance base] ? [dict get $instance base] : [base_name $name]}]
         set entry [dict get $sizes $base]
         set x [expr {$x + [gap $previous $instance]}]
-        set device [layout::place $name [dict get $entry type] [generator_parameters $entry] $x $y]
+        set guard [own_ring $row $instance]
+        set device [layout::place $name [dict get $entry type] [generator_parameters $entry $guard] $x $y]
+        dict set device guard $guard
         dict set device instance $instance
         lappend devices $device
         set x [lindex [dict get $device box] 2]
         set previous $instance
-    }
-
-    # wells of PMOS neighbours on one body net
-    set group {}
-    foreach device [concat $devices [list {}]] {
-        set instance [expr {$device eq "" ? "" : [dict get $device instance]}]
-        set body [expr {$instance ne "" && [is_pmos $instance] ? [lindex [instance_nets $instance] 3] : ""}]
-        if {[llength $group] && ($body eq "" || $body ne [lindex $group 0])} {
-            set boxes [lrange $group 1 end]
-            if {[llength $boxes] > 1} {
-                layout::well [expr {[lindex $boxes 0 0] - 0.3}] \
-                    [expr {[tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] - 0.3}] \
-                    [expr {[lindex $boxes end 2] + 0.3}] \
-                    [expr {[tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]] + 0.3}]
-            }
-            set group {}
-        }
-        if {$body ne ""} {
-            if {![llength $group]} { set group [list $body] }
-            lappend group [dict get $device box]
-        }
     }
 
     # terminals
@@ -273,21 +268,39 @@ foreach {row direction names} $floorplan {
         switch -glob -- [dict get $device type] {
             res_* { layout::connect_resistor $device {*}$nets }
             cap_mim* { layout::connect_mim $device {*}$nets }
-            default { layout::connect_mos $device {*}$nets }
+            default {
+                if {![dict get $device guard]} {
+                    lset nets 3 ""
+                }
+                layout::connect_mos $device {*}$nets
+            }
         }
     }
     set extent [layout::row $row $devices]
     set top [lindex $extent 3]
 
-    # guard ring of the input pair and its replica
+    # guard ring of the input pair and its replica, or the row's tap ring
+    lassign $extent x1 y1 x2 y2
     if {$row eq "input"} {
-        lassign $extent x1 y1 x2 y2
         set x1 [expr {$x1 - $ring_margin}]
         set y1 [expr {$y1 - $ring_margin + 0.3}]
         set x2 [expr {$x2 + $ring_margin}]
         set y2 [expr {$y2 + $ring_margin - 0.3}]
         layout::guard_ring ptap $x1 $y1 $x2 $y2
         layout::pin vss $x1 $y2
+        set top $y2
+    } elseif {$row in {nbias nmirror n1 p1 pmirror pbias}} {
+        set x1 [expr {$x1 - 1.0}]
+        set y1 [expr {$y1 - 0.6}]
+        set x2 [expr {$x2 + 0.6}]
+        set y2 [expr {$y2 + 0.6}]
+        if {$row in {p1 pmirror pbias}} {
+            layout::guard_ring ntap $x1 $y1 $x2 $y2
+            layout::pin vdd $x1 $y2
+        } else {
+            layout::guard_ring ptap $x1 $y1 $x2 $y2
+            layout::pin vss $x1 $y2
+        }
         set top $y2
     }
 

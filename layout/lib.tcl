@@ -73,23 +73,70 @@ proc layout::read_view {path} {
     set layers {}
     set layer ""
     set fixed {}
+    set unit 0.01
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend layers $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
-                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            set r [list [expr {$a * $unit}] [expr {$b * $unit}] [expr {$c * $unit}] [expr {$d * $unit}]]
+            dict lappend layers $layer $r
+            if {$layer ne "checkpaint"} {
+                set x1 [expr {min($x1, [lindex $r 0])}]; set y1 [expr {min($y1, [lindex $r 1])}]
+                set x2 [expr {max($x2, [lindex $r 2])}]; set y2 [expr {max($y2, [lindex $r 3])}]
+            }
         }
         if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            set fixed [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
-                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            set fixed [list $a $b $c $d]
         }
     }
-    if {$fixed eq ""} {
-        error "device view $path has no FIXED_BBOX"
+    if {$x1 > $x2} {
+        error "device view $path holds no shapes"
     }
-    return [dict create layers $layers fixed $fixed]
+    set paint [list $x1 $y1 $x2 $y2]
+    if {$fixed eq ""} {
+        set fixed $paint
+    } else {
+        set fixed [lmap value $fixed {expr {$value * $unit}}]
+    }
+    return [dict create layers $layers fixed $fixed paint $paint]
+}
+
+# A kit device generated as a subcell instance at the box. Magic names the
+# generated cell by a short hash of the parameter values alone, and a second
+# parameter set with the same hash would silently redraw the first cell, so a
+# colliding set is respelled (one more decimal on the width) until its name
+# is free or holds the same parameters.
+proc layout::generate {instance type parameters} {
+    set defaults [sky130::sky130_fd_pr__${type}_defaults]
+    foreach {name value} $parameters {
+        dict set defaults $name $value
+    }
+    for {set attempt 0} {$attempt < 6} {incr attempt} {
+        set checked [sky130::sky130_fd_pr__${type}_check $defaults]
+        set cell sky130_fd_pr__${type}_[magic::get_gencell_hash $checked]
+        if {[cellname list exists $cell] == 0 ||
+            [cellname list property $cell parameters] eq $checked} {
+            magic::gencell sky130::sky130_fd_pr__$type $instance {*}$defaults
+            set made [instance list celldef $instance]
+            if {$made ne $cell} {
+                error "the generator made $made for $instance, not $cell"
+            }
+            return $cell
+        }
+        foreach key {w l} {
+            if {[dict exists $defaults $key]} {
+                dict set defaults $key [format %.[expr {4 + $attempt}]f [dict get $defaults $key]]
+                break
+            }
+        }
+    }
+    error "no free cell name for $type $parameters"
 }
 
 # The shapes of a generated cell for each distinct parameter set, read once.
@@ -103,27 +150,14 @@ proc layout::view {type parameters} {
     if {[dict exists $views $key]} {
         return [dict get $views $key]
     }
-    set before [cellname list children $top]
     box values 0 0 0 0
-    set defaults [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {name value} $parameters {
-        dict set defaults $name $value
-    }
-    magic::gencell sky130::sky130_fd_pr__$type scratch_[dict size $views] {*}$defaults
-    set cell ""
-    foreach child [cellname list children $top] {
-        if {$child ni $before} {
-            set cell $child
-        }
-    }
-    if {$cell eq ""} {
-        error "the generator made no cell for $type $parameters"
-    }
-    # write the view, then take the scratch instance away again
-    load $cell
-    save [file join $scratch $cell.mag]
-    load $top
-    select cell scratch_[dict size $views]
+    set scratch_instance scratch_[dict size $views]
+    set cell [generate $scratch_instance $type $parameters]
+
+    # written without loading it, which would change the edit cell
+    cellname filepath $cell $scratch
+    writeall force $cell
+    select cell $scratch_instance
     delete
     set view [read_view [file join $scratch $cell.mag]]
     dict set view cell $cell
@@ -146,14 +180,16 @@ proc layout::shift {rectangles dx dy} {
 proc layout::place {instance type parameters x y} {
     set view [view $type $parameters]
     lassign [dict get $view fixed] fx1 fy1 fx2 fy2
-    set dx [snap [expr {$x - $fx1}]]
-    set dy [snap [expr {$y - $fy1}]]
     setbox $x $y $x $y
-    set defaults [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {name value} $parameters {
-        dict set defaults $name $value
-    }
-    magic::gencell sky130::sky130_fd_pr__$type $instance {*}$defaults
+    generate $instance $type $parameters
+
+    # offset read back from the placed cell's box
+    select cell $instance
+    lassign [box values] a b
+    select clear
+    lassign [dict get $view paint] px1 py1
+    set dx [snap [expr {$a * 0.005 - $px1}]]
+    set dy [snap [expr {$b * 0.005 - $py1}]]
     set layers [dict get $view layers]
     set placed [dict create name $instance type $type \
         box [lindex [shift [list [dict get $view fixed]] $dx $dy] 0]]
@@ -320,9 +356,11 @@ proc layout::connect_mos {device drain gate source body} {
     }
     pin $gate $x $y
 
-    # tap ring
-    mcon $bx2 $by2
-    pin $body $bx2 $by2
+    # own tap ring, where the device has one
+    if {$body ne ""} {
+        mcon $bx2 $by2
+        pin $body $bx2 $by2
+    }
 }
 
 # Connections of a placed poly resistor, first and second terminal from the
@@ -444,15 +482,41 @@ proc layout::route {} {
         dict set used $net $best 1
     }
 
-    # spines for nets on more than one channel
-    set x [expr {$right + 1.5}]
-    set spines {}
+    # spines for nets on more than one channel, packed into columns where
+    # their spans do not overlap
     variable ports
+    set spans {}
     foreach net [lsort [dict keys $used]] {
         if {[dict size [dict get $used $net]] > 1 || $net in $ports} {
-            dict set spines $net [snap $x]
-            set x [expr {$x + $spine_pitch}]
+            set ys {}
+            dict for {name tracks} $channels {
+                if {[dict exists $used $net $name]} {
+                    lappend ys [dict get $tracks $net]
+                }
+            }
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [tcl::mathfunc::max {*}$ys]
+            if {$net in $ports} {
+                set high [expr {$high + 1.0}]
+            }
+            lappend spans [list $net $low $high]
         }
+    }
+    set columns {}
+    set spines {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set column 0
+        while {$column < [llength $columns] && [lindex $columns $column] > $low - 0.8} {
+            incr column
+        }
+        if {$column == [llength $columns]} {
+            lappend columns $high
+        } else {
+            lset columns $column $high
+        }
+        dict set spines $net [snap [expr {$right + 1.5 + $column * $spine_pitch}]]
+        dict set spine_span $net [list $low $high]
     }
 
     # tracks, then spines
@@ -468,17 +532,8 @@ proc layout::route {} {
         path m3 $track_width $low $ty $high $ty
     }
     dict for {net sx} $spines {
-        set ys {}
-        dict for {name tracks} $channels {
-            if {[dict exists $used $net $name]} {
-                lappend ys [dict get $tracks $net]
-            }
-        }
-        set high [tcl::mathfunc::max {*}$ys]
-        if {$net in $ports} {
-            set high [expr {$high + 1.0}]
-        }
-        path m4 $spine_width $sx [tcl::mathfunc::min {*}$ys] $sx $high
+        lassign [dict get $spine_span $net] low high
+        path m4 $spine_width $sx $low $sx $high
     }
 }
 
