@@ -71,7 +71,7 @@ NMOS and 16/2 for PMOS (R21).
      - 4 each
    * - Mp2, Mp3
      - ``pfet_01v8_lvt``
-     - 16/2
+     - 16/2, 2 fingers
      - 4 each
    * - Mn4, Mp4
      - as Mn3 and Mp3
@@ -114,7 +114,7 @@ its tt value over the five corners. In the start-up leg two long PMOS devices
 in series, Ms1a and Ms1b, pull a node high, and Ms3 then pulls the reference's
 PMOS mirror gate down. Once the reference carries current, Ms2 pulls that node
 low from ``nbias`` and Ms3 lets go. A PMOS gate capacitor on the reference's
-drain node (XCr, 24/5 with four fingers) is needed for stability. Without it
+drain node (XCr, 24/5 with two fingers) is needed for stability. Without it
 the Mr1 and Mr2 loop rang near 50 MHz at ff_cold in a power-up transient probe
 on 2026-12-22, and with it all five corners settled.
 
@@ -133,12 +133,21 @@ Operating point
 The bench ``core_op`` holds ``outa`` at ``vref`` = 0.92 V through an ideal
 16 kOhm load and closes an ideal, range-limited leakage loop from ``outb`` to
 ``in``. It prints the node voltages, the branch currents and each stack
-device's Vds beyond Vdsat. The ``xhigh_po`` model has a second DC solution at
-a few hundred volts, so the bench sets nodesets on the gate lines. The table
-comes from ``signoff sim signoff/channel.toml core_op --schematic``, run on
-2026-12-22.
+device's Vds beyond Vdsat. The extracted netlist numbers its devices finger
+by finger, so the bench reads currents and Vdsat from copies of the devices
+that sit in the bench itself. Ideal sources give each copy the voltages of
+the core's own nodes, and the copies draw nothing from the core or from the
+supply. On the schematic the copies give the same figures as probes inside
+the core, to the printed precision. The ``xhigh_po`` model has a second DC
+solution at a few hundred volts, so the bench sets nodesets on the gate
+lines.
 
-.. list-table:: Nodes on the schematic (V, and mV for outa)
+The tables give the schematic first and the extracted netlist second. The
+schematic's figures come from ``signoff sim signoff/channel.toml core_op
+--schematic`` and the extracted ones from ``signoff run
+signoff/channel.toml``, both run on 2026-12-22 on the layout described below.
+
+.. list-table:: Nodes in V, schematic / extracted
    :header-rows: 1
 
    * - Node
@@ -148,48 +157,58 @@ comes from ``signoff sim signoff/channel.toml core_op --schematic``, run on
      - ff_hot
      - ff_cold
    * - in
-     - 0.754
-     - 0.691
-     - 0.737
-     - 0.821
-     - 0.767
+     - 0.754 / 0.754
+     - 0.691 / 0.692
+     - 0.738 / 0.738
+     - 0.821 / 0.821
+     - 0.767 / 0.767
    * - A
-     - 1.034
-     - 1.054
-     - 0.982
-     - 1.007
-     - 1.096
+     - 1.034 / 1.034
+     - 1.054 / 1.057
+     - 0.982 / 0.985
+     - 1.007 / 1.005
+     - 1.096 / 1.094
    * - B
-     - 0.424
-     - 0.173
-     - 0.381
-     - 0.663
-     - 0.449
+     - 0.423 / 0.423
+     - 0.172 / 0.171
+     - 0.379 / 0.378
+     - 0.662 / 0.663
+     - 0.448 / 0.449
    * - replica middle
-     - 0.754
-     - 0.695
-     - 0.737
-     - 0.818
-     - 0.767
+     - 0.754 / 0.754
+     - 0.695 / 0.696
+     - 0.738 / 0.738
+     - 0.819 / 0.819
+     - 0.767 / 0.768
+
+.. list-table:: Output and replica in mV, schematic / extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
    * - outa minus vref
-     - -0.16
-     - -0.20
-     - -0.11
-     - -0.18
-     - -0.30
-   * - Mrn Vds (mV)
-     - 226
-     - 351
-     - 177
-     - 122
-     - 293
+     - -0.16 / -0.16
+     - -0.21 / -0.21
+     - -0.11 / -0.11
+     - -0.18 / -0.18
+     - -0.31 / -0.30
+   * - Mrn Vds
+     - 226 / 227
+     - 351 / 353
+     - 177 / 178
+     - 122 / 122
+     - 293 / 293
 
 All nodes sit in the plan's windows at ss_cold (section Headroom at 1.4 V),
-and signoff's rows ``core_in``, ``core_a``, ``core_b`` and ``core_out`` hold
-them as rows of the project's own. Node B at ss_cold is 23 mV above its
-floor of 0.15 V.
+on both netlists. Signoff's rows ``core_in``, ``core_a``, ``core_b`` and
+``core_out`` hold them as rows of the project's own. Node B at ss_cold is
+21 mV above its floor of 0.15 V after extraction.
 
-.. list-table:: Currents on the schematic (uA)
+.. list-table:: Currents in uA, schematic / extracted
    :header-rows: 1
 
    * - Branch
@@ -199,81 +218,83 @@ floor of 0.15 V.
      - ff_hot
      - ff_cold
    * - Mni
-     - 34.1
-     - 27.4
-     - 29.7
-     - 41.8
-     - 39.6
+     - 34.1 / 34.6
+     - 27.5 / 28.7
+     - 29.8 / 30.6
+     - 41.9 / 41.8
+     - 39.7 / 39.6
    * - Mpi
-     - 30.8
-     - 23.8
-     - 27.4
-     - 38.1
-     - 34.8
+     - 30.9 / 30.7
+     - 23.8 / 24.4
+     - 27.5 / 28.0
+     - 38.1 / 37.1
+     - 34.8 / 33.7
    * - Mp1
-     - 86.7
-     - 73.2
-     - 70.7
-     - 101.9
-     - 109.6
+     - 86.7 / 86.7
+     - 73.2 / 73.2
+     - 70.7 / 70.7
+     - 102.0 / 101.9
+     - 109.7 / 109.6
    * - Mn1
-     - 84.7
-     - 71.6
-     - 69.6
-     - 98.7
-     - 106.2
+     - 84.8 / 84.7
+     - 71.7 / 71.6
+     - 69.7 / 69.7
+     - 98.8 / 98.7
+     - 106.3 / 106.2
    * - Mpc
-     - 52.6
-     - 45.7
-     - 41.0
-     - 60.1
-     - 70.0
+     - 52.6 / 52.7
+     - 45.7 / 47.5
+     - 41.0 / 42.2
+     - 60.1 / 58.8
+     - 70.1 / 68.1
    * - Mnc
-     - 53.9
-     - 47.8
-     - 42.2
-     - 60.7
-     - 71.5
+     - 53.9 / 54.0
+     - 47.9 / 49.0
+     - 42.2 / 43.1
+     - 60.7 / 59.8
+     - 71.5 / 70.2
    * - outa
-     - 53.4
-     - 46.6
-     - 41.6
-     - 61.0
-     - 71.1
+     - 53.4 / 53.5
+     - 46.6 / 46.9
+     - 41.7 / 41.9
+     - 61.0 / 60.9
+     - 71.1 / 70.9
    * - outb
-     - 13.4
-     - 11.6
-     - 10.4
-     - 15.3
-     - 17.8
+     - 13.4 / 13.4
+     - 11.6 / 11.7
+     - 10.4 / 10.5
+     - 15.3 / 15.2
+     - 17.8 / 17.7
    * - reference
-     - 5.68
-     - 5.45
-     - 4.74
-     - 6.14
-     - 7.08
+     - 5.69 / 5.72
+     - 5.46 / 5.54
+     - 4.74 / 4.80
+     - 6.14 / 6.13
+     - 7.08 / 7.06
    * - leakage loop
-     - -3.2
-     - -3.6
-     - -2.3
-     - -3.7
-     - -4.8
+     - -3.2 / -3.2
+     - -3.7 / -3.7
+     - -2.3 / -2.3
+     - -3.7 / -3.7
+     - -4.9 / -4.8
    * - supply
-     - 276
-     - 239
-     - 221
-     - 319
-     - 357
+     - 276.4 / 276.6
+     - 239.0 / 239.7
+     - 221.6 / 222.2
+     - 318.8 / 318.3
+     - 357.2 / 356.6
 
 The reference is lowest at ss_hot, at 0.83 of its tt value. There the input
-devices carry 29.7 and 27.4 uA and the cascode branches 41.0 and 42.2 uA,
-which meets the first cut's 25 uA and 40 uA. At ss_cold Mpi carries 23.8 uA,
-because the slow PMOS threshold moves more than the replica follows. The
-sizer sizes the currents at the reference's lowest corner from the tables and
-will have to cover this case as well. The leakage loop takes up the
-imbalance of Mp1 and Mn1, which is 2.3 to 4.8 uA.
+devices carry 29.8 and 27.5 uA and the cascode branches 41.0 and 42.2 uA on
+the schematic, which meets the first cut's 25 uA and 40 uA. At ss_cold Mpi
+carries 23.8 uA, because the slow PMOS threshold moves more than the replica
+follows. The sizer sizes the currents at the reference's lowest corner from
+the tables and will have to cover this case as well. The leakage loop takes
+up the imbalance of Mp1 and Mn1, which is 2.3 to 4.9 uA. Extraction moves the
+branch currents by up to 5 %, and most at the slow corners in the input
+devices and the cascode branches.
 
-.. list-table:: Vds beyond Vdsat on the schematic (mV)
+.. list-table:: Vds beyond Vdsat in mV, schematic / extracted
    :header-rows: 1
 
    * - Device
@@ -283,90 +304,92 @@ imbalance of Mp1 and Mn1, which is 2.3 to 4.8 uA.
      - ff_hot
      - ff_cold
    * - Mp1
-     - 231
-     - 171
-     - 185
-     - 299
-     - 272
+     - 231 / 231
+     - 171 / 168
+     - 185 / 182
+     - 299 / 300
+     - 272 / 274
    * - Mn1
-     - 310
-     - 87
-     - 256
-     - 523
-     - 351
+     - 309 / 309
+     - 86 / 85
+     - 254 / 253
+     - 523 / 524
+     - 351 / 352
    * - Mni
-     - 228
-     - 324
-     - 180
-     - 121
-     - 290
+     - 228 / 228
+     - 324 / 325
+     - 180 / 182
+     - 121 / 120
+     - 290 / 288
    * - Mpi
-     - 259
-     - 473
-     - 278
-     - 54
-     - 259
+     - 260 / 261
+     - 474 / 475
+     - 280 / 281
+     - 54 / 54
+     - 260 / 259
    * - Mpc
-     - 238
-     - 269
-     - 200
-     - 190
-     - 287
+     - 238 / 238
+     - 270 / 270
+     - 201 / 201
+     - 190 / 190
+     - 288 / 287
    * - Mnc
-     - 271
-     - 284
-     - 245
-     - 254
-     - 305
+     - 271 / 271
+     - 284 / 284
+     - 245 / 245
+     - 254 / 254
+     - 305 / 305
    * - Mn2
-     - 491
-     - 559
-     - 458
-     - 434
-     - 534
+     - 491 / 491
+     - 559 / 559
+     - 458 / 458
+     - 434 / 434
+     - 534 / 534
    * - Mp2
-     - 485
-     - 702
-     - 452
-     - 288
-     - 537
+     - 485 / 486
+     - 702 / 703
+     - 453 / 453
+     - 288 / 288
+     - 537 / 537
    * - Mn3
-     - 732
-     - 778
-     - 720
-     - 690
-     - 753
+     - 732 / 732
+     - 778 / 778
+     - 720 / 719
+     - 690 / 691
+     - 753 / 753
    * - Mp3
-     - 339
-     - 298
-     - 245
-     - 380
-     - 437
+     - 339 / 338
+     - 298 / 297
+     - 245 / 244
+     - 381 / 381
+     - 437 / 437
    * - Mn4
-     - 731
-     - 776
-     - 719
-     - 689
-     - 751
+     - 731 / 730
+     - 776 / 776
+     - 719 / 718
+     - 689 / 689
+     - 751 / 751
    * - Mp4
-     - 340
-     - 300
-     - 246
-     - 382
-     - 439
+     - 340 / 340
+     - 300 / 299
+     - 246 / 245
+     - 383 / 383
+     - 439 / 440
 
 Every device keeps at least 50 mV, the bound of the project's row
-``core_headroom``. The tightest are Mn1 at ss_cold (87 mV) and Mpi at ff_hot
-(54 mV), where the input node rises to 0.82 V and node B to 0.66 V. The bench
-reads Vdsat from the device models, which the extracted netlist does not
-offer, so these margins are taken on the schematic only.
+``core_headroom``. The tightest are Mn1 at ss_cold (85 mV after extraction)
+and Mpi at ff_hot (54 mV), where the input node rises to 0.82 V and node B to
+0.66 V.
 
 Mismatch
 --------
 
 Thirty fixed-seed mismatch samples at tt came from
 ``signoff sim signoff/channel.toml core_op --schematic --samples 30 --corner tt``,
-run on 2026-12-22. The statistics below are over the 30 samples.
+run on 2026-12-22. The statistics below are over the 30 samples. Each copy
+in the bench draws its own mismatch, so in this run only the node voltages
+and the supply current are exact, and the margins are those of a device of
+the same kind at the same bias.
 
 .. list-table:: Mismatch at tt, 30 samples
    :header-rows: 1
@@ -376,33 +399,103 @@ run on 2026-12-22. The statistics below are over the 30 samples.
      - Sigma
      - Range
    * - outa minus vref (mV)
-     - -2.1
+     - -2.0
      - 21.4
-     - -48.7 to 40.0
+     - -48.1 to 39.9
    * - leakage loop (uA)
-     - -3.9
-     - 2.5
-     - -9.5 to 0.4
+     - -4.0
+     - 2.6
+     - -9.9 to 0.8
    * - in (V)
-     - 0.758
-     - 0.012
-     - 0.737 to 0.784
+     - 0.756
+     - 0.011
+     - 0.740 to 0.786
    * - smallest Vds beyond Vdsat (mV)
-     - 201
-     - 24
-     - 131 to 236
+     - 203
+     - 23
+     - 137 to 229
    * - supply (uA)
-     - 279
-     - 11.5
-     - 251 to 306
+     - 278
+     - 11.9
+     - 258 to 304
 
 The spread of ``outa`` comes mostly from branch b, whose single unit mirrors
 set ``outb``, which the leakage loop holds at ``vref``. Branch a then carries
 the mismatch between the two branches into R_L. Its three sigma, about
 64 mV, comes off the output range that +/-400 fC may use (S3), and the
 linearity bench of step 4 has to show the swing with that margin taken off.
-The loop's largest standing current, 9.5 uA, also comes out of its range,
+The loop's largest standing current, 9.9 uA, also comes out of its range,
 which the leakage bench's ``lcc_margin_ua`` row judges (R17).
+
+Layout
+------
+
+The layout is drawn in Magic by the core's layout script from the parameter
+file, and ``make layout`` writes it to the build folder as GDS. Every device
+comes from the kit's generators. The rows run from the bottom as follows.
+
+.. list-table:: Rows of the layout, bottom to top
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - NMOS bias
+     - the reference's Mr1 and Mr2, the start-up NMOS, the NMOS bias legs and
+       the filter capacitor Cf1
+   * - NMOS mirror
+     - Mn3, Mn2 and Mn4 in the order 3 2 3 2 4 2 3 2 3 with a dummy at each
+       end, then Mnc
+   * - Mn1
+     - the 14 units with a dummy at each end
+   * - input
+     - Mf, Mrn, Mni, Mpi and Mrp inside a p+ guard ring tied to ``vss``
+   * - Mp1
+     - the 14 units with a dummy at each end, then the reference's capacitor
+       XCr
+   * - PMOS mirror
+     - Mp3, Mp2 and Mp4 in the same common-centroid order with dummies, then
+       Mpc
+   * - PMOS bias
+     - the reference's Mr3 and Mr4, the PMOS bias legs, Cf2 and the start-up
+       pull-up
+   * - resistors
+     - Rr, Rd, Ra, Rb, Rs1, Rs2 and the four filter resistors
+   * - MIM
+     - Cf3 and Cf4
+
+Each MOS row shares one tap ring on its rail, and the n-well of a PMOS row is
+one well. Mpi and Mrp keep their own n-well and ring, tied to ``in`` and to
+``mid``. A routing channel lies above each row. Every pin leaves its device
+on a metal 2 stub up to its net's metal 3 track in that channel, or on a
+metal 4 stub down where the row sits above its channel, and metal 4 spines
+at the right edge join the channels. The five ports are labelled pins on
+their spines.
+
+The kit's LVS reads a bent resistor as longer than the sum of its segments,
+by 1.07 um plus 0.13 um a segment. The script shortens the segments by that
+much, so that each resistor matches its netlist length within 0.4 %. Every
+resistor has an even count of segments, which puts both of its ends at its
+foot.
+
+.. list-table:: Layout figures from ``signoff run signoff/channel.toml``, 2026-12-22
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - DRC, LVS and extraction
+     - pass
+   * - area of the core
+     - 19606 um2
+   * - wiring capacitance
+     - 1820 fF
+
+.. image:: fcicon_layout.png
+   :width: 50%
+
+The core alone takes nearly the whole of the specification's channel area of
+0.02 mm2. The spines, the routing channels and the resistor and MIM rows take
+most of it, and the whole channel of step 5 needs R_L and the leakage loop
+besides. We expect to shrink it there, with the sizer's sizes.
 
 Open points
 -----------
@@ -414,7 +507,3 @@ reference. The sizer's step revisits the bias legs.
 
 The first cut has no source degeneration. The noise row needs it (R22), and
 the sizer adds it with the low-voltage mirror inputs.
-
-The core has no layout yet. Its items on signoff's rows stand on the pending
-list until the second part of step 1 draws it and the operating point runs
-on the extracted netlist.

@@ -5,56 +5,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout lib.tcl]
 source [file join $root layout params.tcl]
 
-# Instances of the core's netlist, name -> {model nets}.
-proc netlist_instances {path cell} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set inside 0
-    set instances [dict create]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || [string index $first 0] ne "x"} {
-            continue
-        }
-        set model [lsearch -inline -glob $words sky130_fd_pr__*]
-        set position [lsearch -exact $words $model]
-        if {$model eq "" || $position < 3} {
-            error "$path: cannot read the instance '$line'"
-        }
-        set sizes {}
-        foreach word [lrange $words [expr {$position + 1}] end] {
-            if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
-                error "$path: cannot read '$word' in '$line'"
-            }
-            dict set sizes [string tolower $key] $value
-        }
-        dict set instances [lindex $words 0] [dict create \
-            model [string range $model 14 end] \
-            nets [lrange $words 1 [expr {$position - 1}]] sizes $sizes]
-    }
-    if {![dict size $instances]} {
-        error "$path: no instance of $cell"
-    }
-    return $instances
-}
-
-# Parameter name of an instance, XMp1_3 -> Mp1.
-proc base_name {instance} {
-    regsub {^X} $instance {} name
-    regsub {_[0-9]+$} $name {} name
-    return $name
-}
-
 # Generator parameters of one entry of the parameter file. The extracted
 # length of a bent resistor exceeds the sum of its segments by 1.07 um plus
 # 0.13 um a segment (read from Magic's extraction of the generator's
@@ -82,43 +32,10 @@ proc generator_parameters {entry {guard 1}} {
     }
 }
 
-# Check of the netlist's sizes against the parameter file.
-proc check_sizes {instances sizes} {
-    set faults {}
-    set counts [dict create]
-    dict for {name instance} $instances {
-        set base [base_name $name]
-        if {![dict exists $sizes $base]} {
-            lappend faults "$name has no entry in the parameter file"
-            continue
-        }
-        dict incr counts $base
-        set entry [dict get $sizes $base]
-        if {[dict get $instance model] ne [dict get $entry type]} {
-            lappend faults "$name is [dict get $instance model] in the netlist and [dict get $entry type] in the parameter file"
-        }
-        foreach {key field} {w width l length nf fingers} {
-            if {[dict exists $instance sizes $key] &&
-                abs([dict get $instance sizes $key] - [dict get $entry $field]) > 1e-9} {
-                lappend faults "$name has $key = [dict get $instance sizes $key] in the netlist and [dict get $entry $field] in the parameter file"
-            }
-        }
-    }
-    dict for {base entry} $sizes {
-        set count [expr {[dict exists $counts $base] ? [dict get $counts $base] : 0}]
-        if {$count != [dict get $entry units]} {
-            lappend faults "$base has $count instances in the netlist and [dict get $entry units] units in the parameter file"
-        }
-    }
-    if {[llength $faults]} {
-        error [join $faults \n]
-    }
-}
-
 # Inputs
-set instances [netlist_instances [file join $root design fcicon.spice] fcicon]
+set instances [params::netlist [file join $root design fcicon.spice] fcicon]
 set sizes [params::read [file join $root design fcicon_params.tcl]]
-check_sizes $instances $sizes
+params::check $instances $sizes
 
 # Dummies at the row ends, all terminals on their rail.
 foreach {name base rail} {
@@ -250,7 +167,7 @@ foreach {row direction names} $floorplan {
     set devices {}
     foreach name $names {
         set instance [dict get $instances $name]
-        set base [expr {[dict exists $instance base] ? [dict get $instance base] : [base_name $name]}]
+        set base [expr {[dict exists $instance base] ? [dict get $instance base] : [params::base_name $name]}]
         set entry [dict get $sizes $base]
         set x [expr {$x + [gap $previous $instance]}]
         set guard [own_ring $row $instance]

@@ -4,17 +4,8 @@
 # generators. The router knows three kinds of wire only, m2 stubs from a pin
 # to its channel, m3 tracks along a channel and m4 spines at the right edge.
 
+# The state of the cell being drawn is set up by layout::start.
 namespace eval layout {
-    variable top ""
-    variable scratch ""
-    variable views {}
-    variable pins {}
-    variable rows {}
-    variable channels {}
-    variable spines {}
-    variable right 0
-    variable direction up
-    variable ports {}
 
     # wire widths and pitches
     variable stub_width 0.16
@@ -56,6 +47,7 @@ proc layout::start {cell scratch_folder} {
     variable channels {}
     variable spines {}
     variable right 0
+    variable direction up
     variable ports {}
     file mkdir $scratch
     load $cell -force
@@ -203,32 +195,33 @@ proc layout::place {instance type parameters x y} {
     return $placed
 }
 
-# Vias, each centred on a point
+# Vias, each centred on a point, as layers with their half width and half
+# height
+
+proc layout::stack {x y shapes} {
+    foreach {layer half_width half_height} $shapes {
+        rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
+            [expr {$x + $half_width}] [expr {$y + $half_height}]
+    }
+}
 
 proc layout::mcon {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    stack $x $y {mcon 0.085 0.085 m1 0.115 0.145}
 }
 
 proc layout::via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    stack $x $y {via1 0.13 0.13 m1 0.18 0.13 m2 0.13 0.18}
 }
 
 proc layout::via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.17}] [expr {$x + 0.21}] [expr {$y + 0.17}]
+    stack $x $y {via2 0.14 0.14 m2 0.14 0.19 m3 0.21 0.17}
 }
 
 proc layout::via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.17}] [expr {$x + 0.21}] [expr {$y + 0.17}]
-    rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    stack $x $y {via3 0.16 0.16 m3 0.21 0.17 m4 0.17 0.17}
 }
 
-# Metal path with its vias, straight or with one bend at the corner x2 y1.
+# Metal path, straight or with one bend at the corner x2 y1.
 proc layout::path {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2.0}]
     if {$y1 != $y2} {
@@ -292,7 +285,7 @@ proc layout::pin {net x y {direction ""} {from m1}} {
         if {$direction eq "down"} {
             via2 $x $y
             via3 $x $y
-            rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            stack $x $y {m3 0.25 0.25}
         }
     }
     lappend pins [dict create net $net x $x y $y direction $direction]

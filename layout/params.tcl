@@ -146,3 +146,103 @@ proc params::read {path} {
     }
     return $devices
 }
+
+# Instances of a cell's netlist, name -> {model nets sizes}.
+proc params::netlist {path cell} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: cannot read the netlist"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set inside 0
+    set instances [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] ne "x"} {
+            continue
+        }
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        set position [lsearch -exact $words $model]
+        if {$model eq "" || $position < 3} {
+            error "$path: cannot read the instance '$line'"
+        }
+        set sizes {}
+        foreach word [lrange $words [expr {$position + 1}] end] {
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                error "$path: cannot read '$word' in '$line'"
+            }
+            dict set sizes [string tolower $key] $value
+        }
+        dict set instances [lindex $words 0] [dict create \
+            model [string range $model 14 end] \
+            nets [lrange $words 1 [expr {$position - 1}]] sizes $sizes]
+    }
+    if {![dict size $instances]} {
+        error "$path: no instance of $cell"
+    }
+    return $instances
+}
+
+# Parameter name of an instance, XMp1_3 -> Mp1.
+proc params::base_name {instance} {
+    regsub {^X} $instance {} name
+    regsub {_[0-9]+$} $name {} name
+    return $name
+}
+
+# Check of the netlist's sizes against the parameter file.
+proc params::check {instances sizes} {
+    set faults {}
+    set counts [dict create]
+    dict for {name instance} $instances {
+        set base [base_name $name]
+        if {![dict exists $sizes $base]} {
+            lappend faults "$name has no entry in the parameter file"
+            continue
+        }
+        dict incr counts $base
+        set entry [dict get $sizes $base]
+        if {[dict get $instance model] ne [dict get $entry type]} {
+            lappend faults "$name is [dict get $instance model] in the netlist and [dict get $entry type] in the parameter file"
+        }
+        switch -glob -- [dict get $entry type] {
+            res_* { set pairs {l length}; set terminals 3 }
+            cap_* { set pairs {w width l length}; set terminals 2 }
+            default { set pairs {w width l length nf fingers}; set terminals 4 }
+        }
+        if {[llength [dict get $instance nets]] != $terminals} {
+            lappend faults "$name has [llength [dict get $instance nets]] terminals, not $terminals"
+        }
+        foreach {key field} $pairs {
+            if {![dict exists $instance sizes $key]} {
+                lappend faults "$name gives no $key in the netlist"
+                continue
+            }
+            set value [dict get $instance sizes $key]
+            if {![string is double -strict $value]} {
+                lappend faults "$name has $key = '$value' in the netlist, which is no plain number"
+            } elseif {abs($value - [dict get $entry $field]) > 1e-9} {
+                lappend faults "$name has $key = $value in the netlist and [dict get $entry $field] in the parameter file"
+            }
+        }
+    }
+    dict for {base entry} $sizes {
+        set count [expr {[dict exists $counts $base] ? [dict get $counts $base] : 0}]
+        if {$count != [dict get $entry units]} {
+            lappend faults "$base has $count instances in the netlist and [dict get $entry units] units in the parameter file"
+        }
+    }
+    if {[llength $faults]} {
+        error [join $faults \n]
+    }
+}

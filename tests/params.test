@@ -60,3 +60,45 @@ test params-duplicate {a name given twice is refused} -body {
 test params-generator {a first line that names no generator is refused} -body {
     params::read [case params_no_generator.tcl]
 } -returnCodes error -match glob -result {*params_no_generator.tcl:1: *names the generator*}
+
+# netlist against parameter file
+proc check_case {netlist} {
+    params::check [params::netlist [case $netlist] cell] [params::read [case params_check.tcl]]
+}
+
+test params-check-design {the core's netlist agrees with its parameter file} -body {
+    params::check [params::netlist [file join $::root design fcicon.spice] fcicon] \
+        [params::read [file join $::root design fcicon_params.tcl]]
+} -result {}
+
+test params-check-good {a netlist that agrees passes} -body {
+    check_case params_check_good.spice
+} -result {}
+
+test params-check-width {a unit 10 nm wider is refused} -body {
+    check_case params_check_width.spice
+} -returnCodes error -match glob -result {*XMa_2 has w = 4.01 in the netlist and 4*}
+
+test params-check-units {a missing unit is refused} -body {
+    check_case params_check_units.spice
+} -returnCodes error -match glob -result {*Ma has 1 instances in the netlist and 2 units*}
+
+test params-check-fingers {a finger count that differs is refused} -body {
+    check_case params_check_fingers.spice
+} -returnCodes error -match glob -result {*XMa_1 has nf = 2 in the netlist and 1*}
+
+test params-check-no-width {a unit without a width is refused} -body {
+    check_case params_check_no_width.spice
+} -returnCodes error -match glob -result {*XMa_1 gives no w*}
+
+test params-check-garbled {a garbled size is refused} -body {
+    check_case params_check_garbled.spice
+} -returnCodes error -match glob -result {*cannot read 'L'*}
+
+test params-check-extra {a device missing from the parameter file is refused} -body {
+    check_case params_check_extra.spice
+} -returnCodes error -match glob -result {*XMx has no entry in the parameter file*}
+
+test params-check-missing-netlist {a missing netlist is refused} -body {
+    check_case params_no_such_netlist.spice
+} -returnCodes error -match glob -result {*cannot read the netlist*}
