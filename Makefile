@@ -4,11 +4,35 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
 NETLISTS := fcicon
 LAYOUTS := fcicon
+CORNERS := tt ss ff sf fs
+TABLE_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
+TABLE_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
+PLOTS := $(TABLE_DEVICES:%=doc/tables_%.png)
 
-.PHONY: all netlists layout test spec signoff clean
+.PHONY: all tables netlists layout test spec signoff clean bench-tables plots
 .DELETE_ON_ERROR:
 
-all: netlists layout
+all: tables netlists layout
+
+# Device tables, all corners in one run, and the Pelgrom fit
+tables: build/tables/done build/tables/pelgrom.tsv
+
+build/tables/done: tables/sweep.tcl
+	$(TCLSH) tables/sweep.tcl --jobs $(TABLE_JOBS) --out build/tables $(CORNERS)
+	touch $@
+
+build/tables/pelgrom.tsv: tables/pelgrom.tcl
+	$(TCLSH) tables/pelgrom.tcl
+
+# Sweep against one launch per point, a benchmark only
+bench-tables:
+	$(TCLSH) tables/bench.tcl tt build/tables_bench
+
+# gm/ID plots of the tables, written by tables/plot.tcl through gnuplot
+plots: $(PLOTS)
+
+doc/tables_%.png: build/tables/done tables/plot.tcl tables/lookup.tcl
+	$(TCLSH) tables/plot.tcl build/tables tt $* $@
 
 # Netlists
 netlists: $(NETLISTS:%=build/netlists/%.spice)

@@ -8,9 +8,10 @@ amplifier. A Tcl tool sweeps the kit's devices into lookup tables, sizes both
 blocks for the least area at a given noise or offset, and writes the netlists
 and Magic parameters. Magic Tcl draws the layouts.
 
-The project is young. Today it holds the FCICON core at its hand-sized first
-cut, the operating-point bench of the core, the sign-off configurations and
-the list of what is still open in `signoff/pending`.
+The project is young. Today it holds the device tables with their reader and
+Pelgrom fit, the FCICON core at its hand-sized first cut with its Magic
+layout and operating-point bench, the sign-off configurations and the list of
+what is still open in `signoff/pending`.
 
 ## Commands
 
@@ -19,7 +20,7 @@ set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | checks and builds the default design's netlists under `build/` |
+| `make` | builds the device tables of all five corners (about 22 minutes of one core, spread over up to five), then checks and builds the default design's netlists and draws its layouts, all under `build/` |
 | `make test` | runs the tcltest suite, which ends with a line `N passed, N failed` |
 
 `.ci/run` installs what is missing, runs both, and then runs
@@ -28,7 +29,7 @@ set-up.
 ## Tools
 
 The project needs the SKY130A kit under `$PDK_ROOT`, tclsh with tcltest,
-ngspice, Magic, Netgen and `signoff`. `signoff` is the project's sign-off.
+ngspice, Magic, Netgen, KLayout, gnuplot for `make plots` and `signoff`. `signoff` is the project's sign-off.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has every failing item on `signoff/pending`, with its reason.
 
