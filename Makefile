@@ -9,10 +9,10 @@ TABLE_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
 TABLE_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
 PLOTS := $(TABLE_DEVICES:%=doc/tables_%.png)
 
-.PHONY: all tables netlists layout test spec signoff clean bench-tables plots
+.PHONY: all tables sizing update-design netlists layout test spec signoff clean bench-tables plots
 .DELETE_ON_ERROR:
 
-all: tables netlists layout
+all: tables sizing netlists layout
 
 # Device tables, all corners in one run, and the Pelgrom fit
 tables: build/tables/done build/tables/pelgrom.tsv
@@ -33,6 +33,18 @@ plots: $(PLOTS)
 
 doc/tables_%.png: build/tables/done tables/plot.tcl tables/lookup.tcl
 	$(TCLSH) tables/plot.tcl build/tables tt $* $@
+
+# Netlist and parameter file from the sizing; design/ holds the committed
+# copies, which signoff's rebuilt check holds equal to these
+SIZING := sizer/first_cut.tcl
+
+sizing: build/sizing/fcicon.spice
+
+build/sizing/fcicon.spice build/sizing/fcicon_params.tcl &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl
+	$(TCLSH) sizer/write.tcl $(SIZING) build/sizing
+
+update-design: build/sizing/fcicon.spice
+	cp build/sizing/fcicon.spice build/sizing/fcicon_params.tcl design/
 
 # Netlists
 netlists: $(NETLISTS:%=build/netlists/%.spice)

@@ -1,0 +1,381 @@
+# ENC predictions through the chain of the bench ("arlfrontsizer
+# architecture", section "The sizing tool", and "Design review of the plan",
+# R3). Equations 8 and 9 of the paper hold for a channel much faster than the
+# 25 ns triangle. Ours has an input pole near 4 ns and an output pole near
+# 18 ns, so we pass the signal and the noise through the same poles and the
+# same triangle as the bench does.
+#
+# The detector current and the noise at the input node see the input pole
+# tau_in = Ri (cdet + Ci). The current-source noise at nodes A and B enters
+# behind it and sees only the output pole. The series voltage noise drives
+# e_n s (cdet + Ci) into the input node. Everything then meets R_L, the output
+# pole R_L C_out and the triangle. The channel inverts, and we work with
+# magnitudes throughout.
+
+source [file join [file dirname [info script]] equations.tcl]
+
+namespace eval chain {
+    # the bench's weighting and detector pulse (plan, measurement definitions)
+    variable shaping_s 25e-9
+    variable electron_time_s 7e-9
+    variable hole_time_s 20e-9
+    variable pulse_rise_s 0.2e-9
+
+    # noise paths and their densities' keys
+    variable paths {input input_a2_hz after after_a2_hz series series_v2_hz}
+
+    # eight-point Gauss-Legendre rule on [-1, 1]
+    variable gauss_nodes {
+        -0.9602898564975363 -0.7966664774136267 -0.5255324099163290
+        -0.1834346424956498 0.1834346424956498 0.5255324099163290
+        0.7966664774136267 0.9602898564975363
+    }
+    variable gauss_weights {
+        0.1012285362903763 0.2223810344533745 0.3137066458778873
+        0.3626837833783620 0.3626837833783620 0.3137066458778873
+        0.2223810344533745 0.1012285362903763
+    }
+
+    # largest disagreement between the coarse and the fine noise integral
+    variable integral_tolerance 1e-4
+}
+
+# A channel from its transresistance, its two poles and the capacitance at
+# the input node (cdet + Ci).
+proc chain::channel {load_ohm tau_in_s tau_out_s capacitance_f {shaping_s {}}} {
+    if {$shaping_s eq ""} {
+        set shaping_s [set [namespace current]::shaping_s]
+    }
+    set result [dict create]
+    foreach name {load_ohm tau_in_s tau_out_s capacitance_f shaping_s} {
+        dict set result $name [equations::positive $name [set $name]]
+    }
+    return $result
+}
+
+proc chain::field {channel key} {
+    if {[catch {dict get $channel $key} value]} {
+        error "channel '$channel' has no $key; make it with chain::channel"
+    }
+    return $value
+}
+
+# The detector current per coulomb as breakpoints {time_s current_a ...}.
+# The 0.2 ns rise takes about 2 % of the charge off the nominal pulse, and
+# the bench's pulse loses the same, so we keep it and divide by the nominal
+# charge.
+proc chain::detector_pulse {} {
+    variable electron_time_s
+    variable hole_time_s
+    variable pulse_rise_s
+    set te $electron_time_s
+    set th $hole_time_s
+    return [list 0.0 0.0 \
+        $pulse_rise_s [expr {1.0 / $te + 1.0 / $th}] \
+        $te [expr {(1.0 - $te / $th) / $th}] \
+        $th 0.0]
+}
+
+# Slope changes {time_s change_a_per_s ...} of a piecewise-linear pulse.
+proc chain::slope_changes {pulse} {
+    if {[llength $pulse] < 6 || [llength $pulse] % 2} {
+        error "pulse '$pulse' is no list of at least three time and current pairs"
+    }
+    foreach {time current} $pulse {
+        equations::number time_s $time
+        equations::non_negative current_a $current
+    }
+    if {[lindex $pulse 0] != 0 || [lindex $pulse 1] != 0 || [lindex $pulse end] != 0} {
+        error "pulse must start at time 0 from zero current and end at zero current"
+    }
+    set result {}
+    set previous 0.0
+    set charge 0.0
+    foreach {time current} [lrange $pulse 0 end-2] {next_time next_current} [lrange $pulse 2 end] {
+        if {$next_time <= $time} {
+            error "pulse times must rise, got $next_time after $time"
+        }
+        set slope [expr {($next_current - $current) / ($next_time - $time)}]
+        lappend result $time [expr {$slope - $previous}]
+        set previous $slope
+        set charge [expr {$charge + 0.5 * ($current + $next_current) * ($next_time - $time)}]
+    }
+    lappend result [lindex $pulse end-1] [expr {-$previous}]
+    if {$charge <= 0} {
+        error "pulse carries no charge"
+    }
+    return $result
+}
+
+# Response of the two poles to t^3/6 from time 0, which is the inverse
+# transform of 1 / (s^4 (1 + s a) (1 + s b)): a cubic less the poles' delay
+# terms, plus the divided difference of tau^4 exp(-t/tau) between the poles.
+# Near-equal poles take the derivative instead, where the difference would
+# cancel.
+proc chain::cubic_response {time_s tau_a tau_b} {
+    if {$time_s <= 0} {
+        return 0.0
+    }
+    set t $time_s
+    set sum1 [expr {$tau_a + $tau_b}]
+    set sum2 [expr {$tau_a * $tau_a + $tau_a * $tau_b + $tau_b * $tau_b}]
+    set sum3 [expr {$sum1 * ($tau_a * $tau_a + $tau_b * $tau_b)}]
+    set cubic [expr {$t * $t * $t / 6.0 - $sum1 * $t * $t / 2.0 + $sum2 * $t - $sum3}]
+    if {abs($tau_a - $tau_b) < 1e-4 * max($tau_a, $tau_b)} {
+        set tau [expr {0.5 * $sum1}]
+        set tail [expr {(4.0 * $tau ** 3 + $t * $tau ** 2) * exp(-$t / $tau)}]
+    } else {
+        set tail [expr {($tau_a ** 4 * exp(-$t / $tau_a) - $tau_b ** 4 * exp(-$t / $tau_b))
+            / ($tau_a - $tau_b)}]
+    }
+    return [expr {$cubic + $tail}]
+}
+
+# Output volts at one time for a pulse given per coulomb. The triangle is
+# (1 - exp(-sT))^2 / (sT)^2, so the output is a second difference of the
+# pulse's twice-integrated response over the shaping time.
+proc chain::response_at {channel changes time_s} {
+    set load [field $channel load_ohm]
+    set tau_in [field $channel tau_in_s]
+    set tau_out [field $channel tau_out_s]
+    set shaping [field $channel shaping_s]
+    set sum 0.0
+    foreach {delay_index weight} {0 1.0 1 -2.0 2 1.0} {
+        set shift [expr {$delay_index * $shaping}]
+        foreach {start change} $changes {
+            set sum [expr {$sum + $weight * $change
+                * [cubic_response [expr {$time_s - $start - $shift}] $tau_in $tau_out]}]
+        }
+    }
+    return [expr {$load * $sum / ($shaping * $shaping)}]
+}
+
+proc chain::filtered_response {channel time_s {pulse {}}} {
+    if {$pulse eq ""} {
+        set pulse [detector_pulse]
+    }
+    return [response_at $channel [slope_changes $pulse] [equations::number time_s $time_s]]
+}
+
+# Peak of the filtered output per coulomb, in V/C.
+proc chain::peak_per_charge {channel {pulse {}}} {
+    if {$pulse eq ""} {
+        set pulse [detector_pulse]
+    }
+    set changes [slope_changes $pulse]
+    set tau_in [field $channel tau_in_s]
+    set tau_out [field $channel tau_out_s]
+    set shaping [field $channel shaping_s]
+
+    # coarse grid
+    set horizon [expr {[lindex $pulse end-1] + 2.0 * $shaping + 6.0 * ($tau_in + $tau_out)}]
+    set count 1000
+    set step [expr {$horizon / $count}]
+    set best -1
+    set best_value -Inf
+    for {set index 0} {$index <= $count} {incr index} {
+        set value [response_at $channel $changes [expr {$index * $step}]]
+        if {$value > $best_value} {
+            set best $index
+            set best_value $value
+        }
+    }
+    if {$best == $count} {
+        error "the filtered output still rises at [expr {$horizon * 1e9}] ns"
+    }
+
+    # golden section around the best point
+    set low [expr {max(0, $best - 1) * $step}]
+    set high [expr {($best + 1) * $step}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set left [expr {$high - $ratio * ($high - $low)}]
+    set right [expr {$low + $ratio * ($high - $low)}]
+    set left_value [response_at $channel $changes $left]
+    set right_value [response_at $channel $changes $right]
+    for {set round 0} {$round < 60} {incr round} {
+        if {$left_value > $right_value} {
+            set high $right
+            set right $left
+            set right_value $left_value
+            set left [expr {$high - $ratio * ($high - $low)}]
+            set left_value [response_at $channel $changes $left]
+        } else {
+            set low $left
+            set left $right
+            set left_value $right_value
+            set right [expr {$low + $ratio * ($high - $low)}]
+            set right_value [response_at $channel $changes $right]
+        }
+    }
+    return [expr {max($best_value, $left_value, $right_value)}]
+}
+
+# |H(f)|^2 of one path; averaged replaces sin^4 of the triangle by its
+# mean of 3/8, which the tail above many lobes may use.
+proc chain::power_gain {channel path frequency_hz {averaged 0}} {
+    set load [dict get $channel load_ohm]
+    set shaping [dict get $channel shaping_s]
+    set x [expr {acos(-1) * $frequency_hz * $shaping}]
+    if {$averaged} {
+        set triangle [expr {0.375 / $x ** 4}]
+    } elseif {$x < 1e-4} {
+        set triangle [expr {1.0 - 2.0 * $x * $x / 3.0}]
+    } else {
+        set triangle [expr {(sin($x) / $x) ** 4}]
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency_hz}]
+    set output_pole [expr {1.0 / (1.0 + ($omega * [dict get $channel tau_out_s]) ** 2)}]
+    set input_pole [expr {1.0 / (1.0 + ($omega * [dict get $channel tau_in_s]) ** 2)}]
+    set gain [expr {$load * $load * $triangle * $output_pole}]
+    switch -- $path {
+        input { return [expr {$gain * $input_pole}] }
+        after { return $gain }
+        series {
+            set admittance [expr {$omega * [dict get $channel capacitance_f]}]
+            return [expr {$gain * $input_pole * $admittance * $admittance}]
+        }
+    }
+    error "unknown noise path '$path'"
+}
+
+# Gauss-Legendre over [low, high] in frequency, or in log frequency.
+proc chain::panel {channel path low high logarithmic averaged} {
+    variable gauss_nodes
+    variable gauss_weights
+    set sum 0.0
+    if {$logarithmic} {
+        set middle [expr {0.5 * (log($high) + log($low))}]
+        set half [expr {0.5 * (log($high) - log($low))}]
+        foreach node $gauss_nodes weight $gauss_weights {
+            set frequency [expr {exp($middle + $half * $node)}]
+            set sum [expr {$sum + $weight * $frequency
+                * [power_gain $channel $path $frequency $averaged]}]
+        }
+    } else {
+        set middle [expr {0.5 * ($high + $low)}]
+        set half [expr {0.5 * ($high - $low)}]
+        foreach node $gauss_nodes weight $gauss_weights {
+            set sum [expr {$sum + $weight
+                * [power_gain $channel $path [expr {$middle + $half * $node}] $averaged]}]
+        }
+    }
+    return [expr {$half * $sum}]
+}
+
+# Log-spaced panels between two frequencies.
+proc chain::log_panels {channel path low high per_decade averaged} {
+    set count [expr {max(1, int(ceil($per_decade * log10($high / $low))))}]
+    set ratio [expr {pow($high / $low, 1.0 / $count)}]
+    set sum 0.0
+    set start $low
+    for {set index 0} {$index < $count} {incr index} {
+        set stop [expr {$index == $count - 1 ? $high : $start * $ratio}]
+        set sum [expr {$sum + [panel $channel $path $start $stop 1 $averaged]}]
+        set start $stop
+    }
+    return $sum
+}
+
+# Local exponent p of |H|^2 ~ f^p.
+proc chain::exponent {channel path frequency_hz averaged} {
+    set near [expr {$frequency_hz * 1.001}]
+    return [expr {log([power_gain $channel $path $near $averaged]
+        / [power_gain $channel $path $frequency_hz $averaged]) / log(1.001)}]
+}
+
+# The integral of |H(f)|^2 from 0 to infinity at one resolution. Below the
+# first zero of the triangle the panels are log-spaced, then each lobe of
+# sin^4 gets its own panel, and above the last lobe sin^4 is replaced by its
+# mean and the panels are log-spaced again. The two ends are power laws.
+proc chain::integral {channel path per_decade lobes} {
+    set shaping [dict get $channel shaping_s]
+    set first_zero [expr {1.0 / $shaping}]
+    set corners [list $first_zero \
+        [expr {1.0 / (2.0 * acos(-1) * [dict get $channel tau_in_s])}] \
+        [expr {1.0 / (2.0 * acos(-1) * [dict get $channel tau_out_s])}]]
+    set bottom [expr {1e-3 * [tcl::mathfunc::min {*}$corners]}]
+    set last_lobe [expr {$lobes * $first_zero}]
+    set top [expr {1e4 * [tcl::mathfunc::max $last_lobe {*}[lrange $corners 1 end]]}]
+
+    # below the bottom
+    set slope [exponent $channel $path $bottom 0]
+    if {$slope <= -1} {
+        error "noise path $path does not converge at low frequency"
+    }
+    set sum [expr {[power_gain $channel $path $bottom] * $bottom / ($slope + 1.0)}]
+
+    # up to the first zero
+    set sum [expr {$sum + [log_panels $channel $path $bottom $first_zero $per_decade 0]}]
+
+    # lobes
+    for {set lobe 1} {$lobe < $lobes} {incr lobe} {
+        set sum [expr {$sum + [panel $channel $path [expr {$lobe * $first_zero}] \
+            [expr {($lobe + 1) * $first_zero}] 0 0]}]
+    }
+
+    # averaged tail
+    set sum [expr {$sum + [log_panels $channel $path $last_lobe $top $per_decade 1]}]
+    set slope [exponent $channel $path $top 1]
+    if {$slope >= -1} {
+        error "noise path $path does not converge at high frequency"
+    }
+    return [expr {$sum + [power_gain $channel $path $top 1] * $top / (-1.0 - $slope)}]
+}
+
+# Output variance per unit white density of one path: Ohm^2 Hz for the
+# current paths input and after, Hz for the series path. The integral is
+# done twice at different resolutions, and a disagreement is an error.
+proc chain::noise_gain {channel path} {
+    variable paths
+    variable integral_tolerance
+    if {![dict exists $paths $path]} {
+        error "unknown noise path '$path' (known: [dict keys $paths])"
+    }
+    foreach key {load_ohm tau_in_s tau_out_s capacitance_f shaping_s} {
+        field $channel $key
+    }
+    set coarse [integral $channel $path 6 32]
+    set fine [integral $channel $path 12 64]
+    if {abs($fine - $coarse) > $integral_tolerance * $fine} {
+        error "noise integral of path $path does not settle: $coarse against $fine"
+    }
+    return $fine
+}
+
+# Filtered rms output in V for a white density of one path.
+proc chain::output_rms {channel path density} {
+    equations::non_negative density $density
+    return [expr {sqrt($density * [noise_gain $channel $path])}]
+}
+
+# ENC in electrons for a dict of white densities with the keys input_a2_hz
+# (at the input node), after_a2_hz (at nodes A and B) and series_v2_hz.
+# Returns each path's ENC and their quadrature sum as total.
+proc chain::enc {channel densities {pulse {}}} {
+    variable paths
+    if {[catch {dict size $densities}]} {
+        error "densities '$densities' are no dict"
+    }
+    foreach key [dict keys $densities] {
+        if {$key ni [dict values $paths]} {
+            error "unknown density '$key' (known: [dict values $paths])"
+        }
+    }
+    set peak_per_electron [expr {[peak_per_charge $channel $pulse] * $equations::electron_c}]
+    set result [dict create]
+    set total 0.0
+    foreach {path key} $paths {
+        if {![dict exists $densities $key]} {
+            error "densities give no $key"
+        }
+        set electrons [expr {[output_rms $channel $path [dict get $densities $key]]
+            / $peak_per_electron}]
+        dict set result $path $electrons
+        set total [expr {$total + $electrons * $electrons}]
+    }
+    if {$total == 0} {
+        error "every density is zero, so there is no noise to refer to the input"
+    }
+    dict set result total [expr {sqrt($total)}]
+    return $result
+}
