@@ -1,0 +1,15 @@
+# Written by hand from the test conditions and corners of the plan's section Specification.
+# Each quantity carries its unit. Corners give process, temperature and supply.
+quantity cdet   5 pF
+quantity cload  0.5 pF
+quantity qmip   4 fC
+quantity qfull  400 fC
+quantity te     7 ns
+quantity th     20 ns
+quantity tshape 25 ns
+
+corner tt      tt  27 degC  1.5 V
+corner ss_cold ss  -40 degC 1.4 V
+corner ss_hot  ss  85 degC  1.4 V
+corner ff_hot  ff  85 degC  1.6 V
+corner ff_cold ff  -40 degC 1.6 V
