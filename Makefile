@@ -9,7 +9,7 @@ TABLE_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
 TABLE_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
 PLOTS := $(TABLE_DEVICES:%=doc/tables_%.png)
 
-.PHONY: all tables sizing update-design netlists layout test spec signoff clean bench-tables plots
+.PHONY: all tables sizing trade update-design netlists layout test spec signoff clean bench-tables plots
 .DELETE_ON_ERROR:
 
 all: tables sizing netlists layout
@@ -42,6 +42,15 @@ sizing: build/sizing/fcicon.spice
 
 build/sizing/fcicon.spice build/sizing/fcicon_params.tcl &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl
 	$(TCLSH) sizer/write.tcl $(SIZING) build/sizing
+
+# The trade, not yet part of make (see the sizer notes)
+trade: build/sizing/pareto.tsv doc/sizer_pareto.png
+
+build/sizing/pareto.tsv build/sizing/predictions.tsv &: build/tables/done $(SIZING) sizer/size.tcl sizer/spec.tcl sizer/specification.tcl sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl
+	$(TCLSH) sizer/size.tcl --sizing $(SIZING) --out build/sizing | tee build/sizing/report.txt
+
+doc/sizer_pareto.png: build/sizing/pareto.tsv sizer/plot.tcl
+	$(TCLSH) sizer/plot.tcl $< $@
 
 update-design: build/sizing/fcicon.spice
 	cp build/sizing/fcicon.spice build/sizing/fcicon_params.tcl design/

@@ -52,9 +52,9 @@ the changed plan, which the design review lists without a number.
      - high
      - The tool passes the noise densities of equations 6 and 7 and the 4 fC
        signal through the bench's own chain of poles and triangle.
-     - A unit test of the tool's shape factors against a numerical
-       convolution (step 3) and ``spec:model_enc`` at tt and ff_hot
-       (step 6). Not built yet.
+     - The chain tests compare the tool's shape factors with a numerical
+       convolution (step 3, built). ``spec:model_enc`` at tt and ff_hot comes
+       in step 6.
    * - R4
      - Bias-gate noise at the hot corners
      - A 5 uA bias diode mirrored at a ratio of 7.2, with its NMOS leg, raises
@@ -180,9 +180,11 @@ the changed plan, which the design review lists without a number.
      - A threshold-referenced reference, 0.84 to 1.23 of its tt current, with
        I_bm sized at the lowest corner.
      - ``core_op`` prints the branch currents with the real reference at every
-       corner, which covers part of it in step 1. The linearity bench at
-       ss_cold, printing the smallest current in Mp2 and Mn2 at +400 fC and
-       -400 fC, comes in step 4.
+       corner, which covers part of it in step 1. The sizer's reference module
+       solves the reference and the bias chain at every corner from the
+       tables, and its tests hold the tt current within 15 % of simulation
+       (step 3). The linearity bench at ss_cold, printing the smallest current
+       in Mp2 and Mn2 at +400 fC and -400 fC, comes in step 4.
    * - R17
      - The leakage loop runs out of range at ss_cold
      - A fixed 12 uA source falls near 8 uA, against 10 uA of leakage plus up
@@ -190,8 +192,9 @@ the changed plan, which the design review lists without a number.
      - high
      - Push-pull feedback covers both in each direction, and the project's
        configuration holds ``lcc_margin_ua`` above zero.
-     - The leakage bench at the five corners with both signs. Not built yet,
-       step 4.
+     - The sizer's reference module gives the range each direction needs at
+       every corner (step 3). The leakage bench at the five corners with both
+       signs is not built yet, step 4.
    * - R18
      - The reset before a write shortens a sample's life by one slot
      - A trigger that finds twelve cells free passes R12's rule while its
@@ -210,9 +213,9 @@ the changed plan, which the design review lists without a number.
      - medium
      - Predictions stay on the simulated values with a silicon estimate
        beside them, and the crossings study applies the coefficients.
-     - A unit test of the tool's silicon factor against the model card at
-       -40 C and 85 C (step 3), and the crossings study (step 10). Not built
-       yet.
+     - The reference tests hold the tool's silicon factor against the model
+       card at -40 C and 85 C, with a case just past each (step 3, built).
+       The crossings study comes in step 10.
    * - R20
      - The power-up row watches the reference and not the channel
      - With its integrator discharged, ``out`` starts up to 240 mV from

@@ -202,7 +202,7 @@ gm/ID curves
 ------------
 
 The plots below come from ``make plots``, which draws each device at tt,
-27 C, VSB = 0 and |VDS| = 0.8 V through gnuplot.
+27 C, VSB = 0 and an absolute VDS of 0.8 V through gnuplot.
 
 .. image:: tables_nfet_01v8_lvt.png
    :width: 70%

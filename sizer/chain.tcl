@@ -61,9 +61,9 @@ proc chain::field {channel key} {
 }
 
 # The detector current per coulomb as breakpoints {time_s current_a ...}.
-# The 0.2 ns rise takes about 2 % of the charge off the nominal pulse, and
-# the bench's pulse loses the same, so we keep it and divide by the nominal
-# charge.
+# The 0.2 ns rise takes about 2 % of the charge off the nominal pulse. A
+# bench that draws the pulse as the plan describes it loses the same, so we
+# keep the rise and divide by the nominal charge.
 proc chain::detector_pulse {} {
     variable electron_time_s
     variable hole_time_s
@@ -361,20 +361,28 @@ proc chain::enc {channel densities {pulse {}}} {
             error "unknown density '$key' (known: [dict values $paths])"
         }
     }
+    set sources 0
+    foreach key [dict values $paths] {
+        if {![dict exists $densities $key]} {
+            error "densities give no $key"
+        }
+        if {[equations::non_negative $key [dict get $densities $key]] > 0} {
+            incr sources
+        }
+    }
+    if {!$sources} {
+        error "every density is zero, so there is no noise to refer to the input"
+    }
+
+    # each path over the peak of one electron
     set peak_per_electron [expr {[peak_per_charge $channel $pulse] * $equations::electron_c}]
     set result [dict create]
     set total 0.0
     foreach {path key} $paths {
-        if {![dict exists $densities $key]} {
-            error "densities give no $key"
-        }
         set electrons [expr {[output_rms $channel $path [dict get $densities $key]]
             / $peak_per_electron}]
         dict set result $path $electrons
         set total [expr {$total + $electrons * $electrons}]
-    }
-    if {$total == 0} {
-        error "every density is zero, so there is no noise to refer to the input"
     }
     dict set result total [expr {sqrt($total)}]
     return $result
