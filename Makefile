@@ -12,7 +12,7 @@ PLOTS := $(TABLE_DEVICES:%=doc/tables_%.png)
 .PHONY: all tables sizing trade update-design netlists layout test spec signoff clean bench-tables plots
 .DELETE_ON_ERROR:
 
-all: tables sizing netlists layout
+all: tables sizing trade netlists layout
 
 # Device tables, all corners in one run, and the Pelgrom fit
 tables: build/tables/done build/tables/pelgrom.tsv
@@ -43,7 +43,7 @@ sizing: build/sizing/fcicon.spice
 build/sizing/fcicon.spice build/sizing/fcicon_params.tcl &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl
 	$(TCLSH) sizer/write.tcl $(SIZING) build/sizing
 
-# The trade, not yet part of make (see the sizer notes)
+# Predictions of the sizing in use and the Ci/Cdet trade
 trade: build/sizing/pareto.tsv doc/sizer_pareto.png
 
 build/sizing/pareto.tsv build/sizing/predictions.tsv &: build/tables/done $(SIZING) sizer/size.tcl sizer/spec.tcl sizer/specification.tcl sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl

@@ -38,10 +38,10 @@ Design
      - built and tested, and they now write the committed design files
    * - predictions and trade
      - Ri, Ro, the gain and ENC at every corner, and the Ci/Cdet trade
-     - written, but stopped by the native device's table range
+     - built, and ``make`` runs it, but no ratio meets ENC
    * - large-signal check
      - INL and the smallest branch current at full scale (R1, R16, R21)
-     - not built
+     - built and tested, not yet called by the trade
 
 Equations and the bench's chain
 -------------------------------
@@ -125,18 +125,79 @@ Predictions and the trade
 
 ``tclsh sizer/size.tcl`` reads the specification and the sizing, finds each
 device's gate voltage for its current in the tables and predicts Ri, Ro, the
-gain at 4 fC and ENC through the chain at every corner. It then scales the
-input pair and its replica for Ci/Cdet from 0.05 to 0.5, keeps the sizings
-that meet a gain of 1.6 mV and 90 % of the 5000 e limit at every corner, and
-takes the one of least area. Area is the footprint of the devices scaled by
-one routing factor, fitted to the drawn first cut of 19606 um2.
+gain at 4 fC and ENC through the chain at every corner. The currents come
+from the reference module, and the input pair takes the replica's share of
+I_total. The load is the plan's first cut of 16 kOhm and 1.125 pF, because
+the channel around the core is not built yet. The table below is the first
+cut as ``make`` predicted it on 2026-12-22.
 
-The run stops at the native input device. In the core its gate sits a few
-tens of millivolts below its source, and the tables start at VGS = 0 V, so
-the tool refuses the point rather than extrapolate. The native's table needs
-a range of negative gate voltages before the predictions and the trade can
-run, and until then ``make`` writes the netlist from the first cut and
-``make trade`` is left out of CI.
+.. list-table:: Predictions of the first cut
+   :header-rows: 1
+
+   * - Corner
+     - Ri (Ohm)
+     - Ro (kOhm)
+     - Gain at 4 fC (mV)
+     - ENC (e)
+     - Input pole (ns)
+   * - tt
+     - 759
+     - 135
+     - 1.91
+     - 7159
+     - 3.8
+   * - ss_cold
+     - 713
+     - 119
+     - 1.92
+     - 6324
+     - 3.6
+   * - ss_hot
+     - 1018
+     - 131
+     - 1.81
+     - 7228
+     - 5.2
+   * - ff_hot
+     - 762
+     - 143
+     - 1.92
+     - 7967
+     - 3.9
+   * - ff_cold
+     - 517
+     - 113
+     - 1.99
+     - 7147
+     - 2.6
+
+The input pole lies near the plan's 4 ns. ENC is 6300 to 8000 e, far above
+the specification's 5000 e, and it comes almost wholly from the six devices
+that carry bias current into the signal path, as the review found (R22). The
+bias network's noise is not yet in these figures, so the real ENC will be
+higher still.
+
+The trade scales the input pair and its replica for Ci/Cdet from 0.05 to 0.5,
+keeps the sizings that meet a gain of 1.6 mV and 90 % of the 5000 e limit at
+every corner, and takes the one of least area. Area is the footprint of the
+devices scaled by one routing factor, fitted to the drawn first cut of
+19606 um2. The pair runs in weak inversion, where its gate capacitance is
+small, so the first cut's Ci/Cdet is only about 0.01, and a ratio of 0.15 or
+more needs a native device so wide that its gate drops below -0.4 V at ff,
+off the tables. Those rows stand in the Pareto file with that reason. At 0.05
+and 0.1 ENC stays near 8000 e, so no ratio meets the targets and the first cut
+stays in use. Ci also leaves out the n-well of Mpi so far.
+
+.. image:: sizer_pareto.png
+   :width: 70%
+
+The large-signal check integrates the input node and branch a over time from
+the tables for the 17 charges of the INL definition. On the first cut it gave
+0.19 % at tt, 0.63 % at ss_cold and 0.90 % at ss_hot, where Mp3 runs out of
+headroom at 1.4 V for negative charges (R21). That is over the tool's 0.8 %
+bound, and the linearity bench of step 4 will show whether it holds. The
+smallest current left in Mn2 was 16.4 uA at ss_cold and ss_hot, above a
+quarter of I_bm.
 
 Writers
 -------
@@ -152,7 +213,9 @@ instances as the hand-drawn netlist that it replaced.
 Open points
 -----------
 
-The native device's table range, the large-signal check, the trade, the
-re-sized core, the predictions file that the ac, pulse and noise benches
-will compare with, and ``make bench-sizer`` with its figure are still to
-come. Each stands on the project's pending list.
+Meeting ENC needs the source degeneration and low-voltage mirror inputs of
+R22, which the topology does not have yet. The trade therefore has no point
+to choose, the core is not re-sized, the large-signal check is not yet a
+condition of the trade, and ``make bench-sizer`` is not written. A sizing run
+takes about 40 s, mostly in loading the tables, against the 10 s that the
+issue asks for. Each of these stands on the project's pending list.

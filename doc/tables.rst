@@ -35,7 +35,10 @@ temperature with ``set temp``.
      - 0.5, 0.7, 0.9
 
 Every device is swept at VSB of 0, 0.3, 0.6 and 0.9 V, at -40, 27 and 85 C,
-and over VGS and VDS from 0 to 1.6 V in 25 mV steps. The three banks walk
+over VGS from -0.4 V to 1.6 V and over VDS from 0 to 1.6 V, both in 25 mV
+steps. The native device conducts below VGS = 0 V, and in the core its gate
+sits a little below its source, so the VGS axis starts at -0.4 V for every
+device. The three banks walk
 their lengths side by side, because each analysis solves every bank. Noise
 runs first after each ``reset`` with only the drain noise terms saved, since
 a save list of operating-point values would hide the noise terms and looking
@@ -43,8 +46,8 @@ each of them up among all noise terms costs more than the analysis.
 
 ``make`` runs ``tables/sweep.tcl`` on all five corners, one ngspice thread
 each and up to five at a time, and writes one file per corner and device
-under ``build/tables``. A corner takes about 3.7 minutes on one core, in a
-run of ``tclsh tables/sweep.tcl --out /tmp/tfull tt`` on 2026-12-22.
+under ``build/tables``. In ``make tables`` on 2026-12-22 the five corners took
+24.6 minutes of processor time and 6.8 minutes with five at a time.
 
 Columns
 -------
@@ -189,13 +192,13 @@ gm/ID scripts do. The benchmark times nothing that a test judges.
      - Time
    * - one session for the corner
      - 1
-     - 5.8 s
+     - 6.6 s
    * - one launch per device, length and VSB
      - 26
-     - 90.0 s
+     - 94.5 s
 
-The single session was 15.5 times faster. The reduced grid has 100 mV steps,
-VSB of 0 and 0.6 V and 27 C only, so most of each separate launch is spent
+The single session was 14.4 times faster. The reduced grid has 100 mV steps,
+VGS from -0.4 V, VSB of 0 and 0.6 V and 27 C only, so most of each separate launch is spent
 loading the models.
 
 gm/ID curves

@@ -47,7 +47,7 @@ set commands [list \
     "set grid" \
     "plot '$data' index 0 using 1:2 with linespoints linewidth 2 title 'Ci/Cdet 0.05 to 0.5', \
           '' index 0 using 1:2:3 with labels offset 1.5,0.8 notitle, \
-          '' index 1 using 1:2 with points pointtype 7 pointsize 2 title \"nearest to the paper's 1/3\""]
+          '' index 1 using 1:2 with points pointtype 7 pointsize 2 title \"computed row nearest to the paper's 1/3\""]
 if {[catch {exec gnuplot << [join $commands \n]} message]} {
     puts stderr "plot: gnuplot failed: $message"
     exit 1

@@ -39,13 +39,13 @@ namespace eval size {
 # on the table's current.
 proc size::gate_for {table temp length vsb vds width current} {
     set scale [expr {$width / 5.0}]
-    set low 0.0
-    set high 1.6
+    set low [dict get $table bottom]
+    set high [dict get $table top]
     if {[lookup::value $table id_a $temp $length $vsb $high $vds] * $scale < $current} {
         error "[dict get $table path]: [format %.3g $current] A needs more than VGS $high V at VDS $vds V"
     }
     if {[lookup::value $table id_a $temp $length $vsb $low $vds] * $scale > $current} {
-        error "[dict get $table path]: [format %.3g $current] A needs VGS below 0 V at VSB $vsb V, outside the table"
+        error "[dict get $table path]: [format %.3g $current] A needs VGS below $low V at VSB $vsb V, outside the table"
     }
     for {set step 0} {$step < 40} {incr step} {
         set middle [expr {($low + $high) / 2}]
@@ -128,7 +128,10 @@ proc size::predict {sizing specification corner_name} {
     set capacitance [expr {[dict get $quantities cdet] + $ci}]
     set tau_in [equations::time_constant $ri $capacitance]
     set channel [chain::channel $load $tau_in [expr {$load * $output_f}] $capacitance [dict get $quantities tshape]]
-    set gain [expr {1e3 * [dict get $quantities qmip] * [chain::peak_per_charge $channel]}]
+    # the gain rows read the output itself, without the ENC weighting, which
+    # a triangle of 1 ps leaves out
+    set bare [chain::channel $load $tau_in [expr {$load * $output_f}] $capacitance 1e-12]
+    set gain [expr {1e3 * [dict get $quantities qmip] * [chain::peak_per_charge $bare]}]
     set series [equations::series_density_tables [dict get $ni sid] [dict get $pi sid] $gms_ni $gms_pi]
     set after 0.0
     foreach device {p1 n1 n2 p2 n3 p3} {

@@ -35,17 +35,18 @@ proc lookup::number_list {path key text} {
 }
 
 # Bias values of the VGS and VDS axes, rounded so that 3 * 0.2 reads 0.6.
-proc lookup::biases {path step top} {
-    if {$step <= 0 || $top <= 0} {
-        error "$path:1: step_v $step and top_v $top give no bias axis"
+# The VGS axis may start below zero, for the native device.
+proc lookup::biases {path step top {bottom 0}} {
+    if {$step <= 0 || $top <= 0 || $bottom > 0} {
+        error "$path:1: step_v $step, top_v $top and bottom_v $bottom give no bias axis"
     }
-    set count [expr {round($top / $step)}]
-    if {abs($count * $step - $top) > 1e-9} {
-        error "$path:1: top_v $top is no multiple of step_v $step"
+    set count [expr {round(($top - $bottom) / $step)}]
+    if {abs($count * $step - ($top - $bottom)) > 1e-9 || abs(round($bottom / $step) * $step - $bottom) > 1e-9} {
+        error "$path:1: top_v $top and bottom_v $bottom are no multiples of step_v $step"
     }
     set result {}
     for {set index 0} {$index <= $count} {incr index} {
-        lappend result [format %.12g [expr {$index * $step}]]
+        lappend result [format %.12g [expr {$bottom + $index * $step}]]
     }
     return $result
 }
@@ -89,14 +90,20 @@ proc lookup::first_line {path line kit corner device} {
     if {$width <= 0} {
         error "$path:1: width_um $width is not positive"
     }
+    set bottom 0
+    if {[dict exists $fields bottom_v]} {
+        set bottom [dict get $fields bottom_v]
+        if {![is_number $bottom]} {
+            error "$path:1: bottom_v '$bottom' is no number"
+        }
+    }
     set table [dict create path $path kit $kit corner $corner device $device width $width \
-        step [dict get $fields step_v] top [dict get $fields top_v]]
+        step [dict get $fields step_v] top [dict get $fields top_v] bottom $bottom]
     dict set table temperatures [number_list $path temperatures_c [dict get $fields temperatures_c]]
     dict set table lengths [number_list $path lengths_um [dict get $fields lengths_um]]
     dict set table vsbs [number_list $path vsb_v [dict get $fields vsb_v]]
-    set bias [biases $path [dict get $fields step_v] [dict get $fields top_v]]
-    dict set table vgs $bias
-    dict set table vds $bias
+    dict set table vgs [biases $path [dict get $fields step_v] [dict get $fields top_v] $bottom]
+    dict set table vds [biases $path [dict get $fields step_v] [dict get $fields top_v]]
 
     # axes must rise, or no bracket can be found
     foreach axis {temperatures lengths vsbs} {
@@ -150,8 +157,9 @@ proc lookup::load {path kit corner device} {
     set temperatures [dict get $table temperatures]
     set lengths [dict get $table lengths]
     set vsbs [dict get $table vsbs]
-    set bias [dict get $table vgs]
-    set expected [expr {[llength $temperatures] * [llength $lengths] * [llength $vsbs] * [llength $bias] ** 2}]
+    set gates [dict get $table vgs]
+    set drains [dict get $table vds]
+    set expected [expr {[llength $temperatures] * [llength $lengths] * [llength $vsbs] * [llength $gates] * [llength $drains]}]
     set rows [expr {[llength $lines] - 2}]
     if {$rows != $expected} {
         error "$path: $rows rows, the grid of the first line needs $expected"
@@ -171,8 +179,8 @@ proc lookup::load {path kit corner device} {
     foreach temperature $temperatures {
         foreach length $lengths {
             foreach vsb $vsbs {
-                foreach gate $bias {
-                    foreach drain $bias {
+                foreach gate $gates {
+                    foreach drain $drains {
                         incr line_number
                         set line [lindex $lines $line_number-1]
                         set fields [split $line \t]

@@ -15,9 +15,9 @@ namespace eval sweep {
         nfet_03v3_nvt {n {0.5 0.7 0.9}}
     }
     variable grids {
-        full    {step 0.025 top 1.6 vsb {0 0.3 0.6 0.9} temperatures {-40 27 85}}
-        reduced {step 0.1 top 1.6 vsb {0 0.6} temperatures {27}}
-        slice   {step 0.2 top 1.6 vsb {0 0.3} temperatures {27 85}}
+        full    {step 0.025 bottom -0.4 top 1.6 vsb {0 0.3 0.6 0.9} temperatures {-40 27 85}}
+        reduced {step 0.1 bottom -0.4 top 1.6 vsb {0 0.6} temperatures {27}}
+        slice   {step 0.2 bottom -0.4 top 1.6 vsb {0 0.3} temperatures {27 85}}
     }
     variable corners {tt ss ff sf fs}
 
@@ -26,11 +26,11 @@ namespace eval sweep {
     variable quantities {id gm gmbs gds cgg csg cdg vth cgso cgdo cgbo}
 }
 
-proc sweep::values {step top} {
+proc sweep::values {step top {bottom 0}} {
     set result {}
-    set count [expr {round($top / $step)}]
+    set count [expr {round(($top - $bottom) / $step)}]
     for {set index 0} {$index <= $count} {incr index} {
-        lappend result [format %.4g [expr {$index * $step}]]
+        lappend result [format %.4g [expr {$bottom + $index * $step}]]
     }
     return $result
 }
@@ -54,8 +54,10 @@ proc sweep::deck {corner grid device_list} {
     variable kit
     set step [dict get $grid step]
     set top [dict get $grid top]
+    set bottom [dict get $grid bottom]
     set drains [values $step $top]
     set count [llength $drains]
+    set gate_count [llength [values $step $top $bottom]]
     set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 
     set lines [list "* device tables, corner $corner, written by tables/sweep.tcl" \
@@ -112,8 +114,8 @@ proc sweep::deck {corner grid device_list} {
                 lappend lines "alter vb_$device dc = [expr {-$sign * $vsb}]"
             }
             foreach temperature [dict get $grid temperatures] {
-                lappend lines "set temp = $temperature" "let gate = 0" "while gate < $count" \
-                    "let bias = gate * $step" "alter vgate dc = \$&bias" \
+                lappend lines "set temp = $temperature" "let gate = 0" "while gate < $gate_count" \
+                    "let bias = $bottom + gate * $step" "alter vgate dc = \$&bias" \
                     "noise v(out) vin lin 1 $frequency $frequency 1" "setplot noise1" \
                     "wrdata noise.txt \$names" "destroy all" "let gate = gate + 1" "end"
             }
@@ -129,7 +131,7 @@ proc sweep::deck {corner grid device_list} {
                 lappend lines "alter vb_$device dc = [expr {-$sign * $vsb}]"
             }
             foreach temperature [dict get $grid temperatures] {
-                lappend lines "set temp = $temperature" "dc vgate 0 $top $step"
+                lappend lines "set temp = $temperature" "dc vgate $bottom $top $step"
                 foreach device $active {
                     lappend lines "wrdata dc_$device.txt \$probes_$device"
                 }
@@ -181,6 +183,8 @@ proc sweep::table {folder corner grid device output} {
     set top [dict get $grid top]
     set biases [values $step $top]
     set count [llength $biases]
+    set gates [values $step $top [dict get $grid bottom]]
+    set gate_count [llength $gates]
     set temperatures [dict get $grid temperatures]
     set vsbs [dict get $grid vsb]
 
@@ -189,7 +193,7 @@ proc sweep::table {folder corner grid device output} {
     set steps [tcl::mathfunc::max {*}[lmap {name entry} $devices {llength [lindex $entry 1]}]]
     set noise [numbers [file join $folder noise.txt] [expr {[llength $device_list] * $count + 1}]]
     set dc [numbers [file join $folder dc_$device.txt] [expr {[llength $quantities] * $count + 1}]]
-    set combinations [expr {[llength $vsbs] * [llength $temperatures] * $count}]
+    set combinations [expr {[llength $vsbs] * [llength $temperatures] * $gate_count}]
     set expected [expr {[llength $lengths] * $combinations}]
     if {[llength $noise] != $steps * $combinations || [llength $dc] != $expected} {
         error "$device at $corner: [llength $noise] noise rows and [llength $dc] dc rows,\
@@ -204,7 +208,7 @@ proc sweep::table {folder corner grid device output} {
         set length [lindex $lengths $position]
         foreach vsb $vsbs {
             foreach temperature $temperatures {
-                for {set g 0} {$g < $count} {incr g} {
+                for {set g 0} {$g < $gate_count} {incr g} {
                     if {$length ne ""} {
                         dict set block [list $temperature $length $vsb] noise $g \
                             [lrange [lindex $noise $noise_row] $offset [expr {$offset + $count - 1}]]
@@ -218,8 +222,8 @@ proc sweep::table {folder corner grid device output} {
         }
         foreach vsb $vsbs {
             foreach temperature $temperatures {
-                dict set block [list $temperature $length $vsb] dc [lrange $dc $dc_row [expr {$dc_row + $count - 1}]]
-                incr dc_row $count
+                dict set block [list $temperature $length $vsb] dc [lrange $dc $dc_row [expr {$dc_row + $gate_count - 1}]]
+                incr dc_row $gate_count
             }
         }
     }
@@ -227,7 +231,8 @@ proc sweep::table {folder corner grid device output} {
     file mkdir [file dirname $output]
     set channel [open $output.part w]
     puts $channel "# Generated by tables/sweep.tcl. kit=$kit corner=$corner device=$device width_um=$width\
-        temperatures_c=[join $temperatures ,] lengths_um=[join $lengths ,] vsb_v=[join $vsbs ,] step_v=$step top_v=$top"
+        temperatures_c=[join $temperatures ,] lengths_um=[join $lengths ,] vsb_v=[join $vsbs ,] step_v=$step\
+        bottom_v=[dict get $grid bottom] top_v=$top"
     puts $channel [join {temp_c l_um vsb_v vgs_v vds_v id_a gm_s gmbs_s gds_s cgg_f cgs_f cgd_f vth_v sid_a2_hz} \t]
     foreach temperature $temperatures {
         foreach length $lengths {
@@ -235,7 +240,7 @@ proc sweep::table {folder corner grid device output} {
                 set entry [dict get $block [list $temperature $length $vsb]]
                 set rows [dict get $entry dc]
                 set width_of_row [llength $quantities]
-                for {set g 0} {$g < $count} {incr g} {
+                for {set g 0} {$g < $gate_count} {incr g} {
                     set densities [dict get $entry noise $g]
                     set values [lrange [lindex $rows $g] 1 end]
                     for {set d 0} {$d < $count} {incr d} {
@@ -250,7 +255,7 @@ proc sweep::table {folder corner grid device output} {
                         } else {
                             set sid [format %.5g [expr {$density ** 2}]]
                         }
-                        puts $channel [join [list $temperature $length $vsb [lindex $biases $g] [lindex $biases $d] \
+                        puts $channel [join [list $temperature $length $vsb [lindex $gates $g] [lindex $biases $d] \
                             [format %.5g [expr {abs($id)}]] [format %.5g $gm] [format %.5g $gmbs] \
                             [format %.5g $gds] [format %.5g $cgg] [format %.5g $cgs] \
                             [format %.5g $cgd] [format %.5g [expr {abs($vth)}]] \

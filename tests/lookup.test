@@ -50,17 +50,18 @@ proc midway {table quantity axis low high {point {}}} {
 # loading
 test lookup-load-nfet {the nfet slice loads with every row} -body {
     list [llength [dict get $nfet column id_a]] [dict get $nfet lengths] [dict get $nfet width]
-} -result {1944 {0.15 0.25 0.35 0.5 1 2} 5}
+} -result {2376 {0.15 0.25 0.35 0.5 1 2} 5}
 
 test lookup-load-pfet {the pfet slice loads with every row} -body {
     list [llength [dict get $pfet column id_a]] [dict get $pfet lengths]
-} -result {1296 {0.35 0.5 1 2}}
+} -result {1584 {0.35 0.5 1 2}}
 
 test lookup-header {the header gives the grid of the first line} -body {
     set header [lookup::header $nfet]
     list [dict get $header corner] [dict get $header temperatures] [dict get $header vsbs] \
-        [dict get $header step] [dict get $header top] [llength [dict get $header vgs]]
-} -result {tt {27 85} {0 0.3} 0.2 1.6 9}
+        [dict get $header step] [dict get $header bottom] [dict get $header top] \
+        [llength [dict get $header vgs]] [llength [dict get $header vds]]
+} -result {tt {27 85} {0 0.3} 0.2 -0.4 1.6 11 9}
 
 test lookup-load-small {the small case table loads} -body {
     llength [dict get [good nfet_01v8_lvt] column sid_a2_hz]
@@ -127,7 +128,15 @@ test lookup-top-inside {a VGS just below the top is inside} -body {
 
 test lookup-top-past {a VGS just past the top is refused} -body {
     lookup::value $nfet id_a 27 0.5 0 1.601 0.8
-} -returnCodes error -match glob -result {*vgs coordinate 1.601 is outside 0 to 1.6}
+} -returnCodes error -match glob -result {*vgs coordinate 1.601 is outside -0.4 to 1.6}
+
+test lookup-bottom-inside {a VGS just above the bottom of the axis is inside} -body {
+    string is double -strict [lookup::value $nfet id_a 27 0.5 0 -0.399 0.8]
+} -result 1
+
+test lookup-bottom-past {a VGS just below the bottom of the axis is refused} -body {
+    lookup::value $nfet id_a 27 0.5 0 -0.401 0.8
+} -returnCodes error -match glob -result {*vgs coordinate -0.401 is outside -0.4 to 1.6}
 
 test lookup-vds-past {a VDS just past the top is refused} -body {
     lookup::value $nfet id_a 27 0.5 0 0.8 1.601

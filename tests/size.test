@@ -54,6 +54,6 @@ test size-gate-high {a current beyond VGS of 1.6 V is refused} -body {
     size::gate_for $size_slice 27 0.5 0 0.8 5 1
 } -returnCodes error -match glob -result {*needs more than VGS 1.6 V*}
 
-test size-gate-low {a current below that at VGS of 0 V is refused} -body {
+test size-gate-low {a current below that at the bottom of the VGS axis is refused} -body {
     size::gate_for $size_slice 27 0.5 0 0.8 5 1e-20
-} -returnCodes error -match glob -result {*needs VGS below 0 V*}
+} -returnCodes error -match glob -result {*needs VGS below -0.4 V*}

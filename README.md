@@ -20,7 +20,7 @@ set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables of all five corners (about 22 minutes of one core, spread over up to five), then checks and builds the default design's netlists and draws its layouts, all under `build/` |
+| `make` | builds the device tables of all five corners (about 25 minutes of one core, spread over up to five), then writes and checks the default design's netlists, predicts the core at the corners and draws its layouts, all under `build/` |
 | `make test` | runs the tcltest suite, which ends with a line `N passed, N failed` |
 
 `.ci/run` installs what is missing, runs both, and then runs
