@@ -141,35 +141,35 @@ cut as ``make`` predicted it on 2026-12-22.
      - ENC (e)
      - Input pole (ns)
    * - tt
-     - 759
-     - 135
-     - 1.91
-     - 7159
-     - 3.8
-   * - ss_cold
-     - 713
-     - 119
+     - 737
+     - 134
      - 1.92
-     - 6324
-     - 3.6
+     - 7163
+     - 3.7
+   * - ss_cold
+     - 675
+     - 119
+     - 1.94
+     - 6334
+     - 3.4
    * - ss_hot
-     - 1018
+     - 988
      - 131
-     - 1.81
-     - 7228
-     - 5.2
+     - 1.82
+     - 7218
+     - 5.0
    * - ff_hot
-     - 762
+     - 751
      - 143
      - 1.92
-     - 7967
-     - 3.9
+     - 7976
+     - 3.8
    * - ff_cold
-     - 517
-     - 113
-     - 1.99
-     - 7147
-     - 2.6
+     - 492
+     - 112
+     - 2.00
+     - 7152
+     - 2.5
 
 The input pole lies near the plan's 4 ns. ENC is 6300 to 8000 e, far above
 the specification's 5000 e, and it comes almost wholly from the six devices
@@ -217,5 +217,5 @@ Meeting ENC needs the source degeneration and low-voltage mirror inputs of
 R22, which the topology does not have yet. The trade therefore has no point
 to choose, the core is not re-sized, the large-signal check is not yet a
 condition of the trade, and ``make bench-sizer`` is not written. A sizing run
-takes about 40 s, mostly in loading the tables, against the 10 s that the
+takes about 35 s, mostly in loading the tables, against the 10 s that the
 issue asks for. Each of these stands on the project's pending list.

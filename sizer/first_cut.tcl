@@ -1,4 +1,4 @@
-# Written by hand as the FCICON first cut of the plan; the sizer's trade replaces it as the chosen point.
+# Written as the FCICON first cut of the plan's section First cut; the sizer's trade replaces it as the chosen point.
 # Widths and lengths in um. The fingers of a resistor are its segments, an even count.
 #      name  type               width  length  fingers  units
 device Mni   nfet_03v3_nvt      60     0.5     10       1

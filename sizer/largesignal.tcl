@@ -138,67 +138,25 @@ proc largesignal::span {device axis} {
     return [list [lindex $points 0] [lindex $points end]]
 }
 
-# Drain current of a device. ID is interpolated in its logarithm, because
-# between points of the 25 mV grid a straight line bends the exponential of
-# weak inversion into kinks of several percent, which the INL fit reads as
-# nonlinearity. Cells that touch VDS = 0 carry no current at one corner and
-# are interpolated in ID.
+# Drain current and gate voltage of a device of the sizing, from its table,
+# with the device's name on any refusal.
 proc largesignal::current {device vsb vgs vds} {
     set table [dict get $device table]
-    if {[catch {lookup::corners $table [dict get $device temperature] [dict get $device length] \
-            $vsb $vgs $vds} corners]} {
+    if {[catch {lookup::current $table [dict get $device temperature] [dict get $device length] \
+            $vsb $vgs $vds} value]} {
         error "[dict get $device name] at VSB [format %.4f $vsb] V, VGS [format %.4f $vgs] V,\
-            VDS [format %.4f $vds] V: $corners"
+            VDS [format %.4f $vds] V: $value"
     }
-    set column [dict get $table column id_a]
-    set sum 0.0
-    foreach corner $corners {
-        lassign $corner row weight
-        set value [lindex $column $row]
-        if {$value <= 0} {
-            return [expr {[lookup::sum $table id_a $corners] * [dict get $device scale]}]
-        }
-        set sum [expr {$sum + $weight * log($value)}]
-    }
-    return [expr {exp($sum) * [dict get $device scale]}]
+    return [expr {$value * [dict get $device scale]}]
 }
 
-# VGS at which a device carries a current, at a VDS or, for the word diode,
-# with its drain on its gate.
 proc largesignal::gate {device vsb vds wanted} {
-    variable bisections
-    lassign [span $device vgs] low high
-    set name [dict get $device name]
-
-    # a diode needs its VGS on the VDS axis as well
-    if {$vds eq "diode"} {
-        lassign [span $device vds] drain_low drain_high
-        set low [expr {max($low, $drain_low)}]
-        set high [expr {min($high, $drain_high)}]
+    set table [dict get $device table]
+    if {[catch {lookup::vgs_at_current $table [dict get $device temperature] [dict get $device length] \
+            $vsb $vds [expr {$wanted / [dict get $device scale]}]} value]} {
+        error "[dict get $device name]: $value"
     }
-    set drain [expr {$vds eq "diode" ? $low : $vds}]
-    set bottom [current $device $vsb $low $drain]
-    if {$bottom > $wanted} {
-        error "$name carries [format %.3g [expr {$bottom * 1e6}]] uA at VGS $low V, the bottom of\
-            its table, more than the [format %.3g [expr {$wanted * 1e6}]] uA wanted at VSB\
-            [format %.3f $vsb] V, so its gate would sit below the table"
-    }
-    set drain [expr {$vds eq "diode" ? $high : $vds}]
-    set top [current $device $vsb $high $drain]
-    if {$top < $wanted} {
-        error "$name carries only [format %.3g [expr {$top * 1e6}]] uA at VGS $high V, the top of its\
-            table, less than the [format %.3g [expr {$wanted * 1e6}]] uA wanted"
-    }
-    for {set step 0} {$step < $bisections} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        set drain [expr {$vds eq "diode" ? $middle : $vds}]
-        if {[current $device $vsb $middle $drain] > $wanted} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
+    return $value
 }
 
 # The tightest of several bounds {value reason ...}.

@@ -346,45 +346,14 @@ proc reference::resistance {name {length {}}} {
     return $value
 }
 
-# Drain current of a device of total width W from a table of single 5 um
-# fingers, with the source on its rail. ID is interpolated in log along VGS,
-# because a slice's 0.2 V steps span moderate inversion, where a straight
-# line between grid points puts Mr1's current 13 % low.
+# Drain current and gate voltage of a device of some width from the table of
+# one 5 um finger, at VSB = 0.
 proc reference::drain_current {table temp length vgs vds width} {
-    set gates [dict get $table vgs]
-    lassign [lookup::bracket $table vgs $vgs] index fraction
-    set low [lookup::value $table id_a $temp $length 0 [lindex $gates $index] $vds]
-    set current $low
-    if {$fraction > 0} {
-        set high [lookup::value $table id_a $temp $length 0 [lindex $gates $index+1] $vds]
-        if {$low > 0 && $high > 0} {
-            set current [expr {exp(log($low) + $fraction * (log($high) - log($low)))}]
-        } else {
-            set current [expr {$low + $fraction * ($high - $low)}]
-        }
-    }
-    return [expr {$current * $width / [dict get $table width]}]
+    return [expr {[lookup::current $table $temp $length 0 $vgs $vds] * $width / [dict get $table width]}]
 }
 
-# VGS at which a device carries a current, with its drain at vds or, for
-# the word diode, on its gate.
 proc reference::gate_voltage {table temp length width current vds} {
-    set low 0.0
-    set high [lindex [dict get $table vgs] end]
-    set top [drain_current $table $temp $length $high [expr {$vds eq "diode" ? $high : $vds}] $width]
-    if {$top < $current} {
-        error "[dict get $table path]: L $length W $width reaches only $top A at VGS $high, not $current A"
-    }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        set drain [expr {$vds eq "diode" ? $middle : $vds}]
-        if {[drain_current $table $temp $length $middle $drain $width] > $current} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [expr {($low + $high) / 2}]
+    return [lookup::vgs_at_current $table $temp $length 0 $vds [expr {$current * [dict get $table width] / $width}]]
 }
 
 # The loop I = VGS_Mr1(I) / Rr, with Rr as simulated or as given. We take

@@ -35,27 +35,9 @@ namespace eval size {
     variable paper_ratio [expr {1.0 / 3}]
 }
 
-# Gate voltage at a drain current for a device of total width, by bisection
-# on the table's current.
+# Gate voltage at a drain current for a device of total width
 proc size::gate_for {table temp length vsb vds width current} {
-    set scale [expr {$width / 5.0}]
-    set low [dict get $table bottom]
-    set high [dict get $table top]
-    if {[lookup::value $table id_a $temp $length $vsb $high $vds] * $scale < $current} {
-        error "[dict get $table path]: [format %.3g $current] A needs more than VGS $high V at VDS $vds V"
-    }
-    if {[lookup::value $table id_a $temp $length $vsb $low $vds] * $scale > $current} {
-        error "[dict get $table path]: [format %.3g $current] A needs VGS below $low V at VSB $vsb V, outside the table"
-    }
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lookup::value $table id_a $temp $length $vsb $middle $vds] * $scale < $current} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2}]
+    return [lookup::vgs_at_current $table $temp $length $vsb $vds [expr {$current * [dict get $table width] / $width}]]
 }
 
 # Small-signal values of a device at a current: gm, gmbs, gds, cgs and the

@@ -1,4 +1,4 @@
-# Written by hand from the test conditions and corners of the plan's section Specification.
+# Written from the test conditions and corners of the plan's section Specification.
 # Each quantity carries its unit. Corners give process, temperature and supply.
 quantity cdet   5 pF
 quantity cload  0.5 pF

@@ -389,3 +389,52 @@ proc lookup::at_gmid {table quantity temp l vsb gmid vds} {
     set vgs [vgs_at_gmid $table $temp $l $vsb $gmid $vds]
     return [value $table $quantity $temp $l $vsb $vgs $vds]
 }
+
+# Drain current in A for the table's width. Between grid points ID is
+# interpolated in its logarithm, because a straight line between points of
+# an exponential puts kinks of several percent into weak inversion. Where a
+# corner carries no current the plain interpolation is used.
+proc lookup::current {table temp l vsb vgs vds} {
+    set corners [corners $table $temp $l $vsb $vgs $vds]
+    set column [dict get $table column id_a]
+    set sum 0.0
+    foreach corner $corners {
+        lassign $corner row weight
+        set value [lindex $column $row]
+        if {$value <= 0} {
+            return [sum $table id_a $corners]
+        }
+        set sum [expr {$sum + $weight * log($value)}]
+    }
+    return [expr {exp($sum)}]
+}
+
+# VGS at which the table's device carries a current at a VDS, or with its
+# drain on its gate for the word diode. A current outside what the VGS axis
+# reaches is refused at either end.
+proc lookup::vgs_at_current {table temp l vsb vds wanted} {
+    set low [lindex [dict get $table vgs] 0]
+    set high [lindex [dict get $table vgs] end]
+    if {$vds eq "diode"} {
+        set low [expr {max($low, [lindex [dict get $table vds] 0])}]
+        set high [expr {min($high, [lindex [dict get $table vds] end])}]
+    }
+    set path [dict get $table path]
+    set bottom [current $table $temp $l $vsb $low [expr {$vds eq "diode" ? $low : $vds}]]
+    if {$bottom > $wanted} {
+        error "$path: [format %.3g $wanted] A needs VGS below $low V at VSB $vsb V, outside the table"
+    }
+    set top [current $table $temp $l $vsb $high [expr {$vds eq "diode" ? $high : $vds}]]
+    if {$top < $wanted} {
+        error "$path: [format %.3g $wanted] A needs more than VGS $high V at VSB $vsb V, outside the table"
+    }
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[current $table $temp $l $vsb $middle [expr {$vds eq "diode" ? $middle : $vds}]] > $wanted} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}

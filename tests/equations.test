@@ -59,7 +59,7 @@ test equations-enc-time {doubled t_m lowers ENC by sqrt(2)} -body {
         / [equations_enc $equations_density 1e-12 25e-9]}] [expr {sqrt(0.5)}] 0.01
 } -result ok
 
-test equations-enc-parallel {equation 9 by hand} -body {
+test equations-enc-parallel {equation 9 against its formula} -body {
     equations_near [equations::enc_parallel_c2 1e-24 25e-9] [expr {1e-24 * 25e-9 / 3}] 1e-12
 } -result ok
 
@@ -105,7 +105,7 @@ test equations-gain-loaded {R_L in parallel with Ro} -body {
 } -result 4000
 
 # equation 6
-test equations-series-density {equation 6 by hand} -body {
+test equations-series-density {equation 6 against its formula} -body {
     equations_near [equations::series_density 300 1.5 1e-3 2e-3] \
         [expr {8 * $equations_kt * 1.5 / (3 * 3e-3)}] 1e-12
 } -result ok

@@ -231,4 +231,4 @@ test largesignal-output-window {an output driven past its curves stops the check
 
 test largesignal-first-cut-tt {the first cut at tt is refused, its input node beyond the slice} -body {
     largesignal::check [first_cut_tt]
-} -returnCodes error -match glob -result {corner tt: Mni at VSB 0.754*outside 0 to 0.3}
+} -returnCodes error -match glob -result {corner tt: Mni: *vsbs coordinate 0.754 is outside 0 to 0.3}

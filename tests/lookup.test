@@ -253,3 +253,32 @@ test lookup-gmid-high {a gm/ID above weak inversion is refused} -body {
 test lookup-gmid-low {a gm/ID below that of the top VGS is refused} -body {
     lookup::at_gmid $nfet id_w 27 0.5 0 1 0.8
 } -returnCodes error -match glob -result {*gm/ID 1 is outside the reachable*}
+
+# drain current and gate voltage at a current
+test lookup-current-grid {the current at a grid point is the table's own} -body {
+    set own [lookup::value $nfet id_a 27 0.5 0 0.8 0.8]
+    expr {abs([lookup::current $nfet 27 0.5 0 0.8 0.8] - $own) < 1e-12 * $own}
+} -result 1
+
+test lookup-current-between {between two grid points the current lies between them} -body {
+    set low [lookup::current $nfet 27 0.5 0 0.6 0.8]
+    set high [lookup::current $nfet 27 0.5 0 0.8 0.8]
+    set middle [lookup::current $nfet 27 0.5 0 0.7 0.8]
+    expr {$low < $middle && $middle < $high}
+} -result 1
+
+test lookup-vgs-round-trip {the gate voltage of a grid point's current is that point} -body {
+    format %.4f [lookup::vgs_at_current $nfet 27 0.5 0 0.8 [lookup::value $nfet id_a 27 0.5 0 1.0 0.8]]
+} -result 1.0000
+
+test lookup-vgs-diode {a diode's gate voltage has its drain on its gate} -body {
+    format %.4f [lookup::vgs_at_current $nfet 27 0.5 0 diode [lookup::value $nfet id_a 27 0.5 0 0.6 0.6]]
+} -result 0.6000
+
+test lookup-vgs-too-much {a current beyond the top of the VGS axis is refused} -body {
+    lookup::vgs_at_current $nfet 27 0.5 0 0.8 1.0
+} -returnCodes error -match glob -result {*needs more than VGS 1.6 V*}
+
+test lookup-vgs-too-little {a current below the bottom of the VGS axis is refused} -body {
+    lookup::vgs_at_current $nfet 27 0.5 0 0.8 1e-25
+} -returnCodes error -match glob -result {*needs VGS below -0.4 V*}

@@ -1,4 +1,4 @@
-# Written by hand for tests/largesignal.test: the first cut's output mirrors
+# Written for tests/largesignal.test: the first cut's output mirrors
 # with a small input pair whose operating point fits the slice tables.
 #      name  type               width  length  fingers  units
 device Mni   nfet_03v3_nvt      1      0.5     1        1

@@ -1,4 +1,4 @@
-# Written by hand as a test case: a garbled value.
+# Written as a test case: a garbled value.
 quantity cdet   five pF
 quantity cload  0.5 pF
 quantity qmip   4 fC

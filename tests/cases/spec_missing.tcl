@@ -1,4 +1,4 @@
-# Written by hand as a test case: tshape missing.
+# Written as a test case: tshape missing.
 quantity cdet   5 pF
 quantity cload  0.5 pF
 quantity qmip   4 fC

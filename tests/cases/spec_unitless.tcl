@@ -1,4 +1,4 @@
-# Written by hand as a test case: a number without its unit.
+# Written as a test case: a number without its unit.
 quantity cdet   5
 quantity cload  0.5 pF
 quantity qmip   4 fC

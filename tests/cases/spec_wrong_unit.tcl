@@ -1,4 +1,4 @@
-# Written by hand as a test case: a time where a capacitance belongs.
+# Written as a test case: a time where a capacitance belongs.
 quantity cdet   5 ns
 quantity cload  0.5 pF
 quantity qmip   4 fC
