@@ -40,7 +40,7 @@ SIZING := sizer/first_cut.tcl
 
 sizing: build/sizing/fcicon.spice
 
-build/sizing/fcicon.spice build/sizing/fcicon_params.tcl &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl
+build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/core_op.sp &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl benches/core_op.template.sp
 	$(TCLSH) sizer/write.tcl $(SIZING) build/sizing
 
 # Predictions of the sizing in use and the Ci/Cdet trade
@@ -54,6 +54,7 @@ doc/sizer_pareto.png: build/sizing/pareto.tsv sizer/plot.tcl
 
 update-design: build/sizing/fcicon.spice
 	cp build/sizing/fcicon.spice build/sizing/fcicon_params.tcl design/
+	cp build/sizing/core_op.sp benches/
 
 # Netlists
 netlists: $(NETLISTS:%=build/netlists/%.spice)

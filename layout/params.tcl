@@ -7,7 +7,7 @@ namespace eval params {
     variable here [file dirname [file normalize [info script]]]
 
     # the passives that the layouts draw
-    variable passives {res_xhigh_po_0p35 cap_mim_m3_1}
+    variable passives {res_xhigh_po_0p35 res_high_po_0p35 cap_mim_m3_1}
 
     # limits in um beyond the length windows of devrules
     variable minimum_width 0.42
@@ -50,7 +50,7 @@ proc params::size_faults {type width length} {
         if {$width < $minimum_width - $tolerance} {
             lappend faults "$type width $width um is below $minimum_width um"
         }
-    } elseif {$type eq "res_xhigh_po_0p35"} {
+    } elseif {$type in {res_xhigh_po_0p35 res_high_po_0p35}} {
         if {abs($width - $resistor_width) > $tolerance} {
             lappend faults "$type width $width um is not $resistor_width um"
         }

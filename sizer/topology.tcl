@@ -2,6 +2,10 @@
 # comments with an empty net list, then devices and unit arrays by their
 # parameter-file entry and nets in the kit's terminal order. Sizes come from
 # the sizing, never from here.
+#
+# A degenerated entry is a unit array whose every unit has its own source
+# resistor. Its third net is the rail that the resistors reach, and the
+# resistor's entry in the sizing is the device's name with R for M.
 
 namespace eval topology {}
 
@@ -9,20 +13,28 @@ set topology::fcicon {
     comment {input pair, common gate} {}
     device Mni {a vgn in vss}
     device Mpi {b vgp in in}
-    comment {current sources, 14 units each} {}
-    units Mp1 {a p1_gate vdd vdd}
-    units Mn1 {b n1_gate vss vss}
+    comment {current sources, each unit with its own source resistor} {}
+    degenerated Mp1 {a p1_gate vdd vdd}
+    degenerated Mn1 {b n1_gate vss vss}
     comment {folded cascodes} {}
     device Mpc {n2 pc_gate a vdd}
     device Mnc {p2 nc_gate b vss}
-    comment {nmos mirror, branch a 4 units, branch b 1 unit} {}
-    units Mn2 {n2 n2 vss vss}
-    units Mn3 {outa n2 vss vss}
-    device Mn4 {outb n2 vss vss}
-    comment {pmos mirror, branch a 4 units, branch b 1 unit} {}
-    units Mp2 {p2 p2 vdd vdd}
-    units Mp3 {outa p2 vdd vdd}
-    device Mp4 {outb p2 vdd vdd}
+    comment {nmos mirror, branch a 8 units, branch b 2 units} {}
+    degenerated Mn2 {n2 n2_gate vss vss}
+    degenerated Mn3 {outa n2_gate vss vss}
+    degenerated Mn4 {outb n2_gate vss vss}
+    comment {low-voltage input of the nmos mirror} {}
+    comment {Mln holds n2 one Vgs below the gate of Mnc and hands Mb17's current} {}
+    comment {to the mirror gate, so n2 no longer needs a Vgs plus the degeneration.} {}
+    device Mln {n2_gate nc_gate n2 vss}
+    degenerated Mb17 {n2_gate p1_gate vdd vdd}
+    comment {pmos mirror, branch a 8 units, branch b 2 units} {}
+    degenerated Mp2 {p2 p2_gate vdd vdd}
+    degenerated Mp3 {outa p2_gate vdd vdd}
+    degenerated Mp4 {outb p2_gate vdd vdd}
+    comment {low-voltage input of the pmos mirror} {}
+    device Mlp {p2_gate pc_gate p2 vdd}
+    degenerated Mb18 {p2_gate n1_gate vss vss}
     comment {threshold-referenced reference} {}
     comment {Mr1's Vgs across Rr sets the current; the native Mr2 closes the loop.} {}
     device Mr1 {ref_drain ref_gate vss vss}
@@ -41,10 +53,10 @@ set topology::fcicon {
     device Ms3 {ref_pgate start vss vss}
     comment {bias lines} {}
     device Mb1 {nbias ref_pgate vdd vdd}
-    device Mb2 {nbias nbias vss vss}
-    device Mb3 {pbias nbias vss vss}
-    device Mb4 {pbias pbias vdd vdd}
-    comment {gate filters of Mp1 and Mn1} {}
+    degenerated Mb2 {nbias nbias vss vss}
+    degenerated Mb3 {pbias nbias vss vss}
+    degenerated Mb4 {pbias pbias vdd vdd}
+    comment {gate filters of the current sources} {}
     device Rf1 {nbias n1_gate vss}
     device Cf1 {vss n1_gate vss vss}
     device Rf2 {pbias p1_gate vss}
@@ -52,8 +64,8 @@ set topology::fcicon {
     comment {replica of the input pair at one fifth} {}
     device Mrn {rep_drain gn_drive mid vss}
     device Mrp {gp_drive gp_drive mid mid}
-    device Mb5 {rep_drain pbias vdd vdd}
-    device Mb6 {gp_drive nbias vss vss}
+    degenerated Mb5 {rep_drain pbias vdd vdd}
+    degenerated Mb6 {gp_drive nbias vss vss}
     comment {native gate loop} {}
     comment {The divider drives Mrn's gate from its drain, so Mrn takes the unit current} {}
     comment {with its drain near node a; the divider's own 0.7 uA comes off that current.} {}
@@ -61,8 +73,8 @@ set topology::fcicon {
     device Rs2 {gn_drive vss vss}
     comment {middle node follower} {}
     device Mf {vdd mid_set mid vss}
-    device Mb7 {mid nbias vss vss}
-    device Mb8 {mid_set pbias vdd vdd}
+    degenerated Mb7 {mid nbias vss vss}
+    degenerated Mb8 {mid_set pbias vdd vdd}
     device Md {mid_set mid_set set_low vss}
     device Rd {set_low vss vss}
     comment {replica gate filters} {}
@@ -70,16 +82,16 @@ set topology::fcicon {
     device Cf3 {vgn vss}
     device Rf4 {gp_drive vgp vss}
     device Cf4 {vgp vss}
-    comment {gate of Mpc, node a one resistor drop above an Mn2 unit} {}
-    units Mb9 {pc_set pbias vdd vdd}
-    device Ra {pc_set pc_diode vss}
-    device Mb10 {pc_diode pc_diode vss vss}
-    device Mb11 {pc_gate pc_gate pc_set vdd}
-    device Mb12 {pc_gate nbias vss vss}
-    comment {gate of Mnc, node b one resistor drop below an Mp2 unit} {}
-    device Mb13 {nc_diode nc_diode vdd vdd}
-    device Rb {nc_diode nc_set vss}
-    units Mb14 {nc_set nbias vss vss}
-    device Mb15 {nc_gate nc_gate nc_set vss}
-    device Mb16 {nc_gate pbias vdd vdd}
+    comment {gate of Mpc and Mlp, node a one resistor drop below the sources' degeneration} {}
+    degenerated Mb9 {pc_diode pc_diode vdd vdd}
+    device Ra {pc_diode pc_gate vss}
+    degenerated Mb12 {pc_gate n1_gate vss vss}
+    comment {gate of Mnc and Mln, node b one resistor drop above the sinks' degeneration} {}
+    degenerated Mb14 {nc_diode nc_diode vss vss}
+    device Rb {nc_gate nc_diode vss}
+    degenerated Mb16 {nc_gate p1_gate vdd vdd}
+    comment {cascode gate bypass} {}
+    comment {Noise on these gates reaches the signal through the capacitance of nodes a and b.} {}
+    device Cpc {vdd pc_gate vdd vdd}
+    device Cnc {vss nc_gate vss vss}
 }
