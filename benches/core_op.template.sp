@@ -3,7 +3,8 @@ FCICON core operating point with bench load and ideal leakage loop
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.92
+* vref at 0.85 V, where the source resistors of Mp3 leave it room at 1.4 V (R22)
+Vref vref 0 0.85
 
 * core
 Xcore in outa outb vdd vss fcicon
@@ -20,7 +21,7 @@ Bloop 0 in I=20u*tanh(100*(v(outb)-v(vref)))
 * The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
 * solver can reach that false solution on a node fed only through one.
 .nodeset v(xcore.vgn)=0.6 v(xcore.vgp)=0.4 v(xcore.n1_gate)=0.9 v(xcore.p1_gate)=0.6
-.nodeset v(in)=0.75 v(xcore.a)=1.1 v(xcore.b)=0.38 v(xcore.n2)=0.43 v(xcore.p2)=1.0 v(outa)=0.92 v(outb)=0.92
+.nodeset v(in)=0.75 v(xcore.a)=1.1 v(xcore.b)=0.38 v(xcore.n2)=0.43 v(xcore.p2)=1.0 v(outa)=0.85 v(outb)=0.85
 
 * copies of the probed devices
 * The extracted core splits and renumbers its devices, so we read currents and margins

@@ -19,7 +19,7 @@ set topology::fcicon {
     comment {folded cascodes} {}
     device Mpc {n2 pc_gate a vdd}
     device Mnc {p2 nc_gate b vss}
-    comment {nmos mirror, branch a 8 units, branch b 2 units} {}
+    comment {nmos mirror, branch a 4 units, branch b 1 unit} {}
     degenerated Mn2 {n2 n2_gate vss vss}
     degenerated Mn3 {outa n2_gate vss vss}
     degenerated Mn4 {outb n2_gate vss vss}
@@ -28,7 +28,7 @@ set topology::fcicon {
     comment {to the mirror gate, so n2 no longer needs a Vgs plus the degeneration.} {}
     device Mln {n2_gate nc_gate n2 vss}
     degenerated Mb17 {n2_gate p1_gate vdd vdd}
-    comment {pmos mirror, branch a 8 units, branch b 2 units} {}
+    comment {pmos mirror, branch a 4 units, branch b 1 unit} {}
     degenerated Mp2 {p2 p2_gate vdd vdd}
     degenerated Mp3 {outa p2_gate vdd vdd}
     degenerated Mp4 {outb p2_gate vdd vdd}
@@ -49,9 +49,9 @@ set topology::fcicon {
     comment {The long pair Ms1a and Ms1b pulls start high until the reference runs and Ms2 wins.} {}
     device Ms1a {start vss start_mid vdd}
     device Ms1b {start_mid vss vdd vdd}
-    device Ms2 {start nbias vss vss}
+    device Ms2 {start nplain vss vss}
     device Ms3 {ref_pgate start vss vss}
-    comment {bias lines} {}
+    comment {degenerated bias lines of the current sources} {}
     device Mb1 {nbias ref_pgate vdd vdd}
     degenerated Mb2 {nbias nbias vss vss}
     degenerated Mb3 {pbias nbias vss vss}
@@ -61,20 +61,26 @@ set topology::fcicon {
     device Cf1 {vss n1_gate vss vss}
     device Rf2 {pbias p1_gate vss}
     device Cf2 {vdd p1_gate vdd vdd}
-    comment {replica of the input pair at one fifth} {}
+    comment {plain bias lines of the replica and the start-up} {}
+    comment {Their noise is filtered before it reaches the pair's gates, so they need no} {}
+    comment {source resistors, which would cost the replica's sinks their compliance.} {}
+    device Mb10 {nplain ref_pgate vdd vdd}
+    device Mb11 {nplain nplain vss vss}
+    device Mb13 {pplain nplain vss vss}
+    device Mb15 {pplain pplain vdd vdd}
+    comment {replica of the input pair} {}
+    comment {Mrk holds the native's drain at the level of node a, as Mpc does for Mni,} {}
+    comment {so that the replica and the pair see the same drain voltage at every corner.} {}
     device Mrn {rep_drain gn_drive mid vss}
     device Mrp {gp_drive gp_drive mid mid}
-    degenerated Mb5 {rep_drain pbias vdd vdd}
-    degenerated Mb6 {gp_drive nbias vss vss}
-    comment {native gate loop} {}
-    comment {The divider drives Mrn's gate from its drain, so Mrn takes the unit current} {}
-    comment {with its drain near node a; the divider's own 0.7 uA comes off that current.} {}
-    device Rs1 {rep_drain gn_drive vss}
-    device Rs2 {gn_drive vss vss}
+    units Mb5 {rep_drain pplain vdd vdd}
+    device Mrk {gn_drive pc_gate rep_drain vdd}
+    device Mb19 {gn_drive nplain vss vss}
+    device Mb6 {gp_drive nplain vss vss}
     comment {middle node follower} {}
     device Mf {vdd mid_set mid vss}
-    degenerated Mb7 {mid nbias vss vss}
-    degenerated Mb8 {mid_set pbias vdd vdd}
+    device Mb7 {mid nplain vss vss}
+    device Mb8 {mid_set pplain vdd vdd}
     device Md {mid_set mid_set set_low vss}
     device Rd {set_low vss vss}
     comment {replica gate filters} {}

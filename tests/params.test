@@ -8,7 +8,7 @@ proc case {name} {
 test params-design {the core's parameter file gives 78 entries} -body {
     set devices [params::read [file join $::root design fcicon_params.tcl]]
     list [dict size $devices] [dict get $devices Mp1 units]
-} -result {78 14}
+} -result {78 7}
 
 # one step past each length limit
 test params-pfet-short {pfet length of 0.34 um is refused} -body {

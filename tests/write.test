@@ -15,12 +15,12 @@ test write-round-trip {the written files read back as the sizing and agree with 
     set instances [params::netlist [file join $write_folder fcicon.spice] fcicon]
     params::check $instances $parameters
     list [expr {$parameters eq $sizing}] [dict size $instances]
-} -result {1 190}
+} -result {1 127}
 
 test write-netlist-rules {the written netlist keeps the device rules} -body {
     source [file join $::root sizer devrules.tcl]
     devrules::check [file join $write_folder fcicon.spice]
-} -result 190
+} -result 127
 
 # refusals
 test write-missing-entry {a sizing without an entry of the topology is refused} -body {
@@ -50,8 +50,8 @@ test write-unit-count {a unit array follows its count, each unit with its source
 
 test write-degenerated-single {a single degenerated unit has no suffix} -body {
     set netlist [write::netlist [params::read [file join $::root sizer first_cut.tcl]] test]
-    list [regexp -line -- {^XMb5 rep_drain pbias mb5_source vdd } $netlist] \
-        [regexp -line -- {^XRb5 mb5_source vdd vss } $netlist]
+    list [regexp -line -- {^XMb4 pbias pbias mb4_source vdd } $netlist] \
+        [regexp -line -- {^XRb4 mb4_source vdd vss } $netlist]
 } -result {1 1}
 
 test write-resistor-missing {a degenerated device without its resistor is refused} -body {
@@ -63,14 +63,14 @@ test write-resistor-units {a source resistor with other units than its device is
     set sizing [params::read [file join $::root sizer first_cut.tcl]]
     dict set sizing Rn2 units 7
     write::netlist $sizing test
-} -returnCodes error -match glob -result {*Rn2 has 7 units but Mn2 has 8*}
+} -returnCodes error -match glob -result {*Rn2 has 7 units but Mn2 has 4*}
 
 test write-bench-copies {the bench's copies follow the sizing} -body {
     set sizing [params::read [file join $::root sizer first_cut.tcl]]
     dict set sizing Mni width 30
     set bench [write::bench $sizing [file join $::root benches core_op.template.sp]]
     list [regexp -line -- {^XMni_copy copy_a copy_vgn copy_in copy_vss \S+ W=30 } $bench] \
-        [regexp -- {\*14e6} $bench] [regexp -- {@} [regsub -all {@m\.} $bench {}]]
+        [regexp -- {\*7e6} $bench] [regexp -- {@} [regsub -all {@m\.} $bench {}]]
 } -result {1 1 0}
 
 test write-bench-unknown-field {a template field the writer does not know is refused} -body {
