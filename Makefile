@@ -12,7 +12,7 @@ PLOTS := $(TABLE_DEVICES:%=doc/tables_%.png)
 .PHONY: all tables sizing trade update-design netlists layout test spec signoff clean bench-tables plots
 .DELETE_ON_ERROR:
 
-all: tables sizing trade netlists layout
+all: tables trade sizing netlists layout
 
 # Device tables, all corners in one run, and the Pelgrom fit
 tables: build/tables/done build/tables/pelgrom.tsv
@@ -36,7 +36,7 @@ doc/tables_%.png: build/tables/done tables/plot.tcl tables/lookup.tcl
 
 # Netlist and parameter file from the sizing; design/ holds the committed
 # copies, which signoff's rebuilt check holds equal to these
-SIZING := sizer/first_cut.tcl
+SIZING := build/sizing/chosen.tcl
 
 sizing: build/sizing/fcicon.spice
 
@@ -46,8 +46,10 @@ build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/core_op.sp
 # Predictions of the sizing in use and the Ci/Cdet trade
 trade: build/sizing/pareto.tsv doc/sizer_pareto.png
 
-build/sizing/pareto.tsv build/sizing/predictions.tsv &: build/tables/done $(SIZING) sizer/size.tcl sizer/spec.tcl sizer/specification.tcl sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl
-	$(TCLSH) sizer/size.tcl --sizing $(SIZING) --out build/sizing | tee build/sizing/report.txt
+build/sizing/pareto.tsv build/sizing/predictions.tsv build/sizing/chosen.tcl &: build/tables/done sizer/first_cut.tcl sizer/size.tcl sizer/operating.tcl sizer/spec.tcl sizer/specification.tcl sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl
+	@mkdir -p build/sizing
+	$(TCLSH) sizer/size.tcl --sizing sizer/first_cut.tcl --out build/sizing > build/sizing/report.txt; \
+	status=$$?; cat build/sizing/report.txt; exit $$status
 
 doc/sizer_pareto.png: build/sizing/pareto.tsv sizer/plot.tcl
 	$(TCLSH) sizer/plot.tcl $< $@

@@ -230,6 +230,10 @@ proc chain::power_gain {channel path frequency_hz {averaged 0}} {
     switch -- $path {
         input { return [expr {$gain * $input_pole}] }
         after { return $gain }
+        bias {
+            set corner [field $channel bias_corner_hz]
+            return [expr {$gain / (1.0 + ($frequency_hz / $corner) ** 2)}]
+        }
         series {
             set admittance [expr {$omega * [dict get $channel capacitance_f]}]
             return [expr {$gain * $input_pole * $admittance * $admittance}]
@@ -293,6 +297,9 @@ proc chain::integral {channel path per_decade lobes} {
     set corners [list $first_zero \
         [expr {1.0 / (2.0 * acos(-1) * [dict get $channel tau_in_s])}] \
         [expr {1.0 / (2.0 * acos(-1) * [dict get $channel tau_out_s])}]]
+    if {$path eq "bias"} {
+        lappend corners [field $channel bias_corner_hz]
+    }
     set bottom [expr {1e-3 * [tcl::mathfunc::min {*}$corners]}]
     set last_lobe [expr {$lobes * $first_zero}]
     set top [expr {1e4 * [tcl::mathfunc::max $last_lobe {*}[lrange $corners 1 end]]}]
@@ -328,7 +335,7 @@ proc chain::integral {channel path per_decade lobes} {
 proc chain::noise_gain {channel path} {
     variable paths
     variable integral_tolerance
-    if {![dict exists $paths $path]} {
+    if {![dict exists $paths $path] && $path ne "bias"} {
         error "unknown noise path '$path' (known: [dict keys $paths])"
     }
     foreach key {load_ohm tau_in_s tau_out_s capacitance_f shaping_s} {
@@ -386,4 +393,13 @@ proc chain::enc {channel densities {pulse {}}} {
     }
     dict set result total [expr {sqrt($total)}]
     return $result
+}
+
+# ENC in electrons of a bias line's gate noise, a current density at node A
+# or B behind the line's RC filter.
+proc chain::bias_enc {channel density corner_hz {pulse {}}} {
+    equations::non_negative density $density
+    dict set channel bias_corner_hz [equations::positive corner_hz $corner_hz]
+    set peak_per_electron [expr {[peak_per_charge $channel $pulse] * $equations::electron_c}]
+    return [expr {sqrt($density * [noise_gain $channel bias]) / $peak_per_electron}]
 }

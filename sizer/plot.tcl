@@ -16,7 +16,7 @@ while {[gets $channel line] >= 0} {
     if {[string index $line 0] eq "#" || [string match ci_cdet* $line]} {
         continue
     }
-    lassign [split $line \t] ratio area enc gain meets
+    lassign [split $line \t] ratio actual area enc gain meets
     if {![string is double -strict $area]} {
         continue
     }
@@ -48,7 +48,7 @@ set commands [list \
     "plot '$data' index 0 using 1:2 with linespoints linewidth 2 title 'Ci/Cdet 0.05 to 0.5', \
           '' index 0 using 1:2:3 with labels offset 1.5,0.8 notitle, \
           '' index 1 using 1:2 with points pointtype 7 pointsize 2 title \"computed row nearest to the paper's 1/3\""]
-if {[catch {exec gnuplot << [join $commands \n]} message]} {
+if {[catch {exec -ignorestderr gnuplot << [join $commands \n]} message]} {
     puts stderr "plot: gnuplot failed: $message"
     exit 1
 }

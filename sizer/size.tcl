@@ -1,4 +1,5 @@
-# Predictions of the FCICON core at the locked corners and the Ci/Cdet trade.
+# Predictions of the FCICON core at the locked corners and the trade over
+# the source resistors, vref, R_L and Ci/Cdet.
 #
 #   tclsh sizer/size.tcl ?--sizing FILE? ?--out FOLDER?
 
@@ -9,101 +10,77 @@ source [file join $size_root sizer spec.tcl]
 source [file join $size_root sizer equations.tcl]
 source [file join $size_root sizer chain.tcl]
 source [file join $size_root sizer reference.tcl]
+source [file join $size_root sizer operating.tcl]
 
 namespace eval size {
     variable root $::size_root
 
-    # The channel around the core is not built yet. Its load and output
-    # capacitance are the plan's first-cut values (section First cut).
-    variable load_ohm 16e3
-    variable output_f 1.125e-12
-
-    # Node targets of the plan's headroom table, and vref
-    variable node_in 0.72
-    variable node_a 1.05
-    variable node_b 0.4
-    variable vref 0.92
+    # The channel around the core is not built yet. Its output pole is the
+    # plan's 18 ns, R_L times the output capacitance.
+    variable output_pole_s 18e-9
 
     # targets, with room left for the benches
     variable gain_min_mv 1.6
     variable enc_max_e 5000
     variable enc_margin 0.9
 
+    # The trade's margin beyond Vdsat. 2 ID / gm lies 20 to 50 mV above
+    # BSIM's Vdsat in this core, so 20 mV here is about 50 mV in simulation.
+    variable margin_min_v 0.02
+
+    # column input range that the output may use at full scale
+    variable column_range {0.68 1.16}
+
+    # the trade's choices
+    variable ratios {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
+    variable source_lengths {21.6}
+    variable mirror_lengths {{20 10} {20 16.5}}
+    variable vrefs {0.85 0.88}
+    variable loads {16e3 17.5e3}
+    variable paper_ratio [expr {1.0 / 3}]
+
     # area of the drawn first cut and the footprint sum it was fitted to
     variable drawn_area_um2 19606
-    variable ratios {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
-    variable paper_ratio [expr {1.0 / 3}]
-}
+    variable drawn_footprint_um2 {}
 
-# Gate voltage at a drain current for a device of total width
-proc size::gate_for {table temp length vsb vds width current} {
-    return [lookup::vgs_at_current $table $temp $length $vsb $vds [expr {$current * [dict get $table width] / $width}]]
-}
-
-# Small-signal values of a device at a current: gm, gmbs, gds, cgs and the
-# drain noise density, all for the total width.
-proc size::device_at {table temp length vsb vds width current} {
-    set vgs [gate_for $table $temp $length $vsb $vds $width $current]
-    set scale [expr {$width / 5.0}]
-    set result [dict create vgs $vgs]
-    foreach {name column} {gm gm_s gmbs gmbs_s gds gds_s cgs cgs_f sid sid} {
-        dict set result $name [expr {$scale * [lookup::value $table $column $temp $length $vsb $vgs $vds]}]
-    }
-    return $result
+    # resistors that share the source family's length, and the half units
+    variable source_family {Rp1 Rn1 Rb2 Rb3 Rb4}
+    variable half_family {Rb9 Rb12 Rb14 Rb16 Rb17 Rb18}
 }
 
 proc size::total_width {entry} {
     return [expr {[dict get $entry width] * [dict get $entry units]}]
 }
 
-# Predictions of one sizing at one corner: Ri, Ro, gain at qmip and ENC
-# through the bench's chain.
-proc size::predict {sizing specification corner_name} {
-    variable load_ohm
-    variable output_f
-    variable node_in
-    variable node_a
-    variable node_b
-    variable vref
-    set corner [dict get $specification corners $corner_name]
+# R_L at a corner: the xhigh_po resistor's value there against typical
+proc size::load_at {corner_name load_ohm} {
+    return [expr {$load_ohm * [reference::resistance $corner_name] / [reference::resistance tt]}]
+}
+
+# Operating point and small-signal figures of one sizing at one corner, with
+# the output held at vref. The design's vref and R_L are applied later.
+proc size::corner_state {sizing corner_name vref} {
+    set point [operating::point $sizing $corner_name $vref]
+    return [dict create point $point signal [operating::signal $point] corner $corner_name]
+}
+
+# Predictions of one corner state for a design: vref and R_L.
+proc size::evaluate {corner_state specification design} {
+    variable output_pole_s
     set quantities [dict get $specification quantities]
-    set process [dict get $corner process]
-    set temp [dict get $corner temperature]
-    set vdd [dict get $corner supply]
-    set nfet [reference::table $process nfet_01v8_lvt]
-    set pfet [reference::table $process pfet_01v8_lvt]
-    set native [reference::table $process nfet_03v3_nvt]
+    set corner_name [dict get $corner_state corner]
+    set point [dict get $corner_state point]
+    set signal [dict get $corner_state signal]
+    set vref [dict get $design vref]
+    dict set point vref $vref
+    set load_ohm [load_at $corner_name [dict get $design load_ohm]]
+    set output_f [expr {$output_pole_s / [dict get $design load_ohm]}]
+    set kelvin [dict get $point state kelvin]
 
-    # currents from the reference and the replica ratio
-    set bias [reference::bias $corner_name]
-    set total [expr {([dict get $bias mp1] + [dict get $bias mn1]) / 2}]
-    set unit [expr {$total / [dict get $sizing Mp1 units]}]
-    set input [expr {$unit * [total_width [dict get $sizing Mni]] / [total_width [dict get $sizing Mrn]]}]
-    set branch [expr {$total - $input}]
-    if {$branch <= 0} {
-        error "$corner_name: the input pair takes all of I_total"
-    }
-
-    # input pair
-    set ni [device_at $native $temp [dict get $sizing Mni length] $node_in \
-        [expr {$node_a - $node_in}] [total_width [dict get $sizing Mni]] $input]
-    set pi [device_at $pfet $temp [dict get $sizing Mpi length] 0 \
-        [expr {$node_in - $node_b}] [total_width [dict get $sizing Mpi]] $input]
-    set gms_ni [expr {[dict get $ni gm] + [dict get $ni gmbs] + [dict get $ni gds]}]
-    set gms_pi [expr {[dict get $pi gm] + [dict get $pi gds]}]
-    set ri [equations::input_resistance $gms_ni $gms_pi]
-    set ci [equations::input_capacitance [dict get $ni cgs] [dict get $pi cgs]]
-
-    # current sources, mirrors and output branch
-    set p1 [device_at $pfet $temp [dict get $sizing Mp1 length] 0 [expr {$vdd - $node_a}] [total_width [dict get $sizing Mp1]] $total]
-    set n1 [device_at $nfet $temp [dict get $sizing Mn1 length] 0 $node_b [total_width [dict get $sizing Mn1]] $total]
-    set n2_gate [gate_for $nfet $temp [dict get $sizing Mn2 length] 0 0.5 [total_width [dict get $sizing Mn2]] $branch]
-    set n2 [device_at $nfet $temp [dict get $sizing Mn2 length] 0 $n2_gate [total_width [dict get $sizing Mn2]] $branch]
-    set p2_gate [gate_for $pfet $temp [dict get $sizing Mp2 length] 0 0.7 [total_width [dict get $sizing Mp2]] $branch]
-    set p2 [device_at $pfet $temp [dict get $sizing Mp2 length] 0 $p2_gate [total_width [dict get $sizing Mp2]] $branch]
-    set n3 [device_at $nfet $temp [dict get $sizing Mn3 length] 0 $vref [total_width [dict get $sizing Mn3]] $branch]
-    set p3 [device_at $pfet $temp [dict get $sizing Mp3 length] 0 [expr {$vdd - $vref}] [total_width [dict get $sizing Mp3]] $branch]
-    set ro [equations::output_resistance [dict get $p3 gds] [dict get $n3 gds]]
+    # input and output
+    set ri [equations::input_resistance [dict get $signal gms_ni] [dict get $signal gms_pi]]
+    set ci [equations::input_capacitance [dict get $signal ni cgs] [dict get $signal pi cgs]]
+    set ro [expr {1.0 / [dict get $signal output_conductance]}]
     set load [equations::parallel_resistance $load_ohm $ro]
 
     # chain of the bench
@@ -114,17 +91,52 @@ proc size::predict {sizing specification corner_name} {
     # a triangle of 1 ps leaves out
     set bare [chain::channel $load $tau_in [expr {$load * $output_f}] $capacitance 1e-12]
     set gain [expr {1e3 * [dict get $quantities qmip] * [chain::peak_per_charge $bare]}]
-    set series [equations::series_density_tables [dict get $ni sid] [dict get $pi sid] $gms_ni $gms_pi]
-    set after 0.0
-    foreach device {p1 n1 n2 p2 n3 p3} {
-        set after [expr {$after + [dict get [set $device] sid]}]
-    }
-    set enc [chain::enc $channel [dict create input_a2_hz 0.0 after_a2_hz $after series_v2_hz $series]]
 
-    return [dict create i_total_ua [expr {1e6 * $total}] i_in_ua [expr {1e6 * $input}] \
+    # noise
+    set after [expr {4.0 * $equations::boltzmann_j_per_k * $kelvin / $load_ohm}]
+    set contributions [dict create R_L $after]
+    foreach term [dict get $signal terms] {
+        lassign $term name density
+        set after [expr {$after + $density}]
+        dict set contributions $name $density
+    }
+    set series [equations::series_density_tables [dict get $signal ni sid] [dict get $signal pi sid] \
+        [dict get $signal gms_ni] [dict get $signal gms_pi]]
+    set enc [chain::enc $channel [dict create input_a2_hz 0.0 after_a2_hz $after series_v2_hz $series]]
+    set bias_e 0.0
+    set filter_e 0.0
+    foreach line [dict get $signal bias] {
+        set electrons [chain::bias_enc $channel [dict get $line density] [dict get $line corner_hz]]
+        set bias_e [expr {sqrt($bias_e ** 2 + $electrons ** 2)}]
+        set electrons [chain::bias_enc $channel [dict get $line filter_density] [dict get $line corner_hz]]
+        set filter_e [expr {sqrt($filter_e ** 2 + $electrons ** 2)}]
+    }
+    set total [expr {sqrt([dict get $enc total] ** 2 + $bias_e ** 2 + $filter_e ** 2)}]
+
+    # As ngspice sees it: no thermal noise in the xhigh_po bodies of the
+    # gate filters and of R_L.
+    set load_e [expr {[chain::output_rms $channel after [dict get $contributions R_L]]
+        / ([chain::peak_per_charge $channel] * $equations::electron_c)}]
+    set simulated [expr {sqrt(max(0.0, [dict get $enc total] ** 2 - $load_e ** 2) + $bias_e ** 2)}]
+
+    # margins with the full-scale swing on the output devices
+    set swing [expr {1e-3 * $gain * [dict get $quantities qfull] / [dict get $quantities qmip]}]
+    set margins [operating::margins $point $swing]
+    set tightest [tcl::mathfunc::min {*}[dict values $margins]]
+
+    return [dict create i_total_ua [expr {1e6 * ([dict get $point total_p] + [dict get $point total_n]) / 2}] \
+        i_in_ua [expr {1e6 * [dict get $point input_n]}] i_bm_ua [expr {1e6 * [dict get $point branch_n]}] \
         ri_ohm $ri ci_pf [expr {1e12 * $ci}] tau_in_ns [expr {1e9 * $tau_in}] ro_ohm $ro \
-        gain_mv $gain enc_e [dict get $enc total] enc_series_e [dict get $enc series] \
-        enc_after_e [dict get $enc after] vgs_ni [dict get $ni vgs] vsg_pi [dict get $pi vgs]]
+        gain_mv $gain enc_e $total enc_series_e [dict get $enc series] enc_after_e [dict get $enc after] \
+        enc_bias_e $bias_e enc_filter_e $filter_e enc_simulated_e $simulated contributions $contributions margins $margins margin_min_v $tightest \
+        swing_v $swing vref $vref load_ohm [dict get $design load_ohm] output_f $output_f \
+        node_in [dict get $point in] node_a [dict get $point a] node_b [dict get $point b] \
+        loop_offset_ua [expr {1e6 * [dict get $point offset]}]]
+}
+
+# Predictions of one sizing at one corner for a design
+proc size::predict {sizing specification corner_name design} {
+    return [evaluate [corner_state $sizing $corner_name [dict get $design vref]] $specification $design]
 }
 
 # Footprint of a sizing: gate area plus a fixed overhead per device, scaled
@@ -150,44 +162,82 @@ proc size::area {sizing reference_sizing} {
     return [expr {$drawn_area_um2 * [footprint $sizing] / [footprint $reference_sizing]}]
 }
 
-# The sizing with the input pair and its replica scaled by a factor, in
-# whole fingers of the first cut's finger width.
+# The sizing with the input pair and its replica scaled by a factor. The
+# finger width moves and the finger counts stay, so the pair stays exactly
+# five times its replica on both sides.
 proc size::scaled {sizing factor} {
     foreach name {Mni Mpi Mrn Mrp} {
         set entry [dict get $sizing $name]
-        set finger [expr {double([dict get $entry width]) / [dict get $entry fingers]}]
-        set fingers [expr {max(1, round([dict get $entry fingers] * $factor))}]
-        if {$name in {Mrn Mrp} && $fingers % 2 && $fingers > 1} {
-            incr fingers
-        }
-        dict set entry fingers $fingers
-        dict set entry width [format %g [expr {$finger * $fingers}]]
+        set fingers [dict get $entry fingers]
+        set finger [expr {max(0.42, round(100.0 * [dict get $entry width] / $fingers * $factor) / 100.0)}]
+        dict set entry width [format %g [expr {round(100.0 * $finger * $fingers) / 100.0}]]
         dict set sizing $name $entry
     }
     return $sizing
 }
 
-# Every corner of a sizing, with its worst figures and whether it meets the
-# targets.
-proc size::judge {sizing specification} {
+# The sizing with the source family's, the half units' and the mirrors'
+# resistors at given lengths. The half units carry half a unit's current
+# and so take twice the length.
+proc size::resistors {sizing source nmirror pmirror} {
+    variable source_family
+    variable half_family
+    foreach name $source_family {
+        dict set sizing $name length [format %g $source]
+    }
+    foreach name $half_family {
+        dict set sizing $name length [format %g [expr {2 * $source}]]
+    }
+    foreach name {Rn2 Rn3 Rn4} {
+        dict set sizing $name length [format %g $nmirror]
+    }
+    foreach name {Rp2 Rp3 Rp4} {
+        dict set sizing $name length [format %g $pmirror]
+    }
+    return $sizing
+}
+
+# Every corner of a sizing for a design, with its worst figures and whether
+# it meets the targets. Corner states may be given to spare their solving.
+proc size::judge {sizing specification design {states {}}} {
     set corners [dict create]
     set worst_enc 0
     set lowest_gain 1e9
+    set tightest 1e9
+    set highest 0
+    set lowest 1e9
     dict for {name corner} [dict get $specification corners] {
-        set prediction [predict $sizing $specification $name]
+        if {[dict exists $states $name]} {
+            set prediction [evaluate [dict get $states $name] $specification $design]
+        } else {
+            set prediction [predict $sizing $specification $name $design]
+        }
         dict set corners $name $prediction
         set worst_enc [expr {max($worst_enc, [dict get $prediction enc_e])}]
         set lowest_gain [expr {min($lowest_gain, [dict get $prediction gain_mv])}]
+        set tightest [expr {min($tightest, [dict get $prediction margin_min_v])}]
+        set highest [expr {max($highest, [dict get $design vref] + [dict get $prediction swing_v])}]
+        set lowest [expr {min($lowest, [dict get $design vref] - [dict get $prediction swing_v])}]
     }
     return [dict create corners $corners worst_enc $worst_enc lowest_gain $lowest_gain \
-        faults [faults $lowest_gain $worst_enc]]
+        margin_min_v $tightest faults [faults $lowest_gain $worst_enc $tightest [list $lowest $highest]]]
+}
+
+proc size::states {sizing specification vref} {
+    set states [dict create]
+    foreach name [dict keys [dict get $specification corners]] {
+        dict set states $name [corner_state $sizing $name $vref]
+    }
+    return $states
 }
 
 # Targets that the worst corner misses
-proc size::faults {lowest_gain_mv worst_enc_e} {
+proc size::faults {lowest_gain_mv worst_enc_e {margin_v 1} {span {}}} {
     variable gain_min_mv
     variable enc_max_e
     variable enc_margin
+    variable margin_min_v
+    variable column_range
     set result {}
     if {$lowest_gain_mv < $gain_min_mv} {
         lappend result [format "gain %.3f mV under %.2f mV" $lowest_gain_mv $gain_min_mv]
@@ -195,28 +245,17 @@ proc size::faults {lowest_gain_mv worst_enc_e} {
     if {$worst_enc_e > $enc_margin * $enc_max_e} {
         lappend result [format "ENC %.0f e over %.0f e" $worst_enc_e [expr {$enc_margin * $enc_max_e}]]
     }
-    return $result
-}
-
-# The trade over Ci/Cdet at tt. Returns one row per ratio.
-proc size::trade {sizing specification} {
-    variable ratios
-    set cdet [dict get $specification quantities cdet]
-    set first [predict $sizing $specification tt]
-    set first_ratio [expr {1e-12 * [dict get $first ci_pf] / $cdet}]
-    set rows {}
-    foreach ratio $ratios {
-        set candidate [scaled $sizing [expr {$ratio / $first_ratio}]]
-        set prediction [predict $candidate $specification tt]
-        set candidate [scaled $candidate [expr {$ratio / (1e-12 * [dict get $prediction ci_pf] / $cdet)}]]
-        if {[catch {judge $candidate $specification} verdict]} {
-            lappend rows [dict create ratio $ratio sizing $candidate error $verdict]
-            continue
-        }
-        lappend rows [dict create ratio $ratio sizing $candidate verdict $verdict \
-            area [area $candidate $sizing]]
+    if {$margin_v < $margin_min_v} {
+        lappend result [format "margin %.0f mV under %.0f mV" [expr {1e3 * $margin_v}] [expr {1e3 * $margin_min_v}]]
     }
-    return $rows
+    if {[llength $span]} {
+        lassign $span low high
+        lassign $column_range bottom top
+        if {$low < $bottom || $high > $top} {
+            lappend result [format "output %.2f to %.2f V outside the column's %.2f to %.2f V" $low $high $bottom $top]
+        }
+    }
+    return $result
 }
 
 # Least area among the rows that meet every target; the first of two equal
@@ -234,6 +273,60 @@ proc size::choose {rows} {
     return $best
 }
 
+# The electrical choices at the starting pair: source and mirror resistors,
+# vref and R_L. Returns one row per choice.
+proc size::electrical {sizing specification} {
+    variable source_lengths
+    variable mirror_lengths
+    variable vrefs
+    variable loads
+    set rows {}
+    foreach source $source_lengths {
+        foreach mirror $mirror_lengths {
+            set candidate [resistors $sizing $source {*}$mirror]
+            if {[catch {states $candidate $specification [lindex $vrefs 0]} states]} {
+                lappend rows [dict create source $source mirror $mirror sizing $candidate area [area $candidate $sizing] \
+                    design [dict create vref [lindex $vrefs 0] load_ohm [lindex $loads 0]] error $states]
+                continue
+            }
+            foreach vref $vrefs {
+                foreach load $loads {
+                    set design [dict create vref $vref load_ohm $load]
+                    set row [dict create source $source mirror $mirror design $design sizing $candidate \
+                        area [area $candidate $sizing]]
+                    if {[catch {judge $candidate $specification $design $states} verdict]} {
+                        dict set row error $verdict
+                    } else {
+                        dict set row verdict $verdict
+                    }
+                    lappend rows $row
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+# The trade over Ci/Cdet for one design. Returns one row per ratio.
+proc size::trade {sizing specification design} {
+    variable ratios
+    set cdet [dict get $specification quantities cdet]
+    set first [predict $sizing $specification tt $design]
+    set first_ratio [expr {1e-12 * [dict get $first ci_pf] / $cdet}]
+    set rows {}
+    foreach ratio $ratios {
+        set candidate [scaled $sizing [expr {$ratio / $first_ratio}]]
+        if {[catch {judge $candidate $specification $design} verdict]} {
+            lappend rows [dict create ratio $ratio sizing $candidate error $verdict]
+            continue
+        }
+        set actual [expr {1e-12 * [dict get $verdict corners tt ci_pf] / $cdet}]
+        lappend rows [dict create ratio $ratio actual $actual sizing $candidate verdict $verdict \
+            area [area $candidate $sizing] design $design]
+    }
+    return $rows
+}
+
 proc size::write_table {path header rows} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -245,53 +338,108 @@ proc size::write_table {path header rows} {
     close $channel
 }
 
-proc size::run {sizing_path out} {
-    variable root
-    variable paper_ratio
-    set specification [spec::read [file join $root sizer specification.tcl] [file join $root build tables]]
-    set sizing [params::read $sizing_path]
-
-    # predictions of the sizing in use
-    set verdict [judge $sizing $specification]
+proc size::prediction_rows {verdict} {
     set rows {}
     dict for {name prediction} [dict get $verdict corners] {
         lappend rows [list $name [format %.1f [dict get $prediction ri_ohm]] [format %.3g [dict get $prediction ro_ohm]] \
             [format %.3f [dict get $prediction gain_mv]] [format %.0f [dict get $prediction enc_e]] \
             [format %.2f [dict get $prediction tau_in_ns]] [format %.2f [dict get $prediction ci_pf]] \
-            [format %.1f [dict get $prediction i_total_ua]] [format %.1f [dict get $prediction i_in_ua]]]
+            [format %.1f [dict get $prediction i_total_ua]] [format %.1f [dict get $prediction i_in_ua]] \
+            [format %.1f [dict get $prediction i_bm_ua]] [format %.0f [expr {1e3 * [dict get $prediction margin_min_v]}]] \
+            [format %.3f [dict get $prediction vref]] [format %.0f [dict get $prediction load_ohm]]]
     }
-    write_table [file join $out predictions.tsv] \
-        {corner ri_ohm ro_ohm gain_mv enc_e tau_in_ns ci_pf i_total_ua i_in_ua} $rows
+    return $rows
+}
 
-    # the trade
-    set trade [trade $sizing $specification]
+proc size::run {sizing_path out} {
+    variable root
+    variable paper_ratio
+    set specification [spec::read [file join $root sizer specification.tcl] [file join $root build tables]]
+    set sizing [params::read $sizing_path]
+    set report [list "starting sizing: [file tail $sizing_path]"]
+
+    # electrical choices at the starting pair
+    set choices [electrical $sizing $specification]
     set rows {}
-    foreach row $trade {
+    foreach row $choices {
+        set design [dict get $row design]
+        set head [list [dict get $row source] [lindex [dict get $row mirror] 0] [lindex [dict get $row mirror] 1] \
+            [dict get $design vref] [format %.0f [dict get $design load_ohm]] [format %.0f [dict get $row area]]]
         if {[dict exists $row error]} {
-            lappend rows [list [dict get $row ratio] - - - - "[dict get $row error]"]
+            lappend rows [concat $head - - - no [list [dict get $row error]]]
             continue
         }
         set faults [dict get $row verdict faults]
-        lappend rows [list [dict get $row ratio] [format %.0f [dict get $row area]] \
+        lappend rows [concat $head [format %.0f [dict get $row verdict worst_enc]] \
+            [format %.3f [dict get $row verdict lowest_gain]] [format %.0f [expr {1e3 * [dict get $row verdict margin_min_v]}]] \
+            [expr {[llength $faults] ? "no" : "yes"}] [list [expr {[llength $faults] ? [join $faults {, }] : "-"}]]]
+    }
+    write_table [file join $out choices.tsv] \
+        {source_um nmirror_um pmirror_um vref_v load_ohm area_um2 worst_enc_e lowest_gain_mv margin_mv meets faults} $rows
+    set electrical [choose $choices]
+    if {$electrical eq ""} {
+        lappend report "electrical choice: none meets every target; the starting sizing's resistors stay"
+        set design [dict create vref 0.85 load_ohm 16e3]
+        set start $sizing
+    } else {
+        set design [dict get $electrical design]
+        set start [dict get $electrical sizing]
+        lappend report [format "electrical choice: source resistors %s um, mirrors %s um, vref %.2f V, R_L %.0f Ohm" \
+            [dict get $electrical source] [join [dict get $electrical mirror] " and "] \
+            [dict get $design vref] [dict get $design load_ohm]]
+    }
+
+    # the trade over Ci/Cdet
+    set trade [trade $start $specification $design]
+    set rows {}
+    foreach row $trade {
+        if {[dict exists $row error]} {
+            lappend rows [list [dict get $row ratio] - - - - no "[dict get $row error]"]
+            continue
+        }
+        set faults [dict get $row verdict faults]
+        lappend rows [list [dict get $row ratio] [format %.3f [dict get $row actual]] [format %.0f [dict get $row area]] \
             [format %.0f [dict get $row verdict worst_enc]] [format %.3f [dict get $row verdict lowest_gain]] \
             [expr {[llength $faults] ? "no" : "yes"}] [expr {[llength $faults] ? [join $faults {, }] : "-"}]]
     }
-    write_table [file join $out pareto.tsv] {ci_cdet area_um2 worst_enc_e lowest_gain_mv meets faults} $rows
-
+    write_table [file join $out pareto.tsv] {ci_cdet ci_cdet_actual area_um2 worst_enc_e lowest_gain_mv meets faults} $rows
     set chosen [choose $trade]
-    set report [list "sizing in use: [file tail $sizing_path]"]
-    dict for {name prediction} [dict get $verdict corners] {
-        lappend report [format "  %-8s Ri %6.1f Ohm  Ro %8.3g Ohm  gain %.3f mV  ENC %5.0f e  tau_in %.2f ns" $name \
-            [dict get $prediction ri_ohm] [dict get $prediction ro_ohm] [dict get $prediction gain_mv] \
-            [dict get $prediction enc_e] [dict get $prediction tau_in_ns]]
-    }
     if {$chosen eq ""} {
         lappend report "trade: no Ci/Cdet from [lindex $size::ratios 0] to [lindex $size::ratios end] meets every target;\
-            the sizing in use stays"
+            the starting pair stays"
+        set final $start
     } else {
+        set final [dict get $chosen sizing]
         lappend report "trade: least area at Ci/Cdet = [dict get $chosen ratio]"
     }
     lappend report [format "the paper's Ci/Cdet is %.3f" $paper_ratio]
+
+    # predictions of the chosen sizing
+    set verdict [judge $final $specification $design]
+    write_table [file join $out predictions.tsv] \
+        {corner ri_ohm ro_ohm gain_mv enc_e tau_in_ns ci_pf i_total_ua i_in_ua i_bm_ua margin_mv vref_v load_ohm} \
+        [prediction_rows $verdict]
+    dict for {name prediction} [dict get $verdict corners] {
+        lappend report [format "  %-8s Ri %6.1f Ohm  Ro %8.3g Ohm  gain %.3f mV  ENC %5.0f e  tau_in %.2f ns  margin %3.0f mV" $name \
+            [dict get $prediction ri_ohm] [dict get $prediction ro_ohm] [dict get $prediction gain_mv] \
+            [dict get $prediction enc_e] [dict get $prediction tau_in_ns] [expr {1e3 * [dict get $prediction margin_min_v]}]]
+    }
+
+    # the chosen sizing for the writers
+    set channel [open [file join $out chosen.tcl] w]
+    puts $channel "# Generated by tclsh sizer/size.tcl from [file tail $sizing_path]: the trade's chosen point."
+    puts $channel "# Widths and lengths in um. The fingers of a resistor are its segments, an even count."
+    puts $channel "#      name  type               width  length  fingers  units"
+    dict for {name entry} $final {
+        puts $channel [format "device %-5s %-18s %-6s %-7s %-8s %s" $name [dict get $entry type] \
+            [dict get $entry width] [dict get $entry length] [dict get $entry fingers] [dict get $entry units]]
+    }
+    close $channel
+    set channel [open [file join $out design.tcl] w]
+    puts $channel "# Generated by tclsh sizer/size.tcl: vref and R_L of the chosen point."
+    puts $channel "vref [dict get $design vref]"
+    puts $channel "load_ohm [format %.0f [dict get $design load_ohm]]"
+    close $channel
     return [join $report \n]
 }
 

@@ -42,18 +42,30 @@ test size-area-scale {a sizing with twice the input pair fingers has more area} 
     expr {[size::area [size::scaled $sizing 2] $sizing] > [size::area $sizing $sizing]}
 } -result 1
 
-# gate voltage search on the nfet slice
-set size_slice [lookup::load [file join $root tests cases tables_slice_tt_nfet_01v8_lvt.tsv] sky130A tt nfet_01v8_lvt]
+# margins and the column's range just past their limits
+test size-margin-past {a margin just under 20 mV is rejected} -body {
+    size::faults 1.7 4000 0.0199
+} -match glob -result {*margin 20 mV under 20 mV*}
 
-test size-gate-inside {a current inside the table gives its gate voltage} -body {
-    set current [lookup::value $size_slice id_a 27 0.5 0 0.8 0.8]
-    format %.3f [size::gate_for $size_slice 27 0.5 0 0.8 5 $current]
-} -result 0.800
+test size-margin-inside {a margin of 20 mV passes} -body {
+    size::faults 1.7 4000 0.02
+} -result {}
 
-test size-gate-high {a current beyond VGS of 1.6 V is refused} -body {
-    size::gate_for $size_slice 27 0.5 0 0.8 5 1
-} -returnCodes error -match glob -result {*needs more than VGS 1.6 V*}
+test size-column-low {an output just below the column's range is rejected} -body {
+    size::faults 1.7 4000 0.05 {0.679 1.0}
+} -match glob -result {*outside the column*}
 
-test size-gate-low {a current below that at the bottom of the VGS axis is refused} -body {
-    size::gate_for $size_slice 27 0.5 0 0.8 5 1e-20
-} -returnCodes error -match glob -result {*needs VGS below -0.4 V*}
+test size-column-high {an output just above the column's range is rejected} -body {
+    size::faults 1.7 4000 0.05 {0.7 1.161}
+} -match glob -result {*outside the column*}
+
+test size-column-inside {an output on the column's bounds passes} -body {
+    size::faults 1.7 4000 0.05 {0.68 1.16}
+} -result {}
+
+# resistor families
+test size-resistors-families {the source family, the half units and the mirrors take their lengths} -body {
+    set sizing [size::resistors [params::read [file join $::root sizer first_cut.tcl]] 20 18 12]
+    list [dict get $sizing Rp1 length] [dict get $sizing Rb4 length] [dict get $sizing Rb17 length] \
+        [dict get $sizing Rn3 length] [dict get $sizing Rp4 length]
+} -result {20 20 40 18 12}
