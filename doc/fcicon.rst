@@ -5,8 +5,12 @@ The core is the symmetric current conveyor of the reference paper
 (*A low power, large dynamic range, CMOS amplifier and analog memory for
 capacitive sensors*, section III) as the plan
 (*arlfrontsizer architecture*, section The amplifier channel) adapts it to
-1.5 V. The schematic in the core's netlist is the hand-sized first cut. The
-sizing tool replaces its values from step 3 of the plan on.
+1.5 V. Its netlist is written by the sizer from the chosen sizing. Since the
+review's R22 every current source and mirror carries a source resistor, and
+the mirrors have low-voltage inputs. The sections Design, Bias network and
+The R22 core describe this core. The sections from Operating point on still
+give the figures of the first cut, which this core replaced, until their
+runs are repeated. Each of them says so.
 
 Design
 ------
@@ -16,23 +20,43 @@ native ``nfet_03v3_nvt`` and Mpi is a ``pfet_01v8_lvt`` in its own n-well,
 tied to ``in``, because two LVT devices on their bulk terminals need more than
 1.4 V of gate span at ss_cold. Current sources Mp1 and Mn1 feed the drains of
 the pair, nodes A and B. What the pair does not take flows through the folded
-cascodes Mpc and Mnc into the diode-connected mirror inputs Mn2 and Mp2.
-Branch a (Mp3 and Mn3, four units each) copies the signal 1:1 to ``outa``.
-Branch b (Mp4 and Mn4, one unit each) copies it 1:4 to ``outb`` for the
-leakage loop.
+cascodes Mpc and Mnc into the mirror inputs Mn2 and Mp2. Branch a (Mp3 and
+Mn3, four units each) copies the signal 1:1 to ``outa``. Branch b (Mp4 and
+Mn4, one unit each) copies it 1:4 to ``outb`` for the leakage loop.
+
+Each unit of Mp1, Mn1 and the mirrors has its own source resistor of
+``res_high_po_0p35`` (R22). The resistor lowers the unit's drain noise toward
+4kT/R and makes the unit's current depend on the resistor more than on the
+threshold. We use ``res_high_po`` there and not ``res_xhigh_po`` for two
+reasons seen in ngspice. The voltage term of the ``res_xhigh_po`` model turns
+negative at some tens of volts, and with dozens of short ones the DC solver
+settled on such false points at ss_cold and in power-up transients. And
+ngspice gives the body of ``res_xhigh_po`` no thermal noise at all, so a
+bench could not see the resistors' noise.
+
+A diode-connected mirror input would need its Vgs plus the source drop, about
+1 V at ss_cold, which leaves no room for Mp1 and Mpc above it. The mirror
+inputs are therefore low-voltage ones. In the NMOS mirror the common-gate
+device Mln holds ``n2`` one Vgs below the gate of Mnc and passes the current
+of Mb17 to the mirror gate ``n2_gate``, which settles wherever Mn2 needs it.
+The PMOS mirror is its mirror image with Mlp and Mb18. We expect the mirror's
+pole near a diode's, because the loop through Mln closes at the gate
+capacitance. The pulse bench of step 4 will measure it.
 
 The pair behaves like a class-AB stack whose current follows the difference
 of its two gate voltages, so a replica of the pair at one fifth of its width
-sets both gates. The PMOS half of the replica, Mrp, is a diode. Its native
-half, Mrn, cannot be one, because a Vgs near 0 V would leave it in triode.
-Its drain is fed by a current source and a divider from that drain drives its
-gate, which holds its Vds between 120 and 350 mV over the corners (R14). A
-native follower, Mf, holds the replica's middle node at the target of ``in``
-and takes up the difference of the two replica sources.
+sets both gates. Its native half Mrn has its drain held at the level of node A
+by the cascode Mrk, whose gate is Mpc's, so that the replica and the pair see
+the same drain voltage at every corner. The replica's sinks and sources come
+from plain bias lines without source resistors, because a resistor would
+cost the sink of the PMOS half its compliance at ss_cold. A native follower,
+Mf, holds the replica's middle node at the target of ``in``.
 
 Every mirror ratio is made of repeated unit devices, because the kit's models
-are binned in width (R15). The output mirrors use units of L = 2 um, 4/2 for
-NMOS and 16/2 for PMOS (R21).
+are binned in width (R15). The bias units that copy the source units (Mb2,
+Mb3, Mb4) are units of the same size with the same resistor. The cascode
+legs and the low-voltage biases use half units, a half-width device with a
+resistor of twice the length.
 
 .. list-table:: Devices of the signal path
    :header-rows: 1
@@ -41,42 +65,47 @@ NMOS and 16/2 for PMOS (R21).
      - Type
      - W/L (um)
      - Units
+     - Source resistor L (um)
    * - Mni
      - ``nfet_03v3_nvt``
      - 60/0.5, 10 fingers
      - 1
+     - none
    * - Mpi
      - ``pfet_01v8_lvt``
      - 120/0.35, 20 fingers
      - 1
+     - none
    * - Mp1
      - ``pfet_01v8_lvt``
-     - 8/2
-     - 14
+     - 32/2, 4 fingers
+     - 7
+     - 21.6
    * - Mn1
      - ``nfet_01v8_lvt``
-     - 6/2
-     - 14
-   * - Mpc
-     - ``pfet_01v8_lvt``
-     - 48/0.35, 8 fingers
-     - 1
-   * - Mnc
-     - ``nfet_01v8_lvt``
-     - 48/0.5, 8 fingers
-     - 1
-   * - Mn2, Mn3
-     - ``nfet_01v8_lvt``
-     - 4/2
-     - 4 each
-   * - Mp2, Mp3
-     - ``pfet_01v8_lvt``
-     - 16/2, 2 fingers
-     - 4 each
-   * - Mn4, Mp4
-     - as Mn3 and Mp3
-     - 4/2 and 16/2
+     - 12/2, 2 fingers
+     - 7
+     - 21.6
+   * - Mpc, Mnc
+     - ``pfet_01v8_lvt``, ``nfet_01v8_lvt``
+     - 48/0.35 and 48/0.5, 8 fingers
      - 1 each
+     - none
+   * - Mn2, Mn3, Mn4
+     - ``nfet_01v8_lvt``
+     - 6/2
+     - 4, 4, 1
+     - 20
+   * - Mp2, Mp3, Mp4
+     - ``pfet_01v8_lvt``
+     - 8/1
+     - 4, 4, 1
+     - 16.5
+   * - Mln, Mlp
+     - ``nfet_01v8_lvt``, ``pfet_01v8_lvt``
+     - 24/0.5 and 24/0.35, 4 fingers
+     - 1 each
+     - none
 
 Ports
 -----
@@ -118,17 +147,95 @@ drain node (XCr, 24/5 with two fingers) is needed for stability. Without it
 the Mr1 and Mr2 loop rang near 50 MHz at ff_cold in a power-up transient probe
 on 2026-12-22, and with it all five corners settled.
 
-From the reference, two diode legs make the gate lines ``nbias`` for Mn1 and
-``pbias`` for Mp1, so both current sources take their current from one
-reference through unit mirrors (the plan, section Leakage compensation). The
-cascode gates come from diode and resistor legs that track the thresholds
-over the corners. Every bias gate in the signal path is filtered. Mp1 and Mn1
-see a ``res_xhigh_po_0p35`` of L = 200 um and a MOS gate capacitor, and the
-two replica outputs see the same resistor and a 25 by 25 um MIM capacitor
-(R4, R8, R10).
+From the reference, two degenerated diode legs make the gate lines ``nbias``
+for Mn1 and ``pbias`` for Mp1, so both current sources take their current
+from one reference through unit mirrors (the plan, section Leakage
+compensation). A unit carries twice the reference current. The gates of Mpc
+and Mnc come from a half-unit diode with its source resistor plus a resistor
+of the same material (Ra and Rb), so that nodes A and B sit one resistor drop
+inside the sources' degeneration at every corner. Both cascode gates carry a
+MOS bypass capacitor (Cpc, Cnc), because noise on them reaches the signal
+through the capacitance of nodes A and B. Two plain diode lines, ``nplain``
+and ``pplain``, feed the replica, the follower and the start-up. Every bias
+gate in the signal path is filtered. Mp1 and Mn1 see a ``res_xhigh_po_0p35``
+of L = 200 um and a MOS gate capacitor, and the two replica outputs see the
+same resistor and a 25 by 25 um MIM capacitor (R4, R8, R10).
+
+The R22 core
+------------
+
+``signoff sim signoff/channel.toml core_op --schematic`` on 2026-12-22 gave
+these figures, with ``vref`` at 0.85 V, where the source resistors of Mp3
+leave it room at 1.4 V. Every row of the project's own configuration passed
+on the schematic, with the smallest margin beyond Vdsat 56 mV, in Mn2 at
+ss_cold.
+
+.. list-table:: Operating point of the R22 core on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - ``in`` (V)
+     - A (V)
+     - B (V)
+     - Mp1 (uA)
+     - Mn1 (uA)
+     - Mni (uA)
+     - Supply (uA)
+   * - tt
+     - 0.784
+     - 0.976
+     - 0.506
+     - 79.7
+     - 80.5
+     - 28.9
+     - 298
+   * - ss_cold
+     - 0.716
+     - 0.968
+     - 0.435
+     - 67.3
+     - 71.2
+     - 17.9
+     - 269
+   * - ss_hot
+     - 0.762
+     - 0.909
+     - 0.464
+     - 65.8
+     - 66.6
+     - 25.1
+     - 244
+   * - ff_hot
+     - 0.852
+     - 1.020
+     - 0.559
+     - 91.8
+     - 91.9
+     - 43.9
+     - 319
+   * - ff_cold
+     - 0.803
+     - 1.039
+     - 0.548
+     - 99.3
+     - 100.3
+     - 32.8
+     - 380
+
+A probe deck of the core with an ideal 16 kOhm load, 1.125 pF at ``outa``,
+a frozen ideal leakage loop, the 4 fC detector pulse and the 25 ns triangle
+built of delay lines (the plan's noise bench, ahead of step 4) gave 1.52 to
+1.76 mV at 4 fC and 3600 to 4530 e over the five corners. The first cut gave
+11800 to 17600 e in the same deck. This probe is not a bench of the project,
+and its figures leave out the thermal noise of the ``res_xhigh_po`` filter
+resistors, which ngspice does not simulate. The sizer's notes estimate that
+noise and find it large.
 
 Operating point
 ---------------
+
+This section gives the first cut's figures. The R22 core's are in the
+section above, and the mismatch run is not repeated yet.
 
 The bench ``core_op`` holds ``outa`` at ``vref`` = 0.92 V through an ideal
 16 kOhm load and closes an ideal, range-limited leakage loop from ``outb`` to

@@ -4,8 +4,7 @@ The sizer
 The sizer turns the device tables into predictions of the FCICON core and,
 once its trade runs, into the core's sizes. This is step 3 of the plan
 (*arlfrontsizer architecture*, sections The sizing tool and Order of work).
-Part of it is built. This note says what each part does, what it gave and
-what is still missing.
+This note says what each part does, what it gave and what is still missing.
 
 Design
 ------
@@ -36,12 +35,19 @@ Design
    * - writers
      - the core's netlist and the layout's parameter file from a sizing
      - built and tested, and they now write the committed design files
+   * - operating point
+     - the R22 core's currents, nodes, margins beyond Vdsat, small-signal
+       values and noise terms at each corner from the tables, with the
+       resistors as ngspice simulates them
+     - built and tested, compared with the schematic below
    * - predictions and trade
-     - Ri, Ro, the gain and ENC at every corner, and the Ci/Cdet trade
-     - built, and ``make`` runs it, but no ratio meets ENC
+     - Ri, Ro, the gain and ENC at every corner, the choice of source and
+       mirror resistors, vref and R_L, and the Ci/Cdet trade
+     - built, and ``make`` runs it, but no point meets every target
    * - large-signal check
      - INL and the smallest branch current at full scale (R1, R16, R21)
-     - built and tested, not yet called by the trade
+     - built and tested for the first cut's topology, not yet for the R22
+       core and not a condition of the trade
 
 Equations and the bench's chain
 -------------------------------
@@ -67,8 +73,10 @@ The reference at the corners
 The reference module solves I = VGS(Mr1)/Rr from the tables, with Rr taken
 from an ngspice run of the resistor at each corner, and follows the mirror
 chain of the netlist to Mp1 and Mn1. The table below comes from
-``tclsh sizer/reference.tcl`` on 2026-12-22. The simulated figures in
-brackets are the schematic's from the core notes.
+``tclsh sizer/reference.tcl`` on 2026-12-22, before the R22 core. Its
+reference currents hold for the R22 core, whose reference is unchanged. Its
+Mp1 and Mn1 columns are the first cut's, which had no source resistors. The
+simulated figures in brackets are the schematic's from the core notes.
 
 .. list-table:: Reference and current sources, table solve (simulation)
    :header-rows: 1
@@ -120,102 +128,171 @@ ngspice gives the same resistor value at -40 C and 85 C, as the plan notes
 reference's lowest corner moves from ss_hot to ss_cold, at about 0.81 of its
 tt value. The sizing will have to take the lower of the two.
 
+The R22 core's operating point
+------------------------------
+
+The operating-point module solves the R22 core from the reference outward.
+A degenerated unit's current comes from a bisection on its source node, a
+degenerated diode's gate from the table's VGS at its current plus its
+resistor's drop, and the pair's input node from the balance of Mni and Mpi
+with the leakage loop's offset. The loop holds ``outb`` at balance, so the
+pair's currents differ by what the two sides' sources and low-voltage biases
+differ. The margins use Vdsat of 2 ID/gm, which lies 20 to 50 mV above BSIM's
+Vdsat in this core. The trade therefore asks 20 mV of that estimate where the
+project's row asks 50 mV of the simulation.
+
+.. list-table:: Sizer against the schematic (core_op), first cut of R22
+   :header-rows: 1
+
+   * - Corner
+     - Mp1 (uA)
+     - Mn1 (uA)
+     - Mni (uA)
+     - Node A (V)
+     - Node B (V)
+     - Loop current (uA)
+   * - tt
+     - 79.6 (79.7)
+     - 80.7 (80.5)
+     - 26.7 (28.9)
+     - 0.977 (0.976)
+     - 0.530 (0.506)
+     - 1.12 (0.57)
+   * - ss_cold
+     - 68.4 (67.3)
+     - 71.7 (71.2)
+     - 17.1 (17.9)
+     - 0.917 (0.968)
+     - 0.478 (0.435)
+     - 3.55 (2.39)
+   * - ss_hot
+     - 65.6 (65.8)
+     - 66.6 (66.6)
+     - 23.0 (25.1)
+     - 0.911 (0.909)
+     - 0.482 (0.464)
+     - 1.09 (0.16)
+   * - ff_hot
+     - 91.3 (91.8)
+     - 91.8 (91.9)
+     - 40.4 (43.9)
+     - 1.029 (1.020)
+     - 0.565 (0.559)
+     - 0.43 (0.25)
+   * - ff_cold
+     - 99.8 (99.3)
+     - 100.9 (100.3)
+     - 31.0 (32.8)
+     - 1.036 (1.039)
+     - 0.575 (0.548)
+     - 1.14 (0.99)
+
+The sizer's figures come from ``tclsh sizer/operating.tcl`` through the
+trade of ``make`` on 2026-12-22, the schematic's in brackets from
+``signoff sim signoff/channel.toml core_op --schematic`` on the same day. The
+source currents agree to 2 %, the pair's current to 10 % and the nodes to
+50 mV. The loop current is the standing current that the leakage loop
+carries, which comes off its range (R17).
+
 Predictions and the trade
 -------------------------
 
-``tclsh sizer/size.tcl`` reads the specification and the sizing, finds each
-device's gate voltage for its current in the tables and predicts Ri, Ro, the
-gain at 4 fC and ENC through the chain at every corner. The currents come
-from the reference module, and the input pair takes the replica's share of
-I_total. The load is the plan's first cut of 16 kOhm and 1.125 pF, because
-the channel around the core is not built yet. The table below is the first
-cut as ``make`` predicted it on 2026-12-22.
+``tclsh sizer/size.tcl`` predicts Ri, Ro, the gain at 4 fC and ENC through
+the chain at every corner. The output pole is the plan's 18 ns, R_L times
+the output capacitance. ENC counts the six devices of equation 7 and the
+low-voltage biases, each with its source resistor, R_L, the pair's series
+noise, and each bias line's noise behind its RC filter. The trade first
+chooses the source and mirror resistors, vref and R_L at the starting pair,
+then scales the pair and its replica for Ci/Cdet from 0.05 to 0.5. A point
+must meet, at every corner, a gain of 1.6 mV, 90 % of the 5000 e limit, a
+margin of 20 mV beyond the Vdsat estimate with the full-scale swing on the
+output devices, and an output inside the column's range of 0.68 to 1.16 V.
 
-.. list-table:: Predictions of the first cut
+.. list-table:: Predictions of the R22 first cut (16 kOhm, vref 0.85 V)
    :header-rows: 1
 
    * - Corner
      - Ri (Ohm)
-     - Ro (kOhm)
      - Gain at 4 fC (mV)
      - ENC (e)
-     - Input pole (ns)
+     - ENC as simulated (e)
+     - Filter resistors alone (e)
    * - tt
-     - 737
-     - 134
-     - 1.92
-     - 7163
-     - 3.7
+     - 801
+     - 1.90
+     - 6233
+     - 3689
+     - 4961
    * - ss_cold
-     - 675
-     - 119
-     - 1.94
-     - 6334
-     - 3.4
+     - 922
+     - 1.91
+     - 5503
+     - 3242
+     - 4397
    * - ss_hot
-     - 988
-     - 131
-     - 1.82
-     - 7218
-     - 5.0
+     - 1025
+     - 1.87
+     - 6225
+     - 3832
+     - 4835
    * - ff_hot
-     - 751
-     - 143
-     - 1.92
-     - 7976
-     - 3.8
+     - 653
+     - 1.87
+     - 6879
+     - 4077
+     - 5464
    * - ff_cold
-     - 492
-     - 112
-     - 2.00
-     - 7152
-     - 2.5
+     - 592
+     - 1.88
+     - 6112
+     - 3480
+     - 4971
 
-The input pole lies near the plan's 4 ns. ENC is 6300 to 8000 e, far above
-the specification's 5000 e, and it comes almost wholly from the six devices
-that carry bias current into the signal path, as the review found (R22). The
-bias network's noise is not yet in these figures, so the real ENC will be
-higher still.
+These figures come from ``make`` on 2026-12-22. ENC as simulated leaves out
+what ngspice cannot see, the thermal noise of the ``res_xhigh_po`` bodies of
+R_L and of the gate filters Rf1 and Rf2. It agrees with the probe deck of the
+core notes (3600 to 4530 e with a noisy ideal R_L) to about 10 %. The gain
+lies 8 to 25 % above that probe's 1.52 to 1.76 mV, most at ss_cold, because
+the chain has no pole for the mirrors.
 
-The trade scales the input pair and its replica for Ci/Cdet from 0.05 to 0.5,
-keeps the sizings that meet a gain of 1.6 mV and 90 % of the 5000 e limit at
-every corner, and takes the one of least area. Area is the footprint of the
-devices scaled by one routing factor, fitted to the drawn first cut of
-19606 um2. The pair runs in weak inversion, where its gate capacitance is
-small, so the first cut's Ci/Cdet is only about 0.01, and a ratio of 0.15 or
-more needs a native device so wide that its gate drops below -0.4 V at ff,
-off the tables. Those rows stand in the Pareto file with that reason. At 0.05
-and 0.1 ENC stays near 8000 e, so no ratio meets the targets and the first cut
-stays in use. Ci also leaves out the n-well of Mpi so far.
+The filters of the bias gates decide ENC. Each filter leaves kT/C of its
+gate capacitor, about 1 pF, on the gate line below its corner near 100 kHz.
+The 25 ns triangle passes such slow noise, and the leakage loop removes it
+only below its crossover under 10 kHz, so each line adds about 3500 e. This
+noise is real in silicon, but no ngspice bench shows it, because the
+simulator gives the ``res_xhigh_po`` body no thermal noise. A bigger gate
+capacitor lowers it only as its square root. Taking the filter's corner below
+the loop's crossover, or letting the loop's range absorb the bias lines'
+noise, is the direction we see. It is open, and it belongs to the next sizing.
+
+The trade found no point. Every choice misses ENC with the filters' noise,
+and at full scale the output devices leave their saturation, because a
+swing near 190 mV on top of vref and the source resistors of Mp3 does not fit
+under 1.4 V. The Pareto file and the choices file in the build folder give
+each point's faults. The starting sizing therefore stays in use and is what
+the writers draw.
 
 .. image:: sizer_pareto.png
    :width: 70%
 
-The large-signal check integrates the input node and branch a over time from
-the tables for the 17 charges of the INL definition. On the first cut it gave
-0.19 % at tt, 0.63 % at ss_cold and 0.90 % at ss_hot, where Mp3 runs out of
-headroom at 1.4 V for negative charges (R21). That is over the tool's 0.8 %
-bound, and the linearity bench of step 4 will show whether it holds. The
-smallest current left in Mn2 was 16.4 uA at ss_cold and ss_hot, above a
-quarter of I_bm.
-
 Writers
 -------
 
-The writers draw the core from a topology that lists each device and unit
-array with its nets, and take every size from the sizing. ``make`` writes
-the netlist and the parameter file to the build folder, and signoff's
-rebuilt check holds the committed copies equal to them. ``make
-update-design`` copies them into the design folder after a change of the
-sizing. The first cut is a sizing file of its own and gives the same
-instances as the hand-drawn netlist that it replaced.
+The writers draw the core from a topology that lists each device, unit array
+and degenerated unit array with its nets, and take every size from the
+sizing. A degenerated unit gets its own source net and resistor, named after
+the device. The trade writes its chosen sizing to the build folder, and
+``make`` writes the netlist, the parameter file and the operating-point bench
+from it. Signoff's rebuilt check holds the committed copies equal to them.
+``make update-design`` copies them into the design and bench folders after a
+change of the sizing.
 
 Open points
 -----------
 
-Meeting ENC needs the source degeneration and low-voltage mirror inputs of
-R22, which the topology does not have yet. The trade therefore has no point
-to choose, the core is not re-sized, the large-signal check is not yet a
-condition of the trade, and ``make bench-sizer`` is not written. A sizing run
-takes about 35 s, mostly in loading the tables, against the 10 s that the
-issue asks for. Each of these stands on the project's pending list.
+The trade has no point that meets ENC with the bias filters' noise or the
+full-scale margins at 1.4 V. The large-signal check is not updated for the
+source resistors and is not a condition of the trade. The gain prediction
+lacks the mirrors' pole. A sizing run takes about a minute, mostly in loading
+the tables and solving the operating point, against the 10 s that the issue
+asks for. Each of these stands on the project's pending list.

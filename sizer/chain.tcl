@@ -38,6 +38,9 @@ namespace eval chain {
 
     # largest disagreement between the coarse and the fine noise integral
     variable integral_tolerance 1e-4
+
+    # peaks already found
+    variable peaks [dict create]
 }
 
 # A channel from its transresistance, its two poles and the capacitance at
@@ -159,9 +162,23 @@ proc chain::filtered_response {channel time_s {pulse {}}} {
 
 # Peak of the filtered output per coulomb, in V/C.
 proc chain::peak_per_charge {channel {pulse {}}} {
+    variable peaks
     if {$pulse eq ""} {
         set pulse [detector_pulse]
     }
+
+    # one search for each channel and pulse in a run
+    set key [list [dict get $channel load_ohm] [field $channel tau_in_s] [field $channel tau_out_s] \
+        [field $channel shaping_s] $pulse]
+    if {[dict exists $peaks $key]} {
+        return [dict get $peaks $key]
+    }
+    set peak [search_peak $channel $pulse]
+    dict set peaks $key $peak
+    return $peak
+}
+
+proc chain::search_peak {channel pulse} {
     set changes [slope_changes $pulse]
     set tau_in [field $channel tau_in_s]
     set tau_out [field $channel tau_out_s]
@@ -386,6 +403,11 @@ proc chain::enc {channel densities {pulse {}}} {
     set result [dict create]
     set total 0.0
     foreach {path key} $paths {
+        # a path without noise needs no integral
+        if {[dict get $densities $key] == 0} {
+            dict set result $path 0.0
+            continue
+        }
         set electrons [expr {[output_rms $channel $path [dict get $densities $key]]
             / $peak_per_electron}]
         dict set result $path $electrons
@@ -395,11 +417,16 @@ proc chain::enc {channel densities {pulse {}}} {
     return $result
 }
 
-# ENC in electrons of a bias line's gate noise, a current density at node A
-# or B behind the line's RC filter.
-proc chain::bias_enc {channel density corner_hz {pulse {}}} {
-    equations::non_negative density $density
+# ENC in electrons of a bias line's gate noise, current densities at node A
+# or B behind the line's RC filter, one result for each density given.
+proc chain::bias_enc {channel densities corner_hz {pulse {}}} {
     dict set channel bias_corner_hz [equations::positive corner_hz $corner_hz]
     set peak_per_electron [expr {[peak_per_charge $channel $pulse] * $equations::electron_c}]
-    return [expr {sqrt($density * [noise_gain $channel bias]) / $peak_per_electron}]
+    set gain [noise_gain $channel bias]
+    set result {}
+    foreach density $densities {
+        equations::non_negative density $density
+        lappend result [expr {sqrt($density * $gain) / $peak_per_electron}]
+    }
+    return $result
 }

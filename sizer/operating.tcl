@@ -13,6 +13,9 @@ namespace eval operating {
     # the table's finger width in um
     variable table_width 5.0
 
+    # gate oxide capacitance of the 1.8 V devices, 4.1 nm of oxide
+    variable oxide_f_per_um2 8.4e-15
+
     # bisection steps of the solvers
     variable steps 24
 
@@ -135,7 +138,7 @@ proc operating::small_signal {state name vgs vds {vsb 0}} {
     set vgs [expr {max(min($vgs, [lindex [dict get $table vgs] end]), [lindex [dict get $table vgs] 0])}]
     set scale [expr {[dict get $entry width] / $table_width}]
     set result [dict create]
-    foreach {key column} {gm gm_s gmbs gmbs_s gds gds_s cgs cgs_f sid sid} {
+    foreach {key column} {gm gm_s gmbs gmbs_s gds gds_s cgs cgs_f cgg cgg_f sid sid} {
         dict set result $key [expr {$scale * [lookup::value $table $column [dict get $state temp] \
             [dict get $entry length] $vsb $vgs $vds]}]
     }
@@ -357,6 +360,7 @@ proc operating::margins {point swing} {
 
 # Small-signal figures and noise terms at the operating point
 proc operating::signal {point} {
+    variable oxide_f_per_um2
     set state [dict get $point state]
     set vdd [dict get $state vdd]
     set sizing [dict get $state sizing]
@@ -380,6 +384,24 @@ proc operating::signal {point} {
     }
     set output_conductance [expr {[dict get $sizing Mn3 units] * [dict get $Mn3 output_conductance]
         + [dict get $sizing Mp3 units] * [dict get $Mp3 output_conductance]}]
+
+    # Mirror poles: the gates of all three arrays, charged through the input
+    # units' degenerated transconductance. Each side carries the share of the
+    # signal that its input device takes.
+    set poles {}
+    foreach {input arrays} {Mn2 {Mn2 Mn3 Mn4} Mp2 {Mp2 Mp3 Mp4}} {
+        set values [set $input]
+        set capacitance 0.0
+        foreach array $arrays {
+            set capacitance [expr {$capacitance + [dict get $sizing $array units] * [dict get $values cgg]}]
+        }
+        set transconductance [expr {[dict get $sizing $input units] * [dict get $values gm]
+            / (1.0 + ([dict get $values gm] + [dict get $values gmbs])
+            * [dict get $state resistances R[string range $input 1 end]])}]
+        lappend poles [expr {$capacitance / $transconductance}]
+    }
+    set share [expr {$gms_ni / ($gms_ni + $gms_pi)}]
+    set mirror_pole [expr {$share * [lindex $poles 0] + (1.0 - $share) * [lindex $poles 1]}]
 
     # Bias network: the diode's and its feed's noise at the gate line, each
     # line behind its RC filter, copied by the units of Mn1 and Mp1. The
@@ -405,12 +427,13 @@ proc operating::signal {point} {
         set transconductance [expr {[dict get $sizing $units units] * [dict get $unit gm]
             / (1.0 + ([dict get $unit gm] + [dict get $unit gmbs])
             * [dict get $state resistances R[string range $units 1 end]])}]
-        set gate_capacitance [expr {[dict get $sizing $capacitor width] * [dict get $sizing $capacitor length] * 8.5e-15}]
+        set gate_capacitance [expr {[dict get $sizing $capacitor width] * [dict get $sizing $capacitor length]
+            * $oxide_f_per_um2 + [dict get $sizing $units units] * [dict get $unit cgg]}]
         set corner [expr {1.0 / (2.0 * acos(-1) * [dict get $state resistances $filter] * $gate_capacitance)}]
         lappend bias [dict create line $line density [expr {$devices * $transconductance ** 2}] \
             filter_density [expr {$resistor * $transconductance ** 2}] corner_hz $corner]
     }
 
     return [dict create ni $ni pi $pi gms_ni $gms_ni gms_pi $gms_pi terms $terms bias $bias \
-        output_conductance $output_conductance]
+        output_conductance $output_conductance mirror_pole_s $mirror_pole mirror_poles_s $poles]
 }

@@ -86,10 +86,13 @@ proc size::evaluate {corner_state specification design} {
     # chain of the bench
     set capacitance [expr {[dict get $quantities cdet] + $ci}]
     set tau_in [equations::time_constant $ri $capacitance]
-    set channel [chain::channel $load $tau_in [expr {$load * $output_f}] $capacitance [dict get $quantities tshape]]
+    # The mirrors' pole joins the output pole. Two poles far apart act on a
+    # pulse about like one of their summed time constants.
+    set tau_out [expr {$load * $output_f + [dict get $signal mirror_pole_s]}]
+    set channel [chain::channel $load $tau_in $tau_out $capacitance [dict get $quantities tshape]]
     # the gain rows read the output itself, without the ENC weighting, which
     # a triangle of 1 ps leaves out
-    set bare [chain::channel $load $tau_in [expr {$load * $output_f}] $capacitance 1e-12]
+    set bare [chain::channel $load $tau_in $tau_out $capacitance 1e-12]
     set gain [expr {1e3 * [dict get $quantities qmip] * [chain::peak_per_charge $bare]}]
 
     # noise
@@ -106,10 +109,10 @@ proc size::evaluate {corner_state specification design} {
     set bias_e 0.0
     set filter_e 0.0
     foreach line [dict get $signal bias] {
-        set electrons [chain::bias_enc $channel [dict get $line density] [dict get $line corner_hz]]
-        set bias_e [expr {sqrt($bias_e ** 2 + $electrons ** 2)}]
-        set electrons [chain::bias_enc $channel [dict get $line filter_density] [dict get $line corner_hz]]
-        set filter_e [expr {sqrt($filter_e ** 2 + $electrons ** 2)}]
+        lassign [chain::bias_enc $channel [list [dict get $line density] [dict get $line filter_density]] \
+            [dict get $line corner_hz]] devices filter
+        set bias_e [expr {sqrt($bias_e ** 2 + $devices ** 2)}]
+        set filter_e [expr {sqrt($filter_e ** 2 + $filter ** 2)}]
     }
     set total [expr {sqrt([dict get $enc total] ** 2 + $bias_e ** 2 + $filter_e ** 2)}]
 
@@ -127,6 +130,7 @@ proc size::evaluate {corner_state specification design} {
     return [dict create i_total_ua [expr {1e6 * ([dict get $point total_p] + [dict get $point total_n]) / 2}] \
         i_in_ua [expr {1e6 * [dict get $point input_n]}] i_bm_ua [expr {1e6 * [dict get $point branch_n]}] \
         ri_ohm $ri ci_pf [expr {1e12 * $ci}] tau_in_ns [expr {1e9 * $tau_in}] ro_ohm $ro \
+        mirror_pole_ns [expr {1e9 * [dict get $signal mirror_pole_s]}] \
         gain_mv $gain enc_e $total enc_series_e [dict get $enc series] enc_after_e [dict get $enc after] \
         enc_bias_e $bias_e enc_filter_e $filter_e enc_simulated_e $simulated contributions $contributions margins $margins margin_min_v $tightest \
         swing_v $swing vref $vref load_ohm [dict get $design load_ohm] output_f $output_f \
@@ -343,6 +347,7 @@ proc size::prediction_rows {verdict} {
     dict for {name prediction} [dict get $verdict corners] {
         lappend rows [list $name [format %.1f [dict get $prediction ri_ohm]] [format %.3g [dict get $prediction ro_ohm]] \
             [format %.3f [dict get $prediction gain_mv]] [format %.0f [dict get $prediction enc_e]] \
+            [format %.0f [dict get $prediction enc_simulated_e]] [format %.0f [dict get $prediction enc_filter_e]] \
             [format %.2f [dict get $prediction tau_in_ns]] [format %.2f [dict get $prediction ci_pf]] \
             [format %.1f [dict get $prediction i_total_ua]] [format %.1f [dict get $prediction i_in_ua]] \
             [format %.1f [dict get $prediction i_bm_ua]] [format %.0f [expr {1e3 * [dict get $prediction margin_min_v]}]] \
@@ -417,7 +422,7 @@ proc size::run {sizing_path out} {
     # predictions of the chosen sizing
     set verdict [judge $final $specification $design]
     write_table [file join $out predictions.tsv] \
-        {corner ri_ohm ro_ohm gain_mv enc_e tau_in_ns ci_pf i_total_ua i_in_ua i_bm_ua margin_mv vref_v load_ohm} \
+        {corner ri_ohm ro_ohm gain_mv enc_e enc_simulated_e enc_filter_e tau_in_ns ci_pf i_total_ua i_in_ua i_bm_ua margin_mv vref_v load_ohm} \
         [prediction_rows $verdict]
     dict for {name prediction} [dict get $verdict corners] {
         lappend report [format "  %-8s Ri %6.1f Ohm  Ro %8.3g Ohm  gain %.3f mV  ENC %5.0f e  tau_in %.2f ns  margin %3.0f mV" $name \
