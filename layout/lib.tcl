@@ -294,7 +294,8 @@ proc layout::pin {net x y {direction ""} {from m1}} {
 # Connections of a placed MOS device: source and drain stripes alternate from
 # the left, the top gate contacts are joined by metal 1 and taken out to the
 # left of the device, and the device's own tap ring joins at its top right.
-proc layout::connect_mos {device drain gate source body} {
+# A local source gets no pins; its stripes are returned for layout::source_link.
+proc layout::connect_mos {device drain gate source body {local_source 0}} {
     lassign [dict get $device box] bx1 by1 bx2 by2
     set stripes {}
     set gates {}
@@ -326,13 +327,19 @@ proc layout::connect_mos {device drain gate source body} {
     }
     set stripes [lsort -real -index 0 $stripes]
     set index 0
+    set sources {}
     foreach r $stripes {
         lassign $r a b c d
-        set net [expr {$index % 2 == 0 ? $source : $drain}]
+        set is_source [expr {$index % 2 == 0}]
+        incr index
+        if {$is_source} {
+            lappend sources $r
+            if {$local_source} continue
+        }
+        set net [expr {$is_source ? $source : $drain}]
         set x [expr {($a + $c) / 2.0}]
         set y [expr {$d - 0.2}]
         pin $net $x $y
-        incr index
     }
 
     # gate strip to the left
@@ -354,17 +361,17 @@ proc layout::connect_mos {device drain gate source body} {
         mcon $bx2 $by2
         pin $body $bx2 $by2
     }
+    return $sources
 }
 
-# Connections of a placed poly resistor, first and second terminal from the
-# left, and its tap ring.
-proc layout::connect_resistor {device first second body} {
-    lassign [dict get $device box] bx1 by1 bx2 by2
+# Terminals of a placed poly resistor as points on metal 1, left end first.
+proc layout::resistor_ends {device} {
     set ends [lsort -real -index 0 [dict get $device xpolycontact]]
     if {[llength $ends] != 2} {
         error "resistor [dict get $device name] shows [llength $ends] terminals, not 2"
     }
-    foreach r $ends net [list $first $second] {
+    set points {}
+    foreach r $ends {
         lassign $r a b c d
         set x [expr {($a + $c) / 2.0}]
         set y [expr {($b + $d) / 2.0}]
@@ -378,10 +385,58 @@ proc layout::connect_resistor {device first second body} {
         if {!$covered} {
             mcon $x $y
         }
-        pin $net $x $y
+        lappend points [list $x $y]
+    }
+    return $points
+}
+
+# Connections of a placed poly resistor, first and second terminal from the
+# left, and its tap ring.
+proc layout::connect_resistor {device first second body} {
+    lassign [dict get $device box] bx1 by1 bx2 by2
+    foreach point [resistor_ends $device] net [list $first $second] {
+        pin $net {*}$point
     }
     mcon $bx2 $by2
     pin $body $bx2 $by2
+}
+
+# Local wiring of a unit's source resistor, which sits in the band under its
+# MOS unit. The source stripes and the resistor's source end meet on a metal
+# 2 bar at height bar, clear of the channel stubs, which all leave upwards
+# from the tops of the stripes. The rail end runs on metal 1 to the row's
+# tap ring at height rail. The bar carries the net's label.
+proc layout::source_link {sources resistor source_end net bar rail} {
+    variable stub_width
+    set ends [resistor_ends $resistor]
+    set xs {}
+    foreach r $sources {
+        lassign $r a b c d
+        set x [snap [expr {($a + $c) / 2.0}]]
+        set y [snap [expr {$b + 0.2}]]
+        via1 $x $y
+        path m2 $stub_width $x $y $x $bar
+        lappend xs $x
+    }
+    lassign [lindex $ends $source_end] x y
+    set x [snap $x]
+    via1 $x [snap $y]
+    path m2 $stub_width $x [snap $y] $x $bar
+    lappend xs $x
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    path m2 $stub_width $low $bar $high $bar
+    label_net $net metal2 [expr {($low + $high) / 2.0}] $bar
+
+    lassign [lindex $ends [expr {1 - $source_end}]] x y
+    path m1 0.23 [snap $x] [snap $y] [snap $x] $rail
+}
+
+# A plain label naming the net of the shape under the point, so that the
+# extracted netlist keeps the net's name.
+proc layout::label_net {net layer x y} {
+    setbox [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $net FreeSans 0.1um 0 0 0 c $layer
 }
 
 # Connections of a placed MIM capacitor: both plates leave on metal 4 from
@@ -512,7 +567,8 @@ proc layout::route {} {
         dict set spine_span $net [list $low $high]
     }
 
-    # tracks, then spines
+    # tracks, then spines; each net but a port is labelled once on a track
+    set labelled $ports
     dict for {key xs} $extent {
         lassign $key name net
         set ty [dict get $channels $name $net]
@@ -523,6 +579,10 @@ proc layout::route {} {
             via3 $high $ty
         }
         path m3 $track_width $low $ty $high $ty
+        if {$net ni $labelled} {
+            label_net $net metal3 [expr {($low + $high) / 2.0}] $ty
+            lappend labelled $net
+        }
     }
     dict for {net sx} $spines {
         lassign [dict get $spine_span $net] low high
