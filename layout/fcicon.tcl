@@ -146,34 +146,44 @@ proc expand {entries} {
     return $names
 }
 
-# Floor plan, bottom to top. Each MOS row shares one tap ring, and the
-# input pair with its replica sits inside a p+ guard ring of its own. The
-# mirrors are common-centroid about their branch b units, with a dummy at
-# each end. The source resistors are not listed: each one goes into the band
-# under the unit whose source it feeds.
+# Floor plan, bottom to top. A row holds groups of devices, each in a tap
+# ring of its kind: ptap, ntap, the p+ guard ring of the input pair and its
+# replica, or none. The mirrors are common-centroid about their branch b
+# units, with a dummy at each end. The source resistors are not listed: each
+# one goes into the band under the unit whose source it feeds. A row routes
+# up or down to its channel, and rows that face each other share one.
 set plan {
-    nbias   up   {Mr1 Ms2 Ms3 Md Rd Rr Ra Rb Rs1 Rs2 Cf1 Cnc Mr2}
-    nmirror up   {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln}
-    n1      up   {DN1_left Mn1 DN1_right Mb2 Mb3 Mb6 Mb7 Mb12 Mb14 Mb18}
-    input   up   {Mf Mrn Mni Mpi Mrp}
-    p1      up   {DP1_left Mp1 DP1_right}
-    pmirror up   {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17}
-    pbias   up   {Mb4 Mb5 Mb8 Mb16 Mr3 Mr4 Mb1 Cr Cf2 Cpc Ms1a Ms1b}
-    passive down {Rf1 Rf2 Rf3 Rf4 Cf3 Cf4}
+    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cf1}}
+    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb6 Mb7 Mb12 Mb14 Mb18 Cnc}}
+    input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rb Rs1 Rs2 Mr2}}
+    p1      down {ntap {DP1_left Mp1 DP1_right}}
+    pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17}}
+    pbias   up   {ntap {Mb4 Mb5 Mb8 Mb16 Mr3 Mr4 Mb1 Cr Cf2 Cpc Ms1a Ms1b}}
+    passive down {none {Rf1 Rf2 Rf3 Rf4 Cf3 Cf4}}
 }
 set floorplan {}
-foreach {row direction entries} $plan {
-    lappend floorplan $row $direction [expand $entries]
+foreach {row direction groups} $plan {
+    set expanded {}
+    foreach {ring entries} $groups {
+        lappend expanded $ring [expand $entries]
+    }
+    lappend floorplan $row $direction $expanded
 }
-set nmos_rows {nbias nmirror n1}
-set pmos_rows {p1 pmirror pbias}
+
+proc group_names {groups} {
+    set names {}
+    foreach {ring group} $groups {
+        lappend names {*}$group
+    }
+    return $names
+}
 
 # Source resistors. A net that joins only a MOS unit's source and one end of
 # a resistor left out of the rows, whose other end is a rail, is drawn
 # locally in the band under the unit.
 set placed_names {}
-foreach {row direction names} $floorplan {
-    lappend placed_names {*}$names
+foreach {row direction groups} $floorplan {
+    lappend placed_names {*}[group_names $groups]
 }
 set users [dict create]
 dict for {name instance} $instances {
@@ -214,8 +224,9 @@ foreach name [dict keys $instances] {
 # Gap between neighbours: room for the gate via between MOS devices of a
 # shared ring, and more between wells of other nets, between thick and thin
 # oxide and beside a MIM capacitor, whose plate keeps 1.2 um from the pin
-# stacks on metal 3 at its left.
-proc gap {left right} {
+# stacks on metal 3 at its left. In a row that routes down, the via stacks
+# of a gate pin and of the last stripe of its left neighbour need 1.2 um.
+proc gap {left right direction} {
     if {$left eq ""} {
         return 0
     }
@@ -227,37 +238,52 @@ proc gap {left right} {
         return 2.0
     }
     if {[is_resistor $left]} { return 1.0 }
+    if {$direction eq "down"} { return 1.2 }
     return 0.8
 }
 
 # Gap between two source resistors of a band
 set band_gap 0.9
 
-# Height from the band's resistors to the bottom of the MOS units: under an
-# NMOS row the two share the tap ring, and under a PMOS row the n-well and
-# its ring lie in between.
-set band_clearance [dict create n 0.6 p 2.0]
+# Height from the band's resistors to the bottom of the MOS units: in a ptap
+# ring the two share the ring, and under an ntap ring the n-well and its
+# ring lie in between.
+set band_clearance [dict create ptap 0.6 ntap 1.3]
 
-# Devices that keep their own tap ring: the PMOS devices of the input row,
-# whose wells sit on in and mid, and the resistors of the rows.
-proc own_ring {row instance} {
+# Margins of each kind of ring around its devices: left, bottom, right, top.
+# A row that routes down takes its gate pins further out to the left.
+proc ring_margins {ring direction} {
+    set left [expr {$direction eq "down" ? 1.2 : 1.0}]
+    switch -- $ring {
+        ptap - ntap { return [list $left 0.6 0.6 0.6] }
+        guard { return {1.5 1.2 1.5 1.2} }
+        none { return {0 0.2 0 0} }
+    }
+}
+
+# Space between two groups' rings in one row
+set group_space 1.2
+
+# Devices that keep their own tap ring: the PMOS devices of the input pair's
+# ring, whose wells sit on in and mid, and the resistors of the rows.
+proc own_ring {ring instance} {
     if {[is_resistor $instance]} { return 1 }
-    return [expr {$row eq "input" && [is_pmos $instance]}]
+    return [expr {$ring eq "guard" && [is_pmos $instance]}]
 }
 
 # Nets of each row that leave it up or down. Local source nets stay in the
 # band.
 set row_nets [dict create]
-foreach {row direction names} $floorplan {
+foreach {row direction groups} $floorplan {
     set nets {}
-    foreach name $names {
-        lappend nets {*}[instance_nets [dict get $instances $name]]
-    }
-    if {$row in [list input {*}$nmos_rows]} {
-        lappend nets vss
-    }
-    if {$row in $pmos_rows} {
-        lappend nets vdd
+    foreach {ring names} $groups {
+        foreach name $names {
+            lappend nets {*}[instance_nets [dict get $instances $name]]
+        }
+        switch -- $ring {
+            ptap - guard { lappend nets vss }
+            ntap { lappend nets vdd }
+        }
     }
     set nets [lsort -unique $nets]
     foreach net $local_nets {
@@ -298,22 +324,11 @@ proc footprint {name guard} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# Drawing
-layout::start fcicon [file join $root build layout fcicon]
-set layout::ports {in outa outb vdd vss}
-set ring_margin 1.5
-set y 0
-foreach {row direction names} $floorplan {
-    set layout::direction $direction
-    set kind [expr {$row in $nmos_rows ? "n" : ($row in $pmos_rows ? "p" : "")}]
-    if {$row eq "input"} {
-        set y [expr {$y + $ring_margin}]
-    } elseif {$kind ne ""} {
-        set y [expr {$y + 1.0}]
-    }
-    if {$row eq "passive"} {
-        set y [expr {$y + 0.6}]
-    }
+# One group of a row from its ring's left edge x0 and bottom y0. Returns the
+# placed devices, the band's resistors and the ring's box.
+proc draw_group {ring names direction x0 y0} {
+    global instances source_resistor band_gap band_clearance
+    lassign [ring_margins $ring $direction] left bottom right top
 
     # band of source resistors under the units
     set band 0
@@ -323,117 +338,145 @@ foreach {row direction names} $floorplan {
             set band [expr {max($band, $height)}]
         }
     }
+    set band_y [expr {$y0 + $bottom}]
+    set ring_bottom $y0
+    set unit_y $band_y
     if {$band > 0} {
-        set unit_y [expr {$y + $band + [dict get $band_clearance $kind]}]
-    } else {
-        set unit_y $y
+        set unit_y [expr {$band_y + $band + [dict get $band_clearance $ring]}]
+        if {$ring eq "ntap"} {
+            set band_y $y0
+            set unit_y [expr {$y0 + $band + [dict get $band_clearance $ring]}]
+            set ring_bottom [expr {$unit_y - $bottom}]
+        }
     }
 
     # Columns left to right, each a device with its resistor centred under
-    # it. Units and dummies stand on the band; in an NMOS row the other
+    # it. Units and dummies stand on the band; in a ptap ring the other
     # devices stand on the ring's floor beside it.
-    set x 0
+    set unit_right [expr {$x0 + $left}]
+    set band_right $unit_right
     set previous ""
-    set previous_resistor 0
     set devices {}
     set band_devices {}
     foreach name $names {
         set instance [dict get $instances $name]
         set entry [entry_of $name]
-        set guard [own_ring $row $instance]
+        set guard [own_ring $ring $instance]
         lassign [footprint $name $guard] width
-        set column $width
         set resistor ""
+        set standing $unit_y
+        set spacing [gap $previous $instance $direction]
+        if {$previous eq ""} {
+            set centre [expr {$unit_right + $width / 2.0}]
+        } else {
+            set centre [expr {$unit_right + $spacing + $width / 2.0}]
+        }
         if {[dict exists $source_resistor $name]} {
             set resistor [dict get $source_resistor $name]
             lassign [footprint [dict get $resistor name] 0] resistor_width
-            set column [expr {max($column, $resistor_width)}]
+            set clear [expr {$band_right == $x0 + $left ? 0 : $band_gap}]
+            set centre [expr {max($centre, $band_right + $clear + $resistor_width / 2.0)}]
+        } elseif {$ring eq "ptap" && $band > 0 && ![dict exists $instance base]} {
+            set standing $band_y
+            if {$band_right > $x0 + $left} {
+                set centre [expr {max($centre, $band_right + $spacing + $width / 2.0)}]
+            }
         }
-        set spacing [gap $previous $instance]
-        if {$resistor ne "" && $previous_resistor} {
-            set spacing [expr {max($spacing, $band_gap)}]
-        }
-        set x [expr {$x + $spacing}]
-        set standing [expr {$resistor ne "" || [dict exists $instance base] || $kind ne "n" ? $unit_y : $y}]
         set device [layout::place $name [dict get $entry type] [generator_parameters $entry $guard] \
-            [layout::snap [expr {$x + ($column - $width) / 2.0}]] $standing]
+            [layout::snap [expr {$centre - $width / 2.0}]] $standing]
         dict set device guard $guard
         dict set device instance $instance
+        set unit_right [lindex [dict get $device box] 2]
+        if {$standing == $band_y && $band > 0} {
+            set band_right $unit_right
+        }
         if {$resistor ne ""} {
             set resistor_entry [entry_of [dict get $resistor name]]
             set placed [layout::place [dict get $resistor name] [dict get $resistor_entry type] \
                 [generator_parameters $resistor_entry 0] \
-                [layout::snap [expr {$x + ($column - $resistor_width) / 2.0}]] $y]
+                [layout::snap [expr {$centre - $resistor_width / 2.0}]] $band_y]
             dict set device resistor [dict merge $resistor [dict create device $placed]]
             lappend band_devices $placed
+            set band_right [lindex [dict get $placed box] 2]
         }
         lappend devices $device
-        set x [expr {$x + $column}]
         set previous $instance
-        set previous_resistor [expr {$resistor ne ""}]
     }
 
-    # tap ring of the row, around the band too where both are NMOS
-    if {$kind eq "p"} {
-        set extent [layout::row $row $devices]
-        layout::row ${row}_band $band_devices
-    } else {
-        set extent [layout::row $row [concat $devices $band_devices]]
-    }
-    lassign $extent x1 y1 x2 y2
-    set ring_bottom [expr {$y1 - 0.6}]
-    set top $y2
-
-    # terminals
+    # ring box
+    set x2 -1e9
+    set y2 -1e9
     foreach device $devices {
-        set nets [instance_nets [dict get $device instance]]
-        switch -glob -- [dict get $device type] {
-            res_* { layout::connect_resistor $device {*}$nets }
-            cap_mim* { layout::connect_mim $device {*}$nets }
-            default {
-                if {![dict get $device guard]} {
-                    lset nets 3 ""
-                }
-                set local [dict exists $device resistor]
-                set sources [layout::connect_mos $device {*}$nets $local]
-                if {$local} {
-                    set resistor [dict get $device resistor]
-                    set bar [expr {[lindex [dict get $device box] 1] - 0.3}]
-                    layout::source_link $sources [dict get $resistor device] \
-                        [dict get $resistor end] [dict get $resistor net] \
-                        [layout::snap $bar] [layout::snap $ring_bottom]
+        lassign [dict get $device box] a b c d
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    foreach device $band_devices {
+        set x2 [expr {max($x2, [lindex [dict get $device box] 2])}]
+    }
+    set box [list $x0 $ring_bottom [expr {$x2 + $right}] [expr {$y2 + $top}]]
+    return [dict create devices $devices band $band_devices box $box]
+}
+
+# Drawing
+layout::start fcicon [file join $root build layout fcicon]
+set layout::ports {in outa outb vdd vss}
+set y 0
+foreach {row direction groups} $floorplan {
+    set layout::direction $direction
+    set x 0
+    set top $y
+    set index 0
+    foreach {ring names} $groups {
+        set group [draw_group $ring $names $direction $x [expr {$y + 0.4}]]
+        set devices [dict get $group devices]
+        layout::row ${row}_$index [concat $devices [dict get $group band]]
+        lassign [dict get $group box] x1 y1 x2 y2
+
+        # terminals
+        foreach device $devices {
+            set nets [instance_nets [dict get $device instance]]
+            switch -glob -- [dict get $device type] {
+                res_* { layout::connect_resistor $device {*}$nets }
+                cap_mim* { layout::connect_mim $device {*}$nets }
+                default {
+                    if {![dict get $device guard]} {
+                        lset nets 3 ""
+                    }
+                    set local [dict exists $device resistor]
+                    set sources [layout::connect_mos $device {*}$nets $local]
+                    if {$local} {
+                        set resistor [dict get $device resistor]
+                        set bar [expr {[lindex [dict get $device box] 1] - 0.3}]
+                        layout::source_link $sources [dict get $resistor device] \
+                            [dict get $resistor end] [dict get $resistor net] \
+                            [layout::snap $bar] [layout::snap $y1]
+                    }
                 }
             }
         }
-    }
 
-    # guard ring of the input pair and its replica, or the row's tap ring
-    if {$row eq "input"} {
-        set x1 [expr {$x1 - $ring_margin}]
-        set y1 [expr {$y1 - $ring_margin + 0.3}]
-        set x2 [expr {$x2 + $ring_margin}]
-        set y2 [expr {$y2 + $ring_margin - 0.3}]
-        layout::guard_ring ptap $x1 $y1 $x2 $y2
-        layout::pin vss $x1 $y2
-        set top $y2
-    } elseif {$kind ne ""} {
-        set x1 [expr {$x1 - 1.0}]
-        set x2 [expr {$x2 + 0.6}]
-        set y2 [expr {$y2 + 0.6}]
-        if {$kind eq "p"} {
-            layout::guard_ring ntap $x1 $ring_bottom $x2 $y2
-            layout::pin vdd $x1 $y2
-        } else {
-            layout::guard_ring ptap $x1 $ring_bottom $x2 $y2
-            layout::pin vss $x1 $y2
+        # tap ring, its pin at the corner that faces the channel
+        set rail [expr {$ring eq "ntap" ? "vdd" : "vss"}]
+        if {$ring ne "none"} {
+            layout::guard_ring [expr {$ring eq "ntap" ? "ntap" : "ptap"}] $x1 $y1 $x2 $y2
+            if {$direction eq "up"} {
+                layout::pin $rail $x1 $y2
+            } else {
+                layout::pin $rail $x2 $y1
+            }
         }
-        set top $y2
+        set top [expr {max($top, $y2)}]
+        set x [expr {$x2 + $group_space}]
+        incr index
     }
 
-    # channel above
-    if {[dict exists $channel_nets $row]} {
+    # channel above, where a row on either side brings nets to it
+    if {[dict exists $channel_nets $row] && [llength [dict get $channel_nets $row]]} {
         set y [layout::channel $row [expr {$top + 1.0}] [dict get $channel_nets $row]]
         set y [expr {$y + 1.0}]
+    } else {
+        set y [expr {$top + 1.0}]
     }
 }
 

@@ -1,8 +1,9 @@
 # Layout procedures shared by every cell of the project, run inside Magic.
 #
 # Coordinates are in um on the 5 nm grid. Devices come from the kit's
-# generators. The router knows three kinds of wire only, m2 stubs from a pin
-# to its channel, m3 tracks along a channel and m4 spines at the right edge.
+# generators. The router knows three kinds of wire only, m2 or m4 stubs from
+# a pin to its channel, m3 tracks along a channel and m4 spines that join the
+# channels of a net.
 
 # The state of the cell being drawn is set up by layout::start.
 namespace eval layout {
@@ -10,9 +11,9 @@ namespace eval layout {
     # wire widths and pitches
     variable stub_width 0.16
     variable track_width 0.34
-    variable track_pitch 0.7
+    variable track_pitch 0.65
     variable spine_width 0.34
-    variable spine_pitch 0.8
+    variable spine_pitch 0.65
 }
 
 # Grid and box
@@ -285,7 +286,7 @@ proc layout::pin {net x y {direction ""} {from m1}} {
         if {$direction eq "down"} {
             via2 $x $y
             via3 $x $y
-            stack $x $y {m3 0.25 0.25}
+            stack $x $y {m3 0.21 0.3}
         }
     }
     lappend pins [dict create net $net x $x y $y direction $direction]
@@ -342,12 +343,13 @@ proc layout::connect_mos {device drain gate source body {local_source 0}} {
         pin $net $x $y
     }
 
-    # gate strip to the left
+    # Gate strip to the left. A pin that leaves downwards carries a via stack
+    # up to metal 4, which needs more room from the first stripe.
     set gates [lsort -real -index 0 $gates]
     set low [lindex $gates 0 1]
     set high [lindex $gates 0 3]
     set right [lindex $gates end 2]
-    set x [expr {$bx1 - 0.45}]
+    set x [expr {$bx1 - ($layout::direction eq "down" ? 0.6 : 0.45)}]
     set y [expr {($low + $high) / 2.0}]
     rect m1 [expr {$x - 0.18}] [expr {$low - 0.03}] [expr {$right - 0.03}] [expr {$high + 0.03}]
     foreach r $gates {
@@ -497,9 +499,12 @@ proc layout::route {} {
     variable spine_pitch
     variable spines
 
-    # channel of each pin
+    # channel of each pin; the metal 4 stubs of the pins that leave
+    # downwards are kept as {x low high} for the spines to avoid
     set extent {}
     set used {}
+    set pin_xs {}
+    set taken {}
     foreach p $pins {
         set net [dict get $p net]
         set best ""
@@ -525,13 +530,18 @@ proc layout::route {} {
         } else {
             path m4 $spine_width $x [dict get $p y] $x $ty
             via3 $x $ty
+            lappend taken [list $x $ty [dict get $p y]]
         }
         dict lappend extent [list $best $net] $x
+        dict lappend pin_xs $net $x
         dict set used $net $best 1
     }
 
-    # spines for nets on more than one channel, packed into columns where
-    # their spans do not overlap
+    # Spines for nets on more than one channel. Each runs on metal 4 at the
+    # free place nearest to its pins, over the devices and across the rows
+    # between its channels, where only the stubs of rows that route down
+    # take metal 4. The ports' spines and any that find no place are packed
+    # into columns at the right edge where their spans do not overlap.
     variable ports
     set spans {}
     foreach net [lsort [dict keys $used]] {
@@ -552,7 +562,26 @@ proc layout::route {} {
     }
     set columns {}
     set spines {}
-    foreach span [lsort -real -index 1 $spans] {
+    set edge {}
+    foreach span [lsort -real -decreasing -index 3 [lmap span $spans {
+        lassign $span net low high
+        list $net $low $high [expr {$high - $low}]
+    }]] {
+        lassign $span net low high
+        if {$net in $ports} {
+            lappend edge $span
+            continue
+        }
+        set x [field_place $taken $low $high [dict get $pin_xs $net]]
+        if {$x eq ""} {
+            lappend edge $span
+            continue
+        }
+        lappend taken [list $x $low $high]
+        dict set spines $net $x
+        dict set spine_span $net [list $low $high]
+    }
+    foreach span [lsort -real -index 1 $edge] {
         lassign $span net low high
         set column 0
         while {$column < [llength $columns] && [lindex $columns $column] > $low - 0.8} {
@@ -575,8 +604,10 @@ proc layout::route {} {
         set low [tcl::mathfunc::min {*}$xs]
         set high [tcl::mathfunc::max {*}$xs]
         if {[dict exists $spines $net]} {
-            set high [dict get $spines $net]
-            via3 $high $ty
+            set sx [dict get $spines $net]
+            set low [expr {min($low, $sx)}]
+            set high [expr {max($high, $sx)}]
+            via3 $sx $ty
         }
         path m3 $track_width $low $ty $high $ty
         if {$net ni $labelled} {
@@ -588,6 +619,37 @@ proc layout::route {} {
         lassign [dict get $spine_span $net] low high
         path m4 $spine_width $sx $low $sx $high
     }
+}
+
+# Place of a spine from low to high on the spine pitch, nearest to the mean
+# of its pins' places and clear of the metal 4 already taken; empty where
+# the cell has none.
+proc layout::field_place {taken low high xs} {
+    variable spine_pitch
+    variable right
+    set clear [expr {$spine_pitch - 0.001}]
+    set count [expr {int(floor(($right - 0.5) / $spine_pitch))}]
+    set centre [expr {(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 - 0.5) / $spine_pitch}]
+    set order {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend order [list $index [expr {abs($index - $centre)}]]
+    }
+    foreach candidate [lsort -real -index 1 $order] {
+        set x [snap [expr {0.5 + [lindex $candidate 0] * $spine_pitch}]]
+        set free 1
+        foreach wire $taken {
+            lassign $wire wx a b
+            if {abs($wx - $x) < $clear &&
+                min($a, $b) < $high + $clear && max($a, $b) > $low - $clear} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            return $x
+        }
+    }
+    return ""
 }
 
 # A port labelled on the end of its net's spine, clear of the vias, which
