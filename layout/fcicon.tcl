@@ -224,9 +224,8 @@ foreach name [dict keys $instances] {
 # Gap between neighbours: room for the gate via between MOS devices of a
 # shared ring, and more between wells of other nets, between thick and thin
 # oxide and beside a MIM capacitor, whose plate keeps 1.2 um from the pin
-# stacks on metal 3 at its left. In a row that routes down, the via stacks
-# of a gate pin and of the last stripe of its left neighbour need 1.2 um.
-proc gap {left right direction} {
+# stacks on metal 3 at its left.
+proc gap {left right} {
     if {$left eq ""} {
         return 0
     }
@@ -238,7 +237,6 @@ proc gap {left right direction} {
         return 2.0
     }
     if {[is_resistor $left]} { return 1.0 }
-    if {$direction eq "down"} { return 1.2 }
     return 0.8
 }
 
@@ -365,7 +363,14 @@ proc draw_group {ring names direction x0 y0} {
         lassign [footprint $name $guard] width
         set resistor ""
         set standing $unit_y
-        set spacing [gap $previous $instance $direction]
+        set spacing [gap $previous $instance]
+
+        # In a row that routes down, a gate pin that cannot sit inside its
+        # device keeps its via stack clear of the left neighbour's last stripe.
+        if {$direction eq "down" && [is_mos $instance] &&
+            ![layout::gate_inside [dict get $entry type] [generator_parameters $entry $guard]]} {
+            set spacing [expr {max($spacing, 1.2)}]
+        }
         if {$previous eq ""} {
             set centre [expr {$unit_right + $width / 2.0}]
         } else {
@@ -473,10 +478,10 @@ foreach {row direction groups} $floorplan {
 
     # channel above, where a row on either side brings nets to it
     if {[dict exists $channel_nets $row] && [llength [dict get $channel_nets $row]]} {
-        set y [layout::channel $row [expr {$top + 1.0}] [dict get $channel_nets $row]]
-        set y [expr {$y + 1.0}]
+        set y [layout::channel $row [expr {$top + 0.5}] [dict get $channel_nets $row]]
+        set y [expr {$y + 0.5}]
     } else {
-        set y [expr {$top + 1.0}]
+        set y [expr {$top + 0.6}]
     }
 }
 

@@ -47,6 +47,7 @@ proc layout::start {cell scratch_folder} {
     variable rows {}
     variable channels {}
     variable spines {}
+    variable spine_spans {}
     variable right 0
     variable direction up
     variable ports {}
@@ -292,17 +293,16 @@ proc layout::pin {net x y {direction ""} {from m1}} {
     lappend pins [dict create net $net x $x y $y direction $direction]
 }
 
-# Connections of a placed MOS device: source and drain stripes alternate from
-# the left, the top gate contacts are joined by metal 1 and taken out to the
-# left of the device, and the device's own tap ring joins at its top right.
-# A local source gets no pins; its stripes are returned for layout::source_link.
-proc layout::connect_mos {device drain gate source body {local_source 0}} {
-    lassign [dict get $device box] bx1 by1 bx2 by2
+# Contacts of a MOS device from its viali shapes and its box: the stripes of
+# source and drain, the gate contacts above the middle and those below, each
+# sorted from the left.
+proc layout::mos_contacts {viali box} {
+    lassign $box bx1 by1 bx2 by2
     set stripes {}
     set gates {}
     set lower {}
     set centre [expr {($by1 + $by2) / 2.0}]
-    foreach r [dict get $device viali] {
+    foreach r $viali {
         lassign $r a b c d
         if {($d - $b) > ($c - $a)} {
             lappend stripes $r
@@ -312,6 +312,39 @@ proc layout::connect_mos {device drain gate source body {local_source 0}} {
             lappend lower $r
         }
     }
+    return [lmap group [list $stripes $gates $lower] {lsort -real -index 0 $group}]
+}
+
+# Place of a gate pin on the first gate contact, for a pin that leaves
+# downwards, whose via stack must keep clear of the stripes' stacks. Empty
+# where the fingers are too short for that.
+proc layout::inner_gate {stripes gates} {
+    lassign [lindex $gates 0] a b c d
+    set x [expr {($a + $c) / 2.0}]
+    foreach r $stripes {
+        lassign $r a b c d
+        if {abs($x - ($a + $c) / 2.0) < 0.75} {
+            return ""
+        }
+    }
+    return $x
+}
+
+# Whether a generated MOS device takes its gate pin inside, from its view.
+proc layout::gate_inside {type parameters} {
+    set view [view $type $parameters]
+    set viali [expr {[dict exists $view layers viali] ? [dict get $view layers viali] : {}}]
+    lassign [mos_contacts $viali [dict get $view fixed]] stripes gates
+    return [expr {[llength $gates] && [inner_gate $stripes $gates] ne ""}]
+}
+
+# Connections of a placed MOS device: source and drain stripes alternate from
+# the left, the top gate contacts are joined by metal 1 and taken out to the
+# left of the device, and the device's own tap ring joins at its top right.
+# A local source gets no pins; its stripes are returned for layout::source_link.
+proc layout::connect_mos {device drain gate source body {local_source 0}} {
+    lassign [dict get $device box] bx1 by1 bx2 by2
+    lassign [mos_contacts [dict get $device viali] [dict get $device box]] stripes gates lower
     if {![llength $stripes] || ![llength $gates]} {
         error "device [dict get $device name] shows no source, drain or gate contact"
     }
@@ -326,7 +359,6 @@ proc layout::connect_mos {device drain gate source body {local_source 0}} {
         set c [expr {max($c, $middle + 0.225)}]
         rect m1 $a [expr {[lindex $lower 0 1] - 0.03}] $c [expr {[lindex $lower 0 3] + 0.03}]
     }
-    set stripes [lsort -real -index 0 $stripes]
     set index 0
     set sources {}
     foreach r $stripes {
@@ -344,14 +376,21 @@ proc layout::connect_mos {device drain gate source body {local_source 0}} {
     }
 
     # Gate strip to the left. A pin that leaves downwards carries a via stack
-    # up to metal 4, which needs more room from the first stripe.
-    set gates [lsort -real -index 0 $gates]
+    # up to metal 4: it sits on the first gate contact where the fingers are
+    # long enough, and further out to the left otherwise.
     set low [lindex $gates 0 1]
     set high [lindex $gates 0 3]
     set right [lindex $gates end 2]
-    set x [expr {$bx1 - ($layout::direction eq "down" ? 0.6 : 0.45)}]
+    set x [expr {$bx1 - 0.45}]
+    if {$layout::direction eq "down"} {
+        set x [inner_gate $stripes $gates]
+        if {$x eq ""} {
+            set x [expr {$bx1 - 0.6}]
+        }
+    }
     set y [expr {($low + $high) / 2.0}]
-    rect m1 [expr {$x - 0.18}] [expr {$low - 0.03}] [expr {$right - 0.03}] [expr {$high + 0.03}]
+    set left [expr {min($x - 0.18, [lindex $gates 0 0] - 0.03)}]
+    rect m1 $left [expr {$low - 0.03}] [expr {$right - 0.03}] [expr {$high + 0.03}]
     foreach r $gates {
         lassign $r a b c d
         rect m1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
@@ -537,12 +576,14 @@ proc layout::route {} {
         dict set used $net $best 1
     }
 
-    # Spines for nets on more than one channel. Each runs on metal 4 at the
-    # free place nearest to its pins, over the devices and across the rows
-    # between its channels, where only the stubs of rows that route down
-    # take metal 4. The ports' spines and any that find no place are packed
-    # into columns at the right edge where their spans do not overlap.
+    # Spines for nets on more than one channel and for the ports. Each runs
+    # on metal 4 at the free place nearest to its pins, over the devices and
+    # across the rows between its channels, where only the stubs of rows that
+    # route down take metal 4. A port's spine reaches past its top track for
+    # the label. Spines that find no place are packed into columns at the
+    # right edge where their spans do not overlap.
     variable ports
+    variable spine_spans
     set spans {}
     foreach net [lsort [dict keys $used]] {
         if {[dict size [dict get $used $net]] > 1 || $net in $ports} {
@@ -568,10 +609,6 @@ proc layout::route {} {
         list $net $low $high [expr {$high - $low}]
     }]] {
         lassign $span net low high
-        if {$net in $ports} {
-            lappend edge $span
-            continue
-        }
         set x [field_place $taken $low $high [dict get $pin_xs $net]]
         if {$x eq ""} {
             lappend edge $span
@@ -579,7 +616,7 @@ proc layout::route {} {
         }
         lappend taken [list $x $low $high]
         dict set spines $net $x
-        dict set spine_span $net [list $low $high]
+        dict set spine_spans $net [list $low $high]
     }
     foreach span [lsort -real -index 1 $edge] {
         lassign $span net low high
@@ -593,7 +630,7 @@ proc layout::route {} {
             lset columns $column $high
         }
         dict set spines $net [snap [expr {$right + 1.5 + $column * $spine_pitch}]]
-        dict set spine_span $net [list $low $high]
+        dict set spine_spans $net [list $low $high]
     }
 
     # tracks, then spines; each net but a port is labelled once on a track
@@ -616,7 +653,7 @@ proc layout::route {} {
         }
     }
     dict for {net sx} $spines {
-        lassign [dict get $spine_span $net] low high
+        lassign [dict get $spine_spans $net] low high
         path m4 $spine_width $sx $low $sx $high
     }
 }
@@ -656,16 +693,12 @@ proc layout::field_place {taken low high xs} {
 # would take the label from metal 4.
 proc layout::label_port {net index} {
     variable spines
-    variable channels
+    variable spine_spans
     if {![dict exists $spines $net]} {
         error "port $net has no spine; name it in layout::ports before routing"
     }
     set x [dict get $spines $net]
-    set ys {}
-    dict for {name tracks} $channels {
-        if {[dict exists $tracks $net]} { lappend ys [dict get $tracks $net] }
-    }
-    set y [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+    set y [expr {[lindex [dict get $spine_spans $net] 1] - 0.2}]
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net FreeSans 0.2um 0 0 0 c metal4
     select area label
