@@ -104,30 +104,41 @@ proc units {base} {
     return [lsort -dictionary $names]
 }
 
-# Common-centroid order of a mirror row: the units of first and second
-# alternate from the outside in, the middle units sit at the centre, and the
-# right half mirrors the left. An odd unit left over joins the middle.
+# Common-centroid order of a mirror row. Each group lays half of its units
+# left of the centre and the other half at the mirrored places on the right:
+# first and second alternate from the outside in, and the middle group sits
+# next to the centre. A unit left over from an odd count stands at the
+# centre, the middle group's in the very middle; with two odd groups the
+# centroids can only come within one place of each other.
 proc common_centroid {first second middle} {
+    set sides {}
+    set singles {}
+    foreach group [list $first $second $middle] {
+        set half [expr {[llength $group] / 2}]
+        lappend sides [list [lrange $group 0 [expr {$half - 1}]] \
+            [lrange $group $half [expr {2 * $half - 1}]]]
+        lappend singles [expr {[llength $group] % 2 ? [lindex $group end] : ""}]
+    }
     set left {}
     set right {}
-    set centre $middle
-    foreach group [list $first $second] {
-        if {[llength $group] % 2} {
-            set centre [linsert $centre [expr {[llength $centre] / 2}] [lindex $group end]]
+    lassign $sides first_sides second_sides middle_sides
+    set count [expr {max([llength [lindex $first_sides 0]], [llength [lindex $second_sides 0]])}]
+    for {set index 0} {$index < $count} {incr index} {
+        foreach group_sides [list $first_sides $second_sides] {
+            lassign $group_sides group_left group_right
+            if {$index < [llength $group_left]} {
+                lappend left [lindex $group_left $index]
+                set right [linsert $right 0 [lindex $group_right $index]]
+            }
         }
     }
-    set half_first [expr {[llength $first] / 2}]
-    set half_second [expr {[llength $second] / 2}]
-    for {set index 0} {$index < max($half_first, $half_second)} {incr index} {
-        if {$index < $half_first} {
-            lappend left [lindex $first $index]
-            set right [linsert $right 0 [lindex $first [expr {$half_first + $index}]]]
-        }
-        if {$index < $half_second} {
-            lappend left [lindex $second $index]
-            set right [linsert $right 0 [lindex $second [expr {$half_second + $index}]]]
-        }
+    lassign $middle_sides group_left group_right
+    foreach unit $group_left partner $group_right {
+        lappend left $unit
+        set right [linsert $right 0 $partner]
     }
+    lassign $singles first_single second_single middle_single
+    set centre [concat $first_single $middle_single $second_single]
     return [concat $left $centre $right]
 }
 
