@@ -67,7 +67,7 @@ build/netlists/%.spice: design/%.spice sizer/devrules.tcl
 # Layouts from their Magic scripts
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params.tcl layout/batch.tcl design/%_params.tcl design/%.spice
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params.tcl layout/placement.tcl layout/batch.tcl design/%_params.tcl design/%.spice
 	@mkdir -p $(@D)
 	@rm -f $@
 	LAYOUT_SCRIPT=$< $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null > build/$*_layout.log 2>&1 || { tail -30 build/$*_layout.log; exit 1; }
