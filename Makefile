@@ -72,6 +72,14 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params.tcl layout/placement.
 	@rm -f $@
 	LAYOUT_SCRIPT=$< $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null > build/$*_layout.log 2>&1 || { tail -30 build/$*_layout.log; exit 1; }
 
+# Extracted against drawn length of the bent resistors, held against the
+# corrections in layout/placement.tcl
+.PHONY: resistor-lengths
+resistor-lengths:
+	@mkdir -p build
+	LAYOUT_SCRIPT=layout/resistor_lengths.tcl $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null > build/resistor_lengths.log 2>&1 || { tail -30 build/resistor_lengths.log; exit 1; }
+	@grep -E '^res_' build/resistor_lengths.log
+
 # Tests
 test:
 	$(TCLSH) tests/all.tcl
