@@ -5,7 +5,7 @@ The core is the symmetric current conveyor of the reference paper
 (*A low power, large dynamic range, CMOS amplifier and analog memory for
 capacitive sensors*, section III) as the plan
 (*arlfrontsizer architecture*, section The amplifier channel) adapts it to
-1.5 V. The schematic in the core's netlist is the hand-sized first cut. The
+1.5 V. The schematic in the core's netlist is the first cut. The
 sizing tool replaces its values from step 3 of the plan on.
 
 Design
@@ -145,7 +145,8 @@ lines.
 The tables give the schematic first and the extracted netlist second. The
 schematic's figures come from ``signoff sim signoff/channel.toml core_op
 --schematic`` and the extracted ones from ``signoff run
-signoff/channel.toml``, both run on 2026-12-22 on the layout described below.
+signoff/channel.toml``, both run on 2026-12-22 on the first cut's layout,
+before the source resistors of R22.
 
 .. list-table:: Nodes in V, schematic / extracted
    :header-rows: 1
@@ -430,54 +431,87 @@ which the leakage bench's ``lcc_margin_ua`` row judges (R17).
 Layout
 ------
 
-The layout is drawn in Magic by the core's layout script from the parameter
-file, and ``make layout`` writes it to the build folder as GDS. Every device
-comes from the kit's generators. The rows run from the bottom as follows.
+The layout is drawn in Magic by the core's layout script from the netlist and
+the parameter file, and ``make layout`` writes it to the build folder as GDS.
+Every device comes from the kit's generators, and the rows take their units
+from the netlist's instance names, so that new sizes or unit counts need no
+change to the script. The rows run from the bottom as follows.
 
 .. list-table:: Rows of the layout, bottom to top
    :header-rows: 1
 
    * - Row
+     - Routes
      - Devices
-   * - NMOS bias
-     - the reference's Mr1 and Mr2, the start-up NMOS, the NMOS bias legs and
-       the filter capacitor Cf1
    * - NMOS mirror
-     - Mn3, Mn2 and Mn4 in the order 3 2 3 2 4 2 3 2 3 with a dummy at each
-       end, then Mnc
+     - up
+     - Mn3, Mn2 and Mn4 in common-centroid order with a dummy at each end,
+       then Mnc, Mln and the filter capacitor Cf1
    * - Mn1
-     - the 14 units with a dummy at each end
+     - down
+     - the 14 units with a dummy at each end, then the NMOS bias legs Mb2,
+       Mb3, Mb6, Mb7, Mb12, Mb14 and Mb18 and the bypass capacitor Cnc
    * - input
-     - Mf, Mrn, Mni, Mpi and Mrp inside a p+ guard ring tied to ``vss``
+     - up
+     - Mf, Mrn, Mni, Mpi and Mrp inside a p+ guard ring tied to ``vss``, and
+       beside it in a ring of their own the reference's Mr1 and Mr2, the
+       start-up NMOS, Md and the resistors Rd, Rr, Ra, Rb, Rs1 and Rs2
    * - Mp1
-     - the 14 units with a dummy at each end, then the reference's capacitor
-       XCr
+     - down
+     - the 14 units with a dummy at each end
    * - PMOS mirror
-     - Mp3, Mp2 and Mp4 in the same common-centroid order with dummies, then
-       Mpc
+     - up
+     - Mp3, Mp2 and Mp4 in the same order with dummies, then Mpc, Mlp, Mb9
+       and Mb17
    * - PMOS bias
-     - the reference's Mr3 and Mr4, the PMOS bias legs, Cf2 and the start-up
-       pull-up
-   * - resistors
-     - Rr, Rd, Ra, Rb, Rs1, Rs2 and the four filter resistors
-   * - MIM
-     - Cf3 and Cf4
+     - up
+     - Mb4, Mb5, Mb8 and Mb16, the reference's Mr3 and Mr4, Mb1, the
+       capacitors Cr, Cf2 and Cpc and the start-up pull-up
+   * - passive
+     - down
+     - the filter resistors Rf1 to Rf4 and the MIM capacitors Cf3 and Cf4
 
-Each MOS row shares one tap ring on its rail, and the n-well of a PMOS row is
-one well. Mpi and Mrp keep their own n-well and ring, tied to ``in`` and to
-``mid``. A routing channel lies above each row. Every pin leaves its device
-on a metal 2 stub up to its net's metal 3 track in that channel, or on a
-metal 4 stub down where the row sits above its channel, and metal 4 spines
-at the right edge join the channels. The five ports are labelled pins on
-their spines.
+Each mirror puts half of every group's units left of its centre and the
+other half at the mirrored places on the right. Mn3 and Mn2 alternate from
+the ends inwards and the two units of branch b sit in the middle, in the
+order 3 2 3 2 3 2 3 2 4 4 2 3 2 3 2 3 2 3, and the PMOS mirror follows the
+same order.
 
-The kit's LVS reads a bent resistor as longer than the sum of its segments,
-by 1.07 um plus 0.13 um a segment. The script shortens the segments by that
-much, so that each resistor matches its netlist length within 0.4 %. Every
-resistor has an even count of segments, which puts both of its ends at its
-foot.
+Every unit with a source resistor has it in a band under the unit, in the
+same order and centred in the unit's column. The script finds these pairs in
+the netlist as nets that join only a MOS source and one end of a resistor
+whose other end is a rail. A metal 2 bar under the unit joins its source
+stripes to that end, and the rail end runs on metal 1 straight to the row's
+tap ring, so no source net takes a routing track. In the NMOS rows the band
+shares the row's p+ ring. In the PMOS rows it lies below the n-well and its
+ring, on the substrate, which holds the resistors' bodies at ``vss``.
 
-.. list-table:: Layout figures from ``signoff run signoff/channel.toml``, 2026-12-22
+Each MOS row shares one tap ring on its rail, and the n-well of a PMOS row
+is one well. Mpi and Mrp keep their own n-well and ring, tied to ``in`` and
+to ``mid``. A row routes up or down to a channel, and two rows that face each
+other share one, which leaves four channels. A pin leaves on a metal 2 stub
+up or a metal 4 stub down to its net's metal 3 track. A net on more than one
+channel has a metal 4 spine at the free place nearest to its pins, running
+over the rows in between, where only the stubs of the rows that route down
+take metal 4. In those rows the gate pin of a long device sits on its first
+gate contact, and that of a short one sits 0.6 um left of the device, 1.2 um
+from its neighbour. The five ports are labelled pins on their spines. Every
+other net carries its name as a label on a track or on its source bar, so the
+extracted netlist keeps the names that ``benches/core_op.sp`` probes.
+
+Magic's extraction gives a bent resistor another length than the sum of its
+segments. ``make resistor-lengths`` draws both resistor types with 2 and 4
+segments, extracts them and compares the lengths with the script's
+correction. A ``res_xhigh_po_0p35`` extracts 1.07 um plus 0.13 um a segment
+longer than drawn. A ``res_high_po_0p35`` extracts 4.29 um less 0.13 um a
+segment shorter, because its generator lays the end contacts 2.16 um into the
+first and last segment. The script corrects the segments by these amounts,
+so that each resistor matches its netlist length within 0.4 %. The high_po
+figure holds for segments of 3 um or more, and the script refuses shorter
+ones. Every resistor has an even count of segments, which puts both of its
+ends at its foot.
+
+.. list-table:: Layout figures from ``signoff run signoff/channel.toml --only drc,lvs,pex``, 2026-12-22
    :header-rows: 1
 
    * - Figure
@@ -485,17 +519,17 @@ foot.
    * - DRC, LVS and extraction
      - pass
    * - area of the core
-     - 19606 um2
+     - 19144 um2
    * - wiring capacitance
-     - 1820 fF
+     - 2044 fF
 
 .. image:: fcicon_layout.png
    :width: 50%
 
-The core alone takes nearly the whole of the specification's channel area of
-0.02 mm2. The spines, the routing channels and the resistor and MIM rows take
-most of it, and the whole channel of step 5 needs R_L and the leakage loop
-besides. We expect to shrink it there, with the sizer's sizes.
+With its 80 source resistors the core takes a little less area than the
+first cut's 19606 um2, since facing rows share their channels and the spines
+run over the rows. It still leaves almost nothing of the specification's
+channel area of 0.02 mm2 for R_L and the leakage loop of step 5.
 
 Open points
 -----------
