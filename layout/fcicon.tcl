@@ -138,7 +138,7 @@ dict for {net terminals} $users {
         set rail [lindex [instance_nets $resistor_instance] [expr {1 - $resistor_terminal}]]
         if {$rail ni {vdd vss}} continue
         dict set source_resistor $unit_name [dict create name $resistor_name \
-            end $resistor_terminal net $net]
+            end $resistor_terminal net $net rail $rail]
         lappend placed_names $resistor_name
         lappend local_nets $net
     }
@@ -367,6 +367,7 @@ foreach {row direction groups} $floorplan {
         set devices [dict get $group devices]
         layout::row ${row}_$index [concat $devices [dict get $group band]]
         lassign [dict get $group box] x1 y1 x2 y2
+        set rail [expr {$ring eq "ntap" ? "vdd" : "vss"}]
 
         # terminals
         foreach device $devices {
@@ -382,6 +383,9 @@ foreach {row direction groups} $floorplan {
                     set sources [layout::connect_mos $device {*}$nets $local]
                     if {$local} {
                         set resistor [dict get $device resistor]
+                        if {[dict get $resistor rail] ne $rail || $ring eq "none"} {
+                            error "[dict get $resistor name] ends on [dict get $resistor rail], which the $ring ring of row $row does not carry"
+                        }
                         set bar [expr {[lindex [dict get $device box] 1] - 0.3}]
                         layout::source_link $sources [dict get $resistor device] \
                             [dict get $resistor end] [dict get $resistor net] \
@@ -392,7 +396,6 @@ foreach {row direction groups} $floorplan {
         }
 
         # tap ring, its pin at the corner that faces the channel
-        set rail [expr {$ring eq "ntap" ? "vdd" : "vss"}]
         if {$ring ne "none"} {
             layout::guard_ring [expr {$ring eq "ntap" ? "ntap" : "ptap"}] $x1 $y1 $x2 $y2
             if {$direction eq "up"} {
