@@ -444,9 +444,10 @@ proc layout::connect_resistor {device first second body} {
 
 # Local wiring of a unit's source resistor, which sits in the band under its
 # MOS unit. The source stripes and the resistor's source end meet on a metal
-# 2 bar at height bar, clear of the channel stubs, which all leave upwards
-# from the tops of the stripes. The rail end runs on metal 1 to the row's
-# tap ring at height rail. The bar carries the net's label.
+# 2 bar at height bar, under the unit. The channel stubs leave from the tops
+# of the stripes, on metal 2 upwards or on metal 4 downwards, so they never
+# meet it. The rail end runs on metal 1 to the row's tap ring at height
+# rail. The bar carries the net's label.
 proc layout::source_link {sources resistor source_end net bar rail} {
     variable stub_width
     set ends [resistor_ends $resistor]
