@@ -69,10 +69,18 @@ build/netlists/%.spice: design/%.spice sizer/devrules.tcl
 # Layouts from their Magic scripts
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params.tcl layout/batch.tcl design/%_params.tcl design/%.spice
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params.tcl layout/placement.tcl layout/batch.tcl design/%_params.tcl design/%.spice
 	@mkdir -p $(@D)
 	@rm -f $@
 	LAYOUT_SCRIPT=$< $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null > build/$*_layout.log 2>&1 || { tail -30 build/$*_layout.log; exit 1; }
+
+# Extracted against drawn length of the bent resistors, held against the
+# corrections in layout/placement.tcl
+.PHONY: resistor-lengths
+resistor-lengths:
+	@mkdir -p build
+	LAYOUT_SCRIPT=layout/resistor_lengths.tcl $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null > build/resistor_lengths.log 2>&1 || { tail -30 build/resistor_lengths.log; exit 1; }
+	@grep -E '^res_' build/resistor_lengths.log
 
 # Tests
 test:

@@ -4,33 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout lib.tcl]
 source [file join $root layout params.tcl]
-
-# Generator parameters of one entry of the parameter file. The extracted
-# length of a bent resistor exceeds the sum of its segments by 1.07 um plus
-# 0.13 um a segment (read from Magic's extraction of the generator's
-# resistors with 2 to 10 segments), so the segments are shortened by that
-# much. Segment lengths stay on a 10 nm grid, which the generator keeps.
-proc generator_parameters {entry {guard 1}} {
-    set width [dict get $entry width]
-    set length [dict get $entry length]
-    set fingers [dict get $entry fingers]
-    switch -- [dict get $entry type] {
-        res_xhigh_po_0p35 {
-            if {$fingers % 2} {
-                error "a resistor needs an even count of segments, not $fingers"
-            }
-            set extra [expr {1.07 + 0.13 * $fingers}]
-            set segment [expr {round(100.0 * ($length - $extra) / $fingers) / 100.0}]
-            return [list l [format %.2f $segment] nx $fingers snake 1]
-        }
-        cap_mim_m3_1 {
-            return [list w $width l $length]
-        }
-        default {
-            return [list w [layout::snap [expr {double($width) / $fingers}]] l $length nf $fingers guard $guard]
-        }
-    }
-}
+source [file join $root layout placement.tcl]
 
 # Inputs
 set instances [params::netlist [file join $root design fcicon.spice] fcicon]
@@ -49,33 +23,6 @@ foreach {name base rail} {
         nets [list $rail $rail $rail $rail] sizes {} base $base]
 }
 
-# Floor plan, bottom to top. Each MOS row shares one tap ring, and the
-# input pair with its replica sits inside a p+ guard ring of its own. The
-# mirrors are common-centroid about their single branch b unit, with a dummy
-# at each end.
-set floorplan {
-    nbias  up   {XMr1 XMs2 XMs3 XMb2 XMb3 XMb6 XMb7 XMd XMb10 XMb12 XMb14_1 XMb14_2 XMb15 XCf1 XMr2}
-    nmirror up  {DNM_left XMn3_1 XMn2_1 XMn3_2 XMn2_2 XMn4 XMn2_3 XMn3_3 XMn2_4 XMn3_4 DNM_right XMnc}
-    n1     up   {DN1_left XMn1_1 XMn1_2 XMn1_3 XMn1_4 XMn1_5 XMn1_6 XMn1_7 XMn1_8 XMn1_9 XMn1_10 XMn1_11 XMn1_12 XMn1_13 XMn1_14 DN1_right}
-    input  up   {XMf XMrn XMni XMpi XMrp}
-    p1     up   {DP1_left XMp1_1 XMp1_2 XMp1_3 XMp1_4 XMp1_5 XMp1_6 XMp1_7 XMp1_8 XMp1_9 XMp1_10 XMp1_11 XMp1_12 XMp1_13 XMp1_14 DP1_right XCr}
-    pmirror up  {DPM_left XMp3_1 XMp2_1 XMp3_2 XMp2_2 XMp4 XMp2_3 XMp3_3 XMp2_4 XMp3_4 DPM_right XMpc}
-    pbias  up   {XMr3 XMr4 XMb1 XMb4 XMb5 XMb8 XMb9_1 XMb9_2 XMb11 XMb13 XMb16 XCf2 XMs1a XMs1b}
-    res    down {XRr XRd XRa XRb XRs1 XRs2 XRf1 XRf2 XRf3 XRf4}
-    mim    down {XCf3 XCf4}
-}
-
-# every instance placed once
-set placed_names {}
-foreach {row direction names} $floorplan {
-    lappend placed_names {*}$names
-}
-foreach name [dict keys $instances] {
-    if {[llength [lsearch -all -exact $placed_names $name]] != 1} {
-        error "instance $name is not placed exactly once in the floor plan"
-    }
-}
-
 proc instance_nets {instance} {
     return [dict get $instance nets]
 }
@@ -88,44 +35,189 @@ proc is_native {instance} {
     return [string match *nvt [dict get $instance model]]
 }
 
+proc is_resistor {instance} {
+    return [string match res_* [dict get $instance model]]
+}
+
+proc is_mos {instance} {
+    return [string match *fet_* [dict get $instance model]]
+}
+
+# Instances of one parameter entry in netlist order, XMp1_1 to XMp1_14.
+proc units {base} {
+    global instances
+    if {[dict exists $instances $base]} {
+        return [list $base]
+    }
+    set names {}
+    dict for {name instance} $instances {
+        if {[params::base_name $name] eq $base} {
+            lappend names $name
+        }
+    }
+    if {![llength $names]} {
+        error "the netlist has no instance of $base"
+    }
+    return [lsort -dictionary $names]
+}
+
+# Row entries are parameter names, dummies or {centroid FIRST SECOND MIDDLE};
+# each stands for all its units in netlist order.
+proc expand {entries} {
+    set names {}
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "centroid"} {
+            lassign $entry -> first second middle
+            lappend names {*}[common_centroid [units $first] [units $second] [units $middle]]
+        } else {
+            lappend names {*}[units $entry]
+        }
+    }
+    return $names
+}
+
+# Floor plan, bottom to top. A row holds groups of devices, each in a tap
+# ring of its kind: ptap, ntap, the p+ guard ring of the input pair and its
+# replica, or none. The mirrors are common-centroid about their branch b
+# units, with a dummy at each end. The source resistors are not listed: each
+# one goes into the band under the unit whose source it feeds. A row routes
+# up or down to its channel, and rows that face each other share one.
+set plan {
+    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cf1}}
+    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb6 Mb7 Mb12 Mb14 Mb18 Cnc}}
+    input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rb Rs1 Rs2 Mr2}}
+    p1      down {ntap {DP1_left Mp1 DP1_right}}
+    pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17}}
+    pbias   up   {ntap {Mb4 Mb5 Mb8 Mb16 Mr3 Mr4 Mb1 Cr Cf2 Cpc Ms1a Ms1b}}
+    passive down {none {Rf1 Rf2 Rf3 Rf4 Cf3 Cf4}}
+}
+set floorplan {}
+foreach {row direction groups} $plan {
+    set expanded {}
+    foreach {ring entries} $groups {
+        lappend expanded $ring [expand $entries]
+    }
+    lappend floorplan $row $direction $expanded
+}
+
+proc group_names {groups} {
+    set names {}
+    foreach {ring group} $groups {
+        lappend names {*}$group
+    }
+    return $names
+}
+
+# Source resistors. A net that joins only a MOS unit's source and one end of
+# a resistor left out of the rows, whose other end is a rail, is drawn
+# locally in the band under the unit.
+set placed_names {}
+foreach {row direction groups} $floorplan {
+    lappend placed_names {*}[group_names $groups]
+}
+set users [dict create]
+dict for {name instance} $instances {
+    set index 0
+    foreach net [instance_nets $instance] {
+        dict lappend users $net [list $name $index]
+        incr index
+    }
+}
+set source_resistor [dict create]
+set local_nets {}
+dict for {net terminals} $users {
+    if {[llength $terminals] != 2} continue
+    foreach {unit resistor} [list {*}$terminals [lindex $terminals 1] [lindex $terminals 0]] {
+        lassign $unit unit_name unit_terminal
+        lassign $resistor resistor_name resistor_terminal
+        set unit_instance [dict get $instances $unit_name]
+        set resistor_instance [dict get $instances $resistor_name]
+        if {![is_mos $unit_instance] || $unit_terminal != 2} continue
+        if {![is_resistor $resistor_instance] || $resistor_terminal > 1} continue
+        if {$resistor_name in $placed_names} continue
+        set rail [lindex [instance_nets $resistor_instance] [expr {1 - $resistor_terminal}]]
+        if {$rail ni {vdd vss}} continue
+        dict set source_resistor $unit_name [dict create name $resistor_name \
+            end $resistor_terminal net $net rail $rail]
+        lappend placed_names $resistor_name
+        lappend local_nets $net
+    }
+}
+
+# every instance placed once
+foreach name [dict keys $instances] {
+    if {[llength [lsearch -all -exact $placed_names $name]] != 1} {
+        error "instance $name is not placed exactly once in the floor plan"
+    }
+}
+
 # Gap between neighbours: room for the gate via between MOS devices of a
 # shared ring, and more between wells of other nets, between thick and thin
-# oxide and beside a MIM capacitor.
+# oxide and beside a MIM capacitor, whose plate keeps 1.2 um from the pin
+# stacks on metal 3 at its left.
 proc gap {left right} {
     if {$left eq ""} {
         return 0
     }
     if {[string match cap_mim* [dict get $left model]]} { return 4.0 }
+    if {[string match cap_mim* [dict get $right model]]} { return 1.8 }
     if {[is_native $left] || [is_native $right]} { return 2.0 }
     if {[is_pmos $left] != [is_pmos $right]} { return 2.0 }
     if {[is_pmos $left] && [lindex [instance_nets $left] 3] ne [lindex [instance_nets $right] 3]} {
         return 2.0
     }
-    if {[string match res_* [dict get $left model]]} { return 1.0 }
+    if {[is_resistor $left]} { return 1.0 }
     return 0.8
 }
 
-# Devices that keep their own tap ring: the PMOS devices of the input row,
-# whose wells sit on in and mid, and the resistors.
-proc own_ring {row instance} {
-    if {[string match res_* [dict get $instance model]]} { return 1 }
-    return [expr {$row eq "input" && [is_pmos $instance]}]
+# Gap between two source resistors of a band
+set band_gap 0.9
+
+# Height from the band's resistors to the bottom of the MOS units: in a ptap
+# ring the two share the ring, and under an ntap ring the n-well and its
+# ring lie in between.
+set band_clearance [dict create ptap 0.6 ntap 1.3]
+
+# Margins of each kind of ring around its devices: left, bottom, right, top.
+# A row that routes down takes its gate pins further out to the left.
+proc ring_margins {ring direction} {
+    set left [expr {$direction eq "down" ? 1.2 : 1.0}]
+    switch -- $ring {
+        ptap - ntap { return [list $left 0.6 0.6 0.6] }
+        guard { return {1.5 1.2 1.5 1.2} }
+        none { return {0 0.2 0 0} }
+    }
 }
 
-# Nets of each row that leave it up or down
+# Space between two groups' rings in one row
+set group_space 1.2
+
+# Devices that keep their own tap ring: the PMOS devices of the input pair's
+# ring, whose wells sit on in and mid, and the resistors of the rows.
+proc own_ring {ring instance} {
+    if {[is_resistor $instance]} { return 1 }
+    return [expr {$ring eq "guard" && [is_pmos $instance]}]
+}
+
+# Nets of each row that leave it up or down. Local source nets stay in the
+# band.
 set row_nets [dict create]
-foreach {row direction names} $floorplan {
+foreach {row direction groups} $floorplan {
     set nets {}
-    foreach name $names {
-        lappend nets {*}[instance_nets [dict get $instances $name]]
+    foreach {ring names} $groups {
+        foreach name $names {
+            lappend nets {*}[instance_nets [dict get $instances $name]]
+        }
+        switch -- $ring {
+            ptap - guard { lappend nets vss }
+            ntap { lappend nets vdd }
+        }
     }
-    if {$row in {input nbias nmirror n1}} {
-        lappend nets vss
+    set nets [lsort -unique $nets]
+    foreach net $local_nets {
+        set nets [lsearch -all -inline -not -exact $nets $net]
     }
-    if {$row in {p1 pmirror pbias}} {
-        lappend nets vdd
-    }
-    dict set row_nets $row [lsort -unique $nets]
+    dict set row_nets $row $nets
 }
 
 # Channel above each row but the last, holding the nets that the rows on
@@ -145,86 +237,184 @@ for {set index 0} {$index < [llength $rows] - 1} {incr index} {
     dict set channel_nets $below [lsort -unique $nets]
 }
 
-# Drawing
-layout::start fcicon [file join $root build layout fcicon]
-set layout::ports {in outa outb vdd vss}
-set ring_margin 1.5
-set y 0
-foreach {row direction names} $floorplan {
-    set layout::direction $direction
-    if {$row eq "input"} {
-        set y [expr {$y + $ring_margin}]
-    } elseif {$row in {nbias nmirror n1 p1 pmirror pbias}} {
-        set y [expr {$y + 1.0}]
+proc entry_of {name} {
+    global instances sizes
+    set instance [dict get $instances $name]
+    set base [expr {[dict exists $instance base] ? [dict get $instance base] : [params::base_name $name]}]
+    return [dict get $sizes $base]
+}
+
+# Width and height of an instance's fixed box as the generator draws it
+proc footprint {name guard} {
+    set entry [entry_of $name]
+    set view [layout::view [dict get $entry type] [generator_parameters $entry $guard]]
+    lassign [dict get $view fixed] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# One group of a row from its ring's left edge x0 and bottom y0. Returns the
+# placed devices, the band's resistors and the ring's box.
+proc draw_group {ring names direction x0 y0} {
+    global instances source_resistor band_gap band_clearance
+    lassign [ring_margins $ring $direction] left bottom right top
+
+    # band of source resistors under the units
+    set band 0
+    foreach name $names {
+        if {[dict exists $source_resistor $name]} {
+            lassign [footprint [dict get $source_resistor $name name] 0] width height
+            set band [expr {max($band, $height)}]
+        }
     }
-    if {$row eq "mim"} {
-        set y [expr {$y + 0.6}]
+    set band_y [expr {$y0 + $bottom}]
+    set ring_bottom $y0
+    set unit_y $band_y
+    if {$band > 0} {
+        set unit_y [expr {$band_y + $band + [dict get $band_clearance $ring]}]
+        if {$ring eq "ntap"} {
+            set band_y $y0
+            set unit_y [expr {$y0 + $band + [dict get $band_clearance $ring]}]
+            set ring_bottom [expr {$unit_y - $bottom}]
+        }
     }
 
-    # devices left to right
-    set x 0
+    # Columns left to right, each a device with its resistor centred under
+    # it. Units and dummies stand on the band; in a ptap ring the other
+    # devices stand on the ring's floor beside it.
+    set unit_right [expr {$x0 + $left}]
+    set band_right $unit_right
     set previous ""
     set devices {}
+    set band_devices {}
     foreach name $names {
         set instance [dict get $instances $name]
-        set base [expr {[dict exists $instance base] ? [dict get $instance base] : [params::base_name $name]}]
-        set entry [dict get $sizes $base]
-        set x [expr {$x + [gap $previous $instance]}]
-        set guard [own_ring $row $instance]
-        set device [layout::place $name [dict get $entry type] [generator_parameters $entry $guard] $x $y]
+        set entry [entry_of $name]
+        set guard [own_ring $ring $instance]
+        lassign [footprint $name $guard] width
+        set resistor ""
+        set standing $unit_y
+        set spacing [gap $previous $instance]
+
+        # In a row that routes down, a gate pin that cannot sit inside its
+        # device keeps its via stack clear of the left neighbour's last stripe.
+        if {$direction eq "down" && [is_mos $instance] &&
+            ![layout::gate_inside [dict get $entry type] [generator_parameters $entry $guard]]} {
+            set spacing [expr {max($spacing, 1.2)}]
+        }
+        if {$previous eq ""} {
+            set centre [expr {$unit_right + $width / 2.0}]
+        } else {
+            set centre [expr {$unit_right + $spacing + $width / 2.0}]
+        }
+        if {[dict exists $source_resistor $name]} {
+            set resistor [dict get $source_resistor $name]
+            lassign [footprint [dict get $resistor name] 0] resistor_width
+            set clear [expr {$band_right == $x0 + $left ? 0 : $band_gap}]
+            set centre [expr {max($centre, $band_right + $clear + $resistor_width / 2.0)}]
+        } elseif {$ring eq "ptap" && $band > 0 && ![dict exists $instance base]} {
+            set standing $band_y
+            if {$band_right > $x0 + $left} {
+                set centre [expr {max($centre, $band_right + $spacing + $width / 2.0)}]
+            }
+        }
+        set device [layout::place $name [dict get $entry type] [generator_parameters $entry $guard] \
+            [layout::snap [expr {$centre - $width / 2.0}]] $standing]
         dict set device guard $guard
         dict set device instance $instance
+        set unit_right [lindex [dict get $device box] 2]
+        if {$standing == $band_y && $band > 0} {
+            set band_right $unit_right
+        }
+        if {$resistor ne ""} {
+            set resistor_entry [entry_of [dict get $resistor name]]
+            set placed [layout::place [dict get $resistor name] [dict get $resistor_entry type] \
+                [generator_parameters $resistor_entry 0] \
+                [layout::snap [expr {$centre - $resistor_width / 2.0}]] $band_y]
+            dict set device resistor [dict merge $resistor [dict create device $placed]]
+            lappend band_devices $placed
+            set band_right [lindex [dict get $placed box] 2]
+        }
         lappend devices $device
-        set x [lindex [dict get $device box] 2]
         set previous $instance
     }
 
-    # terminals
+    # ring box
+    set x2 -1e9
+    set y2 -1e9
     foreach device $devices {
-        set nets [instance_nets [dict get $device instance]]
-        switch -glob -- [dict get $device type] {
-            res_* { layout::connect_resistor $device {*}$nets }
-            cap_mim* { layout::connect_mim $device {*}$nets }
-            default {
-                if {![dict get $device guard]} {
-                    lset nets 3 ""
+        lassign [dict get $device box] a b c d
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    foreach device $band_devices {
+        set x2 [expr {max($x2, [lindex [dict get $device box] 2])}]
+    }
+    set box [list $x0 $ring_bottom [expr {$x2 + $right}] [expr {$y2 + $top}]]
+    return [dict create devices $devices band $band_devices box $box]
+}
+
+# Drawing
+layout::start fcicon [file join $root build layout fcicon]
+set layout::ports {in outa outb vdd vss}
+set y 0
+foreach {row direction groups} $floorplan {
+    set layout::direction $direction
+    set x 0
+    set top $y
+    set index 0
+    foreach {ring names} $groups {
+        set group [draw_group $ring $names $direction $x [expr {$y + 0.4}]]
+        set devices [dict get $group devices]
+        layout::row ${row}_$index [concat $devices [dict get $group band]]
+        lassign [dict get $group box] x1 y1 x2 y2
+        set rail [expr {$ring eq "ntap" ? "vdd" : "vss"}]
+
+        # terminals
+        foreach device $devices {
+            set nets [instance_nets [dict get $device instance]]
+            switch -glob -- [dict get $device type] {
+                res_* { layout::connect_resistor $device {*}$nets }
+                cap_mim* { layout::connect_mim $device {*}$nets }
+                default {
+                    if {![dict get $device guard]} {
+                        lset nets 3 ""
+                    }
+                    set local [dict exists $device resistor]
+                    set sources [layout::connect_mos $device {*}$nets $local]
+                    if {$local} {
+                        set resistor [dict get $device resistor]
+                        if {[dict get $resistor rail] ne $rail || $ring eq "none"} {
+                            error "[dict get $resistor name] ends on [dict get $resistor rail], which the $ring ring of row $row does not carry"
+                        }
+                        set bar [expr {[lindex [dict get $device box] 1] - 0.3}]
+                        layout::source_link $sources [dict get $resistor device] \
+                            [dict get $resistor end] [dict get $resistor net] \
+                            [layout::snap $bar] [layout::snap $y1]
+                    }
                 }
-                layout::connect_mos $device {*}$nets
             }
         }
-    }
-    set extent [layout::row $row $devices]
-    set top [lindex $extent 3]
 
-    # guard ring of the input pair and its replica, or the row's tap ring
-    lassign $extent x1 y1 x2 y2
-    if {$row eq "input"} {
-        set x1 [expr {$x1 - $ring_margin}]
-        set y1 [expr {$y1 - $ring_margin + 0.3}]
-        set x2 [expr {$x2 + $ring_margin}]
-        set y2 [expr {$y2 + $ring_margin - 0.3}]
-        layout::guard_ring ptap $x1 $y1 $x2 $y2
-        layout::pin vss $x1 $y2
-        set top $y2
-    } elseif {$row in {nbias nmirror n1 p1 pmirror pbias}} {
-        set x1 [expr {$x1 - 1.0}]
-        set y1 [expr {$y1 - 0.6}]
-        set x2 [expr {$x2 + 0.6}]
-        set y2 [expr {$y2 + 0.6}]
-        if {$row in {p1 pmirror pbias}} {
-            layout::guard_ring ntap $x1 $y1 $x2 $y2
-            layout::pin vdd $x1 $y2
-        } else {
-            layout::guard_ring ptap $x1 $y1 $x2 $y2
-            layout::pin vss $x1 $y2
+        # tap ring, its pin at the corner that faces the channel
+        if {$ring ne "none"} {
+            layout::guard_ring [expr {$ring eq "ntap" ? "ntap" : "ptap"}] $x1 $y1 $x2 $y2
+            if {$direction eq "up"} {
+                layout::pin $rail $x1 $y2
+            } else {
+                layout::pin $rail $x2 $y1
+            }
         }
-        set top $y2
+        set top [expr {max($top, $y2)}]
+        set x [expr {$x2 + $group_space}]
+        incr index
     }
 
-    # channel above
-    if {[dict exists $channel_nets $row]} {
-        set y [layout::channel $row [expr {$top + 1.0}] [dict get $channel_nets $row]]
-        set y [expr {$y + 1.0}]
+    # channel above, where a row on either side brings nets to it
+    if {[dict exists $channel_nets $row] && [llength [dict get $channel_nets $row]]} {
+        set y [layout::channel $row [expr {$top + 0.5}] [dict get $channel_nets $row]]
+        set y [expr {$y + 0.5}]
+    } else {
+        set y [expr {$top + 0.6}]
     }
 }
 

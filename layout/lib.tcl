@@ -1,8 +1,9 @@
 # Layout procedures shared by every cell of the project, run inside Magic.
 #
 # Coordinates are in um on the 5 nm grid. Devices come from the kit's
-# generators. The router knows three kinds of wire only, m2 stubs from a pin
-# to its channel, m3 tracks along a channel and m4 spines at the right edge.
+# generators. The router knows three kinds of wire only, m2 or m4 stubs from
+# a pin to its channel, m3 tracks along a channel and m4 spines that join the
+# channels of a net.
 
 # The state of the cell being drawn is set up by layout::start.
 namespace eval layout {
@@ -10,9 +11,9 @@ namespace eval layout {
     # wire widths and pitches
     variable stub_width 0.16
     variable track_width 0.34
-    variable track_pitch 0.7
+    variable track_pitch 0.65
     variable spine_width 0.34
-    variable spine_pitch 0.8
+    variable spine_pitch 0.65
 }
 
 # Grid and box
@@ -46,6 +47,7 @@ proc layout::start {cell scratch_folder} {
     variable rows {}
     variable channels {}
     variable spines {}
+    variable spine_spans {}
     variable right 0
     variable direction up
     variable ports {}
@@ -285,22 +287,22 @@ proc layout::pin {net x y {direction ""} {from m1}} {
         if {$direction eq "down"} {
             via2 $x $y
             via3 $x $y
-            stack $x $y {m3 0.25 0.25}
+            stack $x $y {m3 0.21 0.3}
         }
     }
     lappend pins [dict create net $net x $x y $y direction $direction]
 }
 
-# Connections of a placed MOS device: source and drain stripes alternate from
-# the left, the top gate contacts are joined by metal 1 and taken out to the
-# left of the device, and the device's own tap ring joins at its top right.
-proc layout::connect_mos {device drain gate source body} {
-    lassign [dict get $device box] bx1 by1 bx2 by2
+# Contacts of a MOS device from its viali shapes and its box: the stripes of
+# source and drain, the gate contacts above the middle and those below, each
+# sorted from the left.
+proc layout::mos_contacts {viali box} {
+    lassign $box bx1 by1 bx2 by2
     set stripes {}
     set gates {}
     set lower {}
     set centre [expr {($by1 + $by2) / 2.0}]
-    foreach r [dict get $device viali] {
+    foreach r $viali {
         lassign $r a b c d
         if {($d - $b) > ($c - $a)} {
             lappend stripes $r
@@ -310,6 +312,39 @@ proc layout::connect_mos {device drain gate source body} {
             lappend lower $r
         }
     }
+    return [lmap group [list $stripes $gates $lower] {lsort -real -index 0 $group}]
+}
+
+# Place of a gate pin on the first gate contact, for a pin that leaves
+# downwards, whose via stack must keep clear of the stripes' stacks. Empty
+# where the fingers are too short for that.
+proc layout::inner_gate {stripes gates} {
+    lassign [lindex $gates 0] a b c d
+    set x [expr {($a + $c) / 2.0}]
+    foreach r $stripes {
+        lassign $r a b c d
+        if {abs($x - ($a + $c) / 2.0) < 0.75} {
+            return ""
+        }
+    }
+    return $x
+}
+
+# Whether a generated MOS device takes its gate pin inside, from its view.
+proc layout::gate_inside {type parameters} {
+    set view [view $type $parameters]
+    set viali [expr {[dict exists $view layers viali] ? [dict get $view layers viali] : {}}]
+    lassign [mos_contacts $viali [dict get $view fixed]] stripes gates
+    return [expr {[llength $gates] && [inner_gate $stripes $gates] ne ""}]
+}
+
+# Connections of a placed MOS device: source and drain stripes alternate from
+# the left, the top gate contacts are joined by metal 1 and taken out to the
+# left of the device, and the device's own tap ring joins at its top right.
+# A local source gets no pins; its stripes are returned for layout::source_link.
+proc layout::connect_mos {device drain gate source body {local_source 0}} {
+    lassign [dict get $device box] bx1 by1 bx2 by2
+    lassign [mos_contacts [dict get $device viali] [dict get $device box]] stripes gates lower
     if {![llength $stripes] || ![llength $gates]} {
         error "device [dict get $device name] shows no source, drain or gate contact"
     }
@@ -324,25 +359,38 @@ proc layout::connect_mos {device drain gate source body} {
         set c [expr {max($c, $middle + 0.225)}]
         rect m1 $a [expr {[lindex $lower 0 1] - 0.03}] $c [expr {[lindex $lower 0 3] + 0.03}]
     }
-    set stripes [lsort -real -index 0 $stripes]
     set index 0
+    set sources {}
     foreach r $stripes {
         lassign $r a b c d
-        set net [expr {$index % 2 == 0 ? $source : $drain}]
+        set is_source [expr {$index % 2 == 0}]
+        incr index
+        if {$is_source} {
+            lappend sources $r
+            if {$local_source} continue
+        }
+        set net [expr {$is_source ? $source : $drain}]
         set x [expr {($a + $c) / 2.0}]
         set y [expr {$d - 0.2}]
         pin $net $x $y
-        incr index
     }
 
-    # gate strip to the left
-    set gates [lsort -real -index 0 $gates]
+    # Gate strip to the left. A pin that leaves downwards carries a via stack
+    # up to metal 4: it sits on the first gate contact where the fingers are
+    # long enough, and further out to the left otherwise.
     set low [lindex $gates 0 1]
     set high [lindex $gates 0 3]
     set right [lindex $gates end 2]
     set x [expr {$bx1 - 0.45}]
+    if {$layout::direction eq "down"} {
+        set x [inner_gate $stripes $gates]
+        if {$x eq ""} {
+            set x [expr {$bx1 - 0.6}]
+        }
+    }
     set y [expr {($low + $high) / 2.0}]
-    rect m1 [expr {$x - 0.18}] [expr {$low - 0.03}] [expr {$right - 0.03}] [expr {$high + 0.03}]
+    set left [expr {min($x - 0.18, [lindex $gates 0 0] - 0.03)}]
+    rect m1 $left [expr {$low - 0.03}] [expr {$right - 0.03}] [expr {$high + 0.03}]
     foreach r $gates {
         lassign $r a b c d
         rect m1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
@@ -354,17 +402,17 @@ proc layout::connect_mos {device drain gate source body} {
         mcon $bx2 $by2
         pin $body $bx2 $by2
     }
+    return $sources
 }
 
-# Connections of a placed poly resistor, first and second terminal from the
-# left, and its tap ring.
-proc layout::connect_resistor {device first second body} {
-    lassign [dict get $device box] bx1 by1 bx2 by2
+# Terminals of a placed poly resistor as points on metal 1, left end first.
+proc layout::resistor_ends {device} {
     set ends [lsort -real -index 0 [dict get $device xpolycontact]]
     if {[llength $ends] != 2} {
         error "resistor [dict get $device name] shows [llength $ends] terminals, not 2"
     }
-    foreach r $ends net [list $first $second] {
+    set points {}
+    foreach r $ends {
         lassign $r a b c d
         set x [expr {($a + $c) / 2.0}]
         set y [expr {($b + $d) / 2.0}]
@@ -378,10 +426,59 @@ proc layout::connect_resistor {device first second body} {
         if {!$covered} {
             mcon $x $y
         }
-        pin $net $x $y
+        lappend points [list $x $y]
+    }
+    return $points
+}
+
+# Connections of a placed poly resistor, first and second terminal from the
+# left, and its tap ring.
+proc layout::connect_resistor {device first second body} {
+    lassign [dict get $device box] bx1 by1 bx2 by2
+    foreach point [resistor_ends $device] net [list $first $second] {
+        pin $net {*}$point
     }
     mcon $bx2 $by2
     pin $body $bx2 $by2
+}
+
+# Local wiring of a unit's source resistor, which sits in the band under its
+# MOS unit. The source stripes and the resistor's source end meet on a metal
+# 2 bar at height bar, under the unit. The channel stubs leave from the tops
+# of the stripes, on metal 2 upwards or on metal 4 downwards, so they never
+# meet it. The rail end runs on metal 1 to the row's tap ring at height
+# rail. The bar carries the net's label.
+proc layout::source_link {sources resistor source_end net bar rail} {
+    variable stub_width
+    set ends [resistor_ends $resistor]
+    set xs {}
+    foreach r $sources {
+        lassign $r a b c d
+        set x [snap [expr {($a + $c) / 2.0}]]
+        set y [snap [expr {$b + 0.2}]]
+        via1 $x $y
+        path m2 $stub_width $x $y $x $bar
+        lappend xs $x
+    }
+    lassign [lindex $ends $source_end] x y
+    set x [snap $x]
+    via1 $x [snap $y]
+    path m2 $stub_width $x [snap $y] $x $bar
+    lappend xs $x
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    path m2 $stub_width $low $bar $high $bar
+    label_net $net metal2 [expr {($low + $high) / 2.0}] $bar
+
+    lassign [lindex $ends [expr {1 - $source_end}]] x y
+    path m1 0.23 [snap $x] [snap $y] [snap $x] $rail
+}
+
+# A plain label naming the net of the shape under the point, so that the
+# extracted netlist keeps the net's name.
+proc layout::label_net {net layer x y} {
+    setbox [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $net FreeSans 0.1um 0 0 0 c $layer
 }
 
 # Connections of a placed MIM capacitor: both plates leave on metal 4 from
@@ -442,9 +539,12 @@ proc layout::route {} {
     variable spine_pitch
     variable spines
 
-    # channel of each pin
+    # channel of each pin; the metal 4 stubs of the pins that leave
+    # downwards are kept as {x low high} for the spines to avoid
     set extent {}
     set used {}
+    set pin_xs {}
+    set taken {}
     foreach p $pins {
         set net [dict get $p net]
         set best ""
@@ -470,14 +570,21 @@ proc layout::route {} {
         } else {
             path m4 $spine_width $x [dict get $p y] $x $ty
             via3 $x $ty
+            lappend taken [list $x $ty [dict get $p y]]
         }
         dict lappend extent [list $best $net] $x
+        dict lappend pin_xs $net $x
         dict set used $net $best 1
     }
 
-    # spines for nets on more than one channel, packed into columns where
-    # their spans do not overlap
+    # Spines for nets on more than one channel and for the ports. Each runs
+    # on metal 4 at the free place nearest to its pins, over the devices and
+    # across the rows between its channels, where only the stubs of rows that
+    # route down take metal 4. A port's spine reaches past its top track for
+    # the label. Spines that find no place are packed into columns at the
+    # right edge where their spans do not overlap.
     variable ports
+    variable spine_spans
     set spans {}
     foreach net [lsort [dict keys $used]] {
         if {[dict size [dict get $used $net]] > 1 || $net in $ports} {
@@ -497,7 +604,22 @@ proc layout::route {} {
     }
     set columns {}
     set spines {}
-    foreach span [lsort -real -index 1 $spans] {
+    set edge {}
+    foreach span [lsort -real -decreasing -index 3 [lmap span $spans {
+        lassign $span net low high
+        list $net $low $high [expr {$high - $low}]
+    }]] {
+        lassign $span net low high
+        set x [field_place $taken $low $high [dict get $pin_xs $net]]
+        if {$x eq ""} {
+            lappend edge $span
+            continue
+        }
+        lappend taken [list $x $low $high]
+        dict set spines $net $x
+        dict set spine_spans $net [list $low $high]
+    }
+    foreach span [lsort -real -index 1 $edge] {
         lassign $span net low high
         set column 0
         while {$column < [llength $columns] && [lindex $columns $column] > $low - 0.8} {
@@ -509,41 +631,75 @@ proc layout::route {} {
             lset columns $column $high
         }
         dict set spines $net [snap [expr {$right + 1.5 + $column * $spine_pitch}]]
-        dict set spine_span $net [list $low $high]
+        dict set spine_spans $net [list $low $high]
     }
 
-    # tracks, then spines
+    # tracks, then spines; each net but a port is labelled once on a track
+    set labelled $ports
     dict for {key xs} $extent {
         lassign $key name net
         set ty [dict get $channels $name $net]
         set low [tcl::mathfunc::min {*}$xs]
         set high [tcl::mathfunc::max {*}$xs]
         if {[dict exists $spines $net]} {
-            set high [dict get $spines $net]
-            via3 $high $ty
+            set sx [dict get $spines $net]
+            set low [expr {min($low, $sx)}]
+            set high [expr {max($high, $sx)}]
+            via3 $sx $ty
         }
         path m3 $track_width $low $ty $high $ty
+        if {$net ni $labelled} {
+            label_net $net metal3 [expr {($low + $high) / 2.0}] $ty
+            lappend labelled $net
+        }
     }
     dict for {net sx} $spines {
-        lassign [dict get $spine_span $net] low high
+        lassign [dict get $spine_spans $net] low high
         path m4 $spine_width $sx $low $sx $high
     }
+}
+
+# Place of a spine from low to high on the spine pitch, nearest to the mean
+# of its pins' places and clear of the metal 4 already taken; empty where
+# the cell has none.
+proc layout::field_place {taken low high xs} {
+    variable spine_pitch
+    variable right
+    set clear [expr {$spine_pitch - 0.001}]
+    set count [expr {int(floor(($right - 0.5) / $spine_pitch))}]
+    set centre [expr {(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 - 0.5) / $spine_pitch}]
+    set order {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend order [list $index [expr {abs($index - $centre)}]]
+    }
+    foreach candidate [lsort -real -index 1 $order] {
+        set x [snap [expr {0.5 + [lindex $candidate 0] * $spine_pitch}]]
+        set free 1
+        foreach wire $taken {
+            lassign $wire wx a b
+            if {abs($wx - $x) < $clear &&
+                min($a, $b) < $high + $clear && max($a, $b) > $low - $clear} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            return $x
+        }
+    }
+    return ""
 }
 
 # A port labelled on the end of its net's spine, clear of the vias, which
 # would take the label from metal 4.
 proc layout::label_port {net index} {
     variable spines
-    variable channels
+    variable spine_spans
     if {![dict exists $spines $net]} {
         error "port $net has no spine; name it in layout::ports before routing"
     }
     set x [dict get $spines $net]
-    set ys {}
-    dict for {name tracks} $channels {
-        if {[dict exists $tracks $net]} { lappend ys [dict get $tracks $net] }
-    }
-    set y [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+    set y [expr {[lindex [dict get $spine_spans $net] 1] - 0.2}]
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net FreeSans 0.2um 0 0 0 c metal4
     select area label
