@@ -84,11 +84,11 @@ proc expand {entries} {
 # up or down to its channel, and rows that face each other share one.
 set plan {
     nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cf1}}
-    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb6 Mb7 Mb12 Mb14 Mb18 Cnc}}
-    input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rb Rs1 Rs2 Mr2}}
+    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18 Mb6 Mb7 Mb11 Mb13 Mb19 Cnc}}
+    input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rb Mr2}}
     p1      down {ntap {DP1_left Mp1 DP1_right}}
     pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17}}
-    pbias   up   {ntap {Mb4 Mb5 Mb8 Mb16 Mr3 Mr4 Mb1 Cr Cf2 Cpc Ms1a Ms1b}}
+    pbias   up   {ntap {Mb4 Mb16 Mb5 Mb8 Mb10 Mb15 Mrk Mr3 Mr4 Mb1 Cr Cf2 Cpc Ms1a Ms1b}}
     passive down {none {Rf1 Rf2 Rf3 Rf4 Cf3 Cf4}}
 }
 set floorplan {}

@@ -34,13 +34,15 @@ namespace eval size {
     # the trade's choices
     variable ratios {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
     variable source_lengths {21.6}
-    variable mirror_lengths {{20 10} {20 16.5}}
-    variable vrefs {0.85 0.88}
-    variable loads {16e3 17.5e3}
+    variable nmirror_lengths {20}
+    variable pmirrors {{8 16.5} {16 10} {16 6}}
+    variable filters {{24 5 2} {48 10 4} {72 15 6}}
+    variable vrefs {0.85 0.87}
+    variable loads {15e3 16e3}
     variable paper_ratio [expr {1.0 / 3}]
 
     # area of the drawn first cut and the footprint sum it was fitted to
-    variable drawn_area_um2 19606
+    variable drawn_area_um2 23277
     variable drawn_footprint_um2 {}
 
     # resistors that share the source family's length, and the half units
@@ -180,23 +182,43 @@ proc size::scaled {sizing factor} {
     return $sizing
 }
 
+# Segments of a resistor: two, or four once each can be 3 um long, the
+# shortest segment whose extracted length the layout knows.
+proc size::segments {length} {
+    if {$length < 6} {
+        error "a source resistor of $length um is shorter than two segments of 3 um"
+    }
+    return [expr {$length < 12 ? 2 : 4}]
+}
+
 # The sizing with the source family's, the half units' and the mirrors'
 # resistors at given lengths. The half units carry half a unit's current
 # and so take twice the length.
 proc size::resistors {sizing source nmirror pmirror} {
     variable source_family
     variable half_family
-    foreach name $source_family {
-        dict set sizing $name length [format %g $source]
+    foreach {names length} [list $source_family $source $half_family [expr {2 * $source}] \
+            {Rn2 Rn3 Rn4} $nmirror {Rp2 Rp3 Rp4} $pmirror] {
+        foreach name $names {
+            dict set sizing $name length [format %g $length]
+            dict set sizing $name fingers [segments $length]
+        }
     }
-    foreach name $half_family {
-        dict set sizing $name length [format %g [expr {2 * $source}]]
+    return $sizing
+}
+
+# The sizing with PMOS mirror units of a width and with gate filter
+# capacitors of a size
+proc size::variant {sizing pmirror_width filter} {
+    foreach name {Mp2 Mp3 Mp4} {
+        dict set sizing $name width [format %g $pmirror_width]
+        dict set sizing $name fingers [expr {$pmirror_width > 8 ? 2 : 1}]
     }
-    foreach name {Rn2 Rn3 Rn4} {
-        dict set sizing $name length [format %g $nmirror]
-    }
-    foreach name {Rp2 Rp3 Rp4} {
-        dict set sizing $name length [format %g $pmirror]
+    lassign $filter width length fingers
+    foreach name {Cf1 Cf2} {
+        dict set sizing $name width $width
+        dict set sizing $name length $length
+        dict set sizing $name fingers $fingers
     }
     return $sizing
 }
@@ -278,32 +300,40 @@ proc size::choose {rows} {
 }
 
 # The electrical choices at the starting pair: source and mirror resistors,
-# vref and R_L. Returns one row per choice.
+# PMOS mirror units, gate filter capacitors, vref and R_L. Returns one row
+# per choice.
 proc size::electrical {sizing specification} {
     variable source_lengths
-    variable mirror_lengths
+    variable nmirror_lengths
+    variable pmirrors
+    variable filters
     variable vrefs
     variable loads
     set rows {}
     foreach source $source_lengths {
-        foreach mirror $mirror_lengths {
-            set candidate [resistors $sizing $source {*}$mirror]
-            if {[catch {states $candidate $specification [lindex $vrefs 0]} states]} {
-                lappend rows [dict create source $source mirror $mirror sizing $candidate area [area $candidate $sizing] \
-                    design [dict create vref [lindex $vrefs 0] load_ohm [lindex $loads 0]] error $states]
-                continue
-            }
-            foreach vref $vrefs {
-                foreach load $loads {
-                    set design [dict create vref $vref load_ohm $load]
-                    set row [dict create source $source mirror $mirror design $design sizing $candidate \
-                        area [area $candidate $sizing]]
-                    if {[catch {judge $candidate $specification $design $states} verdict]} {
-                        dict set row error $verdict
-                    } else {
-                        dict set row verdict $verdict
+        foreach nmirror $nmirror_lengths {
+            foreach pmirror $pmirrors {
+                lassign $pmirror pwidth plength
+                foreach filter $filters {
+                    set candidate [variant [resistors $sizing $source $nmirror $plength] $pwidth $filter]
+                    set choice [dict create source $source nmirror $nmirror pmirror $pmirror filter $filter \
+                        sizing $candidate area [area $candidate $sizing]]
+                    if {[catch {states $candidate $specification [lindex $vrefs 0]} states]} {
+                        lappend rows [dict merge $choice [dict create error $states \
+                            design [dict create vref [lindex $vrefs 0] load_ohm [lindex $loads 0]]]]
+                        continue
                     }
-                    lappend rows $row
+                    foreach vref $vrefs {
+                        foreach load $loads {
+                            set row [dict merge $choice [dict create design [dict create vref $vref load_ohm $load]]]
+                            if {[catch {judge $candidate $specification [dict get $row design] $states} verdict]} {
+                                dict set row error $verdict
+                            } else {
+                                dict set row verdict $verdict
+                            }
+                            lappend rows $row
+                        }
+                    }
                 }
             }
         }
@@ -368,8 +398,9 @@ proc size::run {sizing_path out} {
     set rows {}
     foreach row $choices {
         set design [dict get $row design]
-        set head [list [dict get $row source] [lindex [dict get $row mirror] 0] [lindex [dict get $row mirror] 1] \
-            [dict get $design vref] [format %.0f [dict get $design load_ohm]] [format %.0f [dict get $row area]]]
+        set head [list [dict get $row source] [dict get $row nmirror] [join [dict get $row pmirror] /] \
+            [join [dict get $row filter] /] [dict get $design vref] [format %.0f [dict get $design load_ohm]] \
+            [format %.0f [dict get $row area]]]
         if {[dict exists $row error]} {
             lappend rows [concat $head - - - no [list [dict get $row error]]]
             continue
@@ -380,7 +411,7 @@ proc size::run {sizing_path out} {
             [expr {[llength $faults] ? "no" : "yes"}] [list [expr {[llength $faults] ? [join $faults {, }] : "-"}]]]
     }
     write_table [file join $out choices.tsv] \
-        {source_um nmirror_um pmirror_um vref_v load_ohm area_um2 worst_enc_e lowest_gain_mv margin_mv meets faults} $rows
+        {source_um nmirror_um pmirror_unit_um/resistor_um filter_w/l/fingers vref_v load_ohm area_um2 worst_enc_e lowest_gain_mv margin_mv meets faults} $rows
     set electrical [choose $choices]
     if {$electrical eq ""} {
         lappend report "electrical choice: none meets every target; the starting sizing's resistors stay"
@@ -389,8 +420,10 @@ proc size::run {sizing_path out} {
     } else {
         set design [dict get $electrical design]
         set start [dict get $electrical sizing]
-        lappend report [format "electrical choice: source resistors %s um, mirrors %s um, vref %.2f V, R_L %.0f Ohm" \
-            [dict get $electrical source] [join [dict get $electrical mirror] " and "] \
+        lappend report [format "electrical choice: source resistors %s um, mirror resistors %s and %s um,\
+            PMOS mirror units %s um wide, gate filters %s, vref %.2f V, R_L %.0f Ohm" \
+            [dict get $electrical source] [dict get $electrical nmirror] [lindex [dict get $electrical pmirror] 1] \
+            [lindex [dict get $electrical pmirror] 0] [join [dict get $electrical filter] /] \
             [dict get $design vref] [dict get $design load_ohm]]
     }
 
