@@ -9,7 +9,7 @@ TABLE_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
 TABLE_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
 PLOTS := $(TABLE_DEVICES:%=doc/tables_%.png)
 
-.PHONY: all tables sizing trade update-design netlists layout test spec signoff clean bench-tables plots
+.PHONY: all tables sizing trade update-design netlists layout test spec signoff clean bench-tables bench-sizer plots
 .DELETE_ON_ERROR:
 
 all: tables sizing trade netlists layout
@@ -48,6 +48,10 @@ trade: build/sizing/pareto.tsv doc/sizer_pareto.png
 
 build/sizing/pareto.tsv build/sizing/predictions.tsv &: build/tables/done $(SIZING) sizer/size.tcl sizer/spec.tcl sizer/specification.tcl sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl
 	$(TCLSH) sizer/size.tcl --sizing $(SIZING) --out build/sizing | tee build/sizing/report.txt
+
+# One sizing run against the clock, a benchmark only
+bench-sizer: build/tables/done
+	$(TCLSH) sizer/bench.tcl $(SIZING) build/bench_sizer
 
 doc/sizer_pareto.png: build/sizing/pareto.tsv sizer/plot.tcl
 	$(TCLSH) sizer/plot.tcl $< $@

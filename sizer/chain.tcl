@@ -107,28 +107,61 @@ proc chain::slope_changes {pulse} {
     return $result
 }
 
-# Response of the two poles to t^3/6 from time 0, which is the inverse
-# transform of 1 / (s^4 (1 + s a) (1 + s b)): a cubic less the poles' delay
-# terms, plus the divided difference of tau^4 exp(-t/tau) between the poles.
-# Near-equal poles take the derivative instead, where the difference would
-# cancel.
-proc chain::cubic_response {time_s tau_a tau_b} {
-    if {$time_s <= 0} {
-        return 0.0
-    }
-    set t $time_s
+# Constants of the two poles for output_sum, worked out once per channel
+# rather than at every time and every slope change. Near-equal poles are
+# merged into one, with tau^3 and tau^2 as its two scales. Distinct poles
+# keep tau^4 each.
+proc chain::poles {tau_a tau_b} {
     set sum1 [expr {$tau_a + $tau_b}]
     set sum2 [expr {$tau_a * $tau_a + $tau_a * $tau_b + $tau_b * $tau_b}]
     set sum3 [expr {$sum1 * ($tau_a * $tau_a + $tau_b * $tau_b)}]
-    set cubic [expr {$t * $t * $t / 6.0 - $sum1 * $t * $t / 2.0 + $sum2 * $t - $sum3}]
     if {abs($tau_a - $tau_b) < 1e-4 * max($tau_a, $tau_b)} {
         set tau [expr {0.5 * $sum1}]
-        set tail [expr {(4.0 * $tau ** 3 + $t * $tau ** 2) * exp(-$t / $tau)}]
-    } else {
-        set tail [expr {($tau_a ** 4 * exp(-$t / $tau_a) - $tau_b ** 4 * exp(-$t / $tau_b))
-            / ($tau_a - $tau_b)}]
+        return [list $sum1 $sum2 $sum3 1 $tau $tau [expr {$tau ** 3}] [expr {$tau ** 2}] 0.0]
     }
-    return [expr {$cubic + $tail}]
+    return [list $sum1 $sum2 $sum3 0 $tau_a $tau_b [expr {$tau_a ** 4}] [expr {$tau_b ** 4}] [expr {$tau_a - $tau_b}]]
+}
+
+# The slope changes at each of the triangle's three delays, as {shift start
+# weighted_change ...}, in the order output_sum adds them.
+proc chain::delayed {changes shaping} {
+    set result {}
+    foreach {delay_index weight} {0 1.0 1 -2.0 2 1.0} {
+        set shift [expr {$delay_index * $shaping}]
+        foreach {start change} $changes {
+            lappend result $shift $start [expr {$weight * $change}]
+        }
+    }
+    return $result
+}
+
+# The second difference over the shaping time of the slope changes' response
+# to t^3/6, the inverse transform of 1 / (s^4 (1 + s a) (1 + s b)). That
+# response is a cubic less the poles' delay terms, plus the divided
+# difference of tau^4 exp(-t/tau) between the poles. Near-equal poles take
+# the derivative instead, where the difference would cancel. Before its
+# start a change adds nothing.
+proc chain::output_sum {poles delayed time_s} {
+    lassign $poles sum1 sum2 sum3 near tau_a tau_b scale_a scale_b difference
+    set sum 0.0
+    if {$near} {
+        foreach {shift start change} $delayed {
+            set t [expr {$time_s - $start - $shift}]
+            if {$t > 0} {
+                set sum [expr {$sum + $change * (($t * $t * $t / 6.0 - $sum1 * $t * $t / 2.0 + $sum2 * $t - $sum3)
+                    + (4.0 * $scale_a + $t * $scale_b) * exp(-$t / $tau_a))}]
+            }
+        }
+    } else {
+        foreach {shift start change} $delayed {
+            set t [expr {$time_s - $start - $shift}]
+            if {$t > 0} {
+                set sum [expr {$sum + $change * (($t * $t * $t / 6.0 - $sum1 * $t * $t / 2.0 + $sum2 * $t - $sum3)
+                    + ($scale_a * exp(-$t / $tau_a) - $scale_b * exp(-$t / $tau_b)) / $difference)}]
+            }
+        }
+    }
+    return $sum
 }
 
 # Output volts at one time for a pulse given per coulomb. The triangle is
@@ -136,18 +169,9 @@ proc chain::cubic_response {time_s tau_a tau_b} {
 # pulse's twice-integrated response over the shaping time.
 proc chain::response_at {channel changes time_s} {
     set load [field $channel load_ohm]
-    set tau_in [field $channel tau_in_s]
-    set tau_out [field $channel tau_out_s]
     set shaping [field $channel shaping_s]
-    set sum 0.0
-    foreach {delay_index weight} {0 1.0 1 -2.0 2 1.0} {
-        set shift [expr {$delay_index * $shaping}]
-        foreach {start change} $changes {
-            set sum [expr {$sum + $weight * $change
-                * [cubic_response [expr {$time_s - $start - $shift}] $tau_in $tau_out]}]
-        }
-    }
-    return [expr {$load * $sum / ($shaping * $shaping)}]
+    set poles [poles [field $channel tau_in_s] [field $channel tau_out_s]]
+    return [expr {$load * [output_sum $poles [delayed $changes $shaping] $time_s] / ($shaping * $shaping)}]
 }
 
 proc chain::filtered_response {channel time_s {pulse {}}} {
@@ -163,9 +187,13 @@ proc chain::peak_per_charge {channel {pulse {}}} {
         set pulse [detector_pulse]
     }
     set changes [slope_changes $pulse]
+    set load [field $channel load_ohm]
     set tau_in [field $channel tau_in_s]
     set tau_out [field $channel tau_out_s]
     set shaping [field $channel shaping_s]
+    set poles [poles $tau_in $tau_out]
+    set delayed [delayed $changes $shaping]
+    set square [expr {$shaping * $shaping}]
 
     # coarse grid
     set horizon [expr {[lindex $pulse end-1] + 2.0 * $shaping + 6.0 * ($tau_in + $tau_out)}]
@@ -174,7 +202,7 @@ proc chain::peak_per_charge {channel {pulse {}}} {
     set best -1
     set best_value -Inf
     for {set index 0} {$index <= $count} {incr index} {
-        set value [response_at $channel $changes [expr {$index * $step}]]
+        set value [expr {$load * [output_sum $poles $delayed [expr {$index * $step}]] / $square}]
         if {$value > $best_value} {
             set best $index
             set best_value $value
@@ -190,21 +218,21 @@ proc chain::peak_per_charge {channel {pulse {}}} {
     set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
     set left [expr {$high - $ratio * ($high - $low)}]
     set right [expr {$low + $ratio * ($high - $low)}]
-    set left_value [response_at $channel $changes $left]
-    set right_value [response_at $channel $changes $right]
+    set left_value [expr {$load * [output_sum $poles $delayed $left] / $square}]
+    set right_value [expr {$load * [output_sum $poles $delayed $right] / $square}]
     for {set round 0} {$round < 60} {incr round} {
         if {$left_value > $right_value} {
             set high $right
             set right $left
             set right_value $left_value
             set left [expr {$high - $ratio * ($high - $low)}]
-            set left_value [response_at $channel $changes $left]
+            set left_value [expr {$load * [output_sum $poles $delayed $left] / $square}]
         } else {
             set low $left
             set left $right
             set left_value $right_value
             set right [expr {$low + $ratio * ($high - $low)}]
-            set right_value [response_at $channel $changes $right]
+            set right_value [expr {$load * [output_sum $poles $delayed $right] / $square}]
         }
     }
     return [expr {max($best_value, $left_value, $right_value)}]

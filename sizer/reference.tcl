@@ -33,6 +33,9 @@ namespace eval reference {
     variable swing {-40 17 85 -14}
     variable swing_points 1.5
 
+    # one ngspice run in its folder, with the log beside the deck
+    variable resistor_command {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1}
+
     variable processes {tt ss ff sf fs}
     variable resistor_corners {typ low high}
     variable number {^-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -43,6 +46,8 @@ namespace eval reference {
     variable corner_files [dict create]
     variable coefficients {}
     variable sheets [dict create]
+    variable solutions [dict create]
+    variable biases [dict create]
 }
 
 source [file join $reference::root tables lookup.tcl]
@@ -187,10 +192,62 @@ proc reference::table {process device} {
     return [dict get $loaded $path]
 }
 
+# Tables of several processes, read side by side by child processes, for a
+# run that needs them all. The resistor runs of the corners named go to
+# ngspice meanwhile. Tables held already are not read again.
+proc reference::preload {processes {names {}} {devices {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}}} {
+    variable tables
+    variable loaded
+    variable kit
+    set started [start_resistors $names]
+    set requests {}
+    foreach process $processes {
+        foreach device $devices {
+            set path [file join $tables $process $device.tsv]
+            set request [list $path $kit $process $device]
+            if {![dict exists $loaded $path] && $request ni $requests} {
+                lappend requests $request
+            }
+        }
+    }
+    set failed [catch {lookup::load_many $requests} result]
+    finish_resistors $started
+    if {$failed} {
+        error "$result (make tables writes the tables)"
+    }
+    foreach request $requests table $result {
+        dict set loaded [lindex $request 0] $table
+    }
+    return [llength $requests]
+}
+
 # The tables take about 300 MB each, so they are dropped between processes.
+# The loop's solutions and biases go with them, as they were worked out from
+# the tables held by path.
 proc reference::forget {} {
     variable loaded
+    variable solutions
+    variable biases
     set loaded [dict create]
+    set solutions [dict create]
+    set biases [dict create]
+}
+
+# Key of a cached solution or bias. It holds the values given, the text of
+# the parameter file and of the core notes, and the settings that name the
+# tables and the loop's drain voltage. A file that cannot be read gives no
+# key, and the caller then works the result out afresh and meets the same
+# error as without a cache.
+proc reference::inputs {args} {
+    variable parameters
+    variable notes
+    variable tables
+    variable kit
+    variable drain
+    if {[catch {list [read_text $parameters "the parameter file"] [read_text $notes "the core notes"]} texts]} {
+        return {}
+    }
+    return [list $args $texts $parameters $notes $tables $kit $drain]
 }
 
 # Schematic figures of one list-table of the core notes, row -> column -> value.
@@ -302,20 +359,35 @@ proc reference::spice_errors {text} {
 # Value of Rr in ohms as ngspice simulates it at a corner, from the current
 # at 0.1 V in one small run at the corner's temperature.
 proc reference::resistance {name {length {}}} {
-    variable folder
-    variable probe
     variable resistances
+    variable resistor_command
+    lassign [resistor_key $name $length] key length
+    if {[dict exists $resistances $key]} {
+        return [dict get $resistances $key]
+    }
+    lassign [resistor_deck $name $key] run stem
+
+    # one thread
+    set ::env(OMP_NUM_THREADS) 1
+    set failed [catch {exec sh -c $resistor_command sh $run $stem} message]
+    return [resistor_value $name $key $run $stem $failed $message]
+}
+
+# The cache key of Rr at a corner, and its length.
+proc reference::resistor_key {name length} {
     set corner [corner $name]
     if {$length eq ""} {
         set length [dict get [device Rr] length]
     }
     dict with corner {}
-    set key [list $process $res $cap $temp $length]
-    if {[dict exists $resistances $key]} {
-        return [dict get $resistances $key]
-    }
+    return [list [list $process $res $cap $temp $length] $length]
+}
 
-    # deck
+# The deck of one resistor run in the corner's run folder.
+proc reference::resistor_deck {name key} {
+    variable folder
+    variable probe
+    lassign $key process res cap temp length
     set run [file join $folder $name]
     file mkdir $run
     set deck [join [list "* Rr of the reference at $name, written by sizer/reference.tcl" \
@@ -327,11 +399,13 @@ proc reference::resistance {name {length {}}} {
     set channel [open [file join $run $stem.sp] w]
     puts $channel $deck
     close $channel
+    return [list $run $stem]
+}
 
-    # one thread
-    set ::env(OMP_NUM_THREADS) 1
+# Rr from the log of a finished run, kept in the cache.
+proc reference::resistor_value {name key run stem failed message} {
+    variable resistances
     set log [file join $run $stem.log]
-    set failed [catch {exec sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $run $stem} message]
     set text [expr {[file readable $log] ? [read_text $log "the ngspice log"] : ""}]
     set errors [spice_errors $text]
     if {$failed || [llength $errors]} {
@@ -344,6 +418,46 @@ proc reference::resistance {name {length {}}} {
     }
     dict set resistances $key $value
     return $value
+}
+
+# Resistor runs of several corners side by side, each ngspice on one thread,
+# started here and collected by finish_resistors. A corner whose run cannot
+# be started or fails is left out of the cache, so that resistance runs it
+# again when it is asked for and raises the error then, as it would have
+# without this.
+proc reference::start_resistors {names} {
+    variable resistances
+    variable resistor_command
+    set ::env(OMP_NUM_THREADS) 1
+    set started {}
+    set keys {}
+    foreach name $names {
+        if {[catch {resistor_key $name {}} found]} {
+            continue
+        }
+        set key [lindex $found 0]
+        if {[dict exists $resistances $key] || $key in $keys} {
+            continue
+        }
+        if {[catch {
+            lassign [resistor_deck $name $key] run stem
+            set channel [open |[list sh -c $resistor_command sh $run $stem] r]
+        }]} {
+            continue
+        }
+        lappend keys $key
+        lappend started [list $name $key $run $stem $channel]
+    }
+    return $started
+}
+
+# Waits for each run. A failed run is left for resistance to repeat and report.
+proc reference::finish_resistors {started} {
+    foreach entry $started {
+        lassign $entry name key run stem channel
+        set failed [catch {close $channel} message]
+        catch {resistor_value $name $key $run $stem $failed $message}
+    }
 }
 
 # Drain current and gate voltage of a device of some width from the table of
@@ -361,9 +475,14 @@ proc reference::gate_voltage {table temp length width current vds} {
 # of the mirror Mr3 and Mr4.
 proc reference::solve {name {resistance {}}} {
     variable drain
+    variable solutions
     set corner [corner $name]
     if {$resistance eq ""} {
         set resistance [resistance $name]
+    }
+    set key [inputs solve $name $corner $resistance]
+    if {$key ne "" && [dict exists $solutions $key]} {
+        return [dict get $solutions $key]
     }
     set temp [dict get $corner temp]
     set table [table [dict get $corner process] nfet_01v8_lvt]
@@ -401,7 +520,11 @@ proc reference::solve {name {resistance {}}} {
         }
     }
     set gate [expr {($low + $high) / 2}]
-    return [dict create resistance $resistance gate $gate current [expr {$gate / $resistance}]]
+    set solution [dict create resistance $resistance gate $gate current [expr {$gate / $resistance}]]
+    if {$key ne ""} {
+        dict set solutions $key $solution
+    }
+    return $solution
 }
 
 proc reference::current {name} {
@@ -412,8 +535,13 @@ proc reference::current {name} {
 # from nbias into the pbias diode Mb4, then the units of Mn1 from nbias and
 # of Mp1 from pbias, with nodes A and B where the core notes put them.
 proc reference::bias {name} {
+    variable biases
     set corner [corner $name]
     set solution [solve $name]
+    set key [inputs bias $name $corner $solution]
+    if {$key ne "" && [dict exists $biases $key]} {
+        return [dict get $biases $key]
+    }
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     set process [dict get $corner process]
@@ -450,8 +578,12 @@ proc reference::bias {name} {
     set mn1 [expr {[dict get $Mn1 units] * [drain_current $nfet $temp [dict get $Mn1 length] $nbias $node_b [dict get $Mn1 width]]}]
     set mp1 [expr {[dict get $Mp1 units] * [drain_current $pfet $temp [dict get $Mp1 length] $pdrop [expr {$vdd - $node_a}] [dict get $Mp1 width]]}]
 
-    return [dict merge $solution [dict create mirror_gate [expr {$vdd - $mirror}] nbias $nbias \
+    set bias [dict merge $solution [dict create mirror_gate [expr {$vdd - $mirror}] nbias $nbias \
         pbias [expr {$vdd - $pdrop}] mb1 $feed mb3 $copy mn1 $mn1 mp1 $mp1 imbalance [expr {abs($mp1 - $mn1)}]]]
+    if {$key ne ""} {
+        dict set biases $key $bias
+    }
+    return $bias
 }
 
 proc reference::imbalance {name} {

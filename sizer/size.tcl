@@ -251,6 +251,10 @@ proc size::run {sizing_path out} {
     set specification [spec::read [file join $root sizer specification.tcl] [file join $root build tables]]
     set sizing [params::read $sizing_path]
 
+    # tables and resistor runs of every corner, side by side
+    set corners [dict get $specification corners]
+    reference::preload [lmap corner [dict values $corners] {dict get $corner process}] [dict keys $corners]
+
     # predictions of the sizing in use
     set verdict [judge $sizing $specification]
     set rows {}

@@ -13,6 +13,16 @@ namespace eval lookup {
 
     # decimals as sweep.tcl prints them
     variable number {^-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+
+    # A clean table as one regular expression: the two header lines, then
+    # rows of fourteen decimals of which the last may be nan. Every decimal
+    # here is one that string is double takes. A whole number with a leading
+    # zero is octal to Tcl, so only octal digits may follow the zero.
+    variable clean_number {-?(?:(?:[0-9]+\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|[0-9]+[eE][-+]?[0-9]+|0[0-7]*|[1-9][0-9]*)}
+    variable clean_table "^\[^\n\]*\n\[^\n\]*\n(?:(?:$clean_number\t){13}(?:$clean_number|nan)\n)*\$"
+
+    # this file, which a child tclsh runs to read one table for load_many
+    variable script [file normalize [info script]]
 }
 
 proc lookup::is_number {text} {
@@ -132,6 +142,63 @@ proc lookup::number_fault {path line_number fields} {
     error "$path:$line_number: a field is no number"
 }
 
+# The columns of a table whose rows are all clean, or an empty list. Clean
+# rows are fourteen decimals, the last of which may be nan, and sit on the
+# grid exactly as the first line spells it, so they pass every check of the
+# row loop in lookup::load. One regular expression over the whole text
+# checks the fields several times faster than the loop's tests do field by
+# field. A table with any fault gives an empty list, and the row loop then
+# names the fault.
+proc lookup::clean_columns {text lines table} {
+    variable axes
+    variable tolerance
+    variable clean_table
+
+    # every field of every row
+    if {[catch {regexp $clean_table $text} clean] || !$clean} {
+        return {}
+    }
+
+    # The row loop compares each coordinate with the grid as numbers. A
+    # coordinate spelled as the grid spells it passes that comparison
+    # whenever the grid's value passes it against itself.
+    foreach axis $axes {
+        foreach value [dict get $table $axis] {
+            if {[catch {expr {abs($value - $value) > $tolerance}} far] || $far} {
+                return {}
+            }
+        }
+    }
+
+    # columns, with the coordinates held to the grid
+    set index 2
+    foreach temperature [dict get $table temperatures] {
+        foreach length [dict get $table lengths] {
+            foreach vsb [dict get $table vsbs] {
+                foreach gate [dict get $table vgs] {
+                    foreach drain [dict get $table vds] {
+                        lassign [split [lindex $lines $index] \t] t l v g d id gm gmbs gds cgg cgs cgd vth sid
+                        incr index
+                        if {$t ne $temperature || $l ne $length || $v ne $vsb || $g ne $gate || $d ne $drain} {
+                            return {}
+                        }
+                        lappend id_a $id
+                        lappend gm_s $gm
+                        lappend gmbs_s $gmbs
+                        lappend gds_s $gds
+                        lappend cgg_f $cgg
+                        lappend cgs_f $cgs
+                        lappend cgd_f $cgd
+                        lappend vth_v $vth
+                        lappend sid_a2_hz $sid
+                    }
+                }
+            }
+        }
+    }
+    return [list $id_a $gm_s $gmbs_s $gds_s $cgg_f $cgs_f $cgd_f $vth_v $sid_a2_hz]
+}
+
 proc lookup::load {path kit corner device} {
     variable columns
     variable tolerance
@@ -163,6 +230,15 @@ proc lookup::load {path kit corner device} {
     set rows [expr {[llength $lines] - 2}]
     if {$rows != $expected} {
         error "$path: $rows rows, the grid of the first line needs $expected"
+    }
+
+    # a clean table at once, any other row by row
+    set clean [clean_columns $text $lines $table]
+    if {[llength $clean]} {
+        foreach name [lrange $columns 5 end] column $clean {
+            dict set table column $name $column
+        }
+        return $table
     }
 
     foreach name [lrange $columns 5 end] {
@@ -224,6 +300,175 @@ proc lookup::load {path kit corner device} {
     return $table
 }
 
+# Processors of this machine, or 1 where getconf cannot tell.
+proc lookup::processors {} {
+    if {[catch {exec getconf _NPROCESSORS_ONLN} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Several tables, each read by lookup::load in a child tclsh of its own and
+# up to one child per processor at a time. Each request is a list {path kit
+# corner device}. The tables come back in the order asked, and a table that
+# fails raises the error that lookup::load gives for it.
+#
+# A child sends its columns as binary doubles, which this process reads
+# several times faster than decimal text. The values are the same numbers,
+# and every use of a column is arithmetic. A column that holds nan is sent
+# as text, so that nan stays the word that lookup::sum refuses.
+proc lookup::load_many {requests {jobs {}}} {
+    variable script
+    if {$jobs eq ""} {
+        set jobs [processors]
+    }
+    set count [llength $requests]
+    if {$count < 2 || $jobs < 2} {
+        return [lmap request $requests {load {*}$request}]
+    }
+
+    # largest files first, so that the last child to start is a short one
+    set sizes {}
+    foreach request $requests {
+        set path [lindex $request 0]
+        lappend sizes [expr {[file isfile $path] ? [file size $path] : 0}]
+    }
+    set order [lsort -integer -decreasing -indices $sizes]
+
+    # A pool of children. A child writes its answer only once its table is
+    # read, so the first child to become readable is the first one done.
+    variable finished {}
+    set answers [lrepeat $count {}]
+    set running [dict create]
+    set next 0
+    while {$next < $count || [dict size $running]} {
+        while {$next < $count && [dict size $running] < $jobs} {
+            set index [lindex $order $next]
+            set command [list [info nameofexecutable] $script {*}[lindex $requests $index]]
+            if {[catch {open |$command rb} channel]} {
+                stop $running
+                error "[lindex $requests $index 0]: cannot start the table reader ($channel)"
+            }
+            fileevent $channel readable [list lappend [namespace current]::finished $channel]
+            dict set running $channel $index
+            incr next
+        }
+        while {![llength $finished]} {
+            vwait [namespace current]::finished
+        }
+        set channel [lindex $finished 0]
+        set finished [lrange $finished 1 end]
+        if {![dict exists $running $channel]} {
+            continue
+        }
+        set index [dict get $running $channel]
+        dict unset running $channel
+        fileevent $channel readable {}
+        if {[catch {receive $channel} answer]} {
+            stop $running
+            error "[lindex $requests $index 0]: the table reader failed: $answer"
+        }
+        lset answers $index $answer
+    }
+
+    # the first failure in the order asked
+    foreach answer $answers {
+        if {[lindex $answer 0] eq "error"} {
+            error [lindex $answer 1]
+        }
+    }
+    return [lmap answer $answers {lindex $answer 1}]
+}
+
+# Children no longer wanted. Closing waits for each to end.
+proc lookup::stop {running} {
+    variable finished
+    dict for {channel index} $running {
+        fileevent $channel readable {}
+        catch {close $channel}
+    }
+    set finished {}
+}
+
+# One table in the child's framing. The length of a UTF-8 list comes first,
+# then the list {ok HEADER {NAME KIND BYTES ...}} or {error MESSAGE}, then
+# the bytes of each column.
+proc lookup::send {channel table} {
+    variable columns
+    set parts {}
+    set specification {}
+    foreach name [lrange $columns 5 end] {
+        set column [dict get $table column $name]
+        if {[lsearch -exact $column nan] >= 0} {
+            set kind text
+            set data [encoding convertto utf-8 $column]
+        } else {
+            set kind double
+            set data [binary format d* $column]
+        }
+        lappend parts $data
+        lappend specification $name $kind [string length $data]
+    }
+    frame $channel [list ok [header $table] $specification]
+    foreach data $parts {
+        puts -nonewline $channel $data
+    }
+}
+
+proc lookup::frame {channel answer} {
+    set text [encoding convertto utf-8 $answer]
+    puts -nonewline $channel [string length $text]\n$text
+}
+
+# The answer of one child as {ok TABLE} or {error MESSAGE}. A child that
+# dies, writes to stderr or sends a short or garbled frame is an error.
+proc lookup::receive {channel} {
+    variable columns
+    fconfigure $channel -translation binary -buffersize 1048576
+    set size [gets $channel]
+    if {![string is integer -strict $size] || $size < 0} {
+        catch {close $channel} message
+        error "no answer ($message)"
+    }
+    set text [read $channel $size]
+    if {[string length $text] != $size || [catch {encoding convertfrom utf-8 $text} answer]
+            || [catch {llength $answer} length] || $length < 2} {
+        catch {close $channel} message
+        error "a garbled answer ($message)"
+    }
+    if {[lindex $answer 0] eq "error" && $length == 2} {
+        close $channel
+        return $answer
+    }
+    lassign $answer status table specification
+    if {$status ne "ok" || $length != 3 || [llength $specification] != 3 * ([llength $columns] - 5)} {
+        catch {close $channel}
+        error "a garbled answer"
+    }
+    foreach {name kind bytes} $specification {
+        set data [read $channel $bytes]
+        if {[string length $data] != $bytes} {
+            catch {close $channel} message
+            error "column $name is short ($message)"
+        }
+        switch -- $kind {
+            double { binary scan $data d* values }
+            text { set values [encoding convertfrom utf-8 $data] }
+            default {
+                catch {close $channel}
+                error "column $name comes as '$kind'"
+            }
+        }
+        dict set table column $name $values
+    }
+    if {[read $channel] ne ""} {
+        catch {close $channel}
+        error "more than one table in the answer"
+    }
+    close $channel
+    return [list ok $table]
+}
+
 # The facts of the first line, without the columns.
 proc lookup::header {table} {
     return [dict remove $table column]
@@ -245,10 +490,18 @@ proc lookup::bracket {table axis value} {
         return {0 0.0}
     }
 
-    # a value within the tolerance of a point is that point
+    # A value within the tolerance of a point is that point. The interval
+    # is the first whose upper point, less the tolerance, is not below the
+    # value. The axes rise, so a bisection finds it.
     set index 0
-    while {$index < $last - 1 && $value > [lindex $points $index+1] - $tolerance} {
-        incr index
+    set upper [expr {$last - 1}]
+    while {$index < $upper} {
+        set middle [expr {($index + $upper) / 2}]
+        if {$value > [lindex $points $middle+1] - $tolerance} {
+            set index [expr {$middle + 1}]
+        } else {
+            set upper $middle
+        }
     }
     set low [lindex $points $index]
     set high [lindex $points $index+1]
@@ -268,21 +521,26 @@ proc lookup::corners {table temp l vsb vgs vds} {
     variable axes
     set corners {{0 1.0}}
     foreach axis $axes value [list $temp $l $vsb $vgs $vds] {
-        lassign [bracket $table $axis $value] index fraction
-        set size [llength [dict get $table $axis]]
-        set next {}
-        foreach corner $corners {
-            lassign $corner row weight
-            if {$fraction < 1} {
-                lappend next [list [expr {$row * $size + $index}] [expr {$weight * (1 - $fraction)}]]
-            }
-            if {$fraction > 0} {
-                lappend next [list [expr {$row * $size + $index + 1}] [expr {$weight * $fraction}]]
-            }
-        }
-        set corners $next
+        set corners [extend $table $corners $axis $value]
     }
     return $corners
+}
+
+# The corners of the axes before this one carried over one more axis.
+proc lookup::extend {table corners axis value} {
+    lassign [bracket $table $axis $value] index fraction
+    set size [llength [dict get $table $axis]]
+    set next {}
+    foreach corner $corners {
+        lassign $corner row weight
+        if {$fraction < 1} {
+            lappend next [list [expr {$row * $size + $index}] [expr {$weight * (1 - $fraction)}]]
+        }
+        if {$fraction > 0} {
+            lappend next [list [expr {$row * $size + $index + 1}] [expr {$weight * $fraction}]]
+        }
+    }
+    return $next
 }
 
 # Weighted sum of one column over the corners.
@@ -395,7 +653,10 @@ proc lookup::at_gmid {table quantity temp l vsb gmid vds} {
 # an exponential puts kinks of several percent into weak inversion. Where a
 # corner carries no current the plain interpolation is used.
 proc lookup::current {table temp l vsb vgs vds} {
-    set corners [corners $table $temp $l $vsb $vgs $vds]
+    return [current_at $table [corners $table $temp $l $vsb $vgs $vds]]
+}
+
+proc lookup::current_at {table corners} {
     set column [dict get $table column id_a]
     set sum 0.0
     foreach corner $corners {
@@ -413,6 +674,7 @@ proc lookup::current {table temp l vsb vgs vds} {
 # drain on its gate for the word diode. A current outside what the VGS axis
 # reaches is refused at either end.
 proc lookup::vgs_at_current {table temp l vsb vds wanted} {
+    variable axes
     set low [lindex [dict get $table vgs] 0]
     set high [lindex [dict get $table vgs] end]
     if {$vds eq "diode"} {
@@ -420,21 +682,48 @@ proc lookup::vgs_at_current {table temp l vsb vds wanted} {
         set high [expr {min($high, [lindex [dict get $table vds] end])}]
     }
     set path [dict get $table path]
-    set bottom [current $table $temp $l $vsb $low [expr {$vds eq "diode" ? $low : $vds}]]
+
+    # Temperature, length and VSB hold still during the search, so their
+    # corners are found once. The weights are the same products in the same
+    # order as lookup::current forms them.
+    set fixed {{0 1.0}}
+    foreach axis [lrange $axes 0 2] value [list $temp $l $vsb] {
+        set fixed [extend $table $fixed $axis $value]
+    }
+
+    set bottom [current_at $table [extend $table [extend $table $fixed vgs $low] vds \
+        [expr {$vds eq "diode" ? $low : $vds}]]]
     if {$bottom > $wanted} {
         error "$path: [format %.3g $wanted] A needs VGS below $low V at VSB $vsb V, outside the table"
     }
-    set top [current $table $temp $l $vsb $high [expr {$vds eq "diode" ? $high : $vds}]]
+    set top [current_at $table [extend $table [extend $table $fixed vgs $high] vds \
+        [expr {$vds eq "diode" ? $high : $vds}]]]
     if {$top < $wanted} {
         error "$path: [format %.3g $wanted] A needs more than VGS $high V at VSB $vsb V, outside the table"
     }
     for {set step 0} {$step < 50} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[current $table $temp $l $vsb $middle [expr {$vds eq "diode" ? $middle : $vds}]] > $wanted} {
+        set corners [extend $table [extend $table $fixed vgs $middle] vds [expr {$vds eq "diode" ? $middle : $vds}]]
+        if {[current_at $table $corners] > $wanted} {
             set high $middle
         } else {
             set low $middle
         }
     }
     return [expr {($low + $high) / 2.0}]
+}
+
+# Child of load_many: one table on stdout in the framing of lookup::send.
+if {[info exists argv0] && [file normalize $argv0] eq $lookup::script} {
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh tables/lookup.tcl PATH KIT CORNER DEVICE"
+        exit 2
+    }
+    fconfigure stdout -translation binary
+    if {[catch {lookup::load {*}$argv} table]} {
+        lookup::frame stdout [list error $table]
+    } else {
+        lookup::send stdout $table
+    }
+    exit 0
 }

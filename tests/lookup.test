@@ -282,3 +282,102 @@ test lookup-vgs-too-much {a current beyond the top of the VGS axis is refused} -
 test lookup-vgs-too-little {a current below the bottom of the VGS axis is refused} -body {
     lookup::vgs_at_current $nfet 27 0.5 0 0.8 1e-25
 } -returnCodes error -match glob -result {*needs VGS below -0.4 V*}
+
+# Two tables with the same grid and values, wherever they were read from.
+# Children send numbers, so values are compared as numbers and nan as the
+# word.
+proc same_table {first second} {
+    if {[dict remove [lookup::header $first] path] ne [dict remove [lookup::header $second] path]} {
+        return "headers differ"
+    }
+    foreach name [lrange $lookup::columns 5 end] {
+        set ours [dict get $first column $name]
+        set theirs [dict get $second column $name]
+        if {[llength $ours] != [llength $theirs]} {
+            return "$name has [llength $ours] rows against [llength $theirs]"
+        }
+        foreach a $ours b $theirs {
+            if {$a eq "nan" || $b eq "nan" ? $a ne $b : $a != $b} {
+                return "$name differs, $a against $b"
+            }
+        }
+    }
+    return same
+}
+
+set many_requests [list \
+    [list [case lookup_good.tsv] sky130A tt nfet_01v8_lvt] \
+    [list [case lookup_nan.tsv] sky130A tt nfet_01v8_lvt] \
+    [list [case tables_slice_tt_nfet_01v8_lvt.tsv] sky130A tt nfet_01v8_lvt] \
+    [list [case tables_slice_tt_pfet_01v8_lvt.tsv] sky130A tt pfet_01v8_lvt]]
+
+test lookup-many-same {tables read by children are the tables read here, nan included} -body {
+    lmap request $many_requests table [lookup::load_many $many_requests 2] {
+        same_table [lookup::load {*}$request] $table
+    }
+} -result {same same same same}
+
+test lookup-many-nan {a nan that children send is still refused by the interpolation} -body {
+    set table [lindex [lookup::load_many $many_requests 2] 1]
+    lookup::value $table sid_w 27 0.15 0 1.6 0
+} -returnCodes error -match glob -result {*sid_a2_hz has no value at row 9,*}
+
+test lookup-many-fault {a table that a child cannot read raises the error of lookup::load} -body {
+    lookup::load_many [list [lindex $many_requests 0] [list [case lookup_garbled_row.tsv] sky130A tt nfet_01v8_lvt]] 2
+} -returnCodes error -match glob -result {*lookup_garbled_row.tsv:7: expected 14 fields, found 13}
+
+test lookup-many-first {of two faulty tables the first asked for is named} -body {
+    lookup::load_many [list [list [case lookup_short.tsv] sky130A tt nfet_01v8_lvt] \
+        [list [case lookup_garbled_row.tsv] sky130A tt nfet_01v8_lvt]] 2
+} -returnCodes error -match glob -result {*lookup_short.tsv: 8 rows, the grid of the first line needs 9}
+
+# The clean reading takes only rows spelled as the grid. A row spelled
+# otherwise is left to the row loop, which reads the same numbers.
+proc clean_of {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [lrange [split $text \n] 0 end-1]
+    set table [lookup::first_line $path [lindex $lines 0] sky130A tt nfet_01v8_lvt]
+    return [lookup::clean_columns $text $lines $table]
+}
+
+test lookup-clean-spelling {a grid coordinate spelled 0.80 goes to the row loop and reads the same} -setup {
+    set folder [file join $root build tests lookup]
+    file mkdir $folder
+    set respelled [file join $folder lookup_respelled.tsv]
+    set channel [open [case lookup_good.tsv] r]
+    set text [read $channel]
+    close $channel
+    set channel [open $respelled w]
+    puts -nonewline $channel [string map [list "\t0.8\t" "\t0.80\t"] $text]
+    close $channel
+} -body {
+    list [expr {[llength [clean_of [case lookup_good.tsv]]] > 0}] [llength [clean_of $respelled]] \
+        [same_table [good nfet_01v8_lvt] [lookup::load $respelled sky130A tt nfet_01v8_lvt]]
+} -result {1 0 same}
+
+# the bracket's bisection against a walk along the axis
+proc walked {table axis value} {
+    set points [dict get $table $axis]
+    set index 0
+    while {$index < [llength $points] - 2 && $value > [lindex $points $index+1] - $lookup::tolerance} {
+        incr index
+    }
+    return $index
+}
+
+test lookup-bracket-walk {the bisection finds the interval that a walk along VGS finds} -body {
+    set wrong {}
+    foreach gate [dict get $nfet vgs] {
+        foreach value [list $gate [expr {$gate + 1e-10}] [expr {$gate - 1e-10}] [expr {$gate + 0.07}]] {
+            if {$value < -0.4 || $value > 1.6} {
+                continue
+            }
+            if {[lindex [lookup::bracket $nfet vgs $value] 0] != [walked $nfet vgs $value]} {
+                lappend wrong $value
+            }
+        }
+    }
+    set wrong
+} -result {}

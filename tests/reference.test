@@ -216,3 +216,81 @@ test reference-loop-range-tt {the loop's range at tt is 10 uA plus the imbalance
     set imbalance [expr {abs([dict get $bias mp1] - [dict get $bias mn1])}]
     list [within [reference::loop_range tt] [expr {10e-6 + $imbalance}] 1e-12] [expr {$imbalance < 5e-6}]
 } -cleanup restore_inputs -result {1 1}
+
+# Caches of the loop's solution and of the bias. A parameter file rewritten
+# in place must not be answered from the cache.
+proc write_parameters {path mn1_units} {
+    set channel [open [file join $::root design fcicon_params.tcl] r]
+    set text [read $channel]
+    close $channel
+    regsub -line {^(device Mn1 +\S+ +\S+ +\S+ +\S+ +)\S+} $text "\\1$mn1_units" text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+test reference-bias-cached {a second bias is the first, and a rewritten parameter file is worked out afresh} -setup {
+    set reference::tables [slice]
+    set saved_parameters $reference::parameters
+    set reference::parameters [file join $reference_build fcicon_params.tcl]
+    write_parameters $reference::parameters 14
+} -body {
+    set first [reference::bias tt]
+    set second [reference::bias tt]
+    write_parameters $reference::parameters 7
+    set third [reference::bias tt]
+    list [expr {$first eq $second}] [within [dict get $third mn1] [expr {[dict get $first mn1] / 2}] 1e-12]
+} -cleanup {
+    set reference::parameters $saved_parameters
+    restore_inputs
+} -result {1 1}
+
+test reference-solve-drain {a changed drain voltage of Mr1 is not answered from the cache} -setup {
+    set reference::tables [slice]
+    set saved_drain $reference::drain
+} -body {
+    set first [reference::solve tt]
+    set reference::drain 0.6
+    set second [reference::solve tt]
+    expr {[dict get $first gate] != [dict get $second gate]}
+} -cleanup {
+    set reference::drain $saved_drain
+    restore_inputs
+} -result 1
+
+test reference-forget-caches {forget empties the caches of solutions and biases with the tables} -setup {
+    set reference::tables [slice]
+} -body {
+    reference::bias tt
+    set before [list [dict size $reference::solutions] [dict size $reference::biases]]
+    reference::forget
+    list $before [dict size $reference::solutions] [dict size $reference::biases] [dict size $reference::loaded]
+} -cleanup restore_inputs -result {{1 1} 0 0 0}
+
+# tables and resistor runs side by side
+test reference-preload {tables read side by side give the bias of tables read one by one} -setup {
+    set reference::tables [slice]
+} -body {
+    set single [reference::bias tt]
+    reference::forget
+    set count [reference::preload {tt tt} {}]
+    list $count [expr {[reference::bias tt] eq $single}]
+} -cleanup restore_inputs -result {3 1}
+
+test reference-preload-missing {a missing table is refused by the preload as by the table reader} -setup {
+    set reference::tables [file join $reference_build no_tables]
+} -body {
+    reference::preload {tt}
+} -cleanup restore_inputs -returnCodes error -match glob -result {*no_tables/tt/nfet_01v8_lvt.tsv: cannot read table (make tables writes the tables)}
+
+test reference-resistors-side-by-side {resistor runs side by side give the values of single runs} -body {
+    set reference::resistances [dict create]
+    reference::finish_resistors [reference::start_resistors {tt ff_hot tt}]
+    set together [dict values $reference::resistances]
+    set reference::resistances [dict create]
+    list [llength $together] [expr {$together eq [list [reference::resistance tt] [reference::resistance ff_hot]]}]
+} -result {2 1}
+
+test reference-resistors-unknown {a corner that cannot start is left to resistance, which refuses it} -body {
+    list [reference::start_resistors {nowhere}] [catch {reference::resistance nowhere} message] $message
+} -match glob -result {{} 1 {unknown corner 'nowhere'*}}
