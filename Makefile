@@ -9,7 +9,7 @@ TABLE_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
 TABLE_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
 PLOTS := $(TABLE_DEVICES:%=doc/tables_%.png)
 
-.PHONY: all tables sizing trade update-design netlists layout test spec signoff clean bench-tables plots
+.PHONY: all tables sizing trade update-design netlists layout test spec signoff clean bench-tables bench-sizer plots
 .DELETE_ON_ERROR:
 
 all: tables trade sizing netlists layout
@@ -50,6 +50,10 @@ build/sizing/pareto.tsv build/sizing/predictions.tsv build/sizing/chosen.tcl &: 
 	@mkdir -p build/sizing
 	$(TCLSH) sizer/size.tcl --sizing sizer/first_cut.tcl --out build/sizing > build/sizing/report.txt; \
 	status=$$?; cat build/sizing/report.txt; exit $$status
+
+# One sizing run against the clock, a benchmark only
+bench-sizer: build/tables/done
+	$(TCLSH) sizer/bench.tcl $(SIZING) build/bench_sizer
 
 doc/sizer_pareto.png: build/sizing/pareto.tsv sizer/plot.tcl
 	$(TCLSH) sizer/plot.tcl $< $@

@@ -393,6 +393,10 @@ proc size::run {sizing_path out} {
     set sizing [params::read $sizing_path]
     set report [list "starting sizing: [file tail $sizing_path]"]
 
+    # tables and resistor runs of every corner, side by side
+    set corners [dict get $specification corners]
+    reference::preload [lmap corner [dict values $corners] {dict get $corner process}] [dict keys $corners]
+
     # electrical choices at the starting pair
     set choices [electrical $sizing $specification]
     set rows {}
