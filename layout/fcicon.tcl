@@ -83,12 +83,13 @@ proc expand {entries} {
 # one goes into the band under the unit whose source it feeds. A row routes
 # up or down to its channel, and rows that face each other share one.
 set plan {
-    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cf1}}
+    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln}}
     n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18 Mb6 Mb7 Mb11 Mb13 Mb19 Cnc}}
-    input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rb Mr2}}
+    input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rc Rb Mr2}}
     p1      down {ntap {DP1_left Mp1 DP1_right}}
     pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17}}
-    pbias   up   {ntap {Mb4 Mb16 Mb5 Mb8 Mb10 Mb15 Mrk Mr3 Mr4 Mb1 Cr Cf2 Cpc Ms1a Ms1b}}
+    pbias   up   {ntap {Mb4 Mb16 Mb5 Mb8 Mb10 Mb15 Mrk Mr3 Mr4 Mb1 Cr Cpc Ms1a Ms1b}}
+    filters up   {ptap {Cf1} ntap {Cf2}}
     passive down {none {Rf1 Rf2 Rf3 Rf4 Cf3 Cf4}}
 }
 set floorplan {}

@@ -240,7 +240,8 @@ proc operating::point {sizing corner_name vref} {
 
     # cascode gates from the half units
     set pc_sink [dict get [degenerated $state Mb12 $nbias 0.6] current]
-    set pc_gate [expr {$vdd - [degenerated_diode $state Mb9 $pc_sink] - $pc_sink * [dict get $resistances Ra]}]
+    set pc_high [expr {$vdd - [degenerated_diode $state Mb9 $pc_sink] - $pc_sink * [dict get $resistances Ra]}]
+    set pc_gate [expr {$pc_high - $pc_sink * [dict get $resistances Rc]}]
     set nc_source [dict get [degenerated $state Mb16 $pdrop [expr {$vdd - 1.0}]] current]
     set nc_gate [expr {[degenerated_diode $state Mb14 $nc_source] + $nc_source * [dict get $resistances Rb]}]
 
@@ -312,7 +313,7 @@ proc operating::point {sizing corner_name vref} {
         set n2_gate [degenerated_gate $state Mn2 $unit_n $n2]
         set p2_drop [degenerated_gate $state Mp2 $unit_p [expr {$vdd - $p2}]]
         set n2 [expr {$nc_gate - [gate $state Mln $lv_n [expr {max($n2_gate - $n2, 0.2)}] $n2]}]
-        set p2 [expr {$pc_gate + [gate $state Mlp $lv_p [expr {max($p2 - ($vdd - $p2_drop), 0.2)}] [expr {$vdd - $p2}]]}]
+        set p2 [expr {$pc_high + [gate $state Mlp $lv_p [expr {max($p2 - ($vdd - $p2_drop), 0.2)}] [expr {$vdd - $p2}]]}]
     }
 
     if {$total_p - $ni <= 0 || $total_n - $pi <= 0} {
@@ -322,7 +323,7 @@ proc operating::point {sizing corner_name vref} {
         unit_n [dict get $source_n current] total_p $total_p total_n $total_n input_n $ni input_p $pi \
         branch_n $branch_n branch_p $branch_p lv_n $lv_n lv_p $lv_p offset $offset \
         in $input a $node_a b $node_b n2 $n2 p2 $p2 n2_gate $n2_gate p2_drop $p2_drop \
-        pc_gate $pc_gate nc_gate $nc_gate nbias $nbias pdrop $pdrop vgn $vgn vgp $vgp mid $mid \
+        pc_gate $pc_gate pc_high $pc_high nc_gate $nc_gate nbias $nbias pdrop $pdrop vgn $vgn vgp $vgp mid $mid \
         vref $vref mirror_drop $mirror_drop replica_n $replica_n replica_p $replica_p unit_mirror_n $unit_n unit_mirror_p $unit_p]
 }
 
@@ -351,7 +352,7 @@ proc operating::margins {point swing} {
             Mpc [expr {$a - $pc_gate}] [expr {$a - $n2}] [expr {$vdd - $a}] \
             Mnc [expr {$nc_gate - $b}] [expr {$p2 - $b}] $b \
             Mln [expr {$nc_gate - $n2}] [expr {$n2_gate - $n2}] $n2 \
-            Mlp [expr {$p2 - $pc_gate}] [expr {$p2 - ($vdd - $p2_drop)}] [expr {$vdd - $p2}]] {
+            Mlp [expr {$p2 - $pc_high}] [expr {$p2 - ($vdd - $p2_drop)}] [expr {$vdd - $p2}]] {
         set values [operating::small_signal $state $name $vgs $vds $vsb]
         dict set result $name [expr {$vds - [dict get $values vdsat]}]
     }

@@ -33,12 +33,12 @@ namespace eval size {
 
     # the trade's choices
     variable ratios {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
-    variable source_lengths {21.6}
+    variable source_lengths {21.6 25}
     variable nmirror_lengths {20}
-    variable pmirrors {{8 16.5} {16 10} {16 6}}
-    variable filters {{24 5 2} {48 10 4} {72 15 6}}
-    variable vrefs {0.85 0.87}
-    variable loads {15e3 16e3}
+    variable pmirrors {{16 10} {16 12}}
+    variable filters {{72 15 6} {96 20 4}}
+    variable vrefs {0.85 0.86}
+    variable loads {16.5e3}
     variable paper_ratio [expr {1.0 / 3}]
 
     # area of the drawn first cut and the footprint sum it was fitted to
@@ -246,7 +246,8 @@ proc size::judge {sizing specification design {states {}}} {
         set lowest [expr {min($lowest, [dict get $design vref] - [dict get $prediction swing_v])}]
     }
     return [dict create corners $corners worst_enc $worst_enc lowest_gain $lowest_gain \
-        margin_min_v $tightest faults [faults $lowest_gain $worst_enc $tightest [list $lowest $highest]]]
+        margin_min_v $tightest span [list $lowest $highest] \
+        faults [faults $lowest_gain $worst_enc $tightest [list $lowest $highest]]]
 }
 
 proc size::states {sizing specification vref} {
@@ -282,6 +283,42 @@ proc size::faults {lowest_gain_mv worst_enc_e {margin_v 1} {span {}}} {
         }
     }
     return $result
+}
+
+# How far a verdict falls short of the targets, each miss taken relative to
+# a scale of its own and the misses summed. Zero for a verdict that meets them.
+proc size::shortfall {verdict} {
+    variable gain_min_mv
+    variable enc_max_e
+    variable enc_margin
+    variable margin_min_v
+    variable column_range
+    set enc_limit [expr {$enc_margin * $enc_max_e}]
+    set sum [expr {max(0.0, [dict get $verdict worst_enc] / $enc_limit - 1.0)
+        + max(0.0, 1.0 - [dict get $verdict lowest_gain] / $gain_min_mv)
+        + max(0.0, ($margin_min_v - [dict get $verdict margin_min_v]) / 0.05)}]
+    if {[dict exists $verdict span]} {
+        lassign [dict get $verdict span] low high
+        lassign $column_range bottom top
+        set sum [expr {$sum + max(0.0, $bottom - $low) / 0.05 + max(0.0, $high - $top) / 0.05}]
+    }
+    return $sum
+}
+
+# Of rows that meet nothing in full, the one that falls shortest; the first
+# of two equal ones in the order given.
+proc size::closest {rows} {
+    set best ""
+    foreach row $rows {
+        if {[dict exists $row error]} {
+            continue
+        }
+        set miss [shortfall [dict get $row verdict]]
+        if {$best eq "" || $miss < [dict get $best shortfall]} {
+            set best [dict merge $row [dict create shortfall $miss]]
+        }
+    }
+    return $best
 }
 
 # Least area among the rows that meet every target; the first of two equal
@@ -417,15 +454,20 @@ proc size::run {sizing_path out} {
     write_table [file join $out choices.tsv] \
         {source_um nmirror_um pmirror_unit_um/resistor_um filter_w/l/fingers vref_v load_ohm area_um2 worst_enc_e lowest_gain_mv margin_mv meets faults} $rows
     set electrical [choose $choices]
+    set label "electrical choice"
     if {$electrical eq ""} {
-        lappend report "electrical choice: none meets every target; the starting sizing's resistors stay"
-        set design [dict create vref 0.85 load_ohm 16e3]
-        set start $sizing
-    } else {
-        set design [dict get $electrical design]
-        set start [dict get $electrical sizing]
-        lappend report [format "electrical choice: source resistors %s um, mirror resistors %s and %s um,\
-            PMOS mirror units %s um wide, gate filters %s, vref %.2f V, R_L %.0f Ohm" \
+        set electrical [closest $choices]
+        set label [format "no electrical choice meets every target, so the closest (short by %.3f)" \
+            [dict get $electrical shortfall]]
+    }
+    if {$electrical eq ""} {
+        error "every electrical choice failed to solve; see choices.tsv"
+    }
+    set design [dict get $electrical design]
+    set start [dict get $electrical sizing]
+    if {1} {
+        lappend report [format "%s: source resistors %s um, mirror resistors %s and %s um,\
+            PMOS mirror units %s um wide, gate filters %s, vref %.2f V, R_L %.0f Ohm" $label \
             [dict get $electrical source] [dict get $electrical nmirror] [lindex [dict get $electrical pmirror] 1] \
             [lindex [dict get $electrical pmirror] 0] [join [dict get $electrical filter] /] \
             [dict get $design vref] [dict get $design load_ohm]]
@@ -454,10 +496,14 @@ proc size::run {sizing_path out} {
         set final [dict get $chosen sizing]
         lappend report "trade: least area at Ci/Cdet = [dict get $chosen ratio]"
     }
+    set final_verdict [judge $final $specification $design]
+    if {[llength [dict get $final_verdict faults]]} {
+        lappend report "the chosen point misses: [join [dict get $final_verdict faults] {, }]"
+    }
     lappend report [format "the paper's Ci/Cdet is %.3f" $paper_ratio]
 
     # predictions of the chosen sizing
-    set verdict [judge $final $specification $design]
+    set verdict $final_verdict
     write_table [file join $out predictions.tsv] \
         {corner ri_ohm ro_ohm gain_mv enc_e enc_simulated_e enc_filter_e tau_in_ns ci_pf i_total_ua i_in_ua i_bm_ua margin_mv vref_v load_ohm} \
         [prediction_rows $verdict]

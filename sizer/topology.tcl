@@ -33,7 +33,7 @@ set topology::fcicon {
     degenerated Mp3 {outa p2_gate vdd vdd}
     degenerated Mp4 {outb p2_gate vdd vdd}
     comment {low-voltage input of the pmos mirror} {}
-    device Mlp {p2_gate pc_gate p2 vdd}
+    device Mlp {p2_gate pc_high p2 vdd}
     degenerated Mb18 {p2_gate n1_gate vss vss}
     comment {threshold-referenced reference} {}
     comment {Mr1's Vgs across Rr sets the current; the native Mr2 closes the loop.} {}
@@ -88,9 +88,11 @@ set topology::fcicon {
     device Cf3 {vgn vss}
     device Rf4 {gp_drive vgp vss}
     device Cf4 {vgp vss}
-    comment {gate of Mpc and Mlp, node a one resistor drop below the sources' degeneration} {}
+    comment {gates of Mpc and Mlp, node a one resistor drop below the sources' degeneration} {}
     degenerated Mb9 {pc_diode pc_diode vdd vdd}
-    device Ra {pc_diode pc_gate vss}
+    comment {Mlp's gate taps Ra's chain one drop above Mpc's, so that Mlp keeps its VDS at ff_hot.} {}
+    device Ra {pc_diode pc_high vss}
+    device Rc {pc_high pc_gate vss}
     degenerated Mb12 {pc_gate n1_gate vss vss}
     comment {gate of Mnc and Mln, node b one resistor drop above the sinks' degeneration} {}
     degenerated Mb14 {nc_diode nc_diode vss vss}

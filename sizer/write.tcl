@@ -123,7 +123,7 @@ namespace eval write {
         Mp3 {outa p2_gate mp3_source_1 vdd}
         Mp4 {outb p2_gate mp4_source_1 vdd}
         Mln {n2_gate nc_gate n2 vss}
-        Mlp {p2_gate pc_gate p2 vdd}
+        Mlp {p2_gate pc_high p2 vdd}
         Mrn {rep_drain gn_drive mid vss}
         Mr2 {ref_pgate ref_drain ref_gate vss}
     }
