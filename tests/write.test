@@ -15,12 +15,12 @@ test write-round-trip {the written files read back as the sizing and agree with 
     set instances [params::netlist [file join $write_folder fcicon.spice] fcicon]
     params::check $instances $parameters
     list [expr {$parameters eq $sizing}] [dict size $instances]
-} -result {1 127}
+} -result {1 128}
 
 test write-netlist-rules {the written netlist keeps the device rules} -body {
     source [file join $::root sizer devrules.tcl]
     devrules::check [file join $write_folder fcicon.spice]
-} -result 127
+} -result 128
 
 # refusals
 test write-missing-entry {a sizing without an entry of the topology is refused} -body {
