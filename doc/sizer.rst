@@ -141,7 +141,7 @@ differ. The margins use Vdsat of 2 ID/gm, which lies 20 to 50 mV above BSIM's
 Vdsat in this core. The trade therefore asks 20 mV of that estimate where the
 project's row asks 50 mV of the simulation.
 
-.. list-table:: Sizer against the schematic (core_op), first cut of R22
+.. list-table:: Sizer against the schematic (core_op) at the chosen point
    :header-rows: 1
 
    * - Corner
@@ -154,61 +154,79 @@ project's row asks 50 mV of the simulation.
    * - tt
      - 79.6 (79.7)
      - 80.7 (80.5)
-     - 26.7 (28.9)
-     - 0.977 (0.976)
-     - 0.530 (0.506)
-     - 1.12 (0.57)
+     - 26.1 (28.0)
+     - 0.975 (0.973)
+     - 0.551 (0.520)
+     - 1.16 (1.50)
    * - ss_cold
      - 68.4 (67.3)
      - 71.7 (71.2)
-     - 17.1 (17.9)
-     - 0.917 (0.968)
-     - 0.478 (0.435)
-     - 3.55 (2.39)
+     - 16.6 (16.2)
+     - 0.914 (0.969)
+     - 0.498 (0.446)
+     - 3.59 (4.76)
    * - ss_hot
-     - 65.6 (65.8)
-     - 66.6 (66.6)
-     - 23.0 (25.1)
-     - 0.911 (0.909)
-     - 0.482 (0.464)
-     - 1.09 (0.16)
+     - 65.7 (65.9)
+     - 66.7 (66.7)
+     - 22.6 (24.3)
+     - 0.909 (0.907)
+     - 0.502 (0.476)
+     - 1.13 (1.10)
    * - ff_hot
      - 91.3 (91.8)
-     - 91.8 (91.9)
-     - 40.4 (43.9)
-     - 1.029 (1.020)
-     - 0.565 (0.559)
-     - 0.43 (0.25)
+     - 91.8 (92.0)
+     - 39.6 (42.8)
+     - 1.027 (1.019)
+     - 0.588 (0.577)
+     - 0.48 (1.20)
    * - ff_cold
-     - 99.8 (99.3)
-     - 100.9 (100.3)
-     - 31.0 (32.8)
-     - 1.036 (1.039)
-     - 0.575 (0.548)
-     - 1.14 (0.99)
+     - 99.9 (99.4)
+     - 101.0 (100.3)
+     - 30.0 (31.5)
+     - 1.034 (1.036)
+     - 0.598 (0.564)
+     - 1.18 (2.12)
 
 The sizer's figures come from ``tclsh sizer/operating.tcl`` through the
 trade of ``make`` on 2026-12-22, the schematic's in brackets from
 ``signoff sim signoff/channel.toml core_op --schematic`` on the same day. The
 source currents agree to 2 %, the pair's current to 10 % and the nodes to
-50 mV. The loop current is the standing current that the leakage loop
-carries, which comes off its range (R17).
+55 mV. The loop current is the standing current that the leakage loop
+carries, which comes off its range (R17). The sizer gives it to within
+about 1.2 uA.
 
 Predictions and the trade
 -------------------------
 
 ``tclsh sizer/size.tcl`` predicts Ri, Ro, the gain at 4 fC and ENC through
 the chain at every corner. The output pole is the plan's 18 ns, R_L times
-the output capacitance. ENC counts the six devices of equation 7 and the
-low-voltage biases, each with its source resistor, R_L, the pair's series
-noise, and each bias line's noise behind its RC filter. The trade first
-chooses the source and mirror resistors, vref and R_L at the starting pair,
-then scales the pair and its replica for Ci/Cdet from 0.05 to 0.5. A point
-must meet, at every corner, a gain of 1.6 mV, 90 % of the 5000 e limit, a
-margin of 20 mV beyond the Vdsat estimate with the full-scale swing on the
-output devices, and an output inside the column's range of 0.68 to 1.16 V.
+the output capacitance, and R_L follows the ``res_xhigh_po`` corners. The
+mirrors' pole, their gate capacitance over their degenerated
+transconductance, joins the output pole. ENC counts the six devices of
+equation 7 and the low-voltage biases, each with its source resistor, R_L,
+the pair's series noise, and each bias line's noise behind its RC filter.
 
-.. list-table:: Predictions of the R22 first cut (16 kOhm, vref 0.85 V)
+The trade first makes the electrical choices at the starting pair. It
+tries source resistors of 21.6 and 25 um, PMOS mirror units of 16 um with
+resistors of 10 and 12 um, gate filter capacitors of 72/15 and 96/20, vref
+of 0.85 and 0.86 V and R_L of 16.5 kOhm. It then scales the pair and its
+replica for Ci/Cdet from 0.05 to 0.5. A point must meet, at every corner, a
+gain of 1.6 mV, 90 % of the 5000 e limit, a margin of 20 mV beyond the Vdsat
+estimate with the full-scale swing on the output devices, and an output
+inside the column's range of 0.68 to 1.16 V. The choices file and the Pareto
+file in the build folder list every point with its faults.
+
+No point met every target. The tool then takes the point that falls
+shortest, each miss measured against a scale of its own. That point has
+source resistors of 21.6 um, mirror resistors of 20 um (NMOS) and 10 um
+(PMOS), PMOS mirror units of 16/1, gate filters of 96/20, vref at 0.85 V and
+R_L of 16.5 kOhm. It misses the full-swing margin by 12 mV at ss_hot, where
+Mp3 nears the edge of saturation at -400 fC, and the column's range by
+10 mV at +400 fC. Every ratio of the Ci/Cdet trade misses the margin by
+more, so the starting pair stays, at a Ci/Cdet near 0.012 because the pair
+runs in weak inversion. The writers draw this point.
+
+.. list-table:: Predictions of the chosen point
    :header-rows: 1
 
    * - Corner
@@ -218,59 +236,55 @@ output devices, and an output inside the column's range of 0.68 to 1.16 V.
      - ENC as simulated (e)
      - Filter resistors alone (e)
    * - tt
-     - 801
-     - 1.90
-     - 6233
-     - 3689
-     - 4961
+     - 814
+     - 1.71
+     - 4111
+     - 3802
+     - 1336
    * - ss_cold
-     - 922
-     - 1.91
-     - 5503
-     - 3242
-     - 4397
+     - 940
+     - 1.77
+     - 3654
+     - 3384
+     - 1199
    * - ss_hot
-     - 1025
-     - 1.87
-     - 6225
-     - 3832
-     - 4835
+     - 1037
+     - 1.71
+     - 4310
+     - 4006
+     - 1340
    * - ff_hot
-     - 653
-     - 1.87
-     - 6879
-     - 4077
-     - 5464
+     - 661
+     - 1.65
+     - 4498
+     - 4150
+     - 1461
    * - ff_cold
-     - 592
-     - 1.88
-     - 6112
-     - 3480
-     - 4971
+     - 607
+     - 1.68
+     - 3849
+     - 3539
+     - 1315
 
 These figures come from ``make`` on 2026-12-22. ENC as simulated leaves out
 what ngspice cannot see, the thermal noise of the ``res_xhigh_po`` bodies of
-R_L and of the gate filters Rf1 and Rf2. It agrees with the probe deck of the
-core notes (3600 to 4530 e with a noisy ideal R_L) to about 10 %. The gain
-lies 8 to 25 % above that probe's 1.52 to 1.76 mV, most at ss_cold, because
-the chain has no pole for the mirrors.
+R_L and of the gate filters Rf1 and Rf2. The probe deck of the core notes,
+with a noisy ideal R_L of 16.5 kOhm, gave 3610 to 4500 e and 1.69 to 1.82 mV
+for this point. So the sizer's simulated ENC lies within about 8 % of it,
+and its gain within 10 %.
 
-The filters of the bias gates decide ENC. Each filter leaves kT/C of its
-gate capacitor, about 1 pF, on the gate line below its corner near 100 kHz.
-The 25 ns triangle passes such slow noise, and the leakage loop removes it
-only below its crossover under 10 kHz, so each line adds about 3500 e. This
-noise is real in silicon, but no ngspice bench shows it, because the
-simulator gives the ``res_xhigh_po`` body no thermal noise. A bigger gate
-capacitor lowers it only as its square root. Taking the filter's corner below
-the loop's crossover, or letting the loop's range absorb the bias lines'
-noise, is the direction we see. It is open, and it belongs to the next sizing.
-
-The trade found no point. Every choice misses ENC with the filters' noise,
-and at full scale the output devices leave their saturation, because a
-swing near 190 mV on top of vref and the source resistors of Mp3 does not fit
-under 1.4 V. The Pareto file and the choices file in the build folder give
-each point's faults. The starting sizing therefore stays in use and is what
-the writers draw.
+The filters of the bias gates are the reason for the large capacitors.
+Each filter leaves kT/C of its line's capacitance on the gate line below its
+corner near 100 kHz. The 25 ns triangle passes such slow noise, and the
+leakage loop removes it only below its crossover under 10 kHz. With the
+first cut's 24/5 capacitors it came to 3300 to 4000 e for both lines. The
+gate capacitance of the source units counts too, and with the 96/20
+capacitors it falls to 1200 to 1500 e for both lines together. This noise is
+real in silicon, but no ngspice bench shows it, because the simulator gives
+the ``res_xhigh_po`` body no thermal noise. A bench element that adds it
+stands on the pending list. Taking the filter's corner below the loop's
+crossover would remove it for less area, and we leave that to the next
+sizing.
 
 .. image:: sizer_pareto.png
    :width: 70%
@@ -290,9 +304,13 @@ change of the sizing.
 Open points
 -----------
 
-The trade has no point that meets ENC with the bias filters' noise or the
-full-scale margins at 1.4 V. The large-signal check is not updated for the
-source resistors and is not a condition of the trade. The gain prediction
-lacks the mirrors' pole. A sizing run takes about a minute, mostly in loading
-the tables and solving the operating point, against the 10 s that the issue
-asks for. Each of these stands on the project's pending list.
+No point of the trade meets every target, and the closest stands in the
+design. The large-signal check is not updated for the source resistors and
+is not a condition of the trade. The gain model has the mirrors' pole but
+not the dynamics of the low-voltage input loops. ``make bench-sizer`` timed
+one sizing run at 32.5 s on 2026-12-22 on our 8-processor build machine,
+against the 10 s that the issue asks for. Most of it goes to the
+operating-point solves of the 16 electrical choices and the 10 ratios at
+five corners each. Reading the tables side by side brought the first cut's
+run from 29 s to about 6 s before the trade grew. Each of these stands on
+the project's pending list.
