@@ -33,9 +33,10 @@ the changed plan, which the design review lists without a number.
      - high
      - A wide pair near 4 ns passes the detector current, and an output pole
        near 18 ns shapes the pulse.
-     - The linearity bench at tt, ss_cold and ff_cold, printing the input
-       node's excursion and the smallest current in Mp2 and Mn2. Not built
-       yet, step 4.
+     - The sizer's large-signal check (largesignal tests, step 3) covers the
+       first cut only and is not yet updated for the R22 core. The linearity
+       bench at tt, ss_cold and ff_cold, printing the input node's excursion
+       and the smallest current in Mp2 and Mn2, comes in step 4.
    * - R2
      - The 16-level ramp repeats with the ring
      - A pointer that writes over the only protected cell writes the same
@@ -181,10 +182,12 @@ the changed plan, which the design review lists without a number.
        I_bm sized at the lowest corner.
      - ``core_op`` prints the branch currents with the real reference at every
        corner, which covers part of it in step 1. The sizer's reference module
-       solves the reference and the bias chain at every corner from the
-       tables, and its tests hold the tt current within 15 % of simulation
-       (step 3). The linearity bench at ss_cold, printing the smallest current
-       in Mp2 and Mn2 at +400 fC and -400 fC, comes in step 4.
+       solves the reference at every corner from the tables, and its tests
+       hold the tt current within 15 % of simulation (step 3). The sizer's
+       operating-point module solves the R22 core's currents at every corner
+       (operating tests), within 2 % of ``core_op`` for the sources and 10 %
+       for the pair. The linearity bench at ss_cold, printing the smallest
+       current in Mp2 and Mn2 at +400 fC and -400 fC, comes in step 4.
    * - R17
      - The leakage loop runs out of range at ss_cold
      - A fixed 12 uA source falls near 8 uA, against 10 uA of leakage plus up
@@ -231,9 +234,12 @@ the changed plan, which the design review lists without a number.
      - high
      - Output mirrors of L = 2 um units with a wide PMOS side, and R_L of
        16 kOhm with 1.125 pF.
-     - The linearity bench at the five corners on the schematic (step 4) and
-       after extraction (step 5), printing the output's highest point at
-       -400 fC beside INL. Not built yet.
+     - The trade's margin with the full-scale swing on Mp3 and Mn3 and its
+       column-range check (size tests just past each bound, step 3). The
+       chosen point misses that margin by 12 mV at ss_hot by the sizer's
+       estimate. The linearity bench at the five corners on the schematic
+       (step 4) and after extraction (step 5), printing the output's highest
+       point at -400 fC beside INL, is not built yet.
    * - R22
      - ENC of the whole core is far above the plan's estimate
      - The probe gave 12800 e at tt with unfiltered bias gates, and 8170 to
@@ -241,8 +247,13 @@ the changed plan, which the design review lists without a number.
      - high
      - Every current source and mirror in the signal path is degenerated,
        with low-voltage mirror inputs, and equation 7 counts each device.
-     - The noise bench at the five corners, printing each device's
-       contribution (step 4), and ``spec:model_enc`` (step 6). Not built yet.
+     - The operating tests hold a degenerated unit's noise between 4kT/R and
+       its undegenerated noise and its current against its resistor (step 3,
+       built). ``core_op`` passes at the five corners with the source
+       resistors. The noise bench at the five corners, printing each device's
+       contribution (step 4), and ``spec:model_enc`` (step 6) are not built
+       yet. The sizer finds the bias filters' thermal noise, which ngspice
+       does not simulate, at 1200 to 1500 e.
    * - S1
      - The column loads the write bus like a 125 kOhm resistor
      - A 0.2 pF cell reset 40 million times a second lowers a slowly varying

@@ -98,9 +98,9 @@ resistor of twice the length.
      - 20
    * - Mp2, Mp3, Mp4
      - ``pfet_01v8_lvt``
-     - 8/1
+     - 16/1, 2 fingers
      - 4, 4, 1
-     - 16.5
+     - 10
    * - Mln, Mlp
      - ``nfet_01v8_lvt``, ``pfet_01v8_lvt``
      - 24/0.5 and 24/0.35, 4 fingers
@@ -158,8 +158,12 @@ MOS bypass capacitor (Cpc, Cnc), because noise on them reaches the signal
 through the capacitance of nodes A and B. Two plain diode lines, ``nplain``
 and ``pplain``, feed the replica, the follower and the start-up. Every bias
 gate in the signal path is filtered. Mp1 and Mn1 see a ``res_xhigh_po_0p35``
-of L = 200 um and a MOS gate capacitor, and the two replica outputs see the
-same resistor and a 25 by 25 um MIM capacitor (R4, R8, R10).
+of L = 200 um and a MOS gate capacitor of 96/20, and the two replica outputs
+see the same resistor and a 25 by 25 um MIM capacitor (R4, R8, R10). The
+gate capacitors are that large because each filter leaves kT/C of its line
+on the gate below its corner, which the sizer's notes explain. Mlp's gate
+taps the chain of Mpc's gate one resistor (Rc) higher, so that Mlp keeps its
+VDS at ff_hot.
 
 The R22 core
 ------------
@@ -167,8 +171,7 @@ The R22 core
 ``signoff sim signoff/channel.toml core_op --schematic`` on 2026-12-22 gave
 these figures, with ``vref`` at 0.85 V, where the source resistors of Mp3
 leave it room at 1.4 V. Every row of the project's own configuration passed
-on the schematic, with the smallest margin beyond Vdsat 56 mV, in Mn2 at
-ss_cold.
+on the schematic, with the smallest margin beyond Vdsat 54 mV, at ss_cold.
 
 .. list-table:: Operating point of the R22 core on the schematic
    :header-rows: 1
@@ -182,54 +185,54 @@ ss_cold.
      - Mni (uA)
      - Supply (uA)
    * - tt
-     - 0.784
-     - 0.976
-     - 0.506
+     - 0.785
+     - 0.973
+     - 0.520
      - 79.7
      - 80.5
-     - 28.9
-     - 298
+     - 28.0
+     - 299
    * - ss_cold
-     - 0.716
-     - 0.968
-     - 0.435
+     - 0.719
+     - 0.969
+     - 0.446
      - 67.3
      - 71.2
-     - 17.9
-     - 269
+     - 16.2
+     - 271
    * - ss_hot
-     - 0.762
-     - 0.909
-     - 0.464
-     - 65.8
-     - 66.6
-     - 25.1
-     - 244
+     - 0.764
+     - 0.907
+     - 0.476
+     - 65.9
+     - 66.7
+     - 24.3
+     - 245
    * - ff_hot
-     - 0.852
-     - 1.020
-     - 0.559
+     - 0.854
+     - 1.019
+     - 0.577
      - 91.8
-     - 91.9
-     - 43.9
-     - 319
+     - 92.0
+     - 42.8
+     - 321
    * - ff_cold
-     - 0.803
-     - 1.039
-     - 0.548
-     - 99.3
+     - 0.804
+     - 1.036
+     - 0.564
+     - 99.4
      - 100.3
-     - 32.8
-     - 380
+     - 31.5
+     - 381
 
-A probe deck of the core with an ideal 16 kOhm load, 1.125 pF at ``outa``,
+A probe deck of the core with an ideal 16.5 kOhm load, 1.09 pF at ``outa``,
 a frozen ideal leakage loop, the 4 fC detector pulse and the 25 ns triangle
-built of delay lines (the plan's noise bench, ahead of step 4) gave 1.52 to
-1.76 mV at 4 fC and 3600 to 4530 e over the five corners. The first cut gave
+built of delay lines (the plan's noise bench, ahead of step 4) gave 1.69 to
+1.82 mV at 4 fC and 3610 to 4500 e over the five corners. The first cut gave
 11800 to 17600 e in the same deck. This probe is not a bench of the project,
 and its figures leave out the thermal noise of the ``res_xhigh_po`` filter
 resistors, which ngspice does not simulate. The sizer's notes estimate that
-noise and find it large.
+noise at 1200 to 1500 e.
 
 Operating point
 ---------------
