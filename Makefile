@@ -46,7 +46,7 @@ build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/core_op.sp
 # Predictions of the sizing in use and the Ci/Cdet trade
 trade: build/sizing/pareto.tsv doc/sizer_pareto.png
 
-build/sizing/pareto.tsv build/sizing/predictions.tsv build/sizing/chosen.tcl &: build/tables/done sizer/first_cut.tcl sizer/size.tcl sizer/operating.tcl sizer/spec.tcl sizer/specification.tcl sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl
+build/sizing/pareto.tsv build/sizing/predictions.tsv build/sizing/chosen.tcl &: build/tables/done sizer/first_cut.tcl sizer/size.tcl sizer/operating.tcl sizer/largesignal.tcl sizer/spec.tcl sizer/specification.tcl sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl
 	@mkdir -p build/sizing
 	$(TCLSH) sizer/size.tcl --sizing sizer/first_cut.tcl --out build/sizing > build/sizing/report.txt; \
 	status=$$?; cat build/sizing/report.txt; exit $$status

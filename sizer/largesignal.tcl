@@ -159,6 +159,57 @@ proc largesignal::gate {device vsb vds wanted} {
     return $value
 }
 
+# Mirrors with a source resistor in every unit, for a corner that gives the
+# resistors' values. The input array's gate, from its rail, for a current;
+# its units are held at the saturated VDS of the tables' reach below.
+namespace eval largesignal {
+    variable input_unit_vds 0.3
+    variable unit_bisections 30
+}
+
+proc largesignal::units {corner device} {
+    return [dict get [field $corner sizing] [dict get $device name] units]
+}
+
+proc largesignal::resistor {corner device} {
+    set name R[string range [dict get $device name] 1 end]
+    set resistances [dict get $corner resistances]
+    if {![dict exists $resistances $name]} {
+        error "corner [field $corner name]: no value of $name, the source resistor of [dict get $device name]"
+    }
+    return [dict get $resistances $name]
+}
+
+proc largesignal::degenerated_gate {corner device current} {
+    variable input_unit_vds
+    set units [units $corner $device]
+    set unit [expr {$current / $units}]
+    set source [expr {$unit * [resistor $corner $device]}]
+    return [expr {$source + [gate $device $source $input_unit_vds $current]}]
+}
+
+# The array's current for a gate and a drain from its rail, each unit's
+# source node found by bisection.
+proc largesignal::degenerated_current {corner device gate drain} {
+    variable unit_bisections
+    set units [units $corner $device]
+    set resistance [resistor $corner $device]
+    set low 0.0
+    set high [expr {max(0.0, min($gate, $drain, [lindex [span $device vsbs] 1]))}]
+    for {set step 0} {$step < $unit_bisections} {incr step} {
+        set source [expr {($low + $high) / 2}]
+        set vds [expr {$drain - $source}]
+        set unit [expr {$vds <= 0 ? 0.0 : [current $device $source [expr {$gate - $source}] \
+            [expr {min($vds, [lindex [span $device vds] 1])}]] / $units}]
+        if {$unit > $source / $resistance} {
+            set low $source
+        } else {
+            set high $source
+        }
+    }
+    return [expr {$units * ($low + $high) / 2 / $resistance}]
+}
+
 # The tightest of several bounds {value reason ...}.
 proc largesignal::tightest {bounds which} {
     set best {}
@@ -294,12 +345,24 @@ proc largesignal::output_curves {corner linear} {
     # ratios at k I_total / points for k = 1 to points
     set current_step [expr {$total / double($mirror_points)}]
     set ratios [dict create]
+    set degenerated [dict exists $corner resistances]
     foreach side {n p} diode [list $n2 $p2] out [list $n3 $p3] {
         set list {}
         for {set k 1} {$k <= $mirror_points} {incr k} {
             set wanted [expr {$k * $current_step}]
             if {$linear} {
                 lappend list {*}[lrepeat $count 1.0]
+                continue
+            }
+            if {$degenerated} {
+                if {[catch {degenerated_gate $corner $diode $wanted} gate]} {
+                    error "corner $label: $gate"
+                }
+                for {set j 0} {$j < $count} {incr j} {
+                    set vo [expr {$first + $j * $output_step_v}]
+                    set drain [expr {$side eq "n" ? $vo : $vdd - $vo}]
+                    lappend list [expr {[degenerated_current $corner $out $gate $drain] / $wanted}]
+                }
                 continue
             }
             if {[catch {gate $diode 0 diode $wanted} vgs]} {

@@ -11,6 +11,7 @@ source [file join $size_root sizer equations.tcl]
 source [file join $size_root sizer chain.tcl]
 source [file join $size_root sizer reference.tcl]
 source [file join $size_root sizer operating.tcl]
+source [file join $size_root sizer largesignal.tcl]
 
 namespace eval size {
     variable root $::size_root
@@ -398,6 +399,49 @@ proc size::trade {sizing specification design} {
     return $rows
 }
 
+# The large-signal check of a sizing for a design at every corner, with the
+# currents and nodes of the operating point. Returns the corners' results
+# and the verdict of largesignal::accept.
+proc size::large_signal {sizing specification design} {
+    variable output_pole_s
+    set quantities [dict get $specification quantities]
+    set results [dict create]
+    dict for {name corner} [dict get $specification corners] {
+        set state [corner_state $sizing $name [dict get $design vref]]
+        set point [dict get $state point]
+        set signal [dict get $state signal]
+        set process [dict get [reference::corner $name] process]
+        set tables [dict create]
+        foreach type {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {
+            dict set tables $type [reference::table $process $type]
+        }
+        set ci [equations::input_capacitance [dict get $signal ni cgs] [dict get $signal pi cgs]]
+        set corner_values [dict create name $name process $process \
+            temperature_c [dict get $point state temp] supply_v [dict get $point state vdd] \
+            total_a [expr {([dict get $point total_p] + [dict get $point total_n]) / 2}] \
+            input_a [dict get $point input_n] in_v [dict get $point in] a_v [dict get $point a] \
+            b_v [dict get $point b] vref_v [dict get $design vref] \
+            load_ohm [load_at $name [dict get $design load_ohm]] \
+            output_f [expr {$output_pole_s / [dict get $design load_ohm]}] \
+            cdet_f [dict get $quantities cdet] ci_f $ci sizing $sizing tables $tables \
+            resistances [dict get $point state resistances]]
+        if {[catch {largesignal::check $corner_values} result]} {
+            dict set results $name [dict create error $result]
+        } else {
+            dict set results $name $result
+        }
+    }
+    set judged [dict filter $results script {name result} {expr {![dict exists $result error]}}]
+    if {[dict size $judged] != [dict size $results]} {
+        set failed [dict filter $results script {name result} {dict exists $result error}]
+        set verdict [list 0 "the check failed at [join [dict keys $failed] {, }]:\
+            [dict get [lindex [dict values $failed] 0] error]"]
+    } else {
+        set verdict [largesignal::accept $judged]
+    }
+    return [dict create results $results verdict $verdict]
+}
+
 proc size::write_table {path header rows} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -497,6 +541,26 @@ proc size::run {sizing_path out} {
         lappend report "trade: least area at Ci/Cdet = [dict get $chosen ratio]"
     }
     set final_verdict [judge $final $specification $design]
+
+    # The large-signal check judges the chosen point last, as it takes a
+    # transient of every charge at every corner.
+    set large [large_signal $final $specification $design]
+    lassign [dict get $large verdict] accepted reason
+    if {!$accepted} {
+        dict lappend final_verdict faults "large-signal check: $reason"
+    }
+    set rows {}
+    dict for {name result} [dict get $large results] {
+        if {[dict exists $result error]} {
+            lappend rows [list $name - - - [dict get $result error]]
+            continue
+        }
+        lappend rows [list $name [format %.3f [dict get $result inl_pct]] \
+            [format %.2f [expr {1e6 * [dict get $result lowest_branch_a]}]] \
+            [format %.2f [expr {0.25e6 * [dict get $result bm_a]}]] [format %.3f [dict get $result highest_v]]]
+    }
+    write_table [file join $out largesignal.tsv] {corner inl_pct lowest_branch_ua quarter_bm_ua highest_v} $rows
+    lappend report "large-signal check: $reason"
     if {[llength [dict get $final_verdict faults]]} {
         lappend report "the chosen point misses: [join [dict get $final_verdict faults] {, }]"
     }
