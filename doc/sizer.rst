@@ -45,9 +45,9 @@ Design
        mirror resistors, vref and R_L, and the Ci/Cdet trade
      - built, and ``make`` runs it, but no point meets every target
    * - large-signal check
-     - INL and the smallest branch current at full scale (R1, R16, R21)
-     - built and tested for the first cut's topology, not yet for the R22
-       core and not a condition of the trade
+     - INL and the smallest branch current at full scale (R1, R16, R21),
+       with the source resistors of the mirrors
+     - built and tested, and it judges the chosen point
 
 Equations and the bench's chain
 -------------------------------
@@ -289,6 +289,51 @@ sizing.
 .. image:: sizer_pareto.png
    :width: 70%
 
+The large-signal check runs last, on the chosen point, because it takes a
+transient of all 17 charges at every corner. It solves each mirror unit with
+its source resistor, so the output devices' conductance and Mp3's headroom
+enter as they do in the circuit. ``make`` on 2026-12-22 gave these figures.
+
+.. list-table:: Large-signal check of the chosen point
+   :header-rows: 1
+
+   * - Corner
+     - INL (%)
+     - Smallest branch current (uA)
+     - Quarter of I_bm (uA)
+     - Output at -400 fC (V)
+   * - tt
+     - 0.23
+     - 27.9
+     - 13.5
+     - 1.045
+   * - ss_cold
+     - 0.53
+     - 25.7
+     - 13.4
+     - 1.044
+   * - ss_hot
+     - 1.47
+     - 20.0
+     - 10.9
+     - 1.042
+   * - ff_hot
+     - 0.13
+     - 25.7
+     - 13.0
+     - 1.043
+   * - ff_cold
+     - 0.19
+     - 40.4
+     - 17.6
+     - 1.042
+
+The branches keep well over a quarter of I_bm everywhere. INL passes the
+tool's 0.8 % bound at four corners and misses it at ss_hot, where Mp3 runs
+out of headroom at -400 fC with the output near 1.04 V under 1.4 V. This is
+the same shortfall that the trade's margin shows, seen in the transfer
+curve.
+
 Writers
 -------
 
@@ -305,12 +350,12 @@ Open points
 -----------
 
 No point of the trade meets every target, and the closest stands in the
-design. The large-signal check is not updated for the source resistors and
-is not a condition of the trade. The gain model has the mirrors' pole but
+design. Its large-signal INL is 1.47 % at ss_hot. The gain model has the mirrors' pole but
 not the dynamics of the low-voltage input loops. ``make bench-sizer`` timed
-one sizing run at 32.5 s on 2026-12-22 on our 8-processor build machine,
+one sizing run at 32.5 s on 2026-12-22 on our 8-processor build machine
+before the large-signal check joined it, and the run now takes about 60 s,
 against the 10 s that the issue asks for. Most of it goes to the
 operating-point solves of the 16 electrical choices and the 10 ratios at
-five corners each. Reading the tables side by side brought the first cut's
+five corners each, and to the large-signal transients. Reading the tables side by side brought the first cut's
 run from 29 s to about 6 s before the trade grew. Each of these stands on
 the project's pending list.

@@ -232,3 +232,28 @@ test largesignal-output-window {an output driven past its curves stops the check
 test largesignal-first-cut-tt {the first cut at tt is refused, its input node beyond the slice} -body {
     largesignal::check [first_cut_tt]
 } -returnCodes error -match glob -result {corner tt: Mni: *vsbs coordinate 0.754 is outside 0 to 0.3}
+
+# mirrors with source resistors
+test largesignal-degenerated-copy {a degenerated array copies its input current at the input's own VDS} -body {
+    set corner [slice_corner resistances [dict create Rn2 20e3 Rn3 20e3]]
+    set input [largesignal::device $corner Mn2]
+    set output [largesignal::device $corner Mn3]
+    set wanted 20e-6
+    set gate [largesignal::degenerated_gate $corner $input $wanted]
+    set source [expr {$wanted / [largesignal::units $corner $input] * 20e3}]
+    set copy [largesignal::degenerated_current $corner $output $gate [expr {$source + $largesignal::input_unit_vds}]]
+    expr {abs($copy / $wanted * [largesignal::units $corner $input] / [largesignal::units $corner $output] - 1) < 0.01}
+} -result 1
+
+test largesignal-degenerated-sense {a larger source resistor carries less at the same gate} -body {
+    set small [slice_corner resistances [dict create Rn3 10e3]]
+    set large [slice_corner resistances [dict create Rn3 40e3]]
+    set device [largesignal::device $small Mn3]
+    list [expr {[largesignal::degenerated_current $large $device 0.9 0.8]
+        < [largesignal::degenerated_current $small $device 0.9 0.8]}]
+} -result 1
+
+test largesignal-degenerated-missing {a mirror without its resistor's value is refused} -body {
+    set corner [slice_corner resistances [dict create Rn2 20e3]]
+    largesignal::degenerated_current $corner [largesignal::device $corner Mn3] 0.9 0.8
+} -returnCodes error -match glob -result {*no value of Rn3*}
