@@ -353,8 +353,8 @@ No point of the trade meets every target, and the closest stands in the
 design. Its large-signal INL is 1.47 % at ss_hot. The gain model has the mirrors' pole but
 not the dynamics of the low-voltage input loops. ``make bench-sizer`` timed
 one sizing run at 32.5 s on 2026-12-22 on our 8-processor build machine
-before the large-signal check joined it, and the run now takes about 60 s,
-against the 10 s that the issue asks for. Most of it goes to the
+before the large-signal check joined it, and at 47.2 s with it, against
+the 10 s that the issue asks for. Most of it goes to the
 operating-point solves of the 16 electrical choices and the 10 ratios at
 five corners each, and to the large-signal transients. Reading the tables side by side brought the first cut's
 run from 29 s to about 6 s before the trade grew. Each of these stands on
