@@ -14,6 +14,10 @@ namespace eval layout {
     variable track_pitch 0.65
     variable spine_width 0.34
     variable spine_pitch 0.65
+
+    # Centre-to-centre length below which a track is lengthened, so that a
+    # track of one pin beside its spine keeps the metal 3 minimum area.
+    variable track_minimum 0.45
 }
 
 # Grid and box
@@ -538,6 +542,7 @@ proc layout::route {} {
     variable spine_width
     variable spine_pitch
     variable spines
+    variable track_minimum
 
     # channel of each pin; the metal 4 stubs of the pins that leave
     # downwards are kept as {x low high} for the spines to avoid
@@ -646,6 +651,11 @@ proc layout::route {} {
             set low [expr {min($low, $sx)}]
             set high [expr {max($high, $sx)}]
             via3 $sx $ty
+        }
+        if {$high - $low < $track_minimum} {
+            set middle [expr {($low + $high) / 2.0}]
+            set low [snap [expr {$middle - $track_minimum / 2.0}]]
+            set high [snap [expr {$middle + $track_minimum / 2.0}]]
         }
         path m3 $track_width $low $ty $high $ty
         if {$net ni $labelled} {
