@@ -81,16 +81,20 @@ proc expand {entries} {
 # replica, or none. The mirrors are common-centroid about their branch b
 # units, with a dummy at each end. The source resistors are not listed: each
 # one goes into the band under the unit whose source it feeds. A row routes
-# up or down to its channel, and rows that face each other share one.
+# up or down to its channel, and rows that face each other share one. The
+# Mp1 row is the widest, and the bias devices and the filter resistors fill
+# the other rows up to its width; each gate filter capacitor takes a row of
+# its own with one filter resistor beside it.
 set plan {
-    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln}}
-    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18 Mb6 Mb7 Mb11 Mb13 Mb19 Cnc}}
+    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cnc Mb6 Mb7 Mb11 Mb13 Mb19}}
+    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18}}
     input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rc Rb Mr2}}
     p1      down {ntap {DP1_left Mp1 DP1_right}}
-    pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17}}
-    pbias   up   {ntap {Mb4 Mb16 Mb5 Mb8 Mb10 Mb15 Mrk Mr3 Mr4 Mb1 Cr Cpc Ms1a Ms1b}}
-    filters up   {ptap {Cf1} ntap {Cf2}}
-    passive down {none {Rf1 Rf2 Rf3 Rf4 Cf3 Cf4}}
+    pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17 Mb15 Mb5 Mb8 Mb10 Mrk}}
+    pbias   up   {ntap {Mb4 Mb16 Mr3 Mr4 Mb1 Cr Cpc Ms1a Ms1b} none {Rf3 Rf4}}
+    nfilter up   {ptap {Cf1} none {Rf1}}
+    pfilter up   {ntap {Cf2} none {Rf2}}
+    passive down {none {Cf3 Cf4}}
 }
 set floorplan {}
 foreach {row direction groups} $plan {
@@ -368,6 +372,8 @@ foreach {row direction groups} $floorplan {
         set devices [dict get $group devices]
         layout::row ${row}_$index [concat $devices [dict get $group band]]
         lassign [dict get $group box] x1 y1 x2 y2
+        # group box, for the log
+        puts [format "layout: row %s group %d from %.2f %.2f to %.2f %.2f" $row $index $x1 $y1 $x2 $y2]
         set rail [expr {$ring eq "ntap" ? "vdd" : "vss"}]
 
         # terminals
