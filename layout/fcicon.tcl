@@ -93,8 +93,20 @@ set plan {
     pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17 Mb15 Mb5 Mb8 Mb10 Mrk}}
     pbias   up   {ntap {Mb4 Mb16 Mr3 Mr4 Mb1 Cr Cpc Ms1a Ms1b} none {Rf3 Rf4}}
     nfilter up   {ptap {Cf1} none {Rf1}}
-    pfilter up   {ntap {Cf2} none {Rf2}}
-    passive down {none {Cf3 Cf4}}
+    pfilter down {ntap {Cf2} none {Rf2}}
+}
+
+# MIM capacitors stacked over a device of a row that routes up, which has no
+# metal 3 of its own, as pairs of capacitor and device. Their plates go down
+# on metal 4 to the channel below that row.
+set stacked {}
+foreach {capacitor host} {Cf3 Cf1 Cf4 Cf1} {
+    foreach name [list $capacitor $host] {
+        if {[llength [units $name]] != 1} {
+            error "$name has more than one unit and cannot take part in a stack"
+        }
+    }
+    lappend stacked [units $capacitor] [units $host]
 }
 set floorplan {}
 foreach {row direction groups} $plan {
@@ -119,6 +131,21 @@ proc group_names {groups} {
 set placed_names {}
 foreach {row direction groups} $floorplan {
     lappend placed_names {*}[group_names $groups]
+}
+set stacked_rows [dict create]
+foreach {capacitor host} $stacked {
+    if {![string match cap_mim* [dict get $instances $capacitor model]]} {
+        error "$capacitor is no MIM capacitor and cannot be stacked over $host"
+    }
+    foreach {row direction groups} $floorplan {
+        if {$host in [group_names $groups]} {
+            if {$direction ne "up" || $row eq [lindex $floorplan 0]} {
+                error "$capacitor is stacked over $host in row $row, which routes down or has no channel below"
+            }
+            dict lappend stacked_rows $row $capacitor
+        }
+    }
+    lappend placed_names $capacitor
 }
 set users [dict create]
 dict for {name instance} $instances {
@@ -204,9 +231,10 @@ proc own_ring {ring instance} {
     return [expr {$ring eq "guard" && [is_pmos $instance]}]
 }
 
-# Nets of each row that leave it up or down. Local source nets stay in the
-# band.
+# Nets of each row that leave it up or down, and those of its stacked
+# capacitors, which leave it down. Local source nets stay in the band.
 set row_nets [dict create]
+set stacked_nets [dict create]
 foreach {row direction groups} $floorplan {
     set nets {}
     foreach {ring names} $groups {
@@ -223,6 +251,13 @@ foreach {row direction groups} $floorplan {
         set nets [lsearch -all -inline -not -exact $nets $net]
     }
     dict set row_nets $row $nets
+    set nets {}
+    if {[dict exists $stacked_rows $row]} {
+        foreach capacitor [dict get $stacked_rows $row] {
+            lappend nets {*}[instance_nets [dict get $instances $capacitor]]
+        }
+    }
+    dict set stacked_nets $row [lsort -unique $nets]
 }
 
 # Channel above each row but the last, holding the nets that the rows on
@@ -239,6 +274,7 @@ for {set index 0} {$index < [llength $rows] - 1} {incr index} {
     if {[lindex $floorplan [expr {3 * ($index + 1) + 1}]] eq "down"} {
         lappend nets {*}[dict get $row_nets $above]
     }
+    lappend nets {*}[dict get $stacked_nets $above]
     dict set channel_nets $below [lsort -unique $nets]
 }
 
@@ -358,9 +394,71 @@ proc draw_group {ring names direction x0 y0} {
     return [dict create devices $devices band $band_devices box $box]
 }
 
+# Stacked MIM capacitors side by side over their host device, clear of the
+# metal 3 tracks of the channels above and below. A capacitor plate keeps
+# 1.34 um from unrelated metal 3 (capm.11), and we leave 1.45 um. The nearest
+# track edge lies 0.83 um above the row's top ring line and 1.23 um below its
+# bottom ring line at bottom. Returns the lowest top ring line that keeps the
+# plates clear of the channel above.
+proc draw_stacked {capacitors host bottom} {
+    set clearance 1.45
+
+    # width of the stack, which the host must cover
+    set total 0
+    set previous ""
+    foreach name $capacitors {
+        set instance [dict get $::instances $name]
+        lassign [footprint $name 0] width
+        if {$previous ne ""} {
+            set total [expr {$total + [gap $previous $instance]}]
+        }
+        set total [expr {$total + $width}]
+        set previous $instance
+    }
+    lassign [dict get $host box] hx1 hy1 hx2 hy2
+    if {$total > $hx2 - $hx1} {
+        error "the capacitors $capacitors are wider than [dict get $host name], which carries them"
+    }
+
+    # capacitors centred on the host
+    set x [expr {($hx1 + $hx2 - $total) / 2.0}]
+    set previous ""
+    set need $bottom
+    foreach name $capacitors {
+        set instance [dict get $::instances $name]
+        set entry [entry_of $name]
+        set parameters [generator_parameters $entry 0]
+        set view [layout::view [dict get $entry type] $parameters]
+        lassign [dict get $view fixed] fx1 fy1 fx2 fy2
+        set plate_low 1e9
+        set plate_high -1e9
+        foreach layer {mimcap mimcapcontact} {
+            if {![dict exists $view layers $layer]} continue
+            foreach r [dict get $view layers $layer] {
+                set plate_low [expr {min($plate_low, [lindex $r 1] - $fy1)}]
+                set plate_high [expr {max($plate_high, [lindex $r 3] - $fy1)}]
+            }
+        }
+        if {$previous ne ""} {
+            set x [expr {$x + [gap $previous $instance]}]
+        }
+        set y [expr {($hy1 + $hy2 - ($fy2 - $fy1)) / 2.0}]
+        set y [expr {max($y, $bottom - 1.23 + $clearance - $plate_low)}]
+        set device [layout::place $name [dict get $entry type] $parameters \
+            [layout::snap $x] [layout::snap $y]]
+        layout::connect_mim $device {*}[instance_nets $instance]
+        layout::keep_clear {*}[dict get $device paint]
+        set need [expr {max($need, $y + $plate_high + $clearance - 0.83)}]
+        set x [lindex [dict get $device box] 2]
+        set previous $instance
+    }
+    return $need
+}
+
 # Drawing
 layout::start fcicon [file join $root build layout fcicon]
 set layout::ports {in outa outb vdd vss}
+set placed_devices [dict create]
 set y 0
 foreach {row direction groups} $floorplan {
     set layout::direction $direction
@@ -378,6 +476,7 @@ foreach {row direction groups} $floorplan {
 
         # terminals
         foreach device $devices {
+            dict set placed_devices [dict get $device name] $device
             set nets [instance_nets [dict get $device instance]]
             switch -glob -- [dict get $device type] {
                 res_* { layout::connect_resistor $device {*}$nets }
@@ -414,6 +513,20 @@ foreach {row direction groups} $floorplan {
         set top [expr {max($top, $y2)}]
         set x [expr {$x2 + $group_space}]
         incr index
+    }
+
+    # stacked capacitors over their hosts
+    if {[dict exists $stacked_rows $row]} {
+        set hosts [dict create]
+        foreach {capacitor host} $stacked {
+            if {$capacitor in [dict get $stacked_rows $row]} {
+                dict lappend hosts $host $capacitor
+            }
+        }
+        dict for {host capacitors} $hosts {
+            set need [draw_stacked $capacitors [dict get $placed_devices $host] [expr {$y + 0.4}]]
+            set top [expr {max($top, $need)}]
+        }
     }
 
     # channel above, where a row on either side brings nets to it

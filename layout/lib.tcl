@@ -55,6 +55,7 @@ proc layout::start {cell scratch_folder} {
     variable right 0
     variable direction up
     variable ports {}
+    variable keep_out {}
     file mkdir $scratch
     load $cell -force
     box values 0 0 0 0
@@ -190,7 +191,8 @@ proc layout::place {instance type parameters x y} {
     set dy [snap [expr {$b * 0.005 - $py1}]]
     set layers [dict get $view layers]
     set placed [dict create name $instance type $type \
-        box [lindex [shift [list [dict get $view fixed]] $dx $dy] 0]]
+        box [lindex [shift [list [dict get $view fixed]] $dx $dy] 0] \
+        paint [lindex [shift [list [dict get $view paint]] $dx $dy] 0]]
     foreach layer {viali xpolycontact metal3 metal4 mimcapcontact via3} {
         if {[dict exists $layers $layer]} {
             dict set placed $layer [shift [dict get $layers $layer] $dx $dy]
@@ -496,6 +498,12 @@ proc layout::connect_mim {device top_plate bottom_plate} {
     pin $bottom_plate [expr {($a + $c) / 2.0}] [expr {$b + 0.2}] down m4
 }
 
+# A box that no spine may cross, such as a MIM capacitor over a row.
+proc layout::keep_clear {x1 y1 x2 y2} {
+    variable keep_out
+    lappend keep_out [list $x1 $y1 $x2 $y2]
+}
+
 # An n-well over a row of PMOS devices that share one body net.
 proc layout::well {x1 y1 x2 y2} {
     rect nwell $x1 $y1 $x2 $y2
@@ -675,6 +683,7 @@ proc layout::route {} {
 proc layout::field_place {taken low high xs} {
     variable spine_pitch
     variable right
+    variable keep_out
     set clear [expr {$spine_pitch - 0.001}]
     set count [expr {int(floor(($right - 0.5) / $spine_pitch))}]
     set centre [expr {(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 - 0.5) / $spine_pitch}]
@@ -689,6 +698,13 @@ proc layout::field_place {taken low high xs} {
             lassign $wire wx a b
             if {abs($wx - $x) < $clear &&
                 min($a, $b) < $high + $clear && max($a, $b) > $low - $clear} {
+                set free 0
+                break
+            }
+        }
+        foreach box $keep_out {
+            lassign $box a b c d
+            if {$x > $a - $clear && $x < $c + $clear && $high > $b - $clear && $low < $d + $clear} {
                 set free 0
                 break
             }
