@@ -553,36 +553,42 @@ change to the script. The rows run from the bottom as follows.
    * - NMOS mirror
      - up
      - Mn3, Mn2 and Mn4 in common-centroid order with a dummy at each end,
-       then Mnc, Mln and the filter capacitor Cf1
+       then Mnc, Mln, the bypass capacitor Cnc and the NMOS bias legs without
+       source resistors, Mb6, Mb7, Mb11, Mb13 and Mb19
    * - Mn1
      - down
-     - the 14 units with a dummy at each end, then the NMOS bias legs Mb2,
-       Mb3, Mb6, Mb7, Mb12, Mb14 and Mb18 and the bypass capacitor Cnc
+     - the 7 units with a dummy at each end, then the NMOS bias legs with
+       source resistors, Mb2, Mb3, Mb12, Mb14 and Mb18
    * - input
      - up
      - Mf, Mrn, Mni, Mpi and Mrp inside a p+ guard ring tied to ``vss``, and
        beside it in a ring of their own the reference's Mr1 and Mr2, the
-       start-up NMOS, Md and the resistors Rd, Rr, Ra, Rb, Rs1 and Rs2
+       start-up NMOS, Md and the resistors Rd, Rr, Ra, Rc and Rb
    * - Mp1
      - down
-     - the 14 units with a dummy at each end
+     - the 7 units with a dummy at each end
    * - PMOS mirror
      - up
-     - Mp3, Mp2 and Mp4 in the same order with dummies, then Mpc, Mlp, Mb9
-       and Mb17
+     - Mp3, Mp2 and Mp4 in the same order with dummies, then Mpc, Mlp, Mb9,
+       Mb17, the PMOS bias legs Mb15, Mb5, Mb8 and Mb10 and the replica
+       cascode Mrk
    * - PMOS bias
      - up
-     - Mb4, Mb5, Mb8 and Mb16, the reference's Mr3 and Mr4, Mb1, the
-       capacitors Cr, Cf2 and Cpc and the start-up pull-up
-   * - passive
+     - Mb4 and Mb16, the reference's Mr3 and Mr4, Mb1, the capacitors Cr and
+       Cpc and the start-up pull-up, and beside them the filter resistors Rf3
+       and Rf4
+   * - NMOS filter
+     - up
+     - the gate filter capacitor Cf1 with the MIM capacitors Cf3 and Cf4
+       over it, and the filter resistor Rf1
+   * - PMOS filter
      - down
-     - the filter resistors Rf1 to Rf4 and the MIM capacitors Cf3 and Cf4
+     - the gate filter capacitor Cf2 and the filter resistor Rf2
 
 Each mirror puts half of every group's units left of its centre and the
 other half at the mirrored places on the right. Mn3 and Mn2 alternate from
-the ends inwards and the two units of branch b sit in the middle, in the
-order 3 2 3 2 3 2 3 2 4 4 2 3 2 3 2 3 2 3, and the PMOS mirror follows the
-same order.
+the ends inwards and the single unit of branch b sits in the middle, in the
+order 3 2 3 2 4 2 3 2 3, and the PMOS mirror follows the same order.
 
 Every unit with a source resistor has it in a band under the unit, in the
 same order and centred in the unit's column. The script finds these pairs in
@@ -596,7 +602,7 @@ ring, on the substrate, which holds the resistors' bodies at ``vss``.
 Each MOS row shares one tap ring on its rail, and the n-well of a PMOS row
 is one well. Mpi and Mrp keep their own n-well and ring, tied to ``in`` and
 to ``mid``. A row routes up or down to a channel, and two rows that face each
-other share one, which leaves four channels. A pin leaves on a metal 2 stub
+other share one, which leaves five channels. A pin leaves on a metal 2 stub
 up or a metal 4 stub down to its net's metal 3 track. A net on more than one
 channel has a metal 4 spine at the free place nearest to its pins, running
 over the rows in between, where only the stubs of the rows that route down
@@ -626,17 +632,37 @@ ends at its foot.
    * - DRC, LVS and extraction
      - pass
    * - area of the core
-     - 19144 um2
+     - 22717 um2
    * - wiring capacitance
-     - 2044 fF
+     - 2414 fF
 
 .. image:: fcicon_layout.png
    :width: 50%
 
-With its 80 source resistors the core takes a little less area than the
-first cut's 19606 um2, since facing rows share their channels and the spines
-run over the rows. It still leaves almost nothing of the specification's
-channel area of 0.02 mm2 for R_L and the leakage loop of step 5.
+The gate filter capacitors Cf1 and Cf2 are the largest devices of the core,
+with about 1920 um2 of gate each, and each one takes a row of its own. Their
+four fingers make each of them 82 um wide, which leaves room beside it for one
+filter resistor within the 96.5 um of the Mp1 row, the widest row. The bias
+devices and the other two filter resistors fill the mirror and bias rows up
+to the same width, so that no row sticks out.
+
+The MIM capacitors Cf3 and Cf4 lie over Cf1. Their plates take metal 3 and
+metal 4, and a row that routes up has no metal 3 of its own and no metal 4
+but the spines, which the script keeps clear of the capacitors. Their plates
+keep 1.45 um from the tracks of the channels above and below, beyond the
+1.34 um of rule capm.11. Each capacitor takes its plates down on metal 4 to
+the channel under the row. The bottom plates sit on ``vss`` and shield
+``n1_gate`` below them. The extraction gives ``n1_gate`` 0.12 pF of wiring
+capacitance to ``vss`` in all, little beside the gate capacitance of Cf1.
+
+The core is 97 um wide and 234 um high. That is 41 % less area than the
+first floor plan with these capacitors, 38727 um2, and a little less than the
+23277 um2 of the earlier core with its small filter capacitors. The Mp1 row
+sets the width, and the five channels take about 59 um of the height, since
+each gives every net a track of its own. A channel that put nets with
+separate spans on one track would be the next step in area. The core still
+leaves almost nothing of the specification's channel area of 0.02 mm2 for
+R_L and the leakage loop of step 5.
 
 Open points
 -----------
