@@ -1,4 +1,4 @@
-FCICON core operating point with bench load and ideal leakage loop
+FCICON core operating point with bench load and the core's leakage loop
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -7,15 +7,10 @@ Vss vss 0 0
 Vref vref 0 0.85
 
 * core
-Xcore in outa outb vdd vss fcicon
+Xcore in outa outb vref vdd vss fcicon
 
-* bench load of branch a, R_L of the first cut
-Rload outa vref 16k
-
-* ideal leakage loop
-* It holds outb at vref by feeding the input node, limited to 20 uA either way
-* so that no operating point outside the real loop's range can be found.
-Bloop 0 in I=20u*tanh(100*(v(outb)-v(vref)))
+* bench load of branch a, the chosen R_L
+Rload outa vref 16.5k
 
 * starting guess for the filtered gates
 * The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
@@ -76,7 +71,7 @@ let i_mid_ua = abs(@m.xmrn_copy.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
 echo "i_mid_ua = $&i_mid_ua"
 let i_ref_ua = abs(@m.xmr2_copy.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
 echo "i_ref_ua = $&i_ref_ua"
-let i_loop_ua = 20*tanh(100*(v(outb)-v(vref)))
+let i_loop_ua = 1e6*(abs(@m.xmfp_copy.msky130_fd_pr__pfet_01v8_lvt[id])-abs(@m.xmfn_copy.msky130_fd_pr__nfet_03v3_nvt[id]))
 echo "i_loop_ua = $&i_loop_ua"
 let idd_ua = -1e6*i(vdd)
 echo "idd_ua = $&idd_ua"
