@@ -99,11 +99,23 @@ proc operating::resistors {corner_name sizing} {
     return $result
 }
 
+# A device longer than the tables reach is read as one of the longest
+# length with its width scaled to the same W/L, a long-channel estimate.
+proc operating::entry {state name} {
+    set entry [dict get $state sizing $name]
+    set longest [lindex [dict get $state tables [dict get $entry type] lengths] end]
+    if {[dict get $entry length] > $longest} {
+        dict set entry width [expr {double([dict get $entry width]) * $longest / [dict get $entry length]}]
+        dict set entry length $longest
+    }
+    return $entry
+}
+
 # Current of one device of a sizing entry (one unit) at gate, drain and
 # source-bulk voltages measured from its source, magnitudes for a PMOS.
 proc operating::current {state name vgs vds {vsb 0}} {
     variable table_width
-    set entry [dict get $state sizing $name]
+    set entry [entry $state $name]
     set table [dict get $state tables [dict get $entry type]]
     if {$vds < 0} {
         return 0.0
@@ -118,7 +130,7 @@ proc operating::current {state name vgs vds {vsb 0}} {
 # Gate voltage of one unit at a current, from its source
 proc operating::gate {state name current vds {vsb 0}} {
     variable table_width
-    set entry [dict get $state sizing $name]
+    set entry [entry $state $name]
     set table [dict get $state tables [dict get $entry type]]
     if {$vds ne "diode"} {
         set vds [expr {max(min($vds, [lindex [dict get $table vds] end]), [lindex [dict get $table vds] 0])}]
@@ -131,7 +143,7 @@ proc operating::gate {state name current vds {vsb 0}} {
 # Small-signal values of one unit at its terminal voltages
 proc operating::small_signal {state name vgs vds {vsb 0}} {
     variable table_width
-    set entry [dict get $state sizing $name]
+    set entry [entry $state $name]
     set table [dict get $state tables [dict get $entry type]]
     set vds [expr {max(min($vds, [lindex [dict get $table vds] end]), [lindex [dict get $table vds] 0])}]
     set vsb [expr {max(0.0, min($vsb, [lindex [dict get $table vsbs] end]))}]
@@ -319,12 +331,37 @@ proc operating::point {sizing corner_name vref} {
     if {$total_p - $ni <= 0 || $total_n - $pi <= 0} {
         error "$corner_name: the input pair takes all of I_total"
     }
+
+    # The leakage loop's feedback pair supplies what the pair leaves over at
+    # the input node. Its gate lcc is found where the source's current less
+    # the sink's is that much; the sink's gate sits a follower's Vgs and
+    # Rsh's drop below lcc.
+    set feedback {}
+    if {[dict exists $sizing Mfp]} {
+        set wanted [expr {$pi - $ni}]
+        set shift_current [current $state Mfb $nplain 0.3]
+        set low 0.0
+        set high $vdd
+        for {set step 0} {$step < $steps} {incr step} {
+            set lcc [expr {($low + $high) / 2}]
+            set shifted [expr {$lcc - [gate $state Mfs $shift_current 0.5 0.1]
+                - $shift_current * [dict get $resistances Rsh]}]
+            set source [dict get [degenerated $state Mfp [expr {$vdd - $lcc}] [expr {$vdd - $input}]] current]
+            set sink [expr {$shifted > 0 ? [dict get [degenerated $state Mfn $shifted $input] current] : 0.0}]
+            if {$source - $sink > $wanted} {
+                set low $lcc
+            } else {
+                set high $lcc
+            }
+        }
+        set feedback [dict create lcc $lcc lcc_n $shifted source $source sink $sink]
+    }
     return [dict create state $state reference $reference unit_p [dict get $source_p current] \
         unit_n [dict get $source_n current] total_p $total_p total_n $total_n input_n $ni input_p $pi \
         branch_n $branch_n branch_p $branch_p lv_n $lv_n lv_p $lv_p offset $offset \
         in $input a $node_a b $node_b n2 $n2 p2 $p2 n2_gate $n2_gate p2_drop $p2_drop \
         pc_gate $pc_gate pc_high $pc_high nc_gate $nc_gate nbias $nbias pdrop $pdrop vgn $vgn vgp $vgp mid $mid \
-        vref $vref mirror_drop $mirror_drop replica_n $replica_n replica_p $replica_p unit_mirror_n $unit_n unit_mirror_p $unit_p]
+        vref $vref mirror_drop $mirror_drop feedback $feedback replica_n $replica_n replica_p $replica_p unit_mirror_n $unit_n unit_mirror_p $unit_p]
 }
 
 # Margins beyond Vdsat in V of the folded stack at the operating point, the
@@ -383,6 +420,17 @@ proc operating::signal {point} {
         lappend terms [list $name [expr {[dict get $sizing $name units] * [dict get $values density]}]]
         set $name $values
     }
+    # the leakage loop's feedback pair at the input node
+    if {[dict size $feedback]} {
+        foreach {name gate drain} [list Mfp [expr {$vdd - [dict get $feedback lcc]}] [expr {$vdd - $in}] \
+                Mfn [dict get $feedback lcc_n] $in] {
+            if {$gate <= 0} {
+                continue
+            }
+            lappend terms [list $name [dict get [degenerated_noise $state $name $gate $drain] density]]
+        }
+    }
+
     set output_conductance [expr {[dict get $sizing Mn3 units] * [dict get $Mn3 output_conductance]
         + [dict get $sizing Mp3 units] * [dict get $Mp3 output_conductance]}]
 
