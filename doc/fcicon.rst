@@ -125,6 +125,10 @@ Ports
    * - outb
      - output
      - branch b at a quarter of branch a, sensed by the leakage loop
+   * - vref
+     - input
+     - the output's reference, 0.85 V, for the leakage loop and its sense
+       resistor
    * - vdd
      - supply
      - 1.5 V, 1.4 V at the slow corners
@@ -164,6 +168,28 @@ gate capacitors are that large because each filter leaves kT/C of its line
 on the gate below its corner, which the sizer's notes explain. Mlp's gate
 taps the chain of Mpc's gate one resistor (Rc) higher, so that Mlp keeps its
 VDS at ff_hot.
+
+Leakage loop
+------------
+
+The leakage compensation of the plan (section Leakage compensation) sits in
+the core, because it needs the core's bias lines. Branch b drives the sense
+resistor Rbs of 16.5 kOhm to ``vref``. A five-transistor transconductor of
+long devices (Ma1 to Ma5, a tail of a few tens of nA from the plain line)
+compares ``outb`` with ``vref`` and integrates the difference on the MIM
+capacitor Ci at node ``lcc``. The node drives a push-pull pair at the input
+node. Mfp sources current from ``vdd`` with its gate on ``lcc``, and the
+native Mfn sinks it with its gate on ``lcc_n``, a copy of ``lcc`` shifted
+down by the follower Mfs and the drop on Rsh. Both carry a source resistor,
+which bounds their standing current where both conduct and keeps their
+noise near 4kT/R. A native sink lets the pair reach both ends of its range
+within the transconductor's output swing at 1.4 V.
+
+The pair's standing current varies with the corner, because the shift does
+not follow the sum of the two thresholds and the supply. A probe deck on
+2026-12-22 gave about 1 to 5 uA at ss_cold and about 20 uA in each device at
+ff_hot. The sizer counts the pair's noise, which adds about 4 % to ENC at
+ff_hot. The leakage bench prints the range left at +/-10 uA (R17).
 
 The R22 core
 ------------

@@ -203,8 +203,10 @@ the chain at every corner. The output pole is the plan's 18 ns, R_L times
 the output capacitance, and R_L follows the ``res_xhigh_po`` corners. The
 mirrors' pole, their gate capacitance over their degenerated
 transconductance, joins the output pole. ENC counts the six devices of
-equation 7 and the low-voltage biases, each with its source resistor, R_L,
-the pair's series noise, and each bias line's noise behind its RC filter.
+equation 7, the low-voltage biases and the leakage loop's feedback pair,
+each with its source resistor, R_L, the pair's series noise, and each bias
+line's noise behind its RC filter. The feedback pair's gate is solved where
+its net current supplies what the input pair leaves over.
 
 The trade first makes the electrical choices at the starting pair. It
 tries source resistors of 21.6 and 25 um, PMOS mirror units of 16 um with
@@ -221,8 +223,9 @@ shortest, each miss measured against a scale of its own. That point has
 source resistors of 21.6 um, mirror resistors of 20 um (NMOS) and 10 um
 (PMOS), PMOS mirror units of 16/1, gate filters of 96/20, vref at 0.85 V and
 R_L of 16.5 kOhm. It misses the full-swing margin by 12 mV at ss_hot, where
-Mp3 nears the edge of saturation at -400 fC, and the column's range by
-10 mV at +400 fC. Every ratio of the Ci/Cdet trade misses the margin by
+Mp3 nears the edge of saturation at -400 fC, the column's range by 10 mV at
++400 fC, and, since the leakage loop's feedback pair joined the noise sum,
+90 % of the ENC limit by 191 e at ff_hot. Every ratio of the Ci/Cdet trade misses the margin by
 more, so the starting pair stays, at a Ci/Cdet near 0.012 because the pair
 runs in weak inversion. The writers draw this point.
 
@@ -238,40 +241,41 @@ runs in weak inversion. The writers draw this point.
    * - tt
      - 814
      - 1.71
-     - 4111
-     - 3802
+     - 4249
+     - 3951
      - 1336
    * - ss_cold
      - 940
      - 1.77
-     - 3654
-     - 3384
+     - 3694
+     - 3427
      - 1199
    * - ss_hot
      - 1037
      - 1.71
-     - 4310
-     - 4006
+     - 4456
+     - 4163
      - 1340
    * - ff_hot
      - 661
      - 1.65
-     - 4498
-     - 4150
+     - 4691
+     - 4358
      - 1461
    * - ff_cold
      - 607
      - 1.68
-     - 3849
-     - 3539
+     - 3970
+     - 3671
      - 1315
 
 These figures come from ``make`` on 2026-12-22. ENC as simulated leaves out
 what ngspice cannot see, the thermal noise of the ``res_xhigh_po`` bodies of
 R_L and of the gate filters Rf1 and Rf2. The probe deck of the core notes,
-with a noisy ideal R_L of 16.5 kOhm, gave 3610 to 4500 e and 1.69 to 1.82 mV
-for this point. So the sizer's simulated ENC lies within about 8 % of it,
-and its gain within 10 %.
+with a noisy ideal R_L of 16.5 kOhm and a frozen ideal leakage loop, gave
+3610 to 4500 e and 1.69 to 1.82 mV for this point before the loop moved into
+the core. The sizer's simulated ENC then lay within about 8 % of it, and its
+gain within 10 %. The noise bench of step 4 replaces this comparison.
 
 The filters of the bias gates are the reason for the large capacitors.
 Each filter leaves kT/C of its line's capacitance on the gate line below its
