@@ -84,30 +84,39 @@ proc expand {entries} {
 # up or down to its channel, and rows that face each other share one. The
 # Mp1 row is the widest, and the bias devices and the filter resistors fill
 # the other rows up to its width; each gate filter capacitor takes a row of
-# its own with one filter resistor beside it.
+# its own with one filter resistor beside it. The feedback pair of the
+# leakage loop and its level shift fill the free ends of the two rows that
+# share the lowest channel.
 set plan {
-    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cnc Mb6 Mb7 Mb11 Mb13 Mb19}}
-    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18}}
+    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cnc Mb6 Mb7 Mb11 Mb13 Mb19 Mfs Mfb Rsh}}
+    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18} ptap {Mfn} ntap {Mfp}}
     input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rc Rb Mr2}}
     p1      down {ntap {DP1_left Mp1 DP1_right}}
     pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17 Mb15 Mb5 Mb8 Mb10 Mrk}}
     pbias   up   {ntap {Mb4 Mb16 Mr3 Mr4 Mb1 Cr Cpc Ms1a Ms1b} none {Rf3 Rf4}}
     nfilter up   {ptap {Cf1} none {Rf1}}
-    pfilter down {ntap {Cf2} none {Rf2}}
+    pfilter up   {ntap {Cf2} none {Rf2}}
 }
 
-# MIM capacitors stacked over a device of a row that routes up, which has no
-# metal 3 of its own, as pairs of capacitor and device. Their plates go down
-# on metal 4 to the channel below that row.
-set stacked {}
-foreach {capacitor host} {Cf3 Cf1 Cf4 Cf1} {
-    foreach name [list $capacitor $host] {
-        if {[llength [units $name]] != 1} {
-            error "$name has more than one unit and cannot take part in a stack"
-        }
-    }
-    lappend stacked [units $capacitor] [units $host]
+# Groups nested in a row that routes up, in the empty part of the band under
+# its n-well, right of the band's resistors. They route down to the channel
+# below the row, which the row itself leaves free. The loop's transconductor
+# sits under the PMOS bias row this way at no cost in height.
+set nested {
+    pbias {ptap {Ma1 Ma2 Ma5} ntap {Ma3 Ma4} none {Rbs}}
 }
+
+# MIM capacitors stacked over a row that routes up, which has no metal 3 of
+# its own, left to right. Their plates go down on metal 4 to the channel
+# below that row. Ci is taller than a filter row and lies over the top row,
+# which routes up to a channel of its own for this. Beside Cf3 and Cf4 it
+# would leave the spines that cross the NMOS filter row too few gaps, and
+# two of them would go round the right edge.
+set stacked_rows {
+    nfilter {Cf3 Cf4}
+    pfilter {Ci}
+}
+
 set floorplan {}
 foreach {row direction groups} $plan {
     set expanded {}
@@ -115,6 +124,14 @@ foreach {row direction groups} $plan {
         lappend expanded $ring [expand $entries]
     }
     lappend floorplan $row $direction $expanded
+}
+set nested_groups [dict create]
+dict for {row groups} $nested {
+    set expanded {}
+    foreach {ring entries} $groups {
+        lappend expanded $ring [expand $entries]
+    }
+    dict set nested_groups $row $expanded
 }
 
 proc group_names {groups} {
@@ -132,20 +149,38 @@ set placed_names {}
 foreach {row direction groups} $floorplan {
     lappend placed_names {*}[group_names $groups]
 }
-set stacked_rows [dict create]
-foreach {capacitor host} $stacked {
-    if {![string match cap_mim* [dict get $instances $capacitor model]]} {
-        error "$capacitor is no MIM capacitor and cannot be stacked over $host"
+set rows_up {}
+foreach {row direction groups} $floorplan {
+    if {$direction eq "up" && $row ne [lindex $floorplan 0]} {
+        lappend rows_up $row
     }
-    foreach {row direction groups} $floorplan {
-        if {$host in [group_names $groups]} {
-            if {$direction ne "up" || $row eq [lindex $floorplan 0]} {
-                error "$capacitor is stacked over $host in row $row, which routes down or has no channel below"
-            }
-            dict lappend stacked_rows $row $capacitor
+}
+dict for {row groups} $nested_groups {
+    if {$row ni $rows_up} {
+        error "groups are nested in row $row, which routes down or has no channel below"
+    }
+    lappend placed_names {*}[group_names $groups]
+}
+dict for {row capacitors} $stacked_rows {
+    if {$row ni $rows_up} {
+        error "capacitors are stacked over row $row, which routes down or has no channel below"
+    }
+    if {[dict exists $nested_groups $row]} {
+        error "capacitors are stacked over row $row, whose nested groups route down under them"
+    }
+    set units {}
+    foreach capacitor $capacitors {
+        if {[llength [units $capacitor]] != 1} {
+            error "$capacitor has more than one unit and cannot take part in a stack"
         }
+        set name [units $capacitor]
+        if {![string match cap_mim* [dict get $instances $name model]]} {
+            error "$name is no MIM capacitor and cannot be stacked over row $row"
+        }
+        lappend units $name
+        lappend placed_names $name
     }
-    lappend placed_names $capacitor
+    dict set stacked_rows $row $units
 }
 set users [dict create]
 dict for {name instance} $instances {
@@ -231,11 +266,11 @@ proc own_ring {ring instance} {
     return [expr {$ring eq "guard" && [is_pmos $instance]}]
 }
 
-# Nets of each row that leave it up or down, and those of its stacked
-# capacitors, which leave it down. Local source nets stay in the band.
-set row_nets [dict create]
-set stacked_nets [dict create]
-foreach {row direction groups} $floorplan {
+# Nets of each row that leave it up or down, and those of its nested groups
+# and stacked capacitors, which leave it down. Local source nets stay in the
+# band.
+proc groups_nets {groups} {
+    global instances local_nets
     set nets {}
     foreach {ring names} $groups {
         foreach name $names {
@@ -250,31 +285,42 @@ foreach {row direction groups} $floorplan {
     foreach net $local_nets {
         set nets [lsearch -all -inline -not -exact $nets $net]
     }
-    dict set row_nets $row $nets
+    return $nets
+}
+
+set row_nets [dict create]
+set down_nets [dict create]
+foreach {row direction groups} $floorplan {
+    dict set row_nets $row [groups_nets $groups]
     set nets {}
+    if {[dict exists $nested_groups $row]} {
+        lappend nets {*}[groups_nets [dict get $nested_groups $row]]
+    }
     if {[dict exists $stacked_rows $row]} {
         foreach capacitor [dict get $stacked_rows $row] {
             lappend nets {*}[instance_nets [dict get $instances $capacitor]]
         }
     }
-    dict set stacked_nets $row [lsort -unique $nets]
+    dict set down_nets $row [lsort -unique $nets]
 }
 
-# Channel above each row but the last, holding the nets that the rows on
-# either side bring to it.
+# Channel above each row, holding the nets that the rows on either side
+# bring to it. The last row has one only if it routes up.
 set rows [dict keys $row_nets]
 set channel_nets [dict create]
-for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+for {set index 0} {$index < [llength $rows]} {incr index} {
     set below [lindex $rows $index]
-    set above [lindex $rows [expr {$index + 1}]]
     set nets {}
     if {[lindex $floorplan [expr {3 * $index + 1}]] eq "up"} {
         lappend nets {*}[dict get $row_nets $below]
     }
-    if {[lindex $floorplan [expr {3 * ($index + 1) + 1}]] eq "down"} {
-        lappend nets {*}[dict get $row_nets $above]
+    if {$index < [llength $rows] - 1} {
+        set above [lindex $rows [expr {$index + 1}]]
+        if {[lindex $floorplan [expr {3 * ($index + 1) + 1}]] eq "down"} {
+            lappend nets {*}[dict get $row_nets $above]
+        }
+        lappend nets {*}[dict get $down_nets $above]
     }
-    lappend nets {*}[dict get $stacked_nets $above]
     dict set channel_nets $below [lsort -unique $nets]
 }
 
@@ -394,16 +440,16 @@ proc draw_group {ring names direction x0 y0} {
     return [dict create devices $devices band $band_devices box $box]
 }
 
-# Stacked MIM capacitors side by side over their host device, clear of the
-# metal 3 tracks of the channels above and below. A capacitor plate keeps
+# Stacked MIM capacitors side by side over the box of their row, clear of
+# the metal 3 tracks of the channels above and below. A capacitor plate keeps
 # 1.34 um from unrelated metal 3 (capm.11), and we leave 1.45 um. The nearest
 # track edge lies 0.83 um above the row's top ring line and 1.23 um below its
 # bottom ring line at bottom. Returns the lowest top ring line that keeps the
 # plates clear of the channel above.
-proc draw_stacked {capacitors host bottom} {
+proc draw_stacked {capacitors row box bottom} {
     set clearance 1.45
 
-    # width of the stack, which the host must cover
+    # width of the stack, which the row must cover
     set total 0
     set previous ""
     foreach name $capacitors {
@@ -415,12 +461,12 @@ proc draw_stacked {capacitors host bottom} {
         set total [expr {$total + $width}]
         set previous $instance
     }
-    lassign [dict get $host box] hx1 hy1 hx2 hy2
+    lassign $box hx1 hy1 hx2 hy2
     if {$total > $hx2 - $hx1} {
-        error "the capacitors $capacitors are wider than [dict get $host name], which carries them"
+        error "the capacitors $capacitors are wider than row $row, which carries them"
     }
 
-    # capacitors centred on the host
+    # capacitors centred on the row
     set x [expr {($hx1 + $hx2 - $total) / 2.0}]
     set previous ""
     set need $bottom
@@ -455,78 +501,120 @@ proc draw_stacked {capacitors host bottom} {
     return $need
 }
 
-# Drawing
-layout::start fcicon [file join $root build layout fcicon]
-set layout::ports {in outa outb vdd vss}
-set placed_devices [dict create]
-set y 0
-foreach {row direction groups} $floorplan {
+# One group of a row drawn from x y and wired: its devices' terminals, its
+# band's source links and its tap ring, with the ring's pin at the corner that
+# faces the channel. Returns the group as draw_group does.
+proc draw_wired_group {row index ring names direction x y} {
     set layout::direction $direction
-    set x 0
-    set top $y
-    set index 0
-    foreach {ring names} $groups {
-        set group [draw_group $ring $names $direction $x [expr {$y + 0.4}]]
-        set devices [dict get $group devices]
-        layout::row ${row}_$index [concat $devices [dict get $group band]]
-        lassign [dict get $group box] x1 y1 x2 y2
-        # group box, for the log
-        puts [format "layout: row %s group %d from %.2f %.2f to %.2f %.2f" $row $index $x1 $y1 $x2 $y2]
-        set rail [expr {$ring eq "ntap" ? "vdd" : "vss"}]
+    set group [draw_group $ring $names $direction $x $y]
+    set devices [dict get $group devices]
+    layout::row ${row}_$index [concat $devices [dict get $group band]]
+    lassign [dict get $group box] x1 y1 x2 y2
+    # group box, for the log
+    puts [format "layout: row %s group %s from %.2f %.2f to %.2f %.2f" $row $index $x1 $y1 $x2 $y2]
+    set rail [expr {$ring eq "ntap" ? "vdd" : "vss"}]
 
-        # terminals
-        foreach device $devices {
-            dict set placed_devices [dict get $device name] $device
-            set nets [instance_nets [dict get $device instance]]
-            switch -glob -- [dict get $device type] {
-                res_* { layout::connect_resistor $device {*}$nets }
-                cap_mim* { layout::connect_mim $device {*}$nets }
-                default {
-                    if {![dict get $device guard]} {
-                        lset nets 3 ""
+    # terminals
+    foreach device $devices {
+        set nets [instance_nets [dict get $device instance]]
+        switch -glob -- [dict get $device type] {
+            res_* { layout::connect_resistor $device {*}$nets }
+            cap_mim* { layout::connect_mim $device {*}$nets }
+            default {
+                if {![dict get $device guard]} {
+                    lset nets 3 ""
+                }
+                set local [dict exists $device resistor]
+                set sources [layout::connect_mos $device {*}$nets $local]
+                if {$local} {
+                    set resistor [dict get $device resistor]
+                    if {[dict get $resistor rail] ne $rail || $ring eq "none"} {
+                        error "[dict get $resistor name] ends on [dict get $resistor rail], which the $ring ring of row $row does not carry"
                     }
-                    set local [dict exists $device resistor]
-                    set sources [layout::connect_mos $device {*}$nets $local]
-                    if {$local} {
-                        set resistor [dict get $device resistor]
-                        if {[dict get $resistor rail] ne $rail || $ring eq "none"} {
-                            error "[dict get $resistor name] ends on [dict get $resistor rail], which the $ring ring of row $row does not carry"
-                        }
-                        set bar [expr {[lindex [dict get $device box] 1] - 0.3}]
-                        layout::source_link $sources [dict get $resistor device] \
-                            [dict get $resistor end] [dict get $resistor net] \
-                            [layout::snap $bar] [layout::snap $y1]
-                    }
+                    set bar [expr {[lindex [dict get $device box] 1] - 0.3}]
+                    layout::source_link $sources [dict get $resistor device] \
+                        [dict get $resistor end] [dict get $resistor net] \
+                        [layout::snap $bar] [layout::snap $y1]
                 }
             }
         }
+    }
 
-        # tap ring, its pin at the corner that faces the channel
-        if {$ring ne "none"} {
-            layout::guard_ring [expr {$ring eq "ntap" ? "ntap" : "ptap"}] $x1 $y1 $x2 $y2
-            if {$direction eq "up"} {
-                layout::pin $rail $x1 $y2
-            } else {
-                layout::pin $rail $x2 $y1
+    # tap ring
+    if {$ring ne "none"} {
+        layout::guard_ring [expr {$ring eq "ntap" ? "ntap" : "ptap"}] $x1 $y1 $x2 $y2
+        if {$direction eq "up"} {
+            layout::pin $rail $x1 $y2
+        } else {
+            layout::pin $rail $x2 $y1
+        }
+    }
+    return $group
+}
+
+# Space from a nested group's ring up to the ring of its row, the same as
+# between groups of a row but where two n-wells face each other, which keep
+# 1.27 um apart (nwell.2a) and each reach 0.4 um beyond their ring.
+proc nested_clearance {ring} {
+    return [expr {$ring eq "ntap" ? 2.1 : $::group_space}]
+}
+
+# Groups nested under a row, from the right of the row's band resistors, in
+# the row's own direction reversed. Each must stay clear of the row's groups.
+proc draw_nested {row groups host_groups y} {
+    global group_space
+    set x [lindex [dict get [lindex $host_groups 0] box] 0]
+    foreach group $host_groups {
+        foreach device [dict get $group band] {
+            set x [expr {max($x, [lindex [dict get $device box] 2] + $group_space)}]
+        }
+    }
+    set index 0
+    foreach {ring names} $groups {
+        set group [draw_wired_group $row nested_$index $ring $names down $x $y]
+        lassign [dict get $group box] x1 y1 x2 y2
+        foreach host $host_groups {
+            lassign [dict get $host box] a b c d
+            if {$x2 + $group_space > $a && $x1 - $group_space < $c && $y2 + [nested_clearance $ring] > $b} {
+                error "the group of [join $names {, }] nested in row $row reaches into a group of that row"
             }
         }
+        set x [expr {$x2 + $group_space}]
+        incr index
+    }
+    set layout::direction up
+}
+
+# Drawing
+layout::start fcicon [file join $root build layout fcicon]
+set layout::ports {in outa outb vref vdd vss}
+set y 0
+foreach {row direction groups} $floorplan {
+    set x 0
+    set top $y
+    set index 0
+    set drawn {}
+    foreach {ring names} $groups {
+        set group [draw_wired_group $row $index $ring $names $direction $x [expr {$y + 0.4}]]
+        lappend drawn $group
+        lassign [dict get $group box] x1 y1 x2 y2
         set top [expr {max($top, $y2)}]
         set x [expr {$x2 + $group_space}]
         incr index
     }
+    if {[dict exists $nested_groups $row]} {
+        draw_nested $row [dict get $nested_groups $row] $drawn [expr {$y + 0.4}]
+    }
 
-    # stacked capacitors over their hosts
+    # stacked capacitors over the row
     if {[dict exists $stacked_rows $row]} {
-        set hosts [dict create]
-        foreach {capacitor host} $stacked {
-            if {$capacitor in [dict get $stacked_rows $row]} {
-                dict lappend hosts $host $capacitor
-            }
+        set box [dict get [lindex $drawn 0] box]
+        foreach group [lrange $drawn 1 end] {
+            lassign [dict get $group box] a b c d
+            set box [list [lindex $box 0] [expr {min([lindex $box 1], $b)}] $c [expr {max([lindex $box 3], $d)}]]
         }
-        dict for {host capacitors} $hosts {
-            set need [draw_stacked $capacitors [dict get $placed_devices $host] [expr {$y + 0.4}]]
-            set top [expr {max($top, $need)}]
-        }
+        set need [draw_stacked [dict get $stacked_rows $row] $row $box [expr {$y + 0.4}]]
+        set top [expr {max($top, $need)}]
     }
 
     # channel above, where a row on either side brings nets to it
@@ -540,7 +628,7 @@ foreach {row direction groups} $floorplan {
 
 layout::route
 set index 1
-foreach net {in outa outb vdd vss} {
+foreach net $layout::ports {
     layout::label_port $net $index
     incr index
 }

@@ -266,8 +266,11 @@ proc layout::guard_ring {kind x1 y1 x2 y2} {
             rect $contact [expr {$ga + 0.3}] $gb [expr {$gc - 0.3}] $gd
             rect mcon [expr {$ga + 0.3}] $gb [expr {$gc - 0.3}] $gd
         } else {
+            # The side's metal contacts stop 0.19 um short of the corner
+            # rows, or a cut at either end may come within 0.19 um of the
+            # cross side's last cut (mcon.2).
             rect $contact $ga [expr {$gb + 0.3}] $gc [expr {$gd - 0.3}]
-            rect mcon $ga [expr {$gb + 0.3}] $gc [expr {$gd - 0.3}]
+            rect mcon $ga [expr {$gb + 0.36}] $gc [expr {$gd - 0.36}]
         }
     }
     if {$kind eq "ntap"} {
