@@ -596,8 +596,8 @@ proc layout::route {} {
     # Spines for nets on more than one channel and for the ports. Each runs
     # on metal 4 at the free place nearest to its pins, over the devices and
     # across the rows between its channels, where only the stubs of rows that
-    # route down take metal 4. A port's spine reaches past its top track for
-    # the label. Spines that find no place are packed into columns at the
+    # route down take metal 4. A port's spine reaches below its lowest track
+    # for the label, which keeps the top channel as low as its tracks. Spines that find no place are packed into columns at the
     # right edge where their spans do not overlap.
     variable ports
     variable spine_spans
@@ -613,7 +613,7 @@ proc layout::route {} {
             set low [tcl::mathfunc::min {*}$ys]
             set high [tcl::mathfunc::max {*}$ys]
             if {$net in $ports} {
-                set high [expr {$high + 1.0}]
+                set low [expr {$low - 1.0}]
             }
             lappend spans [list $net $low $high]
         }
@@ -719,8 +719,8 @@ proc layout::field_place {taken low high xs} {
     return ""
 }
 
-# A port labelled on the end of its net's spine, clear of the vias, which
-# would take the label from metal 4.
+# A port labelled on the lower end of its net's spine, clear of the vias,
+# which would take the label from metal 4.
 proc layout::label_port {net index} {
     variable spines
     variable spine_spans
@@ -728,7 +728,7 @@ proc layout::label_port {net index} {
         error "port $net has no spine; name it in layout::ports before routing"
     }
     set x [dict get $spines $net]
-    set y [expr {[lindex [dict get $spine_spans $net] 1] - 0.2}]
+    set y [expr {[lindex [dict get $spine_spans $net] 0] + 0.2}]
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net FreeSans 0.2um 0 0 0 c metal4
     select area label
