@@ -556,12 +556,15 @@ change to the script. The rows run from the bottom as follows.
    * - NMOS mirror
      - up
      - Mn3, Mn2 and Mn4 in common-centroid order with a dummy at each end,
-       then Mnc, Mln, the bypass capacitor Cnc and the NMOS bias legs without
-       source resistors, Mb6, Mb7, Mb11, Mb13 and Mb19
+       then Mnc, Mln, the bypass capacitor Cnc, the NMOS bias legs without
+       source resistors, Mb6, Mb7, Mb11, Mb13 and Mb19, and the leakage
+       loop's follower Mfs and sink Mfb
    * - Mn1
      - down
      - the 7 units with a dummy at each end, then the NMOS bias legs with
-       source resistors, Mb2, Mb3, Mb12, Mb14 and Mb18
+       source resistors, Mb2, Mb3, Mb12, Mb14 and Mb18, and in rings of
+       their own the loop's native sink Mfn, its source Mfp and the level
+       shift resistor Rsh
    * - input
      - up
      - Mf, Mrn, Mni, Mpi and Mrp inside a p+ guard ring tied to ``vss``, and
@@ -580,13 +583,18 @@ change to the script. The rows run from the bottom as follows.
      - Mb4 and Mb16, the reference's Mr3 and Mr4, Mb1, the capacitors Cr and
        Cpc and the start-up pull-up, and beside them the filter resistors Rf3
        and Rf4
+   * - nested under PMOS bias
+     - down
+     - the loop's transconductor, Ma1, Ma2 and Ma5 in a p+ ring and Ma3 and
+       Ma4 in an n+ ring, and Rbs
    * - NMOS filter
      - up
      - the gate filter capacitor Cf1 with the MIM capacitors Cf3 and Cf4
        over it, and the filter resistor Rf1
    * - PMOS filter
-     - down
-     - the gate filter capacitor Cf2 and the filter resistor Rf2
+     - up
+     - the gate filter capacitor Cf2 with the integrator capacitor Ci over
+       it, and the filter resistor Rf2
 
 Each mirror puts half of every group's units left of its centre and the
 other half at the mirrored places on the right. Mn3 and Mn2 alternate from
@@ -605,15 +613,47 @@ ring, on the substrate, which holds the resistors' bodies at ``vss``.
 Each MOS row shares one tap ring on its rail, and the n-well of a PMOS row
 is one well. Mpi and Mrp keep their own n-well and ring, tied to ``in`` and
 to ``mid``. A row routes up or down to a channel, and two rows that face each
-other share one, which leaves five channels. A pin leaves on a metal 2 stub
+other share one, which leaves six channels. A pin leaves on a metal 2 stub
 up or a metal 4 stub down to its net's metal 3 track. A net on more than one
 channel has a metal 4 spine at the free place nearest to its pins, running
 over the rows in between, where only the stubs of the rows that route down
 take metal 4. In those rows the gate pin of a long device sits on its first
 gate contact, and that of a short one sits 0.6 um left of the device, 1.2 um
-from its neighbour. The five ports are labelled pins on their spines. Every
-other net carries its name as a label on a track or on its source bar, so the
-extracted netlist keeps the names that ``benches/core_op.sp`` probes.
+from its neighbour. Every net that is no port carries its name as a label on
+a track or on its source bar, so the extracted netlist keeps the names that
+``benches/core_op.sp`` probes. The ports are labelled pins at the lower end
+of their spines, in the order of the subcircuit.
+
+.. list-table:: Ports of the core
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - 1
+     - ``in``, the detector node
+   * - 2
+     - ``outa``, the output of branch a into R_L
+   * - 3
+     - ``outb``, the output of branch b, which Rbs takes to ``vref``
+   * - 4
+     - ``vref``, the reference of the leakage loop
+   * - 5
+     - ``vdd``
+   * - 6
+     - ``vss``
+
+The leakage loop sits in space that the rows left free. Its transconductor
+lies in the band under the n-well of the PMOS bias row, which held only the
+two source resistors of Mb4 and Mb16 at its left end. Its p+ and n+ rings
+route down to the channel below, which the bias row leaves to the PMOS
+mirror, so the loop costs that row no height. The feedback pair and its
+level shift fill the right ends of the two NMOS rows that share the lowest
+channel. Mfp keeps an n-well and n+ ring of its own there, with Rfp in the
+band below it as in the PMOS rows. The native Mfn has a p+ ring of its own,
+3 um from the thin-oxide devices on either side, with Rfn in the band below
+it. The loop adds five tracks to the lowest channel and five to the channel
+over the PMOS mirror, and its node ``lcc`` has a spine from the lowest
+channel up to Ci.
 
 Magic's extraction gives a bent resistor another length than the sum of its
 segments. ``make resistor-lengths`` draws both resistor types with 2 and 4
@@ -627,17 +667,17 @@ figure holds for segments of 3 um or more, and the script refuses shorter
 ones. Every resistor has an even count of segments, which puts both of its
 ends at its foot.
 
-.. list-table:: Layout figures from ``signoff run signoff/channel.toml --only drc,lvs,pex``, 2026-12-22
+.. list-table:: Layout figures from ``signoff run signoff/channel.toml --only drc,lvs,pex``, 2026-12-22, with the leakage loop
    :header-rows: 1
 
    * - Figure
      - Value
    * - DRC, LVS and extraction
-     - pass
+     - pass, 142 devices and 6 ports
    * - area of the core
-     - 22717 um2
+     - 23941 um2
    * - wiring capacitance
-     - 2414 fF
+     - 2760 fF
 
 .. image:: fcicon_layout.png
    :width: 50%
@@ -649,23 +689,34 @@ filter resistor within the 96.5 um of the Mp1 row, the widest row. The bias
 devices and the other two filter resistors fill the mirror and bias rows up
 to the same width, so that no row sticks out.
 
-The MIM capacitors Cf3 and Cf4 lie over Cf1. Their plates take metal 3 and
-metal 4, and a row that routes up has no metal 3 of its own and no metal 4
-but the spines, which the script keeps clear of the capacitors. Their plates
-keep 1.45 um from the tracks of the channels above and below, beyond the
-1.34 um of rule capm.11. Each capacitor takes its plates down on metal 4 to
-the channel under the row. The bottom plates sit on ``vss`` and shield
-``n1_gate`` below them. The extraction gives ``n1_gate`` 0.12 pF of wiring
-capacitance to ``vss`` in all, little beside the gate capacitance of Cf1.
+The MIM capacitors Cf3 and Cf4 lie over Cf1, and Ci lies over Cf2. Their
+plates take metal 3 and metal 4, and a row that routes up has no metal 3 of
+its own and no metal 4 but the spines, which the script keeps clear of the
+capacitors. Their plates keep 1.45 um from the tracks of the channels above
+and below, beyond the 1.34 um of rule capm.11. Each capacitor takes its plates
+down on metal 4 to the channel under the row. The bottom plates sit on ``vss``
+and shield the gates of Cf1 and Cf2 below them. The extraction gives
+``n1_gate`` 0.12 pF of wiring capacitance to ``vss`` in all, little beside the
+gate capacitance of Cf1.
 
-The core is 97 um wide and 234 um high. That is 41 % less area than the
-first floor plan with these capacitors, 38727 um2, and a little less than the
-23277 um2 of the earlier core with its small filter capacitors. The Mp1 row
-sets the width, and the five channels take about 59 um of the height, since
-each gives every net a track of its own. A channel that put nets with
-separate spans on one track would be the next step in area. The core still
-leaves almost nothing of the specification's channel area of 0.02 mm2 for
-R_L and the leakage loop of step 5.
+Ci is 30 um square and taller than a filter row, so it raises the row that
+carries it by about 4.6 um. Over Cf1 beside Cf3 and Cf4 it would have left the
+six spines that cross that row too few gaps between the plates, and two of
+them would have gone round the right edge of the core. The PMOS filter row
+therefore routes up to a channel of its own at the top, and Ci lies over Cf2.
+Only the four nets of that channel cross this row, and their spines find room
+beside Ci. Its plates go down to the channel between the two filter rows. The
+wiring of ``lcc`` adds 92 fF to ``vss``, about 5 % of Ci, and couples less
+than 10 fF to any other net.
+
+The core is 97 um wide and 246 um high. The leakage loop added 1224 um2, 5 %,
+to the 22717 um2 of the core without it. About half of that is the ten tracks
+in the two lower channels, and the other half is Ci, which raises the top row
+and needs the channel above it. The Mp1 row still sets the width, and the six
+channels take about 69 um of the height, since each gives every net a track of
+its own. A channel that put nets with separate spans on one track would be the
+next step in area. The core alone now exceeds the specification's channel area
+of 0.02 mm2, before R_L.
 
 Open points
 -----------

@@ -559,8 +559,8 @@ proc nested_clearance {ring} {
     return [expr {$ring eq "ntap" ? 2.1 : $::group_space}]
 }
 
-# Groups nested under a row, from the right of the row's band resistors, in
-# the row's own direction reversed. Each must stay clear of the row's groups.
+# Groups nested under a row, left to right from its band resistors, routing
+# down. Each must stay clear of the row's own groups.
 proc draw_nested {row groups host_groups y} {
     global group_space
     set x [lindex [dict get [lindex $host_groups 0] box] 0]
@@ -582,7 +582,6 @@ proc draw_nested {row groups host_groups y} {
         set x [expr {$x2 + $group_space}]
         incr index
     }
-    set layout::direction up
 }
 
 # Drawing
