@@ -693,7 +693,7 @@ figure holds for segments of 3 um or more, and the script refuses shorter
 ones. Every resistor has an even count of segments, which puts both of its
 ends at its foot.
 
-.. list-table:: Layout figures from ``signoff run signoff/channel.toml --only drc,lvs,pex``, 2026-12-22, with the leakage loop
+.. list-table:: Layout figures from ``signoff run signoff/channel.toml --only drc,lvs,pex``, 2026-12-22, with the leakage loop and Rsh of 80 um
    :header-rows: 1
 
    * - Figure
@@ -701,9 +701,9 @@ ends at its foot.
    * - DRC, LVS and extraction
      - pass, 142 devices and 6 ports
    * - area of the core
-     - 23941 um2
+     - 24251 um2
    * - wiring capacitance
-     - 2760 fF
+     - 2763 fF
 
 .. image:: fcicon_layout.png
    :width: 50%
