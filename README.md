@@ -9,9 +9,11 @@ blocks for the least area at a given noise or offset, and writes the netlists
 and Magic parameters. Magic Tcl draws the layouts.
 
 The project is young. Today it holds the device tables with their reader and
-Pelgrom fit, the FCICON core at its hand-sized first cut with its Magic
-layout and operating-point bench, the sign-off configurations and the list of
-what is still open in `signoff/pending`.
+Pelgrom fit, the sizer with its predictions and trade, the FCICON core as the
+sizer writes it (with source resistors, low-voltage mirror inputs and the
+leakage loop) with its Magic layout and operating-point bench, the channel's
+netlist, the sign-off configurations and the list of what is still open in
+`signoff/pending`.
 
 ## Commands
 
@@ -20,7 +22,7 @@ set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables of all five corners (about 25 minutes of one core, spread over up to five), then writes and checks the default design's netlists, predicts the core at the corners and draws its layouts, all under `build/` |
+| `make` | builds the device tables of all five corners (about 25 minutes of one core, spread over up to five), runs the sizer's trade on the default specification, writes and checks the chosen design's netlists and draws its layouts, all under `build/` |
 | `make test` | runs the tcltest suite, which ends with a line `N passed, N failed` |
 
 `.ci/run` installs what is missing, runs both, and then runs
