@@ -182,15 +182,10 @@ proc lookup::clean_columns {text lines table} {
                         if {$t ne $temperature || $l ne $length || $v ne $vsb || $g ne $gate || $d ne $drain} {
                             return {}
                         }
-                        lappend id_a $id
-                        lappend gm_s $gm
-                        lappend gmbs_s $gmbs
-                        lappend gds_s $gds
-                        lappend cgg_f $cgg
-                        lappend cgs_f $cgs
-                        lappend cgd_f $cgd
-                        lappend vth_v $vth
-                        lappend sid_a2_hz $sid
+                        foreach column {id_a gm_s gmbs_s gds_s cgg_f cgs_f cgd_f vth_v sid_a2_hz} \
+                                value [list $id $gm $gmbs $gds $cgg $cgs $cgd $vth $sid] {
+                            lappend $column $value
+                        }
                     }
                 }
             }
@@ -279,15 +274,10 @@ proc lookup::load {path kit corner device} {
                             error "$path:$line_number: row is at $t $l $v $g $d, the grid expects\
                                 $temperature $length $vsb $gate $drain"
                         }
-                        lappend id_a $id
-                        lappend gm_s $gm
-                        lappend gmbs_s $gmbs
-                        lappend gds_s $gds
-                        lappend cgg_f $cgg
-                        lappend cgs_f $cgs
-                        lappend cgd_f $cgd
-                        lappend vth_v $vth
-                        lappend sid_a2_hz $sid
+                        foreach column {id_a gm_s gmbs_s gds_s cgg_f cgs_f cgd_f vth_v sid_a2_hz} \
+                                value [list $id $gm $gmbs $gds $cgg $cgs $cgd $vth $sid] {
+                            lappend $column $value
+                        }
                     }
                 }
             }
