@@ -1,0 +1,93 @@
+Loop gain of the leakage compensation at three leakages
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vref vref 0 0.85
+
+* channel with its detector and write bus
+Xch in out vref vdd vss channel
+Cdet in 0 {cdet}
+Cload out 0 {cload}
+
+* leakage into the input node
+* sign = 1 feeds ileak into the input node, sign = -1 draws it out.
+.param sign = 0
+Ileak 0 in DC {sign*ileak}
+
+* test source on the integrator node
+* A farad passes no DC, so the loop sets its own operating point, and in AC it
+* forces lcc to the source. The source's current is the admittance of lcc times
+* one plus the loop gain.
+Cforce xch.xcore.lcc force 1
+Vforce force 0 DC 0 AC 1
+
+* return path of the loop, cut in the second run
+* A farad on outb grounds the OTA's input in AC, so that the source's current is
+* then the admittance of lcc alone.
+.param cut = 1e-18
+Ccut xch.outb 0 {cut}
+
+* starting guess of the main nodes
+* The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
+* solver can reach that false solution on a node fed only through one.
+.nodeset v(xch.xcore.vgn)=0.6 v(xch.xcore.vgp)=0.4 v(xch.xcore.n1_gate)=0.9 v(xch.xcore.p1_gate)=0.6
+.nodeset v(in)=0.75 v(xch.xcore.a)=1.1 v(xch.xcore.b)=0.38 v(xch.xcore.n2)=0.43 v(xch.xcore.p2)=1.0
+.nodeset v(out)=0.85 v(xch.outb)=0.85 v(xch.xcore.lcc)=0.9 v(xch.xcore.lcc_n)=0.3
+
+.control
+set noaskquit
+set crossovers = ( )
+set margins = ( )
+
+foreach sign 0 1 -1
+  alterparam sign = $sign
+  set case = zero
+  if $sign > 0
+    set case = plus
+  end
+  if $sign < 0
+    set case = minus
+  end
+
+  * closed loop
+  alterparam cut = 1e-18
+  reset
+  ac dec 40 0.1 10meg
+  set closed = $curplot
+
+  * loop cut at outb
+  alterparam cut = 1
+  reset
+  ac dec 40 0.1 10meg
+
+  * loop gain and its crossover
+  let loop = {$closed}.vforce#branch / vforce#branch - 1
+  let magnitude = abs(loop)
+  let phase = 180*cph(loop)/pi
+  meas ac crossover when magnitude=1 fall=1 > /dev/null
+  meas ac phase_at find phase at=crossover > /dev/null
+  let margin = 180 + phase_at
+  * gain at 0.1 Hz, far below the pole of the OTA
+  let dc_db = db(magnitude[0])
+  echo "loop_crossover_{$case}_hz = $&crossover"
+  echo "loop_phase_margin_{$case}_deg = $&margin"
+  echo "loop_dc_gain_{$case}_db = $&dc_db"
+  set crossovers = ( $crossovers $&crossover )
+  set margins = ( $margins $&margin )
+end
+
+* worst of the three leakages
+let highest = 0
+foreach value $crossovers
+  let highest = max(highest, $value)
+end
+echo "loop_crossover_hz = $&highest"
+let lowest = 360
+foreach value $margins
+  let lowest = min(lowest, $value)
+end
+echo "loop_phase_margin_deg = $&lowest"
+.endc
+
+.end

@@ -1,0 +1,77 @@
+Channel power-up from 0 V in 1 us
+
+* supplies and reference
+* The operating point takes the DC values, the transient the ramps from 0 V.
+* vref comes from the tile's bias block on the same supply, so it ramps too.
+Vdd vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Vss vss 0 0
+Vref vref 0 DC 0.85 PWL(0 0 1u 0.85)
+
+* channel with its detector and write bus
+Xch in out vref vdd vss channel
+Cdet in 0 {cdet}
+Cload out 0 {cload}
+
+* starting guess of the main nodes
+* The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
+* solver can reach that false solution on a node fed only through one.
+.nodeset v(xch.xcore.vgn)=0.6 v(xch.xcore.vgp)=0.4 v(xch.xcore.n1_gate)=0.9 v(xch.xcore.p1_gate)=0.6
+.nodeset v(in)=0.75 v(xch.xcore.a)=1.1 v(xch.xcore.b)=0.38 v(xch.xcore.n2)=0.43 v(xch.xcore.p2)=1.0
+.nodeset v(out)=0.85 v(xch.outb)=0.85 v(xch.xcore.lcc)=0.9 v(xch.xcore.lcc_n)=0.3
+
+.control
+set noaskquit
+
+* settled point at full supply
+* The reference current is Mr1's Vgs across Rr, and each unit of Mp1 and Mn1
+* drops its current across its source resistor, so these voltages follow the
+* currents, and ratios of them need no resistor value.
+op
+let reference_final = v(xch.xcore.ref_gate)
+let p1_final = v(vdd) - v(xch.xcore.mp1_source_1)
+let n1_final = v(xch.xcore.mn1_source_1)
+let out_final = v(out)
+let lcc_final = v(xch.xcore.lcc)
+let idd_final = -1e6*i(vdd)
+echo "idd_settled_ua = $&idd_final"
+echo "reference_settled_v = $&reference_final"
+set reference_final = $&reference_final
+set p1_final = $&p1_final
+set n1_final = $&n1_final
+set out_final = $&out_final
+set lcc_final = $&lcc_final
+
+* ramp and 100 us beyond it
+tran 10n 101u 0 50n
+let p1 = v(vdd) - v(xch.xcore.mp1_source_1)
+meas tran reference_early find v(xch.xcore.ref_gate) at=21u > /dev/null
+meas tran p1_early find p1 at=21u > /dev/null
+meas tran n1_early find v(xch.xcore.mn1_source_1) at=21u > /dev/null
+meas tran out_late find v(out) at=101u > /dev/null
+meas tran vref_late find v(vref) at=101u > /dev/null
+meas tran lcc_late find v(xch.xcore.lcc) at=101u > /dev/null
+meas tran out_early find v(out) at=21u > /dev/null
+
+* reference 20 us after the ramp
+let bias_error = 100*abs(reference_early - $reference_final)/$reference_final
+echo "bias_error_pct = $&bias_error"
+
+* current sources 20 us after the ramp
+* Their gates settle through the filters of Rf1, Cf1 and Rf2, Cf2, well after the reference.
+let p1_error = 100*abs(p1_early - $p1_final)/$p1_final
+echo "p1_error_pct = $&p1_error"
+let n1_error = 100*abs(n1_early - $n1_final)/$n1_final
+echo "n1_error_pct = $&n1_error"
+
+* output 20 us and 100 us after the ramp
+let out_early_mv = 1000*abs(out_early - vref_late)
+echo "out_early_mv = $&out_early_mv"
+let out_settle = 1000*abs(out_late - vref_late)
+echo "out_settle_mv = $&out_settle"
+let out_drift = 1000*abs(out_late - $out_final)
+echo "out_drift_mv = $&out_drift"
+let lcc_drift = 1000*abs(lcc_late - $lcc_final)
+echo "lcc_drift_mv = $&lcc_drift"
+.endc
+
+.end
