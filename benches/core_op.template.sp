@@ -71,7 +71,7 @@ let i_mid_ua = abs(@m.xmrn_copy.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
 echo "i_mid_ua = $&i_mid_ua"
 let i_ref_ua = abs(@m.xmr2_copy.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
 echo "i_ref_ua = $&i_ref_ua"
-let i_loop_ua = 1e6*(abs(@m.xmfp_copy.msky130_fd_pr__pfet_01v8_lvt[id])-abs(@m.xmfn_copy.msky130_fd_pr__nfet_03v3_nvt[id]))
+let i_loop_ua = 1e6*(@units Mfp@*abs(@m.xmfp_copy.msky130_fd_pr__pfet_01v8_lvt[id])-abs(@m.xmfn_copy.msky130_fd_pr__nfet_01v8_lvt[id]))
 echo "i_loop_ua = $&i_loop_ua"
 let idd_ua = -1e6*i(vdd)
 echo "idd_ua = $&idd_ua"

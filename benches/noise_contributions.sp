@@ -143,9 +143,12 @@ end
 let enc_rp3_e = sqrt(power)*electrons
 echo "enc_rp3_e = $&enc_rp3_e"
 
-* Mfp, the feedback source
+* Mfp, the feedback source units
 let power = 0
-let density = onoise.m.xch.xcore.xmfp.msky130_fd_pr__pfet_01v8_lvt
+let density = onoise.m.xch.xcore.xmfp_1.msky130_fd_pr__pfet_01v8_lvt
+let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
+let power = power + mean(area)*length(area)
+let density = onoise.m.xch.xcore.xmfp_2.msky130_fd_pr__pfet_01v8_lvt
 let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
 let power = power + mean(area)*length(area)
 let enc_mfp_e = sqrt(power)*electrons
@@ -153,10 +156,16 @@ echo "enc_mfp_e = $&enc_mfp_e"
 
 * Rfp
 let power = 0
-let density = onoise_r.xch.xcore.xrfp.x0.rbody
+let density = onoise_r.xch.xcore.xrfp_1.x0.rbody
 let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
 let power = power + mean(area)*length(area)
-let density = onoise_r.xch.xcore.xrfp.x0.rhead
+let density = onoise_r.xch.xcore.xrfp_1.x0.rhead
+let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
+let power = power + mean(area)*length(area)
+let density = onoise_r.xch.xcore.xrfp_2.x0.rbody
+let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
+let power = power + mean(area)*length(area)
+let density = onoise_r.xch.xcore.xrfp_2.x0.rhead
 let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
 let power = power + mean(area)*length(area)
 let enc_rfp_e = sqrt(power)*electrons
@@ -164,7 +173,7 @@ echo "enc_rfp_e = $&enc_rfp_e"
 
 * Mfn, the feedback sink
 let power = 0
-let density = onoise.m.xch.xcore.xmfn.msky130_fd_pr__nfet_03v3_nvt
+let density = onoise.m.xch.xcore.xmfn.msky130_fd_pr__nfet_01v8_lvt
 let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
 let power = power + mean(area)*length(area)
 let enc_mfn_e = sqrt(power)*electrons
@@ -181,24 +190,7 @@ let power = power + mean(area)*length(area)
 let enc_rfn_e = sqrt(power)*electrons
 echo "enc_rfn_e = $&enc_rfn_e"
 
-* Mfb, the level shift's current sink
-* Its current flows through Rsh into the gate of Mfn unfiltered.
-let power = 0
-let density = onoise.m.xch.xcore.xmfb.msky130_fd_pr__nfet_01v8_lvt
-let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
-let power = power + mean(area)*length(area)
-let enc_mfb_e = sqrt(power)*electrons
-echo "enc_mfb_e = $&enc_mfb_e"
-
-* Mfs, the level shift's follower
-let power = 0
-let density = onoise.m.xch.xcore.xmfs.msky130_fd_pr__nfet_01v8_lvt
-let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
-let power = power + mean(area)*length(area)
-let enc_mfs_e = sqrt(power)*electrons
-echo "enc_mfs_e = $&enc_mfs_e"
-
-* Ma1 to Ma5, the integrator
+* Ma1 to Ma6, the integrator
 let power = 0
 let density = onoise.m.xch.xcore.xma1.msky130_fd_pr__nfet_01v8_lvt
 let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
@@ -213,6 +205,9 @@ let density = onoise.m.xch.xcore.xma4.msky130_fd_pr__pfet_01v8_lvt
 let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
 let power = power + mean(area)*length(area)
 let density = onoise.m.xch.xcore.xma5.msky130_fd_pr__nfet_01v8_lvt
+let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
+let power = power + mean(area)*length(area)
+let density = onoise.m.xch.xcore.xma6.msky130_fd_pr__nfet_01v8_lvt
 let area = width*(density[0,$&below]^2 + density[1,$&last]^2)/2
 let power = power + mean(area)*length(area)
 let enc_integrator_e = sqrt(power)*electrons

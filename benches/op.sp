@@ -15,7 +15,7 @@ Cload out 0 {cload}
 * solver can reach that false solution on a node fed only through one.
 .nodeset v(xch.xcore.vgn)=0.6 v(xch.xcore.vgp)=0.4 v(xch.xcore.n1_gate)=0.9 v(xch.xcore.p1_gate)=0.6
 .nodeset v(in)=0.75 v(xch.xcore.a)=1.1 v(xch.xcore.b)=0.38 v(xch.xcore.n2)=0.43 v(xch.xcore.p2)=1.0
-.nodeset v(out)=0.85 v(xch.outb)=0.85 v(xch.xcore.lcc)=0.9 v(xch.xcore.lcc_n)=0.3
+.nodeset v(out)=0.85 v(xch.outb)=0.85 v(xch.xcore.lcc)=0.9
 
 .control
 set noaskquit
@@ -30,8 +30,6 @@ let v_in = v(in)
 echo "v_in = $&v_in"
 let v_lcc = v(xch.xcore.lcc)
 echo "v_lcc = $&v_lcc"
-let v_lcc_n = v(xch.xcore.lcc_n)
-echo "v_lcc_n = $&v_lcc_n"
 
 * supply current
 let idd_ua = -1e6*i(vdd)
@@ -57,19 +55,17 @@ let i_replica_ua = 1e6*(abs(@m.xch.xcore.xmb5_1.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "i_replica_ua = $&i_replica_ua"
 let i_ota_ua = 1e6*(abs(@m.xch.xcore.xma3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xma4.msky130_fd_pr__pfet_01v8_lvt[id]))
 echo "i_ota_ua = $&i_ota_ua"
-let i_shift_ua = 1e6*abs(@m.xch.xcore.xmfs.msky130_fd_pr__nfet_01v8_lvt[id])
-echo "i_shift_ua = $&i_shift_ua"
 
 * leakage feedback at the input node
-let i_fp_ua = 1e6*abs(@m.xch.xcore.xmfp.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_fp_ua = 1e6*(abs(@m.xch.xcore.xmfp_1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmfp_2.msky130_fd_pr__pfet_01v8_lvt[id]))
 echo "i_fp_ua = $&i_fp_ua"
-let i_fn_ua = 1e6*abs(@m.xch.xcore.xmfn.msky130_fd_pr__nfet_03v3_nvt[id])
+let i_fn_ua = 1e6*abs(@m.xch.xcore.xmfn.msky130_fd_pr__nfet_01v8_lvt[id])
 echo "i_fn_ua = $&i_fn_ua"
 let i_loop_ua = i_fp_ua - i_fn_ua
 echo "i_loop_ua = $&i_loop_ua"
 
 * what the listed branches leave of the supply current
-let i_unlisted_ua = idd_ua - (i_p1_ua + i_p2_ua + i_p3_ua + i_p4_ua + i_reference_ua + i_bias_ua + i_replica_ua + i_ota_ua + i_shift_ua + i_fp_ua)
+let i_unlisted_ua = idd_ua - (i_p1_ua + i_p2_ua + i_p3_ua + i_p4_ua + i_reference_ua + i_bias_ua + i_replica_ua + i_ota_ua + i_fp_ua)
 echo "i_unlisted_ua = $&i_unlisted_ua"
 
 * core branches toward vss

@@ -17,7 +17,7 @@ Cload out 0 {cload}
 * solver can reach that false solution on a node fed only through one.
 .nodeset v(xch.xcore.vgn)=0.6 v(xch.xcore.vgp)=0.4 v(xch.xcore.n1_gate)=0.9 v(xch.xcore.p1_gate)=0.6
 .nodeset v(in)=0.75 v(xch.xcore.a)=1.1 v(xch.xcore.b)=0.38 v(xch.xcore.n2)=0.43 v(xch.xcore.p2)=1.0
-.nodeset v(out)=0.85 v(xch.outb)=0.85 v(xch.xcore.lcc)=0.9 v(xch.xcore.lcc_n)=0.3
+.nodeset v(out)=0.85 v(xch.outb)=0.85 v(xch.xcore.lcc)=0.9
 
 .control
 set noaskquit

@@ -87,11 +87,10 @@ device Ma2   nfet_01v8_lvt      2      4       1        1
 device Ma3   pfet_01v8_lvt      2      4       1        1
 device Ma4   pfet_01v8_lvt      2      4       1        1
 device Ma5   nfet_01v8_lvt      0.42   20      1        1
+device Ma6   nfet_01v8_lvt      0.42   20      1        1
 device Ci    cap_mim_m3_1       30     30      1        1
-device Mfp   pfet_01v8_lvt      32     1       4        1
-device Rfp   res_high_po_0p35   0.35   10      2        1
-device Mfs   nfet_01v8_lvt      2      1       1        1
-device Rsh   res_xhigh_po_0p35  0.35   80      4        1
-device Mfb   nfet_01v8_lvt      1      4       1        1
-device Mfn   nfet_03v3_nvt      10     0.9     1        1
+device Cj    cap_mim_m3_1       30     30      1        1
+device Mfp   pfet_01v8_lvt      32     2       4        2
+device Rfp   res_high_po_0p35   0.35   21.6    4        2
+device Mfn   nfet_01v8_lvt      8      1       1        1
 device Rfn   res_high_po_0p35   0.35   10      2        1

@@ -88,8 +88,8 @@ proc expand {entries} {
 # leakage loop and its level shift fill the free ends of the two rows that
 # share the lowest channel.
 set plan {
-    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cnc Mb6 Mb7 Mb11 Mb13 Mb19 Mfs Mfb}}
-    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18} ptap {Mfn} ntap {Mfp} none {Rsh}}
+    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cnc Mb6 Mb7 Mb11 Mb13 Mb19 Ma5 Ma6}}
+    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18} ptap {Mfn} ntap {Mfp}}
     input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rc Rb Mr2}}
     p1      down {ntap {DP1_left Mp1 DP1_right}}
     pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17 Mb15 Mb5 Mb8 Mb10 Mrk}}
@@ -103,7 +103,7 @@ set plan {
 # below the row, which the row itself leaves free. The loop's transconductor
 # sits under the PMOS bias row this way at no cost in height.
 set nested {
-    pbias {ptap {Ma1 Ma2 Ma5} ntap {Ma3 Ma4} none {Rbs}}
+    pbias {ptap {Ma1 Ma2} ntap {Ma3 Ma4} none {Rbs}}
 }
 
 # MIM capacitors stacked over a row that routes up, which has no metal 3 of
@@ -114,7 +114,7 @@ set nested {
 # two of them would go round the right edge.
 set stacked_rows {
     nfilter {Cf3 Cf4}
-    pfilter {Ci}
+    pfilter {Ci Cj}
 }
 
 set floorplan {}

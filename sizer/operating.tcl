@@ -332,29 +332,20 @@ proc operating::point {sizing corner_name vref} {
         error "$corner_name: the input pair takes all of I_total"
     }
 
-    # The leakage loop's feedback pair supplies what the pair leaves over at
-    # the input node. Its gate lcc is found where the source's current less
-    # the sink's is that much; the sink's gate sits a follower's Vgs and
-    # Rsh's drop below lcc.
+    # The leakage loop's fixed source units and the sink that lcc steers
+    # supply what the pair leaves over at the input node. The sink's gate is
+    # found where its current is the source's less that.
     set feedback {}
     if {[dict exists $sizing Mfp]} {
         set wanted [expr {$pi - $ni}]
-        set shift_current [current $state Mfb $nplain 0.3]
-        set low 0.0
-        set high $vdd
-        for {set step 0} {$step < $steps} {incr step} {
-            set lcc [expr {($low + $high) / 2}]
-            set shifted [expr {$lcc - [gate $state Mfs $shift_current 0.5 0.1]
-                - $shift_current * [dict get $resistances Rsh]}]
-            set source [dict get [degenerated $state Mfp [expr {$vdd - $lcc}] [expr {$vdd - $input}]] current]
-            set sink [expr {$shifted > 0 ? [dict get [degenerated $state Mfn $shifted $input] current] : 0.0}]
-            if {$source - $sink > $wanted} {
-                set low $lcc
-            } else {
-                set high $lcc
-            }
+        set source [expr {[dict get $sizing Mfp units]
+            * [dict get [degenerated $state Mfp $pdrop [expr {$vdd - $input}]] current]}]
+        set sink [expr {$source - $wanted}]
+        if {$sink <= 0} {
+            error "$corner_name: the leakage loop's source units give less than the input node needs"
         }
-        set feedback [dict create lcc $lcc lcc_n $shifted source $source sink $sink]
+        set lcc [degenerated_gate $state Mfn $sink $input]
+        set feedback [dict create lcc $lcc source $source sink $sink]
     }
     return [dict create state $state reference $reference unit_p [dict get $source_p current] \
         unit_n [dict get $source_n current] total_p $total_p total_n $total_n input_n $ni input_p $pi \
@@ -422,12 +413,9 @@ proc operating::signal {point} {
     }
     # the leakage loop's feedback pair at the input node
     if {[dict size $feedback]} {
-        foreach {name gate drain} [list Mfp [expr {$vdd - [dict get $feedback lcc]}] [expr {$vdd - $in}] \
-                Mfn [dict get $feedback lcc_n] $in] {
-            if {$gate <= 0} {
-                continue
-            }
-            lappend terms [list $name [dict get [degenerated_noise $state $name $gate $drain] density]]
+        foreach {name gate drain} [list Mfp $pdrop [expr {$vdd - $in}] Mfn [dict get $feedback lcc] $in] {
+            lappend terms [list $name [expr {[dict get $sizing $name units]
+                * [dict get [degenerated_noise $state $name $gate $drain] density]}]]
         }
     }
 

@@ -47,7 +47,7 @@ namespace eval size {
     variable drawn_footprint_um2 {}
 
     # resistors that share the source family's length, and the half units
-    variable source_family {Rp1 Rn1 Rb2 Rb3 Rb4}
+    variable source_family {Rp1 Rn1 Rb2 Rb3 Rb4 Rfp}
     variable half_family {Rb9 Rb12 Rb14 Rb16 Rb17 Rb18}
 }
 

@@ -99,21 +99,23 @@ set topology::fcicon {
     device Rb {nc_gate nc_diode vss}
     degenerated Mb16 {nc_gate p1_gate vdd vdd}
     comment {leakage loop} {}
-    comment {Branch b drives Rbs to vref; the slow transconductor Ma1 to Ma5 integrates} {}
-    comment {outb against vref on Ci, and lcc drives the feedback pair at the input node.} {}
+    comment {Branch b drives Rbs to vref; the slow transconductor Ma1 to Ma6 integrates} {}
+    comment {outb against vref on Ci and Cj, and lcc steers the sink Mfn at the input node.} {}
     device Rbs {outb vref vss}
     device Ma1 {ota_d vref ota_tail vss}
     device Ma2 {lcc outb ota_tail vss}
     device Ma3 {ota_d ota_d vdd vdd}
     device Ma4 {lcc ota_d vdd vdd}
-    device Ma5 {ota_tail nplain vss vss}
+    comment {two long devices in series halve the tail, for a crossover below 10 kHz} {}
+    device Ma5 {ota_tail nplain tail_mid vss}
+    device Ma6 {tail_mid nplain vss vss}
     device Ci {lcc vss}
-    comment {push-pull feedback, the sink's gate shifted below lcc} {}
-    degenerated Mfp {in lcc vdd vdd}
-    device Mfs {vdd lcc lcc_shift vss}
-    device Rsh {lcc_shift lcc_n vss}
-    device Mfb {lcc_n nplain vss vss}
-    degenerated Mfn {in lcc_n vss vss}
+    device Cj {lcc vss}
+    comment {feedback: two source units on the Mp1 line against a sink that lcc steers} {}
+    comment {A level shift for a steered source put its own noise on the sink's gate, inside} {}
+    comment {the loop and above its crossover, so the source is fixed and only the sink moves.} {}
+    degenerated Mfp {in p1_gate vdd vdd}
+    degenerated Mfn {in lcc vss vss}
     comment {cascode gate bypass} {}
     comment {Noise on these gates reaches the signal through the capacitance of nodes a and b.} {}
     device Cpc {vdd pc_gate vdd vdd}

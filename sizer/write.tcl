@@ -125,8 +125,8 @@ namespace eval write {
         Mln {n2_gate nc_gate n2 vss}
         Mlp {p2_gate pc_high p2 vdd}
         Mrn {rep_drain gn_drive mid vss}
-        Mfp {in lcc mfp_source vdd}
-        Mfn {in lcc_n mfn_source vss}
+        Mfp {in p1_gate mfp_source_1 vdd}
+        Mfn {in lcc mfn_source vss}
         Mr2 {ref_pgate ref_drain ref_gate vss}
     }
     variable top_nets {in outa outb vref vdd vss}
