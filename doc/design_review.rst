@@ -195,9 +195,10 @@ the changed plan, which the design review lists without a number.
      - high
      - Push-pull feedback covers both in each direction, and the project's
        configuration holds ``lcc_margin_ua`` above zero.
-     - The sizer's reference module gives the range each direction needs at
-       every corner (step 3). The leakage bench at the five corners with both
-       signs is not built yet, step 4.
+     - The leakage bench at the five corners prints ``lcc_margin_ua`` for
+       both signs, and the project's row holds it above zero. It is met on
+       the schematic, 9.2 uA at least (step 4). The sizer solves the
+       feedback's current at every corner (step 3).
    * - R18
      - The reset before a write shortens a sample's life by one slot
      - A trigger that finds twelve cells free passes R12's rule while its
@@ -226,7 +227,9 @@ the changed plan, which the design review lists without a number.
      - medium
      - The integrator is preset to its zero-leakage level, and the bench
        prints ``out_settle_mv`` 100 us after the ramp.
-     - The power-up bench at the five corners. Not built yet, step 4.
+     - The power-up bench at the five corners prints ``out_settle_mv``, and
+       the project's row holds it under 15 mV. It misses on the schematic,
+       26 to 198 mV, because the integrator's preset is not built yet.
    * - R21
      - INL of the whole core fails at the slow corners
      - With 20 kOhm and 0.9 pF, Mp3 ran out of headroom and INL reached

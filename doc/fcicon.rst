@@ -175,21 +175,29 @@ Leakage loop
 The leakage compensation of the plan (section Leakage compensation) sits in
 the core, because it needs the core's bias lines. Branch b drives the sense
 resistor Rbs of 16.5 kOhm to ``vref``. A five-transistor transconductor of
-long devices (Ma1 to Ma5, a tail of a few tens of nA from the plain line)
-compares ``outb`` with ``vref`` and integrates the difference on the MIM
-capacitor Ci at node ``lcc``. The node drives a push-pull pair at the input
-node. Mfp sources current from ``vdd`` with its gate on ``lcc``, and the
-native Mfn sinks it with its gate on ``lcc_n``, a copy of ``lcc`` shifted
-down by the follower Mfs and the drop on Rsh. Both carry a source resistor,
-which bounds their standing current where both conduct and keeps their
-noise near 4kT/R. A native sink lets the pair reach both ends of its range
-within the transconductor's output swing at 1.4 V.
+long devices (Ma1 to Ma4, with a tail of two long devices in series, Ma5 and
+Ma6, on the plain line) compares ``outb`` with ``vref`` and integrates the
+difference on two MIM capacitors, Ci and Cj, at node ``lcc``. At the input
+node two source units Mfp, the same units as Mp1 on the same gate line,
+push a fixed current in, and the sink Mfn, whose gate is ``lcc``, takes out
+what the leakage and the core's imbalance leave over. Both carry source
+resistors. The fixed current is about 20 uA at ss_cold and 30 uA at
+ff_cold, so the loop covers 10 uA of leakage of either sign plus the
+imbalance at every corner (R17).
 
-The pair's standing current varies with the corner, because the shift does
-not follow the sum of the two thresholds and the supply. A probe deck on
-2026-12-22 gave about 1 to 5 uA at ss_cold and about 20 uA in each device at
-ff_hot. The sizer counts the pair's noise, which adds about 4 % to ENC at
-ff_hot. The leakage bench prints the range left at +/-10 uA (R17).
+We first drew the plan's push-pull pair, with a steered PMOS source on
+``lcc`` and the sink's gate on a level-shifted copy of ``lcc``. The noise of
+the level shift's current sink reached the sink's gate unfiltered, inside the
+loop and above its crossover, and the noise bench gave up to 13000 e at
+ff_hot with it. With the fixed source the same bench gives 4030 to 5080 e.
+The source units add the noise of two sixths of Mp1, which the sizer counts.
+
+The loop's integrator still adds about 2500 e at ff_hot, because the 25 ns
+triangle passes the slow noise of ``lcc`` between the loop's crossover and
+a few hundred kHz. The halved tail and the doubled capacitor put the
+crossover at 1.6 to 5.8 kHz over the corners and leakage. The integrator
+starts discharged at power-up. A preset of ``lcc`` while the reference
+starts (R20) is not built yet.
 
 The R22 core
 ------------
