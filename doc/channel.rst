@@ -10,10 +10,10 @@ measure it and their results on the schematic.
 Results at a glance
 -------------------
 
-``signoff run signoff/channel.toml`` on 2026-12-22, at commit ff72a94 of the
-design with the fixed-source leakage loop, gave these figures on the
-schematic over the five corners. The sections from Benches on describe each
-bench. Their per-corner tables were taken earlier the same day, with the
+``signoff run signoff/channel.toml`` on 2026-12-22, on the design with the
+fixed-source leakage loop, Rbs of 32 um and Rfn of 15 um, gave these figures
+on the schematic over the five corners. The sections from Benches on describe
+each bench. Their per-corner tables were taken earlier the same day, with the
 first version of the leakage loop (a steered source and a level-shifted
 native sink), and we keep them because they show why the loop changed. Where
 the two differ, this table holds.
@@ -28,28 +28,28 @@ the two differ, this table holds.
      - Status
    * - gain at 4 fC
      - at least 1.5 mV
-     - 1.81 mV (ss_hot)
-     - 1.81 to 1.94 mV
+     - 1.82 mV (ss_hot)
+     - 1.82 to 1.94 mV
      - met
    * - peaking time
      - at most 25 ns
-     - 19.8 ns (ss_hot)
-     - 13.8 to 19.8 ns
+     - 19.9 ns (ss_hot)
+     - 13.9 to 19.9 ns
      - met
    * - ENC
      - at most 5000 e
-     - 5078 e (ff_hot)
-     - 4035 to 5078 e
-     - missed at ff_hot
+     - 4652 e (ff_hot)
+     - 3791 to 4652 e
+     - met
    * - INL
      - at most 1 %
-     - 1.73 % (ss_hot)
-     - 0.11 to 1.73 %
+     - 1.50 % (ss_hot)
+     - 0.06 to 1.50 %
      - missed at ss_hot
    * - gain change with 10 uA of leakage
      - at most 5 %
-     - 0.14 % (ss_hot)
-     - 0.01 to 0.14 %
+     - 0.08 % (ss_hot)
+     - 0.03 to 0.08 %
      - met
    * - reference 20 us after power-up
      - at most 2 %
@@ -58,50 +58,51 @@ the two differ, this table holds.
      - met
    * - supply current (stretch)
      - at most 150 uA
-     - 411 uA (ff_cold)
-     - 264 to 411 uA
+     - 410 uA (ff_cold)
+     - 264 to 410 uA
      - missed
    * - prediction of Ri, Ro, gain and ENC
      - at most 25 %
-     - 23.3 % (Ro at ss_hot)
-     - 5 to 23.3 %
+     - 23.7 % (Ro at ss_hot)
+     - 5 to 23.7 %
      - met
    * - output at -400 fC
      - at most 1.16 V
-     - 1.064 V (ff_hot)
+     - 1.049 V (ff_hot)
      -
      - met
    * - output at +400 fC
      - at least 0.68 V
-     - 0.665 V (ss_cold)
-     - 0.665 to 0.687 V
-     - missed at four corners
+     - 0.660 V (ff_cold)
+     - 0.660 to 0.672 V
+     - missed at every corner
    * - out minus vref, 30 mismatch samples at tt
      - within 60 mV
-     - 43.5 mV
-     - -19.3 to 43.5 mV
+     - 27.6 mV
+     - -19.3 to 27.6 mV
      - met
    * - leakage range left (R17)
      - at least 0
-     - 9.2 uA (ss_cold)
-     - 9.2 to 21.9 uA
+     - 7.0 uA (ss_cold)
+     - 7.0 to 19.1 uA
      - met
    * - loop crossover
      - at most 10 kHz
-     - 5.84 kHz (ff_cold)
-     - 1.58 to 5.84 kHz
+     - 8.24 kHz (ff_cold)
+     - 2.17 to 8.24 kHz
      - met
    * - out 100 us after power-up (R20)
      - at most 15 mV
-     - 198 mV (ss_cold)
-     - 26 to 198 mV
+     - 185 mV (ss_cold)
+     - 19 to 185 mV
      - missed everywhere
 
-Every miss stands on the project's pending list with its reason. ENC misses
-by 78 e at ff_hot, where the loop's integrator adds about 2500 e. INL and the
-low output end come from Mp3's headroom at 1.4 V and from a gain 10 % above
-the sizer's at ss_cold. The power-up row needs the integrator's preset, which
-is not built, and faster bias gate filters.
+Every miss stands on the project's pending list with its reason. ENC does
+not count the bias filters' thermal noise, which ngspice cannot show and the
+sizer puts at 1200 to 1500 e. INL and the low output end come from Mp3's
+headroom at 1.4 V and from a swing of about 180 mV below ``vref``. The
+power-up row needs the integrator's preset, which is not built, and faster
+bias gate filters.
 
 Design
 ------

@@ -54,8 +54,9 @@ the changed plan, which the design review lists without a number.
      - The tool passes the noise densities of equations 6 and 7 and the 4 fC
        signal through the bench's own chain of poles and triangle.
      - The chain tests compare the tool's shape factors with a numerical
-       convolution (step 3, built). ``spec:model_enc`` at tt and ff_hot comes
-       in step 6.
+       convolution (step 3, built). The noise bench's post script prints
+       ``spec:model_enc`` at five corners, met on the schematic within
+       13.9 % (step 4).
    * - R4
      - Bias-gate noise at the hot corners
      - A 5 uA bias diode mirrored at a ratio of 7.2, with its NMOS leg, raises

@@ -174,7 +174,7 @@ Leakage loop
 
 The leakage compensation of the plan (section Leakage compensation) sits in
 the core, because it needs the core's bias lines. Branch b drives the sense
-resistor Rbs of 16.5 kOhm to ``vref``. A five-transistor transconductor of
+resistor Rbs of about 33 kOhm to ``vref``. A five-transistor transconductor of
 long devices (Ma1 to Ma4, with a tail of two long devices in series, Ma5 and
 Ma6, on the plain line) compares ``outb`` with ``vref`` and integrates the
 difference on two MIM capacitors, Ci and Cj, at node ``lcc``. At the input
@@ -189,13 +189,15 @@ We first drew the plan's push-pull pair, with a steered PMOS source on
 ``lcc`` and the sink's gate on a level-shifted copy of ``lcc``. The noise of
 the level shift's current sink reached the sink's gate unfiltered, inside the
 loop and above its crossover, and the noise bench gave up to 13000 e at
-ff_hot with it. With the fixed source the same bench gives 4030 to 5080 e.
+ff_hot with it. With the fixed source the same bench gives 3790 to 4650 e.
 The source units add the noise of two sixths of Mp1, which the sizer counts.
 
-The loop's integrator still adds about 2500 e at ff_hot, because the 25 ns
-triangle passes the slow noise of ``lcc`` between the loop's crossover and
-a few hundred kHz. The halved tail and the doubled capacitor put the
-crossover at 1.6 to 5.8 kHz over the corners and leakage. The integrator
+The loop's integrator adds about 1500 e at ff_hot, because the 25 ns
+triangle passes the slow noise of ``lcc`` between the loop's crossover and a
+few hundred kHz. That noise grows with the sink's transconductance and falls
+with the integrating capacitance and the sense resistor, so Rbs is 32 um
+(about 33 kOhm) and Rfn 15 um, with the halved tail keeping the crossover at
+2.2 to 8.2 kHz over the corners and leakage. The integrator
 starts discharged at power-up. A preset of ``lcc`` while the reference
 starts (R20) is not built yet.
 
@@ -701,7 +703,7 @@ figure holds for segments of 3 um or more, and the script refuses shorter
 ones. Every resistor has an even count of segments, which puts both of its
 ends at its foot.
 
-.. list-table:: Layout figures from ``signoff run signoff/channel.toml --only drc,lvs,pex``, 2026-12-22, with the leakage loop and Rsh of 80 um
+.. list-table:: Layout figures from ``signoff run signoff/channel.toml --only drc,lvs,pex``, 2026-12-22, with the fixed-source leakage loop
    :header-rows: 1
 
    * - Figure
@@ -709,9 +711,9 @@ ends at its foot.
    * - DRC, LVS and extraction
      - pass, 142 devices and 6 ports
    * - area of the core
-     - 24251 um2
+     - 30870 um2
    * - wiring capacitance
-     - 2763 fF
+     - 2945 fF
 
 .. image:: fcicon_layout.png
    :width: 50%

@@ -95,7 +95,7 @@ set plan {
     pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17 Mb15 Mb5 Mb8 Mb10 Mrk}}
     pbias   up   {ntap {Mb4 Mb16 Mr3 Mr4 Mb1 Cr Cpc Ms1a Ms1b} none {Rf3 Rf4}}
     nfilter up   {ptap {Cf1} none {Rf1}}
-    pfilter up   {ntap {Cf2} none {Rf2}}
+    pfilter up   {ntap {Cf2} none {Rf2 Rbs}}
 }
 
 # Groups nested in a row that routes up, in the empty part of the band under
@@ -103,7 +103,7 @@ set plan {
 # below the row, which the row itself leaves free. The loop's transconductor
 # sits under the PMOS bias row this way at no cost in height.
 set nested {
-    pbias {ptap {Ma1 Ma2} ntap {Ma3 Ma4} none {Rbs}}
+    pbias {ptap {Ma1 Ma2} ntap {Ma3 Ma4}}
 }
 
 # MIM capacitors stacked over a row that routes up, which has no metal 3 of

@@ -86,7 +86,7 @@ device Mb16  pfet_01v8_lvt      16     2       2        1
 device Rb16  res_high_po_0p35   0.35   43.2    4        1
 device Cpc   pfet_01v8_lvt      24     5       2        1
 device Cnc   nfet_01v8_lvt      24     5       2        1
-device Rbs   res_high_po_0p35   0.35   15.6    2        1
+device Rbs   res_high_po_0p35   0.35   32      2        1
 device Ma1   nfet_01v8_lvt      2      4       1        1
 device Ma2   nfet_01v8_lvt      2      4       1        1
 device Ma3   pfet_01v8_lvt      2      4       1        1
@@ -98,4 +98,4 @@ device Cj    cap_mim_m3_1       30     30      1        1
 device Mfp   pfet_01v8_lvt      32     2       4        2
 device Rfp   res_high_po_0p35   0.35   21.6    4        2
 device Mfn   nfet_01v8_lvt      8      1       1        1
-device Rfn   res_high_po_0p35   0.35   10      2        1
+device Rfn   res_high_po_0p35   0.35   15      2        1
