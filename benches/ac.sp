@@ -3,7 +3,7 @@ Input and output impedance of the FCICON core with its leakage loop running
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.85
+Vref vref 0 0.86
 
 * core alone
 Xcore in outa outb vref vdd vss fcicon

@@ -3,8 +3,8 @@ FCICON core operating point with bench load and the core's leakage loop
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* vref at 0.85 V, where the source resistors of Mp3 leave it room at 1.4 V (R22)
-Vref vref 0 0.85
+* vref at 0.86 V, the sizer's choice, where Mp3 keeps its headroom at 1.4 V (R22)
+Vref vref 0 0.86
 
 * core
 Xcore in outa outb vref vdd vss fcicon

@@ -3,7 +3,7 @@ Channel peak amplitude at 17 charges from -qfull to +qfull, for the INL fit of b
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.85
+Vref vref 0 0.86
 
 * channel with detector and write bus
 Xch in out vref vdd vss channel

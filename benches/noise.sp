@@ -3,7 +3,7 @@ Equivalent noise charge of the channel behind the triangular weighting of 25 ns 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.85
+Vref vref 0 0.86
 
 * channel with detector and write bus
 Xch in out vref vdd vss channel

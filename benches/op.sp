@@ -3,7 +3,7 @@ Channel operating point at rest
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.85
+Vref vref 0 0.86
 
 * channel with its detector and write bus
 Xch in out vref vdd vss channel

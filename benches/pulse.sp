@@ -3,7 +3,7 @@ Channel response to the detector pulse of one mip, both signs, and to a 2 ns tes
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.85
+Vref vref 0 0.86
 
 * channel with detector and write bus
 Xch in out vref vdd vss channel

@@ -5,7 +5,7 @@ Channel power-up from 0 V in 1 us
 * vref comes from the tile's bias block on the same supply, so it ramps too.
 Vdd vdd 0 DC {vdd} PWL(0 0 1u {vdd})
 Vss vss 0 0
-Vref vref 0 DC 0.85 PWL(0 0 1u 0.85)
+Vref vref 0 DC 0.86 PWL(0 0 1u 0.86)
 
 * channel with its detector and write bus
 Xch in out vref vdd vss channel

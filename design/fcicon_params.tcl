@@ -20,11 +20,11 @@ device Mln   nfet_01v8_lvt      24     0.5     4        1
 device Mb17  pfet_01v8_lvt      16     2       2        1
 device Rb17  res_high_po_0p35   0.35   43.2    4        1
 device Mp2   pfet_01v8_lvt      16     1       2        4
-device Rp2   res_high_po_0p35   0.35   10      2        4
+device Rp2   res_high_po_0p35   0.35   8       2        4
 device Mp3   pfet_01v8_lvt      16     1       2        4
-device Rp3   res_high_po_0p35   0.35   10      2        4
+device Rp3   res_high_po_0p35   0.35   8       2        4
 device Mp4   pfet_01v8_lvt      16     1       2        1
-device Rp4   res_high_po_0p35   0.35   10      2        1
+device Rp4   res_high_po_0p35   0.35   8       2        1
 device Mlp   pfet_01v8_lvt      24     0.35    4        1
 device Mb18  nfet_01v8_lvt      6      2       1        1
 device Rb18  res_high_po_0p35   0.35   43.2    4        1
@@ -70,8 +70,8 @@ device Rf4   res_xhigh_po_0p35  0.35   200     10       1
 device Cf4   cap_mim_m3_1       25     25      1        1
 device Mb9   pfet_01v8_lvt      6      0.35    1        1
 device Rb9   res_high_po_0p35   0.35   43.2    4        1
-device Ra    res_high_po_0p35   0.35   22.3    6        1
-device Rc    res_high_po_0p35   0.35   32      4        1
+device Ra    res_high_po_0p35   0.35   14.3    4        1
+device Rc    res_high_po_0p35   0.35   40      4        1
 device Mb12  nfet_01v8_lvt      6      2       1        1
 device Rb12  res_high_po_0p35   0.35   43.2    4        1
 device Mb14  nfet_01v8_lvt      6      0.5     1        1

@@ -10,12 +10,14 @@ measure it and their results on the schematic.
 Results at a glance
 -------------------
 
-``signoff run signoff/channel.toml`` on 2026-12-22, on the design with the
-fixed-source leakage loop, Rbs of 32 um and Rfn of 15 um, gave these figures
-on the schematic over the five corners. The sections from Benches on describe
-each bench. Their per-corner tables were taken earlier the same day, with the
-first version of the leakage loop (a steered source and a level-shifted
-native sink), and we keep them because they show why the loop changed. Where
+``signoff run signoff/channel.toml`` on 2026-12-22, on the design as the
+sizer now writes it (vref at 0.86 V, R_L of 15 kOhm, PMOS mirror resistors
+of 8 um, and the fixed-source leakage loop with Rbs of 32 um and Rfn of
+15 um), gave these figures on the schematic over the five corners. The
+sections from Benches on describe each bench. Their per-corner tables were
+taken earlier the same day, with the first version of the leakage loop (a
+steered source and a level-shifted native sink), vref at 0.85 V and R_L of
+16.5 kOhm, and we keep them because they show why the design changed. Where
 the two differ, this table holds.
 
 .. list-table:: The channel's rows on the schematic, five corners
@@ -28,33 +30,33 @@ the two differ, this table holds.
      - Status
    * - gain at 4 fC
      - at least 1.5 mV
-     - 1.82 mV (ss_hot)
-     - 1.82 to 1.94 mV
+     - 1.66 mV (ss_hot)
+     - 1.66 to 1.78 mV
      - met
    * - peaking time
      - at most 25 ns
-     - 19.9 ns (ss_hot)
-     - 13.9 to 19.9 ns
+     - 19.8 ns (ss_hot)
+     - 13.8 to 19.8 ns
      - met
    * - ENC
      - at most 5000 e
-     - 4652 e (ff_hot)
-     - 3791 to 4652 e
+     - 4710 e (ff_hot)
+     - 3869 to 4710 e
      - met
    * - INL
      - at most 1 %
-     - 1.50 % (ss_hot)
-     - 0.06 to 1.50 %
-     - missed at ss_hot
+     - 0.91 % (ss_hot)
+     - 0.005 to 0.91 %
+     - met
    * - gain change with 10 uA of leakage
      - at most 5 %
-     - 0.08 % (ss_hot)
-     - 0.03 to 0.08 %
+     - 0.06 % (ss_hot)
+     - 0.02 to 0.06 %
      - met
    * - reference 20 us after power-up
      - at most 2 %
      - 8e-5 %
-     -
+     - 
      - met
    * - supply current (stretch)
      - at most 150 uA
@@ -63,53 +65,52 @@ the two differ, this table holds.
      - missed
    * - prediction of Ri, Ro, gain and ENC
      - at most 25 %
-     - 23.7 % (Ro at ss_hot)
-     - 5 to 23.7 %
+     - 23.1 % (Ro at ss_hot)
+     - 4.9 to 23.1 %
      - met
    * - output at -400 fC
      - at most 1.16 V
-     - 1.049 V (ff_hot)
-     -
+     - 1.043 V (ff_hot)
+     - 1.027 to 1.043 V
      - met
    * - output at +400 fC
      - at least 0.68 V
-     - 0.660 V (ff_cold)
-     - 0.660 to 0.672 V
-     - missed at every corner
+     - 0.686 V (ff_cold)
+     - 0.686 to 0.696 V
+     - met
    * - out minus vref, 30 mismatch samples at tt
      - within 60 mV
-     - 27.6 mV
-     - -19.3 to 27.6 mV
+     - 27.2 mV
+     - -18.9 to 27.2 mV
      - met
    * - leakage range left (R17)
      - at least 0
-     - 7.0 uA (ss_cold)
-     - 7.0 to 19.1 uA
+     - 6.6 uA (ss_cold)
+     - 6.6 to 18.7 uA
      - met
    * - loop crossover
      - at most 10 kHz
      - 8.24 kHz (ff_cold)
-     - 2.17 to 8.24 kHz
+     - 2.18 to 8.24 kHz
      - met
    * - out 100 us after power-up (R20)
      - at most 15 mV
-     - 185 mV (ss_cold)
-     - 19 to 185 mV
+     - 160 mV (ss_cold)
+     - 16 to 160 mV
      - missed everywhere
 
 Every miss stands on the project's pending list with its reason. ENC does
 not count the bias filters' thermal noise, which ngspice cannot show and the
-sizer puts at 1200 to 1500 e. INL and the low output end come from Mp3's
-headroom at 1.4 V and from a swing of about 180 mV below ``vref``. The
-power-up row needs the integrator's preset, which is not built, and faster
-bias gate filters.
+sizer puts at 1200 to 1500 e. The power-up row needs the integrator's preset,
+which is not built, and faster bias gate filters. The channel has no layout
+yet, so each row is held on the schematic until step 5.
 
 Design
 ------
 
 The sizer writes ``design/channel.spice``. It holds the core ``fcicon``,
 whose own reference and leakage loop sit inside it, the load resistor R_L
-and a MIM output capacitor. R_L is a ``res_xhigh_po_0p35`` of 16.5 kOhm from
+and a MIM output capacitor. R_L is a ``res_xhigh_po_0p35`` of 15 kOhm from
 ``out`` to ``vref``. With the bench's ``cload`` the output capacitor makes
 the output pole near 18 ns that shapes the pulse. Branch b of the core stays
 inside the channel and feeds the leakage loop.

@@ -100,7 +100,7 @@ resistor of twice the length.
      - ``pfet_01v8_lvt``
      - 16/1, 2 fingers
      - 4, 4, 1
-     - 10
+     - 8
    * - Mln, Mlp
      - ``nfet_01v8_lvt``, ``pfet_01v8_lvt``
      - 24/0.5 and 24/0.35, 4 fingers
@@ -127,7 +127,7 @@ Ports
      - branch b at a quarter of branch a, sensed by the leakage loop
    * - vref
      - input
-     - the output's reference, 0.85 V, for the leakage loop and its sense
+     - the output's reference, 0.86 V, for the leakage loop and its sense
        resistor
    * - vdd
      - supply
@@ -166,8 +166,8 @@ of L = 200 um and a MOS gate capacitor of 96/20, and the two replica outputs
 see the same resistor and a 25 by 25 um MIM capacitor (R4, R8, R10). The
 gate capacitors are that large because each filter leaves kT/C of its line
 on the gate below its corner, which the sizer's notes explain. Mlp's gate
-taps the chain of Mpc's gate one resistor (Rc) higher, so that Mlp keeps its
-VDS at ff_hot.
+taps the chain of Mpc's gate one resistor (Rc, 40 um) higher, so that Mlp
+keeps its VDS at ff_hot.
 
 Leakage loop
 ------------
@@ -205,8 +205,9 @@ The R22 core
 ------------
 
 ``signoff sim signoff/channel.toml core_op --schematic`` on 2026-12-22 gave
-these figures, with ``vref`` at 0.85 V, where the source resistors of Mp3
-leave it room at 1.4 V. Every row of the project's own configuration passed
+these figures, with ``vref`` at 0.85 V, before the leakage loop moved into
+the core and before the sizer's final choice of ``vref`` at 0.86 V and R_L of
+15 kOhm. The channel's notes hold the current rows. Every row of the project's own configuration passed
 on the schematic, with the smallest margin beyond Vdsat 54 mV, at ss_cold.
 
 .. list-table:: Operating point of the R22 core on the schematic

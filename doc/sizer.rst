@@ -208,26 +208,29 @@ each with its source resistor, R_L, the pair's series noise, and each bias
 line's noise behind its RC filter. The feedback pair's gate is solved where
 its net current supplies what the input pair leaves over.
 
-The trade first makes the electrical choices at the starting pair. It
-tries source resistors of 21.6 and 25 um, PMOS mirror units of 16 um with
-resistors of 10 and 12 um, gate filter capacitors of 72/15 and 96/20, vref
-of 0.85 and 0.86 V and R_L of 16.5 kOhm. It then scales the pair and its
-replica for Ci/Cdet from 0.05 to 0.5. A point must meet, at every corner, a
-gain of 1.6 mV, 90 % of the 5000 e limit, a margin of 20 mV beyond the Vdsat
-estimate with the full-scale swing on the output devices, and an output
-inside the column's range of 0.68 to 1.16 V. The choices file and the Pareto
-file in the build folder list every point with its faults.
+The trade first makes the electrical choices at the starting pair, then
+scales the pair and its replica for Ci/Cdet from 0.05 to 0.5. A point must
+meet, at every corner, a gain of 1.6 mV, 90 % of the 5000 e limit, a margin
+of 20 mV beyond the Vdsat estimate with the full-scale swing on the output
+devices, and an output inside the column's range of 0.68 to 1.16 V. The
+choices file and the Pareto file in the build folder list every point with
+its faults.
 
-No point met every target. The tool then takes the point that falls
-shortest, each miss measured against a scale of its own. That point has
-source resistors of 21.6 um, mirror resistors of 20 um (NMOS) and 10 um
-(PMOS), PMOS mirror units of 16/1, gate filters of 96/20, vref at 0.85 V and
-R_L of 16.5 kOhm. It misses the full-swing margin by 12 mV at ss_hot, where
-Mp3 nears the edge of saturation at -400 fC, the column's range by 10 mV at
-+400 fC, and, since the leakage loop's feedback pair joined the noise sum,
-90 % of the ENC limit by 191 e at ff_hot. Every ratio of the Ci/Cdet trade misses the margin by
-more, so the starting pair stays, at a Ci/Cdet near 0.012 because the pair
-runs in weak inversion. The writers draw this point.
+With wide grids (source resistors of 21.6 and 25 um, PMOS mirror resistors
+of 8 to 16.5 um, gate filters of 24/5 to 96/20, vref of 0.85 to 0.92 V and
+R_L of 15 to 17.5 kOhm) no point met every target, and the point that fell
+shortest by the model missed INL and the output's range in the linearity
+bench. At this edge the model's gain lies 5 to 13 % below the benches' and
+its margins 20 to 50 mV below, so it cannot tell the nearby points apart.
+We therefore narrowed the electrical choices to the point that the
+channel's benches confirmed on 2026-12-22. It has source resistors of
+21.6 um, mirror resistors of 20 um (NMOS) and 8 um (PMOS), PMOS mirror units
+of 16/1, gate filters of 96/20, vref at 0.86 V and R_L of 15 kOhm. By the
+model it still misses the 1.6 mV gain, 90 % of the ENC limit at ff_hot and
+the tool's 0.8 % INL bound. The benches give 1.66 to 1.78 mV, 3870 to 4710 e
+and 0.91 % INL. Every ratio of the Ci/Cdet trade misses as well, so the
+starting pair stays, at a Ci/Cdet near 0.012 because the pair runs in weak
+inversion. The writers draw this point.
 
 .. list-table:: Predictions of the chosen point
    :header-rows: 1
@@ -240,42 +243,41 @@ runs in weak inversion. The writers draw this point.
      - Filter resistors alone (e)
    * - tt
      - 814
-     - 1.71
-     - 4249
-     - 3951
-     - 1336
+     - 1.56
+     - 4332
+     - 4033
+     - 1333
    * - ss_cold
-     - 940
-     - 1.77
-     - 3694
-     - 3427
+     - 941
+     - 1.62
+     - 3857
+     - 3596
      - 1199
    * - ss_hot
      - 1037
-     - 1.71
-     - 4456
-     - 4163
-     - 1340
+     - 1.57
+     - 4542
+     - 4247
+     - 1339
    * - ff_hot
      - 661
-     - 1.65
-     - 4691
-     - 4358
-     - 1461
+     - 1.50
+     - 4732
+     - 4394
+     - 1458
    * - ff_cold
      - 607
-     - 1.68
-     - 3970
-     - 3671
-     - 1315
+     - 1.54
+     - 4057
+     - 3758
+     - 1312
 
 These figures come from ``make`` on 2026-12-22. ENC as simulated leaves out
 what ngspice cannot see, the thermal noise of the ``res_xhigh_po`` bodies of
-R_L and of the gate filters Rf1 and Rf2. The probe deck of the core notes,
-with a noisy ideal R_L of 16.5 kOhm and a frozen ideal leakage loop, gave
-3610 to 4500 e and 1.69 to 1.82 mV for this point before the loop moved into
-the core. The sizer's simulated ENC then lay within about 8 % of it, and its
-gain within 10 %. The noise bench of step 4 replaces this comparison.
+R_L and of the gate filters Rf1 and Rf2. The channel's noise bench gives
+3870 to 4710 e for this point, within 7 % of the simulated column, and its
+pulse bench 1.66 to 1.78 mV, 5 to 14 % above the model's gain. The channel's
+notes list the rows.
 
 The filters of the bias gates are the reason for the large capacitors.
 Each filter leaves kT/C of its line's capacitance on the gate line below its
@@ -307,36 +309,35 @@ enter as they do in the circuit. ``make`` on 2026-12-22 gave these figures.
      - Quarter of I_bm (uA)
      - Output at -400 fC (V)
    * - tt
-     - 0.23
-     - 27.9
+     - 0.27
+     - 28.1
      - 13.5
-     - 1.045
+     - 1.038
    * - ss_cold
-     - 0.53
-     - 25.7
+     - 0.37
+     - 25.9
      - 13.4
-     - 1.044
+     - 1.038
    * - ss_hot
-     - 1.47
-     - 20.0
+     - 0.92
+     - 20.1
      - 10.9
-     - 1.042
+     - 1.037
    * - ff_hot
-     - 0.13
-     - 25.7
+     - 0.07
+     - 25.9
      - 13.0
-     - 1.043
+     - 1.036
    * - ff_cold
-     - 0.19
-     - 40.4
+     - 0.16
+     - 40.8
      - 17.6
-     - 1.042
+     - 1.035
 
 The branches keep well over a quarter of I_bm everywhere. INL passes the
-tool's 0.8 % bound at four corners and misses it at ss_hot, where Mp3 runs
-out of headroom at -400 fC with the output near 1.04 V under 1.4 V. This is
-the same shortfall that the trade's margin shows, seen in the transfer
-curve.
+tool's 0.8 % bound at four corners and misses it at ss_hot, where Mp3 nears
+the edge of its headroom at -400 fC with the output near 1.04 V under 1.4 V.
+The linearity bench gives 0.91 % there, under the specification's 1 %.
 
 Writers
 -------
@@ -353,8 +354,10 @@ change of the sizing.
 Open points
 -----------
 
-No point of the trade meets every target, and the closest stands in the
-design. Its large-signal INL is 1.47 % at ss_hot. The gain model has the mirrors' pole but
+No point of the trade meets every target by the model, and its electrical
+choices are narrowed to the point that the benches confirmed. The model's
+gain and margins need calibrating against the benches at this edge. The
+large-signal INL of the chosen point is 0.92 % at ss_hot. The gain model has the mirrors' pole but
 not the dynamics of the low-voltage input loops. ``make bench-sizer`` timed
 one sizing run at 32.5 s on 2026-12-22 on our 8-processor build machine
 before the large-signal check joined it, and at 47.2 s with it, against

@@ -75,8 +75,8 @@ device Rf4   res_xhigh_po_0p35  0.35   200     10       1
 device Cf4   cap_mim_m3_1       25     25      1        1
 device Mb9   pfet_01v8_lvt      6      0.35    1        1
 device Rb9   res_high_po_0p35   0.35   43.2    4        1
-device Ra    res_high_po_0p35   0.35   22.3    6        1
-device Rc    res_high_po_0p35   0.35   32      4        1
+device Ra    res_high_po_0p35   0.35   14.3    4        1
+device Rc    res_high_po_0p35   0.35   40      4        1
 device Mb12  nfet_01v8_lvt      6      2       1        1
 device Rb12  res_high_po_0p35   0.35   43.2    4        1
 device Mb14  nfet_01v8_lvt      6      0.5     1        1

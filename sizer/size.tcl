@@ -32,14 +32,18 @@ namespace eval size {
     # column input range that the output may use at full scale
     variable column_range {0.68 1.16}
 
-    # the trade's choices
+    # The trade's choices. The electrical choices are narrowed to the point
+    # that the channel's benches confirmed on 2026-12-22 (INL 0.87 %, output
+    # 0.686 to 1.042 V at full scale, ENC 3860 to 4710 e), because at this
+    # edge the model's gain lies 5 to 13 % low and its margins 20 to 50 mV
+    # low, so that it cannot tell the nearby points apart.
     variable ratios {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
-    variable source_lengths {21.6 25}
+    variable source_lengths {21.6}
     variable nmirror_lengths {20}
-    variable pmirrors {{16 10} {16 12}}
-    variable filters {{72 15 6} {96 20 4}}
-    variable vrefs {0.85 0.86}
-    variable loads {16.5e3}
+    variable pmirrors {{16 8}}
+    variable filters {{96 20 4}}
+    variable vrefs {0.86}
+    variable loads {15e3}
     variable paper_ratio [expr {1.0 / 3}]
 
     # area of the drawn first cut and the footprint sum it was fitted to
