@@ -132,7 +132,7 @@ The channel inverts. Positive charge into ``in`` makes ``out`` fall below
      - branch a across R_L, to the column's write bus
    * - ``vref``
      - input
-     - reference of the output and of the leakage loop, 0.85 V from the bench
+     - reference of the output and of the leakage loop, 0.86 V from the bench
    * - ``vdd``, ``vss``
      - supply
      - 1.5 V and ground

@@ -712,9 +712,9 @@ ends at its foot.
    * - DRC, LVS and extraction
      - pass, 142 devices and 6 ports
    * - area of the core
-     - 30870 um2
+     - 30913 um2
    * - wiring capacitance
-     - 2945 fF
+     - 2953 fF
 
 .. image:: fcicon_layout.png
    :width: 50%
