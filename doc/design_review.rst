@@ -64,9 +64,10 @@ the changed plan, which the design review lists without a number.
      - high
      - Every bias gate in the signal path is filtered near 100 kHz, and
        equation 7 counts the bias network.
-     - The noise bench at ss_hot and ff_hot, printing each device's
-       contribution (step 4), held against equation 7 by ``spec:model_enc``
-       (step 6). Not built yet.
+     - The noise bench at the five corners prints each device's contribution,
+       and ``spec:model_enc`` holds it against the sizer's equation 7 within
+       7.1 % on the schematic (step 4). The filter resistors' thermal noise is
+       not in the bench, because ngspice does not simulate it.
    * - R5
      - Two fault patches pass their named checks
      - Mn3 at half width keeps 1.72 mV of gain, which passes
@@ -84,9 +85,9 @@ the changed plan, which the design review lists without a number.
      - medium
      - ``gain_pos`` is the baseline minus the output minimum for +4 fC, and
        ``gain_neg`` the output maximum minus the baseline for -4 fC.
-     - The +4 fC pulse at tt on the schematic, where ``gain_pos`` must read
-       near +1.9 mV and a sign-swapped copy of the measurement near zero. Not
-       built yet, step 4.
+     - The pulse bench prints ``gain_pos`` and ``gain_neg`` with the channel's
+       inverting sign, and its method test (tests/benches.test) runs the deck
+       on an ideal two-pole channel and catches a swapped edge (step 4).
    * - R7
      - The follower's Vgs lands in every read value
      - A follower after the flip-around loop shifts every read by up to
@@ -104,9 +105,9 @@ the changed plan, which the design review lists without a number.
      - The output network sets the gain, whose nominal keeps every corner at
        1.6 mV or more over the passives' spread, and the reference has a
        start-up circuit.
-     - The pulse bench on the extracted channel at ff_hot and ss_cold
-       (step 5) and the power-up bench at the five corners (step 4). Not
-       built yet.
+     - The pulse bench at the five corners, 1.66 to 1.78 mV on the schematic,
+       and the power-up bench, whose reference settles within 1e-4 % by 20 us
+       (step 4). The pulse bench on the extracted channel comes in step 5.
    * - R9
      - A read bus parked at ``vcm`` drains the stored cells
      - A native switch facing a bus at 0.5 V leaks 1.75 mV/us, up to 10 mV
@@ -122,8 +123,9 @@ the changed plan, which the design review lists without a number.
        150 uA stretch limit.
      - medium
      - Branch b becomes a 1:4 copy, and the stretch row may stay unmet.
-     - The operating-point bench printing every branch current, with the
-       channel's feedback source in place. Not built yet, step 4.
+     - The operating-point bench prints every branch current with the
+       leakage loop in place (step 4). The supply is 264 to 410 uA, and the
+       stretch row stays unmet.
    * - R11
      - Old cell contents kick the write bus. From the second review, raised
        as an issue on the project's tracker.
@@ -173,7 +175,9 @@ the changed plan, which the design review lists without a number.
      - Every mirror ratio is made of repeated unit devices of one width and
        length.
      - ``core_op`` at the five corners, printing ``outa`` minus ``vref`` with
-       the unit mirrors. Covered in step 1.
+       the unit mirrors, covered in step 1. The operating-point bench's 30
+       mismatch samples at tt keep ``out`` within -19 to +27 mV of ``vref``
+       (step 4).
    * - R16
      - The branches run short of current at ss_cold
      - With a constant-gm reference I_bm falls to about 27 uA, and the rising
