@@ -111,6 +111,12 @@ proc operating::entry {state name} {
     return $entry
 }
 
+# A voltage held to the span of one axis of a table
+proc operating::inside {table axis value} {
+    set values [dict get $table $axis]
+    return [expr {max(min($value, [lindex $values end]), [lindex $values 0])}]
+}
+
 # Current of one device of a sizing entry (one unit) at gate, drain and
 # source-bulk voltages measured from its source, magnitudes for a PMOS.
 proc operating::current {state name vgs vds {vsb 0}} {
@@ -121,8 +127,8 @@ proc operating::current {state name vgs vds {vsb 0}} {
         return 0.0
     }
     set vds [expr {min($vds, [lindex [dict get $table vds] end])}]
-    set vgs [expr {max(min($vgs, [lindex [dict get $table vgs] end]), [lindex [dict get $table vgs] 0])}]
-    set vsb [expr {max(0.0, min($vsb, [lindex [dict get $table vsbs] end]))}]
+    set vgs [inside $table vgs $vgs]
+    set vsb [inside $table vsbs $vsb]
     return [expr {[lookup::current $table [dict get $state temp] [dict get $entry length] $vsb $vgs $vds]
         * [dict get $entry width] / $table_width}]
 }
@@ -133,9 +139,9 @@ proc operating::gate {state name current vds {vsb 0}} {
     set entry [entry $state $name]
     set table [dict get $state tables [dict get $entry type]]
     if {$vds ne "diode"} {
-        set vds [expr {max(min($vds, [lindex [dict get $table vds] end]), [lindex [dict get $table vds] 0])}]
+        set vds [inside $table vds $vds]
     }
-    set vsb [expr {max(0.0, min($vsb, [lindex [dict get $table vsbs] end]))}]
+    set vsb [inside $table vsbs $vsb]
     return [lookup::vgs_at_current $table [dict get $state temp] [dict get $entry length] $vsb $vds \
         [expr {$current * $table_width / [dict get $entry width]}]]
 }
@@ -145,9 +151,9 @@ proc operating::small_signal {state name vgs vds {vsb 0}} {
     variable table_width
     set entry [entry $state $name]
     set table [dict get $state tables [dict get $entry type]]
-    set vds [expr {max(min($vds, [lindex [dict get $table vds] end]), [lindex [dict get $table vds] 0])}]
-    set vsb [expr {max(0.0, min($vsb, [lindex [dict get $table vsbs] end]))}]
-    set vgs [expr {max(min($vgs, [lindex [dict get $table vgs] end]), [lindex [dict get $table vgs] 0])}]
+    set vds [inside $table vds $vds]
+    set vsb [inside $table vsbs $vsb]
+    set vgs [inside $table vgs $vgs]
     set scale [expr {[dict get $entry width] / $table_width}]
     set result [dict create]
     foreach {key column} {gm gm_s gmbs gmbs_s gds gds_s cgs cgs_f cgg cgg_f sid sid} {

@@ -404,14 +404,19 @@ proc size::trade {sizing specification design} {
 }
 
 # The large-signal check of a sizing for a design at every corner, with the
-# currents and nodes of the operating point. Returns the corners' results
-# and the verdict of largesignal::accept.
-proc size::large_signal {sizing specification design} {
+# currents and nodes of the operating point. Corner states may be given to
+# spare their solving. Returns the corners' results and the verdict of
+# largesignal::accept.
+proc size::large_signal {sizing specification design {states {}}} {
     variable output_pole_s
     set quantities [dict get $specification quantities]
     set results [dict create]
     dict for {name corner} [dict get $specification corners] {
-        set state [corner_state $sizing $name [dict get $design vref]]
+        if {[dict exists $states $name]} {
+            set state [dict get $states $name]
+        } else {
+            set state [corner_state $sizing $name [dict get $design vref]]
+        }
         set point [dict get $state point]
         set signal [dict get $state signal]
         set process [dict get [reference::corner $name] process]
@@ -513,13 +518,11 @@ proc size::run {sizing_path out} {
     }
     set design [dict get $electrical design]
     set start [dict get $electrical sizing]
-    if {1} {
-        lappend report [format "%s: source resistors %s um, mirror resistors %s and %s um,\
-            PMOS mirror units %s um wide, gate filters %s, vref %.2f V, R_L %.0f Ohm" $label \
-            [dict get $electrical source] [dict get $electrical nmirror] [lindex [dict get $electrical pmirror] 1] \
-            [lindex [dict get $electrical pmirror] 0] [join [dict get $electrical filter] /] \
-            [dict get $design vref] [dict get $design load_ohm]]
-    }
+    lappend report [format "%s: source resistors %s um, mirror resistors %s and %s um,\
+        PMOS mirror units %s um wide, gate filters %s, vref %.2f V, R_L %.0f Ohm" $label \
+        [dict get $electrical source] [dict get $electrical nmirror] [lindex [dict get $electrical pmirror] 1] \
+        [lindex [dict get $electrical pmirror] 0] [join [dict get $electrical filter] /] \
+        [dict get $design vref] [dict get $design load_ohm]]
 
     # the trade over Ci/Cdet
     set trade [trade $start $specification $design]
@@ -544,11 +547,12 @@ proc size::run {sizing_path out} {
         set final [dict get $chosen sizing]
         lappend report "trade: least area at Ci/Cdet = [dict get $chosen ratio]"
     }
-    set final_verdict [judge $final $specification $design]
+    set states [states $final $specification [dict get $design vref]]
+    set final_verdict [judge $final $specification $design $states]
 
     # The large-signal check judges the chosen point last, as it takes a
     # transient of every charge at every corner.
-    set large [large_signal $final $specification $design]
+    set large [large_signal $final $specification $design $states]
     lassign [dict get $large verdict] accepted reason
     if {!$accepted} {
         dict lappend final_verdict faults "large-signal check: $reason"
