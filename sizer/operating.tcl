@@ -28,8 +28,6 @@ namespace eval operating {
 proc operating::resistors {corner_name sizing} {
     variable folder
     variable resistances
-    set corner [reference::corner $corner_name]
-    dict with corner {}
 
     # every resistor of the sizing
     set wanted {}
@@ -46,45 +44,11 @@ proc operating::resistors {corner_name sizing} {
         }
     }
 
-    # deck of the missing ones
+    # one run of the missing ones
     if {[llength $missing]} {
-        set lines [list "* resistors at $corner_name, written by sizer/operating.tcl" \
-            [reference::models $process $res $cap] ".temp $temp"]
-        set index 0
-        foreach item $missing {
-            lassign $item type length
-            lappend lines "V$index top$index 0 0.1" "XR$index top$index 0 0 sky130_fd_pr__$type L=$length"
-            incr index
-        }
-        lappend lines ".control" "set num_threads=1" "op"
-        for {set index 0} {$index < [llength $missing]} {incr index} {
-            lappend lines "let r$index = 0.1 / (-i(v$index))" "echo \"resistance $index = \$&r$index\""
-        }
-        lappend lines "quit" ".endc" ".end"
-        file mkdir [file join $folder $corner_name]
-        set stem [file join $folder $corner_name resistors]
-        set channel [open $stem.sp w]
-        puts $channel [join $lines \n]
-        close $channel
-
-        # one thread
-        set ::env(OMP_NUM_THREADS) 1
-        set failed [catch {exec sh -c {cd "$1" && exec ngspice -b resistors.sp > resistors.log 2>&1} \
-            sh [file join $folder $corner_name]} message]
-        set text [reference::read_text $stem.log "the ngspice log"]
-        set errors [reference::spice_errors $text]
-        if {$failed || [llength $errors]} {
-            set reason [expr {[llength $errors] ? [join [lrange $errors 0 1] "; "] : $message}]
-            error "ngspice failed on the resistors at $corner_name: $reason; see $stem.log"
-        }
-        set index 0
-        foreach item $missing {
-            if {![regexp -line "^resistance $index = (\\S+)\$" $text -> value]
-                    || ![string is double -strict $value] || $value <= 0} {
-                error "ngspice gave no value of resistor $index at $corner_name; see $stem.log"
-            }
+        set values [reference::run_resistors $corner_name [file join $folder $corner_name] resistors $missing]
+        foreach item $missing value $values {
             dict set resistances [list $corner_name {*}$item] $value
-            incr index
         }
     }
 

@@ -360,17 +360,14 @@ proc reference::spice_errors {text} {
 # at 0.1 V in one small run at the corner's temperature.
 proc reference::resistance {name {length {}}} {
     variable resistances
-    variable resistor_command
     lassign [resistor_key $name $length] key length
     if {[dict exists $resistances $key]} {
         return [dict get $resistances $key]
     }
-    lassign [resistor_deck $name $key] run stem
-
-    # one thread
-    set ::env(OMP_NUM_THREADS) 1
-    set failed [catch {exec sh -c $resistor_command sh $run $stem} message]
-    return [resistor_value $name $key $run $stem $failed $message]
+    lassign [rr_run $name $length] run stem
+    set value [lindex [run_resistors $name $run $stem [list [list res_xhigh_po_0p35 $length]]] 0]
+    dict set resistances $key $value
+    return $value
 }
 
 # The cache key of Rr at a corner, and its length.
@@ -383,41 +380,64 @@ proc reference::resistor_key {name length} {
     return [list [list $process $res $cap $temp $length] $length]
 }
 
-# The deck of one resistor run in the corner's run folder.
-proc reference::resistor_deck {name key} {
-    variable folder
+# The deck of one resistor run: each resistor {type length} across its own
+# probe source, its value printed by index.
+proc reference::resistor_deck {name run stem resistors} {
     variable probe
-    lassign $key process res cap temp length
-    set run [file join $folder $name]
+    set corner [corner $name]
     file mkdir $run
-    set deck [join [list "* Rr of the reference at $name, written by sizer/reference.tcl" \
-        [models $process $res $cap] ".temp $temp" \
-        "Vprobe top 0 $probe" "XRr top 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=$length" \
-        ".control" "set num_threads=1" "op" "let resistance = $probe / (-i(vprobe))" \
-        "print resistance" "quit" ".endc" ".end"] \n]
-    set stem resistor_[string map {. p} $length]um
+    set lines [list "* resistors at $name, written by sizer/reference.tcl" \
+        [models [dict get $corner process] [dict get $corner res] [dict get $corner cap]] \
+        ".temp [dict get $corner temp]"]
+    set index 0
+    foreach resistor $resistors {
+        lassign $resistor type length
+        lappend lines "V$index top$index 0 $probe" "XR$index top$index 0 0 sky130_fd_pr__$type L=$length"
+        incr index
+    }
+    lappend lines ".control" "set num_threads=1" "op"
+    for {set index 0} {$index < [llength $resistors]} {incr index} {
+        lappend lines "let r$index = $probe / (-i(v$index))" "print r$index"
+    }
+    lappend lines "quit" ".endc" ".end"
     set channel [open [file join $run $stem.sp] w]
-    puts $channel $deck
+    puts $channel [join $lines \n]
     close $channel
-    return [list $run $stem]
 }
 
-# Rr from the log of a finished run, kept in the cache.
-proc reference::resistor_value {name key run stem failed message} {
-    variable resistances
+# The values of a finished resistor run, in the order of its deck.
+proc reference::resistor_values {name run stem count failed message} {
     set log [file join $run $stem.log]
     set text [expr {[file readable $log] ? [read_text $log "the ngspice log"] : ""}]
     set errors [spice_errors $text]
     if {$failed || [llength $errors]} {
         set reason [expr {[llength $errors] ? [join [lrange $errors 0 1] "; "] : $message}]
-        error "ngspice failed on Rr at $name: $reason; see $log"
+        error "ngspice failed on the resistors at $name: $reason; see $log"
     }
-    if {![regexp -line {^resistance\s*=\s*(\S+)\s*$} $text -> value]
-            || ![string is double -strict $value] || $value <= 0} {
-        error "ngspice gave no resistance of Rr at $name; see $log"
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![regexp -line "^r$index\\s*=\\s*(\\S+)\\s*\$" $text -> value]
+                || ![string is double -strict $value] || $value <= 0} {
+            error "ngspice gave no value of resistor $index at $name; see $log"
+        }
+        lappend values [expr {double($value)}]
     }
-    dict set resistances $key $value
-    return $value
+    return $values
+}
+
+# The whole run in the calling thread: deck, ngspice on one thread, values.
+proc reference::run_resistors {name run stem resistors} {
+    variable resistor_command
+    resistor_deck $name $run $stem $resistors
+    set ::env(OMP_NUM_THREADS) 1
+    set failed [catch {exec sh -c $resistor_command sh $run $stem} message]
+    return [resistor_values $name $run $stem [llength $resistors] $failed $message]
+}
+
+# Where Rr's run of a corner and length goes
+proc reference::rr_run {name length} {
+    variable folder
+    return [list [file join $folder $name] resistor_[string map {. p} $length]um]
 }
 
 # Resistor runs of several corners side by side, each ngspice on one thread,
@@ -435,12 +455,13 @@ proc reference::start_resistors {names} {
         if {[catch {resistor_key $name {}} found]} {
             continue
         }
-        set key [lindex $found 0]
+        lassign $found key length
         if {[dict exists $resistances $key] || $key in $keys} {
             continue
         }
         if {[catch {
-            lassign [resistor_deck $name $key] run stem
+            lassign [rr_run $name $length] run stem
+            resistor_deck $name $run $stem [list [list res_xhigh_po_0p35 $length]]
             set channel [open |[list sh -c $resistor_command sh $run $stem] r]
         }]} {
             continue
@@ -453,10 +474,13 @@ proc reference::start_resistors {names} {
 
 # Waits for each run. A failed run is left for resistance to repeat and report.
 proc reference::finish_resistors {started} {
+    variable resistances
     foreach entry $started {
         lassign $entry name key run stem channel
         set failed [catch {close $channel} message]
-        catch {resistor_value $name $key $run $stem $failed $message}
+        if {![catch {resistor_values $name $run $stem 1 $failed $message} values]} {
+            dict set resistances $key [lindex $values 0]
+        }
     }
 }
 

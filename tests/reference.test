@@ -294,3 +294,28 @@ test reference-resistors-side-by-side {resistor runs side by side give the value
 test reference-resistors-unknown {a corner that cannot start is left to resistance, which refuses it} -body {
     list [reference::start_resistors {nowhere}] [catch {reference::resistance nowhere} message] $message
 } -match glob -result {{} 1 {unknown corner 'nowhere'*}}
+
+# A resistor run's log, copied beside where its deck would be
+proc resistor_log {name} {
+    set run [file join $::reference_build logs]
+    file mkdir $run
+    file copy -force [case $name.txt] [file join $run $name.log]
+    return $run
+}
+
+test reference-resistor-values {a resistor run's values in deck order, a bare integer read as a real} -body {
+    set values [reference::resistor_values tt [resistor_log resistors_values] resistors_values 2 0 {}]
+    list [lindex $values 0] [expr {[lindex $values 1] / 2}]
+} -result {15190.99 1.5}
+
+test reference-resistor-values-short {a log without the last resistor's value is refused} -body {
+    reference::resistor_values tt [resistor_log resistors_values] resistors_values 3 0 {}
+} -returnCodes error -match glob -result {ngspice gave no value of resistor 2 at tt*}
+
+test reference-resistor-values-garbled {a garbled value is refused} -body {
+    reference::resistor_values tt [resistor_log resistors_garbled] resistors_garbled 1 0 {}
+} -returnCodes error -match glob -result {ngspice gave no value of resistor 0 at tt*}
+
+test reference-resistor-values-missing {a run without a log is refused} -body {
+    reference::resistor_values tt [file join $reference_build logs] no_such_run 1 1 {child killed}
+} -returnCodes error -match glob -result {ngspice failed on the resistors at tt: child killed*}
