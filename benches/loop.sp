@@ -28,6 +28,12 @@ Vforce force 0 DC 0 AC 1
 .param cut = 1e-18
 Ccut xch.outb 0 {cut}
 
+* power-on timer, held at 0 V in the last run
+* With the timer low the preset stays on, which bypasses the gate filters and
+* boosts the integrator's tail, as in the first tens of microseconds.
+.param hold = 1e15
+Rhold xch.xcore.timer 0 {hold}
+
 * starting guess of the main nodes
 * The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
 * solver can reach that false solution on a node fed only through one.
@@ -40,14 +46,20 @@ set noaskquit
 set crossovers = ( )
 set margins = ( )
 
-foreach sign 0 1 -1
-  alterparam sign = $sign
+foreach run 0 1 -1 2
   set case = zero
-  if $sign > 0
+  if $run > 0
     set case = plus
   end
-  if $sign < 0
+  if $run < 0
     set case = minus
+  end
+  if $run > 1
+    set case = preset
+    alterparam sign = 0
+    alterparam hold = 1
+  else
+    alterparam sign = $run
   end
 
   * closed loop
@@ -73,8 +85,10 @@ foreach sign 0 1 -1
   echo "loop_crossover_{$case}_hz = $&crossover"
   echo "loop_phase_margin_{$case}_deg = $&margin"
   echo "loop_dc_gain_{$case}_db = $&dc_db"
-  set crossovers = ( $crossovers $&crossover )
-  set margins = ( $margins $&margin )
+  if $run < 2
+    set crossovers = ( $crossovers $&crossover )
+    set margins = ( $margins $&margin )
+  end
 end
 
 * worst of the three leakages

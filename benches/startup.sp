@@ -40,6 +40,8 @@ set p1_final = $&p1_final
 set n1_final = $&n1_final
 set out_final = $&out_final
 set lcc_final = $&lcc_final
+let vdd_final = v(vdd)
+set vdd_final = $&vdd_final
 
 * ramp and 100 us beyond it
 tran 10n 101u 0 50n
@@ -51,17 +53,22 @@ meas tran out_late find v(out) at=101u > /dev/null
 meas tran vref_late find v(vref) at=101u > /dev/null
 meas tran lcc_late find v(xch.xcore.lcc) at=101u > /dev/null
 meas tran out_early find v(out) at=21u > /dev/null
+let preset_half = 0.5*$vdd_final
+meas tran preset_end when v(xch.xcore.preset)=$&preset_half fall=1 td=1u > /dev/null
 
 * reference 20 us after the ramp
 let bias_error = 100*abs(reference_early - $reference_final)/$reference_final
 echo "bias_error_pct = $&bias_error"
 
 * current sources 20 us after the ramp
-* Their gates settle through the filters of Rf1, Cf1 and Rf2, Cf2, well after the reference.
 let p1_error = 100*abs(p1_early - $p1_final)/$p1_final
 echo "p1_error_pct = $&p1_error"
 let n1_error = 100*abs(n1_early - $n1_final)/$n1_final
 echo "n1_error_pct = $&n1_error"
+
+* end of the preset after the ramp
+let preset_end_us = 1e6*preset_end - 1
+echo "preset_end_us = $&preset_end_us"
 
 * output 20 us and 100 us after the ramp
 let out_early_mv = 1000*abs(out_early - vref_late)

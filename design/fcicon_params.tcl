@@ -90,7 +90,17 @@ device Ma5   nfet_01v8_lvt      0.42   20      1        1
 device Ma6   nfet_01v8_lvt      0.42   20      1        1
 device Ci    cap_mim_m3_1       30     30      1        1
 device Cj    cap_mim_m3_1       30     30      1        1
+device Ma7   nfet_01v8_lvt      0.42   1       1        1
+device Ma8   nfet_01v8_lvt      0.42   0.5     1        1
 device Mfp   pfet_01v8_lvt      32     2       4        2
 device Rfp   res_high_po_0p35   0.35   21.6    4        2
 device Mfn   nfet_01v8_lvt      8      1       1        1
 device Rfn   res_high_po_0p35   0.35   15      2        1
+device Mw1   pfet_01v8_lvt      1      0.35    1        1
+device Mw2   nfet_01v8_lvt      1      0.5     1        1
+device Mt1   pfet_01v8_lvt      0.42   6       1        1
+device Ct    cap_mim_m3_1       20     20      1        1
+device Mi1   pfet_01v8_lvt      0.42   2       1        1
+device Mi2   nfet_01v8_lvt      0.42   2       1        1
+device Mi3   pfet_01v8_lvt      0.42   0.5     1        1
+device Mi4   nfet_01v8_lvt      0.42   0.5     1        1

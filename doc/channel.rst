@@ -10,15 +10,15 @@ measure it and their results on the schematic.
 Results at a glance
 -------------------
 
-``signoff run signoff/channel.toml`` on 2026-12-22, on the design as the
+``signoff run signoff/channel.toml`` on 2026-12-23, on the design as the
 sizer now writes it (vref at 0.86 V, R_L of 15 kOhm, PMOS mirror resistors
-of 8 um, and the fixed-source leakage loop with Rbs of 32 um and Rfn of
-15 um), gave these figures on the schematic over the five corners. The
-sections from Benches on describe each bench. Their per-corner tables were
-taken earlier the same day, with the first version of the leakage loop (a
-steered source and a level-shifted native sink), vref at 0.85 V and R_L of
-16.5 kOhm, and we keep them because they show why the design changed. Where
-the two differ, this table holds.
+of 8 um, the fixed-source leakage loop with Rbs of 32 um and Rfn of 15 um,
+and the power-on preset), gave these figures on the schematic over the five
+corners. The sections from Benches on describe each bench. Their per-corner
+tables were taken on 2026-12-22, with the first version of the leakage loop
+(a steered source and a level-shifted native sink), vref at 0.85 V and R_L
+of 16.5 kOhm, and we keep them because they show why the design changed.
+Where the two differ, this table holds.
 
 .. list-table:: The channel's rows on the schematic, five corners
    :header-rows: 1
@@ -50,8 +50,8 @@ the two differ, this table holds.
      - met
    * - gain change with 10 uA of leakage
      - at most 5 %
-     - 0.06 % (ss_hot)
-     - 0.02 to 0.06 %
+     - 0.05 % (ss_hot)
+     - 0.01 to 0.05 %
      - met
    * - reference 20 us after power-up
      - at most 2 %
@@ -65,8 +65,8 @@ the two differ, this table holds.
      - missed
    * - prediction of Ri, Ro, gain and ENC
      - at most 25 %
-     - 23.1 % (Ro at ss_hot)
-     - 4.9 to 23.1 %
+     - 22.8 % (Ro at ss_hot)
+     - 4.9 to 22.8 %
      - met
    * - output at -400 fC
      - at most 1.16 V
@@ -80,8 +80,8 @@ the two differ, this table holds.
      - met
    * - out minus vref, 30 mismatch samples at tt
      - within 60 mV
-     - 27.2 mV
-     - -18.9 to 27.2 mV
+     - 29.5 mV
+     - -29.5 to 28.5 mV
      - met
    * - leakage range left (R17)
      - at least 0
@@ -95,14 +95,16 @@ the two differ, this table holds.
      - met
    * - out 100 us after power-up (R20)
      - at most 15 mV
-     - 160 mV (ss_cold)
-     - 16 to 160 mV
-     - missed everywhere
+     - 9.4 mV (ff_hot)
+     - 1.7 to 9.4 mV
+     - met
 
 Every miss stands on the project's pending list with its reason. ENC does
 not count the bias filters' thermal noise, which ngspice cannot show and the
-sizer puts at 1200 to 1500 e. The power-up row needs the integrator's preset,
-which is not built, and faster bias gate filters. The channel has no layout
+sizer puts at 1200 to 1500 e. The mismatch samples moved from the run of
+2026-12-22 (-18.9 to 27.2 mV). The preset's devices stand among the others
+in the netlist, so each seed now draws differently, and we have not
+separated that from any effect of the devices themselves. The channel has no layout
 yet, so each row is held on the schematic until step 5.
 
 Leakage loop of the current design
@@ -1021,68 +1023,82 @@ each unit of Mp1 and Mn1 drops its current across its source resistor, so the
 ratios of those voltages are the ratios of the currents. ``bias_error_pct``
 is the reference's error 20 us after the ramp, as the locked row defines it.
 ``out_settle_mv`` is ``out`` against ``vref`` 100 us after the ramp, and the
-bench also prints ``out`` against its own settled value.
+bench also prints ``out`` against its own settled value and the end of the
+preset, where ``preset`` falls through half the supply.
 
-.. list-table:: Power-up, 20 us and 100 us after the ramp
+Without help the channel needs far longer than 100 us. The gate filters of
+Mp1 and Mn1 (Rf1 with Cf1, Rf2 with Cf2) have a time constant near 20 us,
+and the integrator slews ``lcc`` up from 0 V at about 4 mV/us on its halved
+tail. In the run of 2026-12-22 without a preset, ``out`` stood 16 to 160 mV
+from ``vref`` 100 us after the ramp.
+
+The core therefore has a power-on timer (*FCICON core*, section Power-on
+preset). While it runs, two switches short Rf1 and Rf2, and a second tail
+device speeds up the integrator about twentyfold, so that ``lcc`` settles at
+the level that holds ``out`` at ``vref``. When the timer ends, the switches
+open on gates that have already settled and the loop goes on at its own
+speed from where it stands.
+
+.. list-table:: Power-up from ``signoff run signoff/channel.toml``, 2026-12-23
    :header-rows: 1
 
    * - Corner
      - Reference error (%)
      - Mp1 and Mn1 error at 20 us (%)
+     - Preset ends (us)
      - ``out`` - ``vref`` at 20 us (mV)
      - ``out`` - ``vref`` at 100 us (mV)
      - ``out`` from its settled value at 100 us (mV)
    * - tt
      - 0.00004
-     - 48.9 and 60.8
-     - 402
-     - 16.6
-     - 3.8
+     - 0.001 and 0.0001
+     - 20.9
+     - 1.4
+     - 2.7
+     - 0.3
    * - ss_cold
      - 0.00002
-     - 62.1 and 71.9
-     - 318
-     - 31.2
-     - 22.1
+     - 0.003 and 0.0000
+     - 27.7
+     - 6.7
+     - 2.5
+     - 0.3
    * - ss_hot
      - 0.00006
-     - 57.8 and 67.5
-     - 357
-     - 24.6
-     - 9.9
+     - 0.005 and 0.0009
+     - 32.0
+     - 4.8
+     - 1.7
+     - 1.2
    * - ff_hot
      - 0.00004
-     - 37.8 and 49.7
-     - 255
-     - 22.0
-     - 0.9
+     - 0.008 and 0.011
+     - 14.5
+     - 5.8
+     - 9.4
+     - 0.2
    * - ff_cold
      - 0.00008
-     - 41.8 and 53.4
-     - 300
-     - 11.3
-     - 0.6
+     - 0.012 and 0.009
+     - 14.4
+     - 1.2
+     - 2.6
+     - 0.01
 
-The reference leaves its zero-current state and has settled well before
-20 us at every corner, so ``spec:startup`` is met. The channel is far from settled at that
-time. The current sources of the signal path still lack 38 to 72 % of their
-current 20 us after the ramp, because their gates charge through the filters
-Rf1 with Cf1 and Rf2 with Cf2, whose time constant is some tens of
-microseconds. ``out`` is then 255 to 402 mV from ``vref``.
+The row's 15 mV holds at every corner. At 100 us ``out`` is within 1.2 mV
+of its settled value everywhere, so what is left is the offset at rest,
+which is largest at ff_hot (9.4 mV). The end of the preset follows the
+timer's current, Mt1's share of the reference, and the first inverter's
+threshold. As a hand check at tt, Mt1 (0.42/6) mirrors Mr3 (20/1) at about
+1/286, which gives about 26 nA from the 7.3 uA that 0.50 V across Rr sets.
+On Ct's 0.8 pF that is 32 mV/us. We estimate that an inverter of equal
+0.42/2 devices switches near 0.62 V at 1.5 V, so the preset should end about
+19 us after the ramp, against the bench's 20.9 us.
 
-``out`` has not settled 100 us after the ramp at ss_cold and ss_hot, where it
-is still 22 and 10 mV from its settled value. Only ff_cold meets the row's
-15 mV. At tt and ff_hot most of the figure is the offset at rest (13 and
-21 mV), and at ss_cold and ss_hot the settling adds to it. The integrator has
-no preset in this netlist. At tt ``lcc`` stands at 0.24 V at the end of the
-ramp against 0.81 V settled, so it starts nearly discharged. Two variants of
-the deck at ss_cold, run once on 2026-12-22 and not kept as benches, show
-that the gate filters are the larger cause. With 1 kOhm beside Rf1 and Rf2
-the current sources settled within 5 us, and ``out`` came within 3 mV of its
-settled value by 100 us after the ramp while ``lcc`` climbed from 0.35 V. With
-``lcc`` started at its settled level and the filters as drawn, ``out`` was
-still 31 mV from its settled value. A preset integrator alone would
-therefore not meet the row.
+The ``loop`` deck also runs once with the timer held low, which keeps the
+preset on. In the same run the boosted loop crossed over at 50 to 142 kHz
+over the corners at zero leakage, with a phase margin of 90.5 to 91.2
+degrees, so it settles without ringing.
 
 Checks of the method
 ~~~~~~~~~~~~~~~~~~~~
@@ -1100,10 +1116,6 @@ and with a point that is no number.
 Open points
 ~~~~~~~~~~~
 
-- The loop crosses over above 10 kHz at tt, ff_hot and ff_cold.
-- ``out`` is more than 15 mV from ``vref`` 100 us after power-up at every
-  corner but ff_cold. The gate filters of Mp1 and Mn1 and the offset at rest
-  both count, and the integrator has no preset.
 - The ``op`` deck's device probes need the schematic. A run on the extracted
   core needs copies of the probed devices, as ``core_op`` has, or labels.
   The other decks need the core's nets ``lcc``, ``ref_gate``,

@@ -233,8 +233,10 @@ the changed plan, which the design review lists without a number.
      - The integrator is preset to its zero-leakage level, and the bench
        prints ``out_settle_mv`` 100 us after the ramp.
      - The power-up bench at the five corners prints ``out_settle_mv``, and
-       the project's row holds it under 15 mV. It misses on the schematic,
-       26 to 198 mV, because the integrator's preset is not built yet.
+       the project's row holds it under 15 mV. A power-on timer in the core
+       bypasses the gate filters and speeds up the integrator for its first
+       15 to 32 us, and the row is met on the schematic at 1.7 to 9.4 mV
+       (step 4, built). The method is tested on a synthetic channel.
    * - R21
      - INL of the whole core fails at the slow corners
      - With 20 kOhm and 0.9 pF, Mp3 ran out of headroom and INL reached

@@ -197,9 +197,36 @@ triangle passes the slow noise of ``lcc`` between the loop's crossover and a
 few hundred kHz. That noise grows with the sink's transconductance and falls
 with the integrating capacitance and the sense resistor, so Rbs is 32 um
 (about 33 kOhm) and Rfn 15 um, with the halved tail keeping the crossover at
-2.2 to 8.2 kHz over the corners and leakage. The integrator
-starts discharged at power-up. A preset of ``lcc`` while the reference
-starts (R20) is not built yet.
+2.2 to 8.2 kHz over the corners and leakage.
+
+Power-on preset
+---------------
+
+At power-up the integrator starts discharged, and the gate filters of Mp1
+and Mn1 need some tens of microseconds. The loop alone would leave ``out``
+far from ``vref`` when the first samples are read back (R20). A power-on
+timer therefore holds a preset for the first 15 to 32 us after the supply
+ramp.
+
+Mt1, a long PMOS on the reference's mirror gate, charges the MIM capacitor Ct
+(20 by 20 um) with about 26 nA at tt, by the hand estimate in the channel's
+notes. Until the reference runs it carries
+nothing, so the timer also covers the reference's own start. An inverter of
+long devices (Mi1, Mi2) turns the slow ramp on ``timer`` into ``preset``,
+and a second one (Mi3, Mi4) gives ``preset_n``. While ``preset`` is high,
+the PMOS switch Mw1 shorts Rf1 and the NMOS switch Mw2 shorts Rf2. Each
+switch is of the type that the line's voltage leaves a full gate drive, since
+``n1_gate`` sits near 0.9 V and ``p1_gate`` near 0.3 V at ss_cold. At the
+same time Ma8 connects a second tail device, Ma7 (0.42/1), which speeds up
+the integrator about twentyfold, so that ``lcc`` slews to its level within
+about 20 us and the loop holds ``out`` at ``vref`` at whatever leakage there
+is. When the timer ends, the switches open on settled gates and the loop
+goes on from where it stands.
+
+Once ``timer`` reaches the supply, none of these devices carries current.
+The switches are off with no voltage across them, so they add no noise, and
+the DC point of every bench has the preset off. The channel's notes give
+the power-up results.
 
 The R22 core
 ------------
@@ -594,14 +621,14 @@ change to the script. The rows run from the bottom as follows.
      - up
      - Mn3, Mn2 and Mn4 in common-centroid order with a dummy at each end,
        then Mnc, Mln, the bypass capacitor Cnc, the NMOS bias legs without
-       source resistors, Mb6, Mb7, Mb11, Mb13 and Mb19, and the leakage
-       loop's follower Mfs and sink Mfb
+       source resistors, Mb6, Mb7, Mb11, Mb13 and Mb19, and the integrator's
+       tail Ma5 and Ma6
    * - Mn1
      - down
      - the 7 units with a dummy at each end, then the NMOS bias legs with
        source resistors, Mb2, Mb3, Mb12, Mb14 and Mb18, and in rings of
-       their own the loop's native sink Mfn, its source Mfp and the level
-       shift resistor Rsh
+       their own the loop's sink Mfn, its two source units Mfp, and the
+       preset's NMOS devices Ma7, Ma8, Mi2, Mi4 and Mw2
    * - input
      - up
      - Mf, Mrn, Mni, Mpi and Mrp inside a p+ guard ring tied to ``vss``, and
@@ -618,20 +645,20 @@ change to the script. The rows run from the bottom as follows.
    * - PMOS bias
      - up
      - Mb4 and Mb16, the reference's Mr3 and Mr4, Mb1, the capacitors Cr and
-       Cpc and the start-up pull-up, and beside them the filter resistors Rf3
-       and Rf4
+       Cpc, the start-up pull-up and the preset's PMOS devices Mt1, Mi1, Mi3
+       and Mw1, and beside them the filter resistors Rf3 and Rf4
    * - nested under PMOS bias
      - down
-     - the loop's transconductor, Ma1, Ma2 and Ma5 in a p+ ring and Ma3 and
-       Ma4 in an n+ ring, and Rbs
+     - the integrator's input pair Ma1 and Ma2 in a p+ ring and its load
+       Ma3 and Ma4 in an n+ ring
    * - NMOS filter
      - up
-     - the gate filter capacitor Cf1 with the MIM capacitors Cf3 and Cf4
-       over it, and the filter resistor Rf1
+     - the gate filter capacitor Cf1 with the MIM capacitors Cf3, Cf4 and
+       the timer's Ct over it, and the filter resistor Rf1
    * - PMOS filter
      - up
-     - the gate filter capacitor Cf2 with the integrator capacitor Ci over
-       it, and the filter resistor Rf2
+     - the gate filter capacitor Cf2 with the integrator capacitors Ci and Cj
+       over it, and the filter resistor Rf2 and the sense resistor Rbs
 
 Each mirror puts half of every group's units left of its centre and the
 other half at the mirrored places on the right. Mn3 and Mn2 alternate from
@@ -704,17 +731,17 @@ figure holds for segments of 3 um or more, and the script refuses shorter
 ones. Every resistor has an even count of segments, which puts both of its
 ends at its foot.
 
-.. list-table:: Layout figures from ``signoff run signoff/channel.toml --only drc,lvs,pex``, 2026-12-22, with the fixed-source leakage loop
+.. list-table:: Layout figures from ``signoff run signoff/channel.toml --only drc,lvs,pex``, 2026-12-23, with the power-on preset
    :header-rows: 1
 
    * - Figure
      - Value
    * - DRC, LVS and extraction
-     - pass, 142 devices and 6 ports
+     - pass, 153 devices and 6 ports
    * - area of the core
-     - 30913 um2
+     - 31561 um2
    * - wiring capacitance
-     - 2953 fF
+     - 3184 fF
 
 .. image:: fcicon_layout.png
    :width: 50%
@@ -722,11 +749,11 @@ ends at its foot.
 The gate filter capacitors Cf1 and Cf2 are the largest devices of the core,
 with about 1920 um2 of gate each, and each one takes a row of its own. Their
 four fingers make each of them 82 um wide, which leaves room beside it for one
-filter resistor within the 96.5 um of the Mp1 row, the widest row. The bias
-devices and the other two filter resistors fill the mirror and bias rows up
-to the same width, so that no row sticks out.
+filter resistor. The bias devices, the loop's devices and the other two
+filter resistors fill the mirror and bias rows, and the NMOS mirror row,
+123 um wide with the integrator's long tail devices, sets the width.
 
-The MIM capacitors Cf3 and Cf4 lie over Cf1, and Ci lies over Cf2. Their
+The MIM capacitors Cf3, Cf4 and Ct lie over Cf1, and Ci and Cj over Cf2. Their
 plates take metal 3 and metal 4, and a row that routes up has no metal 3 of
 its own and no metal 4 but the spines, which the script keeps clear of the
 capacitors. Their plates keep 1.45 um from the tracks of the channels above
@@ -746,14 +773,13 @@ beside Ci. Its plates go down to the channel between the two filter rows. The
 wiring of ``lcc`` adds 92 fF to ``vss``, about 5 % of Ci, and couples less
 than 10 fF to any other net.
 
-The core is 97 um wide and 246 um high. The leakage loop added 1224 um2, 5 %,
-to the 22717 um2 of the core without it. About half of that is the ten tracks
-in the two lower channels, and the other half is Ci, which raises the top row
-and needs the channel above it. The Mp1 row still sets the width, and the six
-channels take about 69 um of the height, since each gives every net a track of
-its own. A channel that put nets with separate spans on one track would be the
-next step in area. The core alone now exceeds the specification's channel area
-of 0.02 mm2, before R_L.
+The core is 124 um wide and 254 um high. The power-on preset added 648 um2
+to the 30913 um2 of the core before it. Its devices fill free ends of the
+Mn1 and PMOS bias rows and Ct lies over Cf1, so nearly all of that is the
+height of the channel tracks for ``timer``, ``preset`` and ``preset_n``. The
+channels give every net a track of its own, and a channel that put nets with
+separate spans on one track would be the next step in area. The core alone
+exceeds the specification's channel area of 0.02 mm2, before R_L.
 
 Open points
 -----------

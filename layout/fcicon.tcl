@@ -84,16 +84,16 @@ proc expand {entries} {
 # up or down to its channel, and rows that face each other share one. The
 # Mp1 row is the widest, and the bias devices and the filter resistors fill
 # the other rows up to its width; each gate filter capacitor takes a row of
-# its own with one filter resistor beside it. The feedback pair of the
-# leakage loop and its level shift fill the free ends of the two rows that
-# share the lowest channel.
+# its own with one filter resistor beside it. The leakage loop's feedback
+# and the NMOS devices of the power-on preset fill the free end of the Mn1
+# row, and the timer's PMOS devices that of the PMOS bias row.
 set plan {
     nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cnc Mb6 Mb7 Mb11 Mb13 Mb19 Ma5 Ma6}}
-    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18} ptap {Mfn} ntap {Mfp}}
+    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18} ptap {Mfn} ntap {Mfp} ptap {Ma7 Ma8 Mi2 Mi4 Mw2}}
     input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rc Rb Mr2}}
     p1      down {ntap {DP1_left Mp1 DP1_right}}
     pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17 Mb15 Mb5 Mb8 Mb10 Mrk}}
-    pbias   up   {ntap {Mb4 Mb16 Mr3 Mr4 Mb1 Cr Cpc Ms1a Ms1b} none {Rf3 Rf4}}
+    pbias   up   {ntap {Mb4 Mb16 Mr3 Mr4 Mb1 Cr Cpc Ms1a Ms1b Mt1 Mi1 Mi3 Mw1} none {Rf3 Rf4}}
     nfilter up   {ptap {Cf1} none {Rf1}}
     pfilter up   {ntap {Cf2} none {Rf2 Rbs}}
 }
@@ -113,7 +113,7 @@ set nested {
 # would leave the spines that cross the NMOS filter row too few gaps, and
 # two of them would go round the right edge.
 set stacked_rows {
-    nfilter {Cf3 Cf4}
+    nfilter {Cf3 Cf4 Ct}
     pfilter {Ci Cj}
 }
 

@@ -61,6 +61,9 @@ set topology::fcicon {
     device Cf1 {vss n1_gate vss vss}
     device Rf2 {pbias p1_gate vss}
     device Cf2 {vdd p1_gate vdd vdd}
+    comment {filter bypass while the preset holds} {}
+    device Mw1 {nbias preset_n n1_gate vdd}
+    device Mw2 {pbias preset p1_gate vss}
     comment {plain bias lines of the replica and the start-up} {}
     comment {Their noise is filtered before it reaches the pair's gates, so they need no} {}
     comment {source resistors, which would cost the replica's sinks their compliance.} {}
@@ -111,6 +114,9 @@ set topology::fcicon {
     device Ma6 {tail_mid nplain vss vss}
     device Ci {lcc vss}
     device Cj {lcc vss}
+    comment {integrator boost while the preset holds} {}
+    device Ma7 {ota_tail nplain boost_mid vss}
+    device Ma8 {boost_mid preset vss vss}
     comment {feedback: two source units on the Mp1 line against a sink that lcc steers} {}
     comment {A level shift for a steered source put its own noise on the sink's gate, inside} {}
     comment {the loop and above its crossover, so the source is fixed and only the sink moves.} {}
@@ -120,4 +126,14 @@ set topology::fcicon {
     comment {Noise on these gates reaches the signal through the capacitance of nodes a and b.} {}
     device Cpc {vdd pc_gate vdd vdd}
     device Cnc {vss nc_gate vss vss}
+    comment {power-on preset} {}
+    comment {Mt1 charges Ct from the reference. Until Ct reaches the inverter's threshold,} {}
+    comment {preset shorts the gate filter resistors and lets Ma7 speed up the integrator,} {}
+    comment {so that lcc reaches its zero-leakage level long before the read-back starts.} {}
+    device Mt1 {timer ref_pgate vdd vdd}
+    device Ct {timer vss}
+    device Mi1 {preset timer vdd vdd}
+    device Mi2 {preset timer vss vss}
+    device Mi3 {preset_n preset vdd vdd}
+    device Mi4 {preset_n preset vss vss}
 }

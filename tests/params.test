@@ -5,10 +5,10 @@ proc case {name} {
 }
 
 # the core's parameter file
-test params-design {the core's parameter file gives 92 entries} -body {
+test params-design {the core's parameter file gives 102 entries} -body {
     set devices [params::read [file join $::root design fcicon_params.tcl]]
     list [dict size $devices] [dict get $devices Mp1 units]
-} -result {92 7}
+} -result {102 7}
 
 # one step past each length limit
 test params-pfet-short {pfet length of 0.34 um is refused} -body {
