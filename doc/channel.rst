@@ -841,13 +841,15 @@ only 0.8 uA at rest, with ``lcc_n`` at 32 mV.
 Mismatch
 ~~~~~~~~
 
-Over 30 fixed-seed mismatch samples at tt, ``out`` minus ``vref`` had a mean
-of 15.2 mV and a sigma of 17.7 mV, and the samples lay between -17.0 mV and
-43.2 mV. The three-sigma spread is 53 mV, which is 31 % of the 170 mV that
-+/-400 fC uses on each side of the baseline. Mean and spread together reach
-68 mV above ``vref``, on the side where ``out`` rises for negative charges
-and Mp3 runs out of headroom at 1.4 V, so the upward swing keeps only about
-100 mV for the signal in the worst case. The project's row holds every sample
+Over 30 fixed-seed mismatch samples at tt, in the ``signoff run`` of
+``.ci/run`` on a clean clone of commit b83b4a7 on 2026-12-23, ``out`` minus
+``vref`` had a mean of 4.3 mV and a sigma of 12.5 mV, and the samples lay
+between -29.5 mV and 28.5 mV. The three-sigma spread is 38 mV, which is 22 %
+of the 172 mV that +/-400 fC uses on each side of the baseline. Mean and
+spread together reach 42 mV above ``vref``, on the side where ``out`` rises
+for negative charges and Mp3 runs out of headroom. With the signal of
+-400 fC on top, ``out`` then reaches about 1.07 V, within the 1.16 V of the
+output-range row. The project's row holds every sample
 within +/-60 mV of ``vref``.
 
 Gain with leakage

@@ -7,7 +7,9 @@ of the changed plan and probe decks of the whole core brought its findings up
 to R22. The failing case and the fix of every finding are now part of the plan
 (*arlfrontsizer architecture*), and the design review gives them in full. The
 table below names the bench, test or run that must show each fix, and where it
-stands.
+stands. The schematic figures of R1, R16, R20, R21 and R22 come from the
+``signoff run`` of ``.ci/run`` on a clean clone of commit b83b4a7 on
+2026-12-23.
 
 Findings
 --------
@@ -33,10 +35,11 @@ the changed plan, which the design review lists without a number.
      - high
      - A wide pair near 4 ns passes the detector current, and an output pole
        near 18 ns shapes the pulse.
-     - The sizer's large-signal check (largesignal tests, step 3) covers the
-       first cut only and is not yet updated for the R22 core. The linearity
-       bench at tt, ss_cold and ff_cold, printing the input node's excursion
-       and the smallest current in Mp2 and Mn2, comes in step 4.
+     - The sizer's large-signal check (largesignal tests, step 3) gives the
+       chosen point 0.92 % at ss_hot, over its 0.8 % bound. The linearity
+       bench at the five corners prints INL, the input node's excursion and
+       the smallest current in Mp2 and Mn2. On the schematic INL is 0.005 to
+       0.91 % and the excursion 27 to 35 mV (step 4, built).
    * - R2
      - The 16-level ramp repeats with the ring
      - A pointer that writes over the only protected cell writes the same
@@ -191,8 +194,9 @@ the changed plan, which the design review lists without a number.
        hold the tt current within 15 % of simulation (step 3). The sizer's
        operating-point module solves the R22 core's currents at every corner
        (operating tests), within 2 % of ``core_op`` for the sources and 10 %
-       for the pair. The linearity bench at ss_cold, printing the smallest
-       current in Mp2 and Mn2 at +400 fC and -400 fC, comes in step 4.
+       for the pair. At ss_cold with the real reference the linearity bench
+       keeps at least 9.7 uA in an Mp2 unit and 8.8 uA in an Mn2 unit at
+       full scale, 70 and 63 % of their currents at rest (step 4, built).
    * - R17
      - The leakage loop runs out of range at ss_cold
      - A fixed 12 uA source falls near 8 uA, against 10 uA of leakage plus up
@@ -235,7 +239,7 @@ the changed plan, which the design review lists without a number.
      - The power-up bench at the five corners prints ``out_settle_mv``, and
        the project's row holds it under 15 mV. A power-on timer in the core
        bypasses the gate filters and speeds up the integrator for its first
-       15 to 32 us, and the row is met on the schematic at 1.7 to 9.4 mV
+       14 to 32 us, and the row is met on the schematic at 1.7 to 9.4 mV
        (step 4, built). The method is tested on a synthetic channel.
    * - R21
      - INL of the whole core fails at the slow corners
@@ -247,9 +251,9 @@ the changed plan, which the design review lists without a number.
      - The trade's margin with the full-scale swing on Mp3 and Mn3 and its
        column-range check (size tests just past each bound, step 3). The
        chosen point misses that margin by 12 mV at ss_hot by the sizer's
-       estimate. The linearity bench at the five corners on the schematic
-       (step 4) and after extraction (step 5), printing the output's highest
-       point at -400 fC beside INL, is not built yet.
+       estimate. The linearity bench at the five corners prints the
+       output's highest point at -400 fC beside INL, 1.027 to 1.043 V on the
+       schematic (step 4, built). Its run after extraction comes in step 5.
    * - R22
      - ENC of the whole core is far above the plan's estimate
      - The probe gave 12800 e at tt with unfiltered bias gates, and 8170 to
@@ -260,10 +264,11 @@ the changed plan, which the design review lists without a number.
      - The operating tests hold a degenerated unit's noise between 4kT/R and
        its undegenerated noise and its current against its resistor (step 3,
        built). ``core_op`` passes at the five corners with the source
-       resistors. The noise bench at the five corners, printing each device's
-       contribution (step 4), and ``spec:model_enc`` (step 6) are not built
-       yet. The sizer finds the bias filters' thermal noise, which ngspice
-       does not simulate, at 1200 to 1500 e.
+       resistors. The noise bench at the five corners gives 3869 to 4710 e
+       on the schematic and prints each device's contribution, and
+       ``spec:model_enc`` holds the sizer's ENC within 6.2 to 7.1 % of it
+       (step 4, built). The sizer finds the bias filters' thermal noise,
+       which ngspice does not simulate, at 1200 to 1500 e.
    * - S1
      - The column loads the write bus like a 125 kOhm resistor
      - A 0.2 pF cell reset 40 million times a second lowers a slowly varying

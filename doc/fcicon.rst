@@ -205,7 +205,7 @@ Power-on preset
 At power-up the integrator starts discharged, and the gate filters of Mp1
 and Mn1 need some tens of microseconds. The loop alone would leave ``out``
 far from ``vref`` when the first samples are read back (R20). A power-on
-timer therefore holds a preset for the first 15 to 32 us after the supply
+timer therefore holds a preset for the first 14 to 32 us after the supply
 ramp.
 
 Mt1, a long PMOS on the reference's mirror gate, charges the MIM capacitor Ct
