@@ -12,6 +12,11 @@ Xch in out vref vdd vss channel
 Cdet in 0 {cdet}
 Cload out 0 {cload}
 
+* leakage into the input node, none in the first run
+* sign = 1 feeds ileak into the input node, sign = -1 draws it out.
+.param sign = 0
+Ileak 0 in DC {sign*ileak}
+
 * starting guess of the main nodes
 * The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
 * solver can reach that false solution on a node fed only through one.
@@ -79,6 +84,28 @@ let out_drift = 1000*abs(out_late - $out_final)
 echo "out_drift_mv = $&out_drift"
 let lcc_drift = 1000*abs(lcc_late - $lcc_final)
 echo "lcc_drift_mv = $&lcc_drift"
+
+* power-up with leakage of either sign
+* The preset sets lcc to what holds out at vref, so it should serve a
+* detector that leaks from the start as well.
+foreach sign 1 -1
+  set case = plus
+  if $sign < 0
+    set case = minus
+  end
+  alterparam sign = $sign
+  reset
+  op
+  let out_held = v(out)
+  set out_held = $&out_held
+  tran 10n 101u 0 50n
+  meas tran out_leak_late find v(out) at=101u > /dev/null
+  meas tran vref_leak_late find v(vref) at=101u > /dev/null
+  let out_leak_settle = 1000*abs(out_leak_late - vref_leak_late)
+  echo "out_settle_{$case}_mv = $&out_leak_settle"
+  let out_leak_drift = 1000*abs(out_leak_late - $out_held)
+  echo "out_drift_{$case}_mv = $&out_leak_drift"
+end
 .endc
 
 .end

@@ -1097,6 +1097,46 @@ On Ct's 0.8 pF that is 32 mV/us. We estimate that an inverter of equal
 0.42/2 devices switches near 0.62 V at 1.5 V, so the preset should end about
 19 us after the ramp, against the bench's 20.9 us.
 
+The deck then repeats the ramp with 10 uA of leakage fed into the input node
+and drawn out of it from the start, as a detector that leaks at power-up
+would. These lines are for the datasheet, and no row reads them.
+``signoff sim signoff/channel.toml startup --schematic`` at each corner on
+2026-12-23 gave the figures below.
+
+.. list-table:: Power-up with leakage, 100 us after the ramp
+   :header-rows: 1
+
+   * - Corner
+     - ``out`` - ``vref``, +10 uA (mV)
+     - ``out`` - ``vref``, -10 uA (mV)
+     - ``out`` from its settled value, worse sign (mV)
+   * - tt
+     - 1.9
+     - 7.3
+     - 0.5
+   * - ss_cold
+     - 7.9
+     - 3.1
+     - 0.9
+   * - ss_hot
+     - 5.3
+     - 6.8
+     - 2.0
+   * - ff_hot
+     - 5.6
+     - 13.3
+     - 0.4
+   * - ff_cold
+     - 1.1
+     - 6.5
+     - 0.03
+
+With leakage too ``out`` is within 2 mV of its settled value 100 us after
+the ramp, so the preset serves a leaking detector as well. What remains is
+the offset at rest with that leakage, up to 13.3 mV at ff_hot with 10 uA
+drawn out. That is close to the row's 15 mV, which the specification sets
+without leakage.
+
 The ``loop`` deck also runs once with the timer held low, which keeps the
 preset on. In the same run the boosted loop crossed over at 50 to 142 kHz
 over the corners at zero leakage, with a phase margin of 90.5 to 91.2

@@ -83,6 +83,15 @@ test startup-preset {a preset that falls through half the supply at 27 us ends 2
     startup_figures [startup_run plain] {preset_end_us}
 } -result 26.00
 
+# leakage of either sign
+test startup-leakage {10 uA fed in reads 3 mV, 10 uA drawn out 23 mV, each 53 mV from its DC point} -body {
+    startup_figures [startup_run plain] {out_settle_plus_mv out_settle_minus_mv out_drift_plus_mv out_drift_minus_mv}
+} -result {3.00 23.00 53.00 53.00}
+
+test startup-leakage-turned {a leakage source turned round reads the two signs swapped} -body {
+    startup_figures [startup_run turned {{1m*v(in)} {-1m*v(in)}}] {out_settle_plus_mv out_settle_minus_mv}
+} -result {23.00 3.00}
+
 # out on the other side of vref
 test startup-out-above {out 13 mV above vref at 100 us reads the same distance} -body {
     startup_figures [startup_run above {{40m - 53m} {40m - 27m}}] {out_settle_mv out_drift_mv}
