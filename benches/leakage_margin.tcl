@@ -6,23 +6,16 @@
 # The margin is that edge less the specified leakage, so it is what the loop has
 # left when the detector leaks ileak of that sign.
 
+source [file join [file dirname [file normalize [info script]]] reading.tcl]
+
 namespace eval leakage {
     # outb off vref where the loop counts as lost, in V
     variable window 0.02
 }
 
-# a finite number, since Tcl takes nan and inf for doubles
-proc leakage::finite {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
-}
-
 # rows of leakage and outb minus vref, as ngspice's wrdata writes them
 proc leakage::read_sweep {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read the sweep $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [reading::text $path "the sweep"]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -31,7 +24,7 @@ proc leakage::read_sweep {path} {
         if {$line eq ""} {
             continue
         }
-        if {[llength $line] != 2 || ![finite [lindex $line 0]] || ![finite [lindex $line 1]]} {
+        if {[llength $line] != 2 || ![reading::finite [lindex $line 0]] || ![reading::finite [lindex $line 1]]} {
             error "$path, line $number: '$line' is no pair of numbers"
         }
         lappend rows [list {*}$line]
@@ -118,7 +111,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             exit 1
         }
     }
-    if {![leakage::finite $env(SIGNOFF_ILEAK)] || $env(SIGNOFF_ILEAK) <= 0} {
+    if {![reading::finite $env(SIGNOFF_ILEAK)] || $env(SIGNOFF_ILEAK) <= 0} {
         puts stderr "leakage_margin: SIGNOFF_ILEAK '$env(SIGNOFF_ILEAK)' is no positive current"
         exit 1
     }

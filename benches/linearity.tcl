@@ -2,6 +2,8 @@
 # amplitudes and the largest residual from it, run by signoff after the
 # bench. Full scale comes from SIGNOFF_QFULL, the corner's qfull.
 
+source [file join [file dirname [file normalize [info script]]] reading.tcl]
+
 namespace eval linearity {
     # charges of the plan, -qfull to +qfull in 16 steps
     variable points 17
@@ -10,23 +12,10 @@ namespace eval linearity {
     variable fields {charge amplitude in_swing mp2_low mn2_low mp2_rest mn2_rest highest lowest}
 }
 
-proc linearity::number {text where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] || abs($text) == Inf} {
-        error "$where: '$text' is no finite number"
-    }
-    return [expr {double($text)}]
-}
-
 # Point lines of the log, each a dict of the fields above.
 proc linearity::read_points {path} {
     variable fields
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: cannot read the bench's log"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+    set text [reading::text $path "the bench's log"]
     set result {}
     set number 0
     foreach line [split $text \n] {
@@ -40,7 +29,7 @@ proc linearity::read_points {path} {
         }
         set point [dict create]
         foreach name $fields word $words {
-            dict set point $name [number $word "$path:$number, $name"]
+            dict set point $name [reading::number $word "$path:$number, $name"]
         }
         lappend result $point
     }
@@ -153,7 +142,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {![info exists env(SIGNOFF_QFULL)]} {
             error "SIGNOFF_QFULL is not set"
         }
-        set full [linearity::number $env(SIGNOFF_QFULL) "SIGNOFF_QFULL"]
+        set full [reading::number $env(SIGNOFF_QFULL) "SIGNOFF_QFULL"]
         linearity::report [linearity::read_points $log] $full
     } lines]} {
         puts stderr "linearity: $lines"

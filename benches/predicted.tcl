@@ -2,6 +2,8 @@
 # by signoff after the ac, pulse and noise benches. Anything missing or
 # unreadable is an error, never a zero.
 
+source [file join [file dirname [file normalize [info script]]] reading.tcl]
+
 namespace eval predicted {
     # figure of the bench, column of the predictions, printed name
     variable pairs {
@@ -16,30 +18,12 @@ namespace eval predicted {
     variable default_predictions [file join build sizing predictions.tsv]
 }
 
-proc predicted::read_text {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: cannot read $what"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# A finite number, or an error naming where it came from.
-proc predicted::number {text where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] || abs($text) == Inf} {
-        error "$where: '$text' is no finite number"
-    }
-    return [expr {double($text)}]
-}
-
 # One corner's row of the prediction table as a dict of column to text.
 proc predicted::row {path corner} {
     set header {}
     set found {}
     set number 0
-    foreach line [split [read_text $path "the predictions"] \n] {
+    foreach line [split [reading::text $path "the predictions"] \n] {
         incr number
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
             continue
@@ -77,7 +61,7 @@ proc predicted::row {path corner} {
 proc predicted::figures {path} {
     set result [dict create]
     set number 0
-    foreach line [split [read_text $path "the bench's log"] \n] {
+    foreach line [split [reading::text $path "the bench's log"] \n] {
         incr number
         if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
@@ -113,8 +97,8 @@ proc predicted::compare {bench corner log predictions} {
         if {![dict exists $figures $figure]} {
             error "$log: no line '$figure = number'"
         }
-        set predicted [number [dict get $row $column] "$predictions, $corner, $column"]
-        set simulated [number [dict get $figures $figure] "$log, $figure"]
+        set predicted [reading::number [dict get $row $column] "$predictions, $corner, $column"]
+        set simulated [reading::number [dict get $figures $figure] "$log, $figure"]
         if {$simulated == 0} {
             error "$log: $figure is zero, so no error can be taken against it"
         }

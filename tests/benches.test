@@ -1,9 +1,5 @@
-source [file join $root benches predicted.tcl]
+source [file join $root tests decks.tcl]
 source [file join $root benches linearity.tcl]
-
-proc case {name} {
-    return [file join $::root tests cases $name]
-}
 
 # run folders of this suite
 set benches_build [file join $root build tests benches]
@@ -13,67 +9,8 @@ set boltzmann 1.380649e-23
 set electron 1.602176634e-19
 set kelvin 300.15
 
-# the corner's test conditions as signoff gives them
-set plan_params {vdd 1.5 cdet 5e-12 cload 0.5e-12 qmip 4e-15 qfull 400e-15 te 7e-9 th 20e-9 ileak 10e-6 tshape 25e-9}
-
 proc within {value expected tolerance} {
     return [expr {abs($value / $expected - 1) <= $tolerance}]
-}
-
-# A bench deck run on an ideal channel, as signoff runs it but without the
-# kit. The ideal channels have none of the core's nodes and devices, so the
-# deck's .nodeset lines and the noise bench's device contributions are left
-# out. Returns the figures that the deck printed.
-proc run_bench {name bench channel params} {
-    set folder [file join $::benches_build $name]
-    file delete -force $folder
-    file mkdir $folder
-
-    # one thread, as in signoff's start-up file
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa"
-    close $init
-
-    # title, conditions, channel, then the deck
-    set source [open [file join $::root benches $bench.sp] r]
-    set lines [split [read $source] \n]
-    close $source
-    set deck [list "* $bench bench on [file tail $channel]"]
-    foreach {key value} $params {
-        lappend deck ".param $key=$value"
-    }
-    lappend deck ".include \"$channel\""
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.nodeset\M} $line] || [regexp -nocase {^\s*\.include\s+noise_contributions\.sp} $line]} {
-            continue
-        }
-        lappend deck $line
-    }
-    set output [open [file join $folder run.sp] w]
-    puts $output [join $deck \n]
-    close $output
-
-    # ngspice in its folder
-    set log [file join $folder run.log]
-    if {[catch {exec sh -c {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b run.sp > run.log 2>&1} sh $folder} message]} {
-        error "ngspice failed on $name ($message); see $log"
-    }
-    set channel_log [open $log r]
-    set text [read $channel_log]
-    close $channel_log
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|^\s*error:|Timestep too small} $line]} {
-            error "ngspice on $name: [string trim $line]; see $log"
-        }
-    }
-    return [predicted::figures $log]
-}
-
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no figure $name"
-    }
-    return [predicted::number [dict get $figures $name] $name]
 }
 
 # The plan's detector current of one coulomb as breakpoints {time current ...}.
@@ -159,12 +96,8 @@ proc triangle_peak {pulse tshape step} {
 # The channel is a conveyor into 16.5 kOhm with two 10 ns poles, so the
 # expected output is the plan's pulse through the two poles, worked out here
 # on a 2 ps grid.
-set two_pole_figures {}
 proc two_pole_figures {} {
-    if {$::two_pole_figures eq ""} {
-        set ::two_pole_figures [run_bench pulse_two_pole pulse [case channel_two_pole.spice] $::plan_params]
-    }
-    return $::two_pole_figures
+    return [deck_run [file join $::benches_build pulse_two_pole] pulse [case channel_two_pole.spice]]
 }
 
 proc two_pole_expected {pulse charge} {
@@ -225,7 +158,7 @@ test benches-noise-series {the noise bench gives equation 8's ENC of white serie
     set density 1.04e-9
     set series_ohm [expr {$density ** 2 / (4.0 * $boltzmann * $kelvin)}]
     set params [dict merge $plan_params [list cdet 1e-12 series_ohm $series_ohm]]
-    set figures [run_bench noise_series noise [case channel_series_noise.spice] $params]
+    set figures [deck_run [file join $benches_build noise_series] noise [case channel_series_noise.spice] [list params $params]]
     set expected [expr {$density * 1e-12 / sqrt(25e-9) / $electron * [deficit 7e-9 20e-9]}]
     list [within [figure $figures enc_e] $expected 0.01] [format %.0f $expected]
 } -result {1 47}
@@ -233,7 +166,7 @@ test benches-noise-series {the noise bench gives equation 8's ENC of white serie
 test benches-noise-parallel {the noise bench gives equation 9's ENC of white parallel noise within 1 %} -body {
     set parallel_ohm 5000.0
     set params [dict merge $plan_params [list parallel_ohm $parallel_ohm]]
-    set figures [run_bench noise_parallel noise [case channel_parallel_noise.spice] $params]
+    set figures [deck_run [file join $benches_build noise_parallel] noise [case channel_parallel_noise.spice] [list params $params]]
     set current [expr {sqrt(4.0 * $boltzmann * $kelvin / $parallel_ohm)}]
     set expected [expr {$current * sqrt(25e-9 / 3.0) / $electron * [deficit 7e-9 20e-9]}]
     within [figure $figures enc_e] $expected 0.01

@@ -1,75 +1,13 @@
+source [file join $root tests decks.tcl]
 source [file join $root benches leakage_margin.tcl]
-
-proc case {name} {
-    return [file join $::root tests cases $name]
-}
 
 set leakage_build [file join $root build tests leakage]
 
-# the corner's test conditions as signoff hands them to a deck
-set leakage_params {
-    vdd 1.5 cdet 5e-12 cload 0.5e-12 qmip 4e-15 qfull 400e-15
-    te 7e-9 th 20e-9 ileak 10e-6 tshape 25e-9
-}
-
-# The leakage bench's own deck on the synthetic channel, in a folder of its
-# own, with the lines of the deck changed by map. Returns the folder and the
-# figures, and runs each name once.
-set synthetic_runs {}
+# The leakage deck on the synthetic channel with its lines changed by map.
+# Returns the folder, whose sweeps the margins read, and the figures.
 proc synthetic_run {name {map {}}} {
-    if {[dict exists $::synthetic_runs $name]} {
-        return [dict get $::synthetic_runs $name]
-    }
     set folder [file join $::leakage_build $name]
-    file delete -force $folder
-    file mkdir $folder
-
-    # bench deck without its title line
-    set channel [open [file join $::root benches leakage.sp] r]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set body [string map $map [join $lines \n]]
-
-    # title, conditions and the synthetic channel
-    set deck [list "* leakage bench on the synthetic channel, written by tests/leakage.test"]
-    dict for {param value} $::leakage_params {
-        lappend deck ".param $param=$value"
-    }
-    lappend deck ".include [case leakage_channel.spice]" $body
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
-
-    # one ngspice run, one thread
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $folder} message]} {
-        error "ngspice failed in $folder: $message"
-    }
-    set channel [open [file join $folder run.log] r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^.*[Ee]rror.*$} $log line]} {
-        error "ngspice reported '$line' in $folder"
-    }
-
-    # name = number lines
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-            if {![leakage::finite $value]} {
-                error "$figure = $value in $folder is no number"
-            }
-            dict set figures $figure $value
-        }
-    }
-    dict set ::synthetic_runs $name [list $folder $figures]
-    return [list $folder $figures]
-}
-
-proc rounded {figures names} {
-    lmap name $names {format %.2f [dict get $figures $name]}
+    return [list $folder [deck_run $folder leakage [case leakage_channel.spice] [list deck_map $map]]]
 }
 
 # gain change on the synthetic channel
