@@ -15,10 +15,10 @@ at ff_hot. We write by bottom-plate sampling against ``vcm``, which sits near
 ``pfet_01v8_lvt`` input pair. A native source follower after the OTA drives
 the 2 pF output load, and the read loop closes at the follower's output so
 that its Vgs stays out of the read value. The input range is 0.68 V to 1.16 V,
-where the off switches leak little, and the channel's ``vref`` of 0.92 V sits
-in its middle. Outside a read the read bus is parked at ``vref`` and never at
-``vcm``. The plan (*arlfrontsizer architecture*) gives the reasoning in its
-section The memory column.
+where the off switches leak little, and the channel's ``vref`` (*The amplifier
+channel*, section Design) lies inside it. Outside a read the read bus is
+parked at ``vref`` and never at ``vcm``. The plan (*arlfrontsizer
+architecture*) gives the reasoning in its section The memory column.
 
 Reset before each write
 -----------------------

@@ -250,32 +250,67 @@ proc reference::inputs {args} {
     return [list $args $texts $parameters $notes $tables $kit $drain]
 }
 
-# Schematic figures of one list-table of the core notes, row -> column -> value.
+# Schematic figures of one simple table of the core notes, row -> column -> value.
 proc reference::simulated {title} {
     variable notes
     set lines [split [read_text $notes "the core notes"] \n]
-    set index [lsearch -glob $lines ".. list-table:: $title*"]
+    set index [lsearch -glob $lines ".. table:: $title*"]
     if {$index < 0} {
         error "$notes: no table '$title'"
     }
 
-    # cells of each row
-    set rows {}
+    # rules, header and rows
+    set rules 0
+    set header {}
+    set body {}
     foreach line [lrange $lines $index+1 end] {
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq ":"} {
+        if {[string trim $line] eq ""} {
+            if {$rules == 3} {
+                break
+            }
             continue
         }
         if {![string is space [string index $line 0]]} {
             break
         }
-        if {[regexp {^\* - (.*)$} $text -> cell]} {
-            lappend rows [list $cell]
-        } elseif {[regexp {^- (.*)$} $text -> cell] && [llength $rows]} {
-            lset rows end [concat [lindex $rows end] [list $cell]]
+        if {[regexp {^\s+=+(\s+=+)*\s*$} $line]} {
+            if {$rules == 0} {
+                set spans [regexp -all -inline -indices {=+} $line]
+            }
+            incr rules
+        } elseif {$rules == 1 && $header eq ""} {
+            set header $line
+        } elseif {$rules == 2} {
+            lappend body $line
         } else {
-            error "$notes: cannot read '$text' in table '$title'"
+            error "$notes: cannot read '[string trim $line]' in table '$title'"
         }
+    }
+    if {$rules != 3} {
+        error "$notes: table '$title' is not closed"
+    }
+
+    # cells by the columns of the first rule
+    # Text in the gap between two columns would belong to neither.
+    set rows {}
+    foreach line [concat [list $header] $body] {
+        set cells {}
+        set gap_start 0
+        foreach span $spans next [lrange $spans 1 end] {
+            lassign $span first last
+            if {$next eq ""} {
+                set last [string length $line]
+            }
+            if {[string trim [string range $line $gap_start $first-1]] ne ""} {
+                error "$notes: cannot read '[string trim $line]' in table '$title'"
+            }
+            lappend cells [string trim [string range $line $first $last]]
+            set gap_start [expr {$last + 1}]
+        }
+        while {[llength $cells] > 1 && [lindex $cells end] eq ""} {
+            set cells [lrange $cells 0 end-1]
+        }
+        lappend rows $cells
     }
     if {[llength $rows] < 2} {
         error "$notes: table '$title' has no rows"

@@ -151,7 +151,7 @@ test reference-limits-missing {a missing limits file is refused} -body {
 # figures of the core notes
 test reference-notes {the core notes give the simulated reference and node B} -body {
     list [reference::figure "Currents in uA" reference tt] [reference::figure "Nodes in V" B ss_cold]
-} -result {5.69 0.172}
+} -result {5.69 0.447}
 
 test reference-notes-text {a figure that is no number is refused} -setup {
     set reference::notes [case reference_notes_text.rst]
@@ -164,6 +164,22 @@ test reference-notes-short {a row that lacks a corner is refused} -setup {
 } -body {
     reference::figure "Nodes in V" B ss_hot
 } -cleanup restore_inputs -returnCodes error -match glob -result {*row A of table 'Nodes in V' has 1 values for 2 columns}
+
+test reference-notes-gap {a figure that runs into the gap between two columns is refused} -setup {
+    set reference::notes [case reference_notes_gap.rst]
+} -body {
+    reference::simulated "Nodes in V"
+} -cleanup restore_inputs -returnCodes error -match glob -result {*cannot read 'A     1.034 / 1.0341  0.9 / 0.9' in table 'Nodes in V'}
+
+test reference-notes-open {a table without its closing rule is refused} -setup {
+    set reference::notes [case reference_notes_open.rst]
+} -body {
+    reference::simulated "Nodes in V"
+} -cleanup restore_inputs -returnCodes error -match glob -result {*table 'Nodes in V' is not closed}
+
+test reference-notes-missing {a table that the notes do not hold is refused} -body {
+    reference::simulated "Nodes in mV"
+} -returnCodes error -match glob -result {*no table 'Nodes in mV'}
 
 # ngspice runs of the resistor
 test reference-spice-errors {an ngspice error in a log is found} -body {
@@ -202,11 +218,11 @@ test reference-current-tt {the reference current at tt is the simulated 5.69 uA 
     within [reference::current tt] 5.69e-6 0.15
 } -cleanup restore_inputs -result 1
 
-test reference-bias-tt {Mp1 and Mn1 at tt are the simulated 86.7 and 84.8 uA within 15 %} -setup {
+test reference-bias-tt {Mp1 and Mn1 at tt are the simulated 79.7 and 80.5 uA within 15 %} -setup {
     set reference::tables [slice]
 } -body {
     set bias [reference::bias tt]
-    list [within [dict get $bias mp1] 86.7e-6 0.15] [within [dict get $bias mn1] 84.8e-6 0.15]
+    list [within [dict get $bias mp1] 79.7e-6 0.15] [within [dict get $bias mn1] 80.5e-6 0.15]
 } -cleanup restore_inputs -result {1 1}
 
 test reference-loop-range-tt {the loop's range at tt is 10 uA plus the imbalance of Mp1 and Mn1} -setup {

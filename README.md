@@ -9,11 +9,16 @@ blocks for the least area at a given noise or offset, and writes the netlists
 and Magic parameters. Magic Tcl draws the layouts.
 
 The project is young. Today it holds the device tables with their reader and
-Pelgrom fit, the sizer with its predictions and trade, the FCICON core as the
-sizer writes it (with source resistors, low-voltage mirror inputs and the
-leakage loop) with its Magic layout and operating-point bench, the channel's
-netlist, the sign-off configurations and the list of what is still open in
-`signoff/pending`.
+Pelgrom fit, the sizer with its predictions and trade, and the amplifier
+channel as the sizer writes it: the FCICON core (with source resistors,
+low-voltage mirror inputs, its reference, the leakage loop and a power-on
+preset) with its Magic layout and operating-point bench, and the channel's
+netlist with R_L and the output capacitor. Benches of the channel on the
+schematic measure the pulse, linearity, noise, Ri and Ro, the operating
+point with mismatch, leakage, the leakage loop's gain and power-up. The
+channel's own layout and the memory column are not built yet. The sign-off
+configurations and the list of what is still open in `signoff/pending`
+complete it. The design notes in `doc/` give the figures of each part.
 
 ## Commands
 
