@@ -409,10 +409,11 @@ sources at 20 us, then ``out`` minus ``vref`` at 20 us and 100 us, and
 
 Without help the channel needs far longer than 100 us. The gate filters of
 Mp1 and Mn1 have a time constant near 20 us, and the integrator slews
-``lcc`` up from 0 V at about 4 mV/us on its halved tail. Before the preset,
-the same bench left ``out`` 16 to 160 mV from ``vref`` 100 us after the
-ramp. The preset (*The FCICON core*, section Power-on preset) shorts the
-filters and speeds up the integrator until its timer ends.
+``lcc`` up from 0 V at about 4 mV/us on its halved tail. In its run of
+2026-12-22, before the preset, the same bench left ``out`` 16 to 160 mV from
+``vref`` 100 us after the ramp. The preset (*The FCICON core*, section
+Power-on preset) shorts the filters and speeds up the integrator until its
+timer ends.
 
 .. table:: Power-up
 

@@ -25,8 +25,9 @@ the folded cascodes Mpc and Mnc into the mirror inputs Mn2 and Mp2. Branch a
 Each unit of Mp1, Mn1 and the mirrors has its own source resistor of
 ``res_high_po_0p35`` (R22). The resistor lowers the unit's drain noise toward
 4kT/R and makes the unit's current depend on the resistor more than on the
-threshold. A probe deck of the first cut, which had no source resistors, gave
-11800 to 17600 e, and the same deck gave 3610 to 4500 e once they were in.
+threshold. A probe deck ahead of step 4, which is not a bench of the
+project, gave 11800 to 17600 e for the first cut, which had no source
+resistors, and 3610 to 4500 e once they were in.
 We use ``res_high_po`` there and not ``res_xhigh_po`` for two reasons seen
 in ngspice. The voltage term of the ``res_xhigh_po`` model turns negative at
 some tens of volts, and with dozens of short ones the DC solver settled on
@@ -380,8 +381,9 @@ carries it by about 4.6 um. Over Cf1 beside Cf3 and Cf4 it would have left
 the six spines that cross that row too few gaps between the plates. The PMOS
 filter row therefore routes up to a channel of its own at the top, and Ci
 lies over Cf2, where only the four nets of that channel cross and their
-spines find room beside it. The wiring of ``lcc`` adds 92 fF to ``vss``,
-about 5 % of Ci, and couples less than 10 fF to any other net.
+spines find room beside it. In the extraction of the run below, the wiring
+of ``lcc`` adds 174 fF to ``vss``, about 5 % of Ci and Cj together, and
+couples at most 11 fF to any other net (``vgp``).
 
 Magic's extraction gives a bent resistor another length than the sum of its
 segments. ``make resistor-lengths`` draws both resistor types with 2 and 4
@@ -408,12 +410,13 @@ of its ends at its foot.
 .. image:: fcicon_layout.png
    :width: 50%
 
-The NMOS mirror row, 123 um wide with the integrator's long tail devices,
-sets the width. The core is 124 um wide and 254 um high. The power-on preset
-added 648 um2, nearly all of it the height of the channel tracks for
-``timer``, ``preset`` and ``preset_n``. The channels give every net a track
-of its own, and the core alone exceeds the specification's channel area of
-0.02 mm2 before R_L.
+The NMOS mirror row, with the integrator's long tail devices, sets the
+width. The core's GDS of the same run is 124.5 um wide and 253.6 um high.
+The power-on preset's devices fill free ends of the Mn1 and PMOS bias rows
+and Ct lies over Cf1, so nearly all the area that the preset added is the
+height of the channel tracks for ``timer``, ``preset`` and ``preset_n``. The
+channels give every net a track of its own, and the core alone exceeds the
+specification's channel area of 0.02 mm2 before R_L.
 
 Open points
 -----------

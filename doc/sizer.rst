@@ -142,8 +142,8 @@ the same clone, and in brackets their difference from the schematic's
    ff_cold  99.9 (+0.5 %)  101.0 (+0.7 %)  30.0 (-4.4 %)  1.034 (-2 mV)   0.599 (+34 mV)  1.18 (-1.17 uA)
    =======  =============  ==============  =============  ==============  ==============  =================
 
-The source currents agree within 2 %, the pair's current within 8 % and the
-nodes within 55 mV. The margins use Vdsat of 2 ID/gm, which lies 20 to 50 mV
+The source currents agree within 2 %, the pair's current within 8 %, the
+nodes within 55 mV and the loop's standing current within 1.7 uA. The margins use Vdsat of 2 ID/gm, which lies 20 to 50 mV
 above BSIM's Vdsat in this core. The trade therefore asks 20 mV of that
 estimate where the project's row asks 50 mV of the simulation.
 
