@@ -1,7 +1,7 @@
 TCLSH ?= tclsh
 MAGIC ?= magic
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := fcicon
 LAYOUTS := fcicon
 CORNERS := tt ss ff sf fs
@@ -40,13 +40,13 @@ SIZING := build/sizing/chosen.tcl
 
 sizing: build/sizing/fcicon.spice
 
-build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/core_op.sp build/sizing/channel.spice &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl benches/core_op.template.sp
+build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/core_op.sp build/sizing/channel.spice build/sizing/channel_params.spice &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl benches/core_op.template.sp
 	$(TCLSH) sizer/write.tcl $(SIZING) build/sizing build/sizing/design.tcl
 
 # Predictions of the sizing in use and the Ci/Cdet trade
 trade: build/sizing/pareto.tsv doc/sizer_pareto.png
 
-build/sizing/pareto.tsv build/sizing/predictions.tsv build/sizing/chosen.tcl build/sizing/design.tcl &: build/tables/done sizer/first_cut.tcl sizer/size.tcl sizer/operating.tcl sizer/largesignal.tcl sizer/spec.tcl sizer/specification.tcl sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl
+build/sizing/pareto.tsv build/sizing/predictions.tsv build/sizing/chosen.tcl build/sizing/design.tcl &: build/tables/done sizer/first_cut.tcl sizer/size.tcl sizer/operating.tcl sizer/largesignal.tcl sizer/spec.tcl signoff/channel.limits.toml sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl
 	@mkdir -p build/sizing
 	$(TCLSH) sizer/size.tcl --sizing sizer/first_cut.tcl --out build/sizing > build/sizing/report.txt; \
 	status=$$?; cat build/sizing/report.txt; exit $$status
@@ -59,7 +59,7 @@ doc/sizer_pareto.png: build/sizing/pareto.tsv sizer/plot.tcl
 	$(TCLSH) sizer/plot.tcl $< $@
 
 update-design: build/sizing/fcicon.spice
-	cp build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/channel.spice design/
+	cp build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/channel.spice build/sizing/channel_params.spice design/
 	cp build/sizing/core_op.sp benches/
 
 # Netlists

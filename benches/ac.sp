@@ -1,9 +1,10 @@
 Input and output impedance of the FCICON core with its leakage loop running
 
 * supplies and reference
+.include ../design/channel_params.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.86
+Vref vref 0 {vref}
 
 * core alone
 Xcore in outa outb vref vdd vss fcicon
@@ -17,25 +18,15 @@ Itest 0 in dc 0 ac 1
 Vhold outa vref dc 0 ac 0
 
 * starting guess
-* The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
-* solver can reach that false solution on a node fed only through one.
-.nodeset v(xcore.vgn)=0.6 v(xcore.vgp)=0.4 v(xcore.n1_gate)=0.9 v(xcore.p1_gate)=0.6
-.nodeset v(in)=0.75 v(xcore.a)=1.1 v(xcore.b)=0.38 v(xcore.n2)=0.43 v(xcore.p2)=1.0 v(outb)=0.85
+.include nodeset_core.sp
 
 .control
 set noaskquit
 
 * operating point check
-* A false DC solution voids the run with an error instead of giving figures.
 * Branch b, free in this bench, shows the leakage loop at work.
-op
-let in_v = v(in)
-let outb_offset_mv = 1000*(v(outb)-v(vref))
-echo "in_v = $&in_v"
-echo "outb_offset_mv = $&outb_offset_mv"
-if (in_v lt 0.5) or (in_v gt 0.95) or (abs(outb_offset_mv) gt 240)
-  echo "Error: false operating point, in at $&in_v V and outb $&outb_offset_mv mV from vref"
-end
+set checked = outb
+.include false_point.sp
 let hold_ua = 1e6*i(vhold)
 echo "hold_ua = $&hold_ua"
 

@@ -1,22 +1,19 @@
 FCICON core operating point with bench load and the core's leakage loop
 
 * supplies and reference
+.include ../design/channel_params.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* vref at 0.86 V, the sizer's choice, where Mp3 keeps its headroom at 1.4 V (R22)
-Vref vref 0 0.86
+Vref vref 0 {vref}
 
 * core
 Xcore in outa outb vref vdd vss fcicon
 
 * bench load of branch a, the chosen R_L
-Rload outa vref 16.5k
+Rload outa vref {load_ohm}
 
 * starting guess for the filtered gates
-* The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
-* solver can reach that false solution on a node fed only through one.
-.nodeset v(xcore.vgn)=0.6 v(xcore.vgp)=0.4 v(xcore.n1_gate)=0.9 v(xcore.p1_gate)=0.6
-.nodeset v(in)=0.75 v(xcore.a)=1.1 v(xcore.b)=0.38 v(xcore.n2)=0.43 v(xcore.p2)=1.0 v(outa)=0.85 v(outb)=0.85
+.include nodeset_core.sp
 
 * copies of the probed devices
 * The extracted core splits and renumbers its devices, so we read currents and margins

@@ -1,9 +1,10 @@
 Channel peak amplitude at 17 charges from -qfull to +qfull, for the INL fit of benches/linearity.tcl
 
 * supplies and reference
+.include ../design/channel_params.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.86
+Vref vref 0 {vref}
 
 * channel with detector and write bus
 Xch in out vref vdd vss channel
@@ -19,11 +20,7 @@ Vshape shape 0 pwl(0 0 {first} 0 {first+rise} {1/te+1/th} {first+te} {(1-te/th)/
 Gdet 0 in shape 0 {qfull}
 
 * starting guess
-* The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
-* solver can reach that false solution on a node fed only through one.
-.nodeset v(xch.xcore.vgn)=0.6 v(xch.xcore.vgp)=0.4 v(xch.xcore.n1_gate)=0.9 v(xch.xcore.p1_gate)=0.6
-.nodeset v(in)=0.75 v(xch.xcore.a)=1.1 v(xch.xcore.b)=0.38 v(xch.xcore.n2)=0.43 v(xch.xcore.p2)=1.0
-.nodeset v(out)=0.85 v(xch.outb)=0.85
+.include nodeset_channel.sp
 
 * probed nodes and mirror units
 * The currents come from the schematic's devices, so this bench runs on the
@@ -38,18 +35,14 @@ Gdet 0 in shape 0 {qfull}
 .control
 set noaskquit
 
+* operating point check
+set checked = out
+.include false_point.sp
+
 foreach step -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8
   let charge = $step*full/8
   alter @gdet[gain] = charge
   tran 0.02n $&finish 0 0.1n
-
-  * operating point check
-  * A false DC solution voids the run with an error instead of giving figures.
-  let in_v = v(in)[0]
-  let out_offset_mv = 1000*(v(out)[0]-v(vref)[0])
-  if (in_v lt 0.5) or (in_v gt 0.95) or (abs(out_offset_mv) gt 240)
-    echo "Error: false operating point, in at $&in_v V and out $&out_offset_mv mV from vref"
-  end
 
   * resting point
   let before = (time ge first-20e-9) and (time le first)

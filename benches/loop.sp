@@ -1,9 +1,10 @@
 Loop gain of the leakage compensation at three leakages
 
 * supplies and reference
+.include ../design/channel_params.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.86
+Vref vref 0 {vref}
 
 * channel with its detector and write bus
 Xch in out vref vdd vss channel
@@ -35,11 +36,7 @@ Ccut xch.outb 0 {cut}
 Rhold xch.xcore.timer 0 {hold}
 
 * starting guess of the main nodes
-* The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
-* solver can reach that false solution on a node fed only through one.
-.nodeset v(xch.xcore.vgn)=0.6 v(xch.xcore.vgp)=0.4 v(xch.xcore.n1_gate)=0.9 v(xch.xcore.p1_gate)=0.6
-.nodeset v(in)=0.75 v(xch.xcore.a)=1.1 v(xch.xcore.b)=0.38 v(xch.xcore.n2)=0.43 v(xch.xcore.p2)=1.0
-.nodeset v(out)=0.85 v(xch.outb)=0.85 v(xch.xcore.lcc)=0.9
+.include nodeset_channel.sp
 
 .control
 set noaskquit

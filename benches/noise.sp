@@ -1,9 +1,10 @@
 Equivalent noise charge of the channel behind the triangular weighting of 25 ns rise and fall
 
 * supplies and reference
+.include ../design/channel_params.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 0.86
+Vref vref 0 {vref}
 
 * channel with detector and write bus
 Xch in out vref vdd vss channel
@@ -39,11 +40,7 @@ Ebuffer buffered 0 averaged 0 1
 Xsecond buffered weighted average
 
 * starting guess
-* The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
-* solver can reach that false solution on a node fed only through one.
-.nodeset v(xch.xcore.vgn)=0.6 v(xch.xcore.vgp)=0.4 v(xch.xcore.n1_gate)=0.9 v(xch.xcore.p1_gate)=0.6
-.nodeset v(in)=0.75 v(xch.xcore.a)=1.1 v(xch.xcore.b)=0.38 v(xch.xcore.n2)=0.43 v(xch.xcore.p2)=1.0
-.nodeset v(out)=0.85 v(xch.outb)=0.85
+.include nodeset_channel.sp
 
 * bench times and charge for the control section
 .csparam first={first} finish={finish} charge={qmip}
@@ -51,18 +48,12 @@ Xsecond buffered weighted average
 .control
 set noaskquit
 
+* operating point check
+set checked = out
+.include false_point.sp
+
 * one mip through the channel and the triangle
 tran 0.02n $&finish 0 0.1n
-
-* operating point check
-* A false DC solution voids the run with an error instead of giving figures.
-let in_v = v(in)[0]
-let out_offset_mv = 1000*(v(out)[0]-v(vref)[0])
-echo "in_v = $&in_v"
-echo "out_offset_mv = $&out_offset_mv"
-if (in_v lt 0.5) or (in_v gt 0.95) or (abs(out_offset_mv) gt 240)
-  echo "Error: false operating point, in at $&in_v V and out $&out_offset_mv mV from vref"
-end
 
 * filtered peak
 * The channel inverts, so the peak is the baseline minus the lowest point.

@@ -1,11 +1,12 @@
 Channel power-up from 0 V in 1 us
 
 * supplies and reference
+.include ../design/channel_params.spice
 * The operating point takes the DC values, the transient the ramps from 0 V.
 * vref comes from the tile's bias block on the same supply, so it ramps too.
 Vdd vdd 0 DC {vdd} PWL(0 0 1u {vdd})
 Vss vss 0 0
-Vref vref 0 DC 0.86 PWL(0 0 1u 0.86)
+Vref vref 0 DC {vref} PWL(0 0 1u {vref})
 
 * channel with its detector and write bus
 Xch in out vref vdd vss channel
@@ -18,11 +19,7 @@ Cload out 0 {cload}
 Ileak 0 in DC {sign*ileak}
 
 * starting guess of the main nodes
-* The kit's xhigh_po resistor turns negative at hundreds of volts, and the DC
-* solver can reach that false solution on a node fed only through one.
-.nodeset v(xch.xcore.vgn)=0.6 v(xch.xcore.vgp)=0.4 v(xch.xcore.n1_gate)=0.9 v(xch.xcore.p1_gate)=0.6
-.nodeset v(in)=0.75 v(xch.xcore.a)=1.1 v(xch.xcore.b)=0.38 v(xch.xcore.n2)=0.43 v(xch.xcore.p2)=1.0
-.nodeset v(out)=0.85 v(xch.outb)=0.85 v(xch.xcore.lcc)=0.9
+.include nodeset_channel.sp
 
 .control
 set noaskquit

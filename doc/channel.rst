@@ -24,14 +24,14 @@ The channel inverts. Positive charge into ``in`` makes ``out`` fall below
 
 .. table:: Ports of the channel
 
-   ================  =========  =======================================================
+   ================  =========  ========================================================================
    Port              Direction  Description
-   ================  =========  =======================================================
+   ================  =========  ========================================================================
    ``in``            input      detector node
    ``out``           output     branch a across R_L, to the column's write bus
-   ``vref``          input      reference of the output and of the leakage loop, 0.86 V
+   ``vref``          input      reference of the output and of the leakage loop, 0.86 V (the sizer's choice)
    ``vdd``, ``vss``  supply     1.5 V and ground
-   ================  =========  =======================================================
+   ================  =========  ========================================================================
 
 Results on the schematic
 ------------------------
@@ -77,13 +77,15 @@ Benches
 
 Each bench is an ngspice deck under ``benches/`` that instantiates the
 channel (or the core alone) and takes every test condition from the corner's
-parameters that signoff supplies. The post scripts sit beside the decks. The
-decks put ``cdet`` on ``in`` and ``cload`` on ``out``. Each gives the DC
-solver starting values of the core's main nodes, because the
-``res_xhigh_po`` model can lead it to false points far from the real one,
-and the pulse, linearity, noise and ac decks then check the input node and
-the output against windows around their targets and stop with an error when
-either lies outside. A positive leakage is a current fed into ``in``, the
+parameters that signoff supplies. The design's own values, ``vref`` and
+R_L, come from ``design/channel_params.spice``, which the sizer writes beside
+the channel's netlist. The post scripts sit beside the decks. The decks put
+``cdet`` on ``in`` and ``cload`` on ``out``. Each includes the starting
+values of the core's main nodes for the DC solver, because the
+``res_xhigh_po`` model can lead it to false points far from the real one.
+The pulse, linearity, noise and ac decks then include one check of the
+input node and the output against windows around their targets, which stops
+the run with an error when either lies outside. A positive leakage is a current fed into ``in``, the
 direction in which a positive charge arrives. The resistors run at their 25
 C values at every corner, because ngspice drops the temperature coefficient
 of their bodies (plan, section The resistor's temperature coefficient).

@@ -189,8 +189,8 @@ section Power-up).
 Operating point
 ---------------
 
-The bench ``core_op`` drives ``outa`` into an ideal 16.5 kOhm load to
-``vref``, with the core's own leakage loop closed. It prints the
+The bench ``core_op`` drives ``outa`` into an ideal load of R_L's typical
+value to ``vref``, with the core's own leakage loop closed. It prints the
 node voltages, the branch currents and each stack device's Vds beyond Vdsat.
 The extracted netlist numbers its devices finger by finger, so the bench
 reads currents and Vdsat from copies of the devices that sit in the bench
@@ -266,10 +266,7 @@ reference is lowest at ss_hot. At ss_cold Mni carries only 16.0 uA against
 Mpi's 21.2 uA, because the slow PMOS threshold moves more than the replica
 follows, and the leakage loop takes up the difference of 5.2 uA. The
 tightest device is Mn2 at ss_cold, 51 mV beyond Vdsat after extraction
-against the 50 mV of the project's row ``core_headroom``. The bench's load
-is still the 16.5 kOhm of an earlier choice of R_L and not the channel's
-R_L, which moves ``outa`` by a few millivolts and no device's margin by more
-than that.
+against the 50 mV of the project's row ``core_headroom``.
 
 Layout
 ------
@@ -426,5 +423,3 @@ Open points
   Area), with the filters' choice by area.
 - The supply current is over the stretch row, and every current scales with
   the reference (*The amplifier channel*, section Operating point).
-- ``core_op`` still loads ``outa`` with 16.5 kOhm instead of the channel's
-  R_L.

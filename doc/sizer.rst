@@ -33,7 +33,9 @@ Design
        resistors (R19)
      - built and tested, but its own mirror chain misses its test
    * - specification
-     - the default test conditions and corners with their units
+     - reads the corners and the test conditions from the copy of the
+       specification's limits, so that the sizer and the benches work
+       at the same conditions
      - built and tested
    * - operating point
      - the core's currents, nodes, margins beyond Vdsat, small-signal

@@ -13,10 +13,10 @@ params::check $instances $sizes
 
 # Dummies at the row ends, all terminals on their rail.
 foreach {name base rail} {
-    DNM_left Mn2 vss  DNM_right Mn2 vss
-    DN1_left Mn1 vss  DN1_right Mn1 vss
-    DP1_left Mp1 vdd  DP1_right Mp1 vdd
-    DPM_left Mp2 vdd  DPM_right Mp2 vdd
+    dummy_nmirror_left Mn2 vss  dummy_nmirror_right Mn2 vss
+    dummy_n1_left Mn1 vss       dummy_n1_right Mn1 vss
+    dummy_p1_left Mp1 vdd       dummy_p1_right Mp1 vdd
+    dummy_pmirror_left Mp2 vdd  dummy_pmirror_right Mp2 vdd
 } {
     set entry [dict get $sizes $base]
     dict set instances $name [dict create model [dict get $entry type] \
@@ -76,42 +76,32 @@ proc expand {entries} {
     return $names
 }
 
-# Floor plan, bottom to top. A row holds groups of devices, each in a tap
-# ring of its kind: ptap, ntap, the p+ guard ring of the input pair and its
-# replica, or none. The mirrors are common-centroid about their branch b
-# units, with a dummy at each end. The source resistors are not listed: each
-# one goes into the band under the unit whose source it feeds. A row routes
-# up or down to its channel, and rows that face each other share one. The
-# Mp1 row is the widest, and the bias devices and the filter resistors fill
-# the other rows up to its width; each gate filter capacitor takes a row of
-# its own with one filter resistor beside it. The leakage loop's feedback
-# and the NMOS devices of the power-on preset fill the free end of the Mn1
-# row, and the timer's PMOS devices that of the PMOS bias row.
+# Floor plan, bottom to top
+# A guard group sits in the p+ guard ring of the input pair and its replica.
+# The source resistors are not listed, since each goes into the band under
+# the unit whose source it feeds.
 set plan {
-    nmirror up   {ptap {DNM_left {centroid Mn3 Mn2 Mn4} DNM_right Mnc Mln Cnc Mb6 Mb7 Mb11 Mb13 Mb19 Ma5 Ma6}}
-    n1      down {ptap {DN1_left Mn1 DN1_right Mb2 Mb3 Mb12 Mb14 Mb18} ptap {Mfn} ntap {Mfp} ptap {Ma7 Ma8 Mi2 Mi4 Mw2}}
+    nmirror up   {ptap {dummy_nmirror_left {centroid Mn3 Mn2 Mn4} dummy_nmirror_right Mnc Mln Cnc Mb6 Mb7 Mb11 Mb13 Mb19 Ma5 Ma6}}
+    n1      down {ptap {dummy_n1_left Mn1 dummy_n1_right Mb2 Mb3 Mb12 Mb14 Mb18} ptap {Mfn} ntap {Mfp} ptap {Ma7 Ma8 Mi2 Mi4 Mw2}}
     input   up   {guard {Mf Mrn Mni Mpi Mrp} ptap {Mr1 Ms2 Ms3 Md Rd Rr Ra Rc Rb Mr2}}
-    p1      down {ntap {DP1_left Mp1 DP1_right}}
-    pmirror up   {ntap {DPM_left {centroid Mp3 Mp2 Mp4} DPM_right Mpc Mlp Mb9 Mb17 Mb15 Mb5 Mb8 Mb10 Mrk}}
+    p1      down {ntap {dummy_p1_left Mp1 dummy_p1_right}}
+    pmirror up   {ntap {dummy_pmirror_left {centroid Mp3 Mp2 Mp4} dummy_pmirror_right Mpc Mlp Mb9 Mb17 Mb15 Mb5 Mb8 Mb10 Mrk}}
     pbias   up   {ntap {Mb4 Mb16 Mr3 Mr4 Mb1 Cr Cpc Ms1a Ms1b Mt1 Mi1 Mi3 Mw1} none {Rf3 Rf4}}
     nfilter up   {ptap {Cf1} none {Rf1}}
     pfilter up   {ntap {Cf2} none {Rf2 Rbs}}
 }
 
-# Groups nested in a row that routes up, in the empty part of the band under
-# its n-well, right of the band's resistors. They route down to the channel
-# below the row, which the row itself leaves free. The loop's transconductor
-# sits under the PMOS bias row this way at no cost in height.
+# Groups nested under a row
+# They fill the free band under the n-well of a row that routes up, right
+# of its resistors, and route down to the channel below, which that row
+# leaves free.
 set nested {
     pbias {ptap {Ma1 Ma2} ntap {Ma3 Ma4}}
 }
 
-# MIM capacitors stacked over a row that routes up, which has no metal 3 of
-# its own, left to right. Their plates go down on metal 4 to the channel
-# below that row. Ci is taller than a filter row and lies over the top row,
-# which routes up to a channel of its own for this. Beside Cf3 and Cf4 it
-# would leave the spines that cross the NMOS filter row too few gaps, and
-# two of them would go round the right edge.
+# MIM capacitors over rows, left to right
+# Ci lies over the top row because beside Cf3 and Cf4 it would leave the
+# spines that cross the NMOS filter row too few gaps.
 set stacked_rows {
     nfilter {Cf3 Cf4 Ct}
     pfilter {Ci Cj}
@@ -218,10 +208,9 @@ foreach name [dict keys $instances] {
     }
 }
 
-# Gap between neighbours: room for the gate via between MOS devices of a
-# shared ring, and more between wells of other nets, between thick and thin
-# oxide and beside a MIM capacitor, whose plate keeps 1.2 um from the pin
-# stacks on metal 3 at its left.
+# Gap between neighbours
+# A MIM capacitor's plate keeps 1.2 um from the metal 3 pin stacks of its
+# left neighbour.
 proc gap {left right} {
     if {$left eq ""} {
         return 0
@@ -440,12 +429,11 @@ proc draw_group {ring names direction x0 y0} {
     return [dict create devices $devices band $band_devices box $box]
 }
 
-# Stacked MIM capacitors side by side over the box of their row, clear of
-# the metal 3 tracks of the channels above and below. A capacitor plate keeps
-# 1.34 um from unrelated metal 3 (capm.11), and we leave 1.45 um. The nearest
-# track edge lies 0.83 um above the row's top ring line and 1.23 um below its
-# bottom ring line at bottom. Returns the lowest top ring line that keeps the
-# plates clear of the channel above.
+# Stacked MIM capacitors over a row
+# A plate keeps 1.34 um from other metal 3 (capm.11) and we leave 1.45 um to
+# the channel tracks, whose edges lie 0.83 um above the top ring line and
+# 1.23 um below the bottom one. Returns the lowest top ring line that keeps
+# the plates clear of the channel above.
 proc draw_stacked {capacitors row box bottom} {
     set clearance 1.45
 
@@ -475,20 +463,20 @@ proc draw_stacked {capacitors row box bottom} {
         set entry [entry_of $name]
         set parameters [generator_parameters $entry 0]
         set view [layout::view [dict get $entry type] $parameters]
-        lassign [dict get $view fixed] fx1 fy1 fx2 fy2
+        lassign [dict get $view fixed] fixed_left fixed_bottom fixed_right fixed_top
         set plate_low 1e9
         set plate_high -1e9
         foreach layer {mimcap mimcapcontact} {
             if {![dict exists $view layers $layer]} continue
-            foreach r [dict get $view layers $layer] {
-                set plate_low [expr {min($plate_low, [lindex $r 1] - $fy1)}]
-                set plate_high [expr {max($plate_high, [lindex $r 3] - $fy1)}]
+            foreach rectangle [dict get $view layers $layer] {
+                set plate_low [expr {min($plate_low, [lindex $rectangle 1] - $fixed_bottom)}]
+                set plate_high [expr {max($plate_high, [lindex $rectangle 3] - $fixed_bottom)}]
             }
         }
         if {$previous ne ""} {
             set x [expr {$x + [gap $previous $instance]}]
         }
-        set y [expr {($hy1 + $hy2 - ($fy2 - $fy1)) / 2.0}]
+        set y [expr {($hy1 + $hy2 - ($fixed_top - $fixed_bottom)) / 2.0}]
         set y [expr {max($y, $bottom - 1.23 + $clearance - $plate_low)}]
         set device [layout::place $name [dict get $entry type] $parameters \
             [layout::snap $x] [layout::snap $y]]

@@ -1,9 +1,5 @@
 # Layout procedures shared by every cell of the project, run inside Magic.
-#
-# Coordinates are in um on the 5 nm grid. Devices come from the kit's
-# generators. The router knows three kinds of wire only, m2 or m4 stubs from
-# a pin to its channel, m3 tracks along a channel and m4 spines that join the
-# channels of a net.
+# Coordinates are in um on the 5 nm grid.
 
 # The state of the cell being drawn is set up by layout::start.
 namespace eval layout {
@@ -83,11 +79,11 @@ proc layout::read_view {path} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            set r [list [expr {$a * $unit}] [expr {$b * $unit}] [expr {$c * $unit}] [expr {$d * $unit}]]
-            dict lappend layers $layer $r
+            set rectangle [list [expr {$a * $unit}] [expr {$b * $unit}] [expr {$c * $unit}] [expr {$d * $unit}]]
+            dict lappend layers $layer $rectangle
             if {$layer ne "checkpaint"} {
-                set x1 [expr {min($x1, [lindex $r 0])}]; set y1 [expr {min($y1, [lindex $r 1])}]
-                set x2 [expr {max($x2, [lindex $r 2])}]; set y2 [expr {max($y2, [lindex $r 3])}]
+                set x1 [expr {min($x1, [lindex $rectangle 0])}]; set y1 [expr {min($y1, [lindex $rectangle 1])}]
+                set x2 [expr {max($x2, [lindex $rectangle 2])}]; set y2 [expr {max($y2, [lindex $rectangle 3])}]
             }
         }
         if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
@@ -106,11 +102,10 @@ proc layout::read_view {path} {
     return [dict create layers $layers fixed $fixed paint $paint]
 }
 
-# A kit device generated as a subcell instance at the box. Magic names the
-# generated cell by a short hash of the parameter values alone, and a second
-# parameter set with the same hash would silently redraw the first cell, so a
-# colliding set is respelled (one more decimal on the width) until its name
-# is free or holds the same parameters.
+# Kit device at the box
+# Magic names a generated cell by a short hash of its parameters, and a set
+# whose hash collides would silently redraw the other cell. Such a set gets
+# one more decimal on its width until the name is free or holds the same set.
 proc layout::generate {instance type parameters} {
     set defaults [sky130::sky130_fd_pr__${type}_defaults]
     foreach {name value} $parameters {
@@ -167,8 +162,8 @@ proc layout::view {type parameters} {
 
 proc layout::shift {rectangles dx dy} {
     set result {}
-    foreach r $rectangles {
-        lassign $r a b c d
+    foreach rectangle $rectangles {
+        lassign $rectangle a b c d
         lappend result [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
     }
     return $result
@@ -178,7 +173,7 @@ proc layout::shift {rectangles dx dy} {
 # Returns the placed device: its box, ring and pin shapes in top coordinates.
 proc layout::place {instance type parameters x y} {
     set view [view $type $parameters]
-    lassign [dict get $view fixed] fx1 fy1 fx2 fy2
+    lassign [dict get $view fixed] fixed_left fixed_bottom fixed_right fixed_top
     setbox $x $y $x $y
     generate $instance $type $parameters
 
@@ -280,10 +275,9 @@ proc layout::guard_ring {kind x1 y1 x2 y2} {
 
 # Pins
 
-# A stub starts at a point on a pin and runs to its net's track in the
-# channel above (up, on metal 2) or below (down, on metal 4), so that stubs
-# from the rows on both sides of a channel never meet. A pin on metal 1 gets
-# its via stack here.
+# Pin of a net at a point
+# Its stub goes up on metal 2 or down on metal 4, so that the stubs of the
+# rows on either side of a channel never meet.
 proc layout::pin {net x y {direction ""} {from m1}} {
     variable pins
     if {$direction eq ""} {
@@ -311,14 +305,14 @@ proc layout::mos_contacts {viali box} {
     set gates {}
     set lower {}
     set centre [expr {($by1 + $by2) / 2.0}]
-    foreach r $viali {
-        lassign $r a b c d
+    foreach rectangle $viali {
+        lassign $rectangle a b c d
         if {($d - $b) > ($c - $a)} {
-            lappend stripes $r
+            lappend stripes $rectangle
         } elseif {$b > $centre} {
-            lappend gates $r
+            lappend gates $rectangle
         } else {
-            lappend lower $r
+            lappend lower $rectangle
         }
     }
     return [lmap group [list $stripes $gates $lower] {lsort -real -index 0 $group}]
@@ -330,8 +324,8 @@ proc layout::mos_contacts {viali box} {
 proc layout::inner_gate {stripes gates} {
     lassign [lindex $gates 0] a b c d
     set x [expr {($a + $c) / 2.0}]
-    foreach r $stripes {
-        lassign $r a b c d
+    foreach stripe $stripes {
+        lassign $stripe a b c d
         if {abs($x - ($a + $c) / 2.0) < 0.75} {
             return ""
         }
@@ -347,10 +341,9 @@ proc layout::gate_inside {type parameters} {
     return [expr {[llength $gates] && [inner_gate $stripes $gates] ne ""}]
 }
 
-# Connections of a placed MOS device: source and drain stripes alternate from
-# the left, the top gate contacts are joined by metal 1 and taken out to the
-# left of the device, and the device's own tap ring joins at its top right.
-# A local source gets no pins; its stripes are returned for layout::source_link.
+# MOS device connections
+# The stripes alternate from a source at the left. A local source gets no
+# pins, and its stripes are returned for layout::source_link.
 proc layout::connect_mos {device drain gate source body {local_source 0}} {
     lassign [dict get $device box] bx1 by1 bx2 by2
     lassign [mos_contacts [dict get $device viali] [dict get $device box]] stripes gates lower
@@ -370,12 +363,12 @@ proc layout::connect_mos {device drain gate source body {local_source 0}} {
     }
     set index 0
     set sources {}
-    foreach r $stripes {
-        lassign $r a b c d
+    foreach stripe $stripes {
+        lassign $stripe a b c d
         set is_source [expr {$index % 2 == 0}]
         incr index
         if {$is_source} {
-            lappend sources $r
+            lappend sources $stripe
             if {$local_source} continue
         }
         set net [expr {$is_source ? $source : $drain}]
@@ -400,8 +393,8 @@ proc layout::connect_mos {device drain gate source body {local_source 0}} {
     set y [expr {($low + $high) / 2.0}]
     set left [expr {min($x - 0.18, [lindex $gates 0 0] - 0.03)}]
     rect m1 $left [expr {$low - 0.03}] [expr {$right - 0.03}] [expr {$high + 0.03}]
-    foreach r $gates {
-        lassign $r a b c d
+    foreach contact $gates {
+        lassign $contact a b c d
         rect m1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
     }
     pin $gate $x $y
@@ -421,8 +414,8 @@ proc layout::resistor_ends {device} {
         error "resistor [dict get $device name] shows [llength $ends] terminals, not 2"
     }
     set points {}
-    foreach r $ends {
-        lassign $r a b c d
+    foreach contact $ends {
+        lassign $contact a b c d
         set x [expr {($a + $c) / 2.0}]
         set y [expr {($b + $d) / 2.0}]
         set covered 0
@@ -451,18 +444,16 @@ proc layout::connect_resistor {device first second body} {
     pin $body $bx2 $by2
 }
 
-# Local wiring of a unit's source resistor, which sits in the band under its
-# MOS unit. The source stripes and the resistor's source end meet on a metal
-# 2 bar at height bar, under the unit. The channel stubs leave from the tops
-# of the stripes, on metal 2 upwards or on metal 4 downwards, so they never
-# meet it. The rail end runs on metal 1 to the row's tap ring at height
-# rail. The bar carries the net's label.
+# Source resistor wiring
+# The source stripes and the resistor's source end meet on a metal 2 bar at
+# height bar, which the channel stubs miss because they leave from the tops
+# of the stripes.
 proc layout::source_link {sources resistor source_end net bar rail} {
     variable stub_width
     set ends [resistor_ends $resistor]
     set xs {}
-    foreach r $sources {
-        lassign $r a b c d
+    foreach stripe $sources {
+        lassign $stripe a b c d
         set x [snap [expr {($a + $c) / 2.0}]]
         set y [snap [expr {$b + 0.2}]]
         via1 $x $y
@@ -593,12 +584,10 @@ proc layout::route {} {
         dict set used $net $best 1
     }
 
-    # Spines for nets on more than one channel and for the ports. Each runs
-    # on metal 4 at the free place nearest to its pins, over the devices and
-    # across the rows between its channels, where only the stubs of rows that
-    # route down take metal 4. A port's spine reaches below its lowest track
-    # for the label, which keeps the top channel as low as its tracks. Spines that find no place are packed into columns at the
-    # right edge where their spans do not overlap.
+    # Spines of nets on several channels and of ports
+    # A port's spine reaches 1 um below its lowest track for the label, so the
+    # top channel needs no room above its tracks. Spines that find no free
+    # place go into columns at the right edge.
     variable ports
     variable spine_spans
     set spans {}

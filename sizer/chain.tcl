@@ -15,10 +15,10 @@
 source [file join [file dirname [info script]] equations.tcl]
 
 namespace eval chain {
-    # the bench's weighting and detector pulse (plan, measurement definitions)
-    variable shaping_s 25e-9
-    variable electron_time_s 7e-9
-    variable hole_time_s 20e-9
+    # the specification's weighting and detector pulse, set by chain::configure
+    variable shaping_s {}
+    variable electron_time_s {}
+    variable hole_time_s {}
     variable pulse_rise_s 0.2e-9
 
     # noise paths and their densities' keys
@@ -43,11 +43,33 @@ namespace eval chain {
     variable peaks [dict create]
 }
 
+# Weighting and detector pulse from the test conditions tshape, te and th
+proc chain::configure {conditions} {
+    variable shaping_s
+    variable electron_time_s
+    variable hole_time_s
+    foreach key {tshape te th} {
+        if {![dict exists $conditions $key]} {
+            error "the test conditions give no $key"
+        }
+        equations::positive $key [dict get $conditions $key]
+    }
+    if {[dict get $conditions te] >= [dict get $conditions th]} {
+        error "te [dict get $conditions te] is not shorter than th [dict get $conditions th]"
+    }
+    set shaping_s [dict get $conditions tshape]
+    set electron_time_s [dict get $conditions te]
+    set hole_time_s [dict get $conditions th]
+}
+
 # A channel from its transresistance, its two poles and the capacitance at
 # the input node (cdet + Ci).
 proc chain::channel {load_ohm tau_in_s tau_out_s capacitance_f {shaping_s {}}} {
     if {$shaping_s eq ""} {
         set shaping_s [set [namespace current]::shaping_s]
+    }
+    if {$shaping_s eq ""} {
+        error "the weighting is not configured; call chain::configure"
     }
     set result [dict create]
     foreach name {load_ohm tau_in_s tau_out_s capacitance_f shaping_s} {
@@ -71,6 +93,9 @@ proc chain::detector_pulse {} {
     variable electron_time_s
     variable hole_time_s
     variable pulse_rise_s
+    if {$electron_time_s eq "" || $hole_time_s eq ""} {
+        error "the detector pulse is not configured; call chain::configure"
+    }
     set te $electron_time_s
     set th $hole_time_s
     return [list 0.0 0.0 \

@@ -26,19 +26,12 @@ namespace eval reference {
     # volts across the resistor in its ngspice run
     variable probe 0.1
 
-    # leakage of either sign that the compensation loop absorbs
-    variable leakage 10e-6
-
     # the plan's rounded silicon swing in percent, and the points a factor may stray from it
     variable swing {-40 17 85 -14}
     variable swing_points 1.5
 
     # one ngspice run in its folder, with the log beside the deck
     variable resistor_command {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1}
-
-    variable processes {tt ss ff sf fs}
-    variable resistor_corners {typ low high}
-    variable number {^-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
     # caches
     variable loaded [dict create]
@@ -52,6 +45,7 @@ namespace eval reference {
 
 source [file join $reference::root tables lookup.tcl]
 source [file join $reference::root layout params.tcl]
+source [file join $reference::root sizer spec.tcl]
 
 proc reference::kit_root {} {
     variable kit
@@ -69,92 +63,12 @@ proc reference::read_text {path what} {
     return $text
 }
 
-# Checks of one corner of a limits file, with the resistor corner typ unless given.
-proc reference::finish_corner {path line_number entry corners} {
-    variable processes
-    variable resistor_corners
-    foreach key {name process vdd temp} {
-        if {![dict exists $entry $key]} {
-            error "$path:$line_number: corner gives no $key"
-        }
-    }
-    set entry [dict merge {res typ cap typ} $entry]
-    set name [dict get $entry name]
-    if {[dict exists $corners $name]} {
-        error "$path:$line_number: corner $name is given twice"
-    }
-    if {[dict get $entry process] ni $processes} {
-        error "$path:$line_number: corner $name has process '[dict get $entry process]' (known: $processes)"
-    }
-    foreach key {vdd temp} {
-        if {![string is double -strict [dict get $entry $key]]} {
-            error "$path:$line_number: corner $name has $key '[dict get $entry $key]', no number"
-        }
-    }
-    foreach key {res cap} {
-        if {[dict get $entry $key] ni $resistor_corners} {
-            error "$path:$line_number: corner $name has $key '[dict get $entry $key]' (known: $resistor_corners)"
-        }
-    }
-    dict set corners $name [dict remove $entry name]
-    return $corners
-}
-
-# Corners of a limits file, name -> {process vdd temp res cap}.
-proc reference::read_corners {path} {
-    variable number
-    set lines [split [read_text $path "the limits file"] \n]
-    set corners [dict create]
-    set entry {}
-    set start 0
-    set line_number 0
-    foreach raw $lines {
-        incr line_number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-
-        # a table header closes the corner before it
-        if {[string index $line 0] eq "\["} {
-            if {$start} {
-                set corners [finish_corner $path $start $entry $corners]
-            }
-            set start [expr {$line eq {[[corner]]} ? $line_number : 0}]
-            set entry {}
-            continue
-        }
-        if {!$start} {
-            continue
-        }
-
-        # key = value inside a corner; the inline table of params is not needed here
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            error "$path:$line_number: cannot read '$line'"
-        }
-        if {[regexp {^"([^"]*)"$} $value -> text]} {
-            set value $text
-        } elseif {[regexp {^\{.*\}$} $value]} {
-            continue
-        } elseif {![regexp $number $value]} {
-            error "$path:$line_number: cannot read the value of $key, '$value'"
-        }
-        dict set entry $key $value
-    }
-    if {$start} {
-        set corners [finish_corner $path $start $entry $corners]
-    }
-    if {![dict size $corners]} {
-        error "$path: no corner found"
-    }
-    return $corners
-}
-
+# Corners of the limits file, by the specification's reader
 proc reference::corners {} {
     variable limits
     variable corner_files
     if {![dict exists $corner_files $limits]} {
-        dict set corner_files $limits [read_corners $limits]
+        dict set corner_files $limits [spec::corners $limits]
     }
     return [dict get $corner_files $limits]
 }
@@ -652,8 +566,12 @@ proc reference::imbalance {name} {
 # Range that the leakage loop needs in each direction (R17). It covers the
 # systematic imbalance only. The random part is the mismatch bench's.
 proc reference::loop_range {name} {
-    variable leakage
-    return [expr {$leakage + [imbalance $name]}]
+    return [expr {[leakage $name] + [imbalance $name]}]
+}
+
+# Leakage of either sign that the loop absorbs, the corner's ileak
+proc reference::leakage {name} {
+    return [dict get [corner $name] conditions ileak]
 }
 
 # Corner of the lowest current in a dict corner -> current. Names are taken
@@ -702,9 +620,8 @@ proc reference::card {} {
 # corner_factor of 1.
 proc reference::sheet {res} {
     variable sheets
-    variable resistor_corners
-    if {$res ni $resistor_corners} {
-        error "unknown resistor corner '$res' (known: $resistor_corners)"
+    if {$res ni $spec::resistor_corners} {
+        error "unknown resistor corner '$res' (known: $spec::resistor_corners)"
     }
     if {![dict exists $sheets $res]} {
         set name [dict get {typ nom low low high high} $res]
@@ -752,10 +669,9 @@ proc reference::check_factor {temp factor {tolerance 0.001}} {
 # Every corner, one process at a time so that only its tables are held, with
 # the silicon estimate beside each.
 proc reference::survey {} {
-    variable processes
     set corners [corners]
     set found [dict create]
-    foreach process $processes {
+    foreach process $spec::processes {
         set names [dict keys [dict filter $corners script {name corner} {expr {[dict get $corner process] eq $process}}]]
         foreach name $names {
             set corner [dict get $corners $name]
@@ -779,7 +695,6 @@ proc reference::difference {value reference} {
 
 # Figures of each corner against the schematic's simulation in the core notes.
 proc reference::report {{survey {}}} {
-    variable leakage
     if {$survey eq ""} {
         set survey [survey]
     }
@@ -802,13 +717,13 @@ proc reference::report {{survey {}}} {
             $mp1 $simulated_mp1 [difference $mp1 $simulated_mp1] \
             $mn1 $simulated_mn1 [difference $mn1 $simulated_mn1] \
             [expr {1e6 * [dict get $bias imbalance]}] [expr {abs($simulated_mp1 - $simulated_mn1)}] \
-            [expr {1e6 * ($leakage + [dict get $bias imbalance])}]]
+            [expr {1e6 * [loop_range $name]}]]
     }
     set lowest [lowest_corner $references]
     set worst [lindex [lsort -real -decreasing [dict values [dict map {name bias} $survey {dict get $bias imbalance}]]] 0]
     puts [format "The reference is lowest at %s, %.2f of its tt value. The leakage loop needs %.2f uA each way there, %.2f uA with the worst imbalance of all corners." \
         $lowest [expr {[dict get $references $lowest] / [dict get $references tt]}] \
-        [expr {1e6 * ($leakage + [dict get $survey $lowest imbalance])}] [expr {1e6 * ($leakage + $worst)}]]
+        [expr {1e6 * [loop_range $lowest]}] [expr {1e6 * ([leakage $lowest] + $worst)}]]
     return $lowest
 }
 

@@ -1,7 +1,5 @@
-# Predictions of the FCICON core at the locked corners and the trade over
-# the source resistors, vref, R_L and Ci/Cdet.
-#
-#   tclsh sizer/size.tcl ?--sizing FILE? ?--out FOLDER?
+# Predictions of the FCICON core at the specification's corners, and the
+# trade over the source resistors, vref, R_L and Ci/Cdet.
 
 set size_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $size_root tables lookup.tcl]
@@ -16,8 +14,7 @@ source [file join $size_root sizer largesignal.tcl]
 namespace eval size {
     variable root $::size_root
 
-    # The channel around the core is not built yet. Its output pole is the
-    # plan's 18 ns, R_L times the output capacitance.
+    # output pole, R_L times the output capacitance
     variable output_pole_s 18e-9
 
     # targets, with room left for the benches
@@ -32,11 +29,10 @@ namespace eval size {
     # column input range that the output may use at full scale
     variable column_range {0.68 1.16}
 
-    # The trade's choices. The electrical choices are narrowed to the point
-    # that the channel's benches confirmed on 2026-12-22 (INL 0.87 %, output
-    # 0.686 to 1.042 V at full scale, ENC 3860 to 4710 e), because at this
-    # edge the model's gain lies 5 to 13 % low and its margins 20 to 50 mV
-    # low, so that it cannot tell the nearby points apart.
+    # The trade's choices
+    # The electrical choices hold only the point that the channel's benches
+    # confirmed. Near it the model's gain and margins lie too low to tell the
+    # nearby points apart.
     variable ratios {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
     variable source_lengths {21.6}
     variable nmirror_lengths {20}
@@ -74,7 +70,7 @@ proc size::corner_state {sizing corner_name vref} {
 # Predictions of one corner state for a design: vref and R_L.
 proc size::evaluate {corner_state specification design} {
     variable output_pole_s
-    set quantities [dict get $specification quantities]
+    set conditions [dict get $specification conditions]
     set corner_name [dict get $corner_state corner]
     set point [dict get $corner_state point]
     set signal [dict get $corner_state signal]
@@ -91,16 +87,16 @@ proc size::evaluate {corner_state specification design} {
     set load [equations::parallel_resistance $load_ohm $ro]
 
     # chain of the bench
-    set capacitance [expr {[dict get $quantities cdet] + $ci}]
+    set capacitance [expr {[dict get $conditions cdet] + $ci}]
     set tau_in [equations::time_constant $ri $capacitance]
     # The mirrors' pole joins the output pole. Two poles far apart act on a
     # pulse about like one of their summed time constants.
     set tau_out [expr {$load * $output_f + [dict get $signal mirror_pole_s]}]
-    set channel [chain::channel $load $tau_in $tau_out $capacitance [dict get $quantities tshape]]
+    set channel [chain::channel $load $tau_in $tau_out $capacitance [dict get $conditions tshape]]
     # the gain rows read the output itself, without the ENC weighting, which
     # a triangle of 1 ps leaves out
     set bare [chain::channel $load $tau_in $tau_out $capacitance 1e-12]
-    set gain [expr {1e3 * [dict get $quantities qmip] * [chain::peak_per_charge $bare]}]
+    set gain [expr {1e3 * [dict get $conditions qmip] * [chain::peak_per_charge $bare]}]
 
     # noise
     set after [expr {4.0 * $equations::boltzmann_j_per_k * $kelvin / $load_ohm}]
@@ -130,7 +126,7 @@ proc size::evaluate {corner_state specification design} {
     set simulated [expr {sqrt(max(0.0, [dict get $enc total] ** 2 - $load_e ** 2) + $bias_e ** 2)}]
 
     # margins with the full-scale swing on the output devices
-    set swing [expr {1e-3 * $gain * [dict get $quantities qfull] / [dict get $quantities qmip]}]
+    set swing [expr {1e-3 * $gain * [dict get $conditions qfull] / [dict get $conditions qmip]}]
     set margins [operating::margins $point $swing]
     set tightest [tcl::mathfunc::min {*}[dict values $margins]]
 
@@ -386,7 +382,7 @@ proc size::electrical {sizing specification} {
 # The trade over Ci/Cdet for one design. Returns one row per ratio.
 proc size::trade {sizing specification design} {
     variable ratios
-    set cdet [dict get $specification quantities cdet]
+    set cdet [dict get $specification conditions cdet]
     set first [predict $sizing $specification tt $design]
     set first_ratio [expr {1e-12 * [dict get $first ci_pf] / $cdet}]
     set rows {}
@@ -403,13 +399,11 @@ proc size::trade {sizing specification design} {
     return $rows
 }
 
-# The large-signal check of a sizing for a design at every corner, with the
-# currents and nodes of the operating point. Corner states may be given to
-# spare their solving. Returns the corners' results and the verdict of
-# largesignal::accept.
+# Large-signal check at every corner
+# Corner states may be given to spare their solving.
 proc size::large_signal {sizing specification design {states {}}} {
     variable output_pole_s
-    set quantities [dict get $specification quantities]
+    set conditions [dict get $specification conditions]
     set results [dict create]
     dict for {name corner} [dict get $specification corners] {
         if {[dict exists $states $name]} {
@@ -432,7 +426,7 @@ proc size::large_signal {sizing specification design {states {}}} {
             b_v [dict get $point b] vref_v [dict get $design vref] \
             load_ohm [load_at $name [dict get $design load_ohm]] \
             output_f [expr {$output_pole_s / [dict get $design load_ohm]}] \
-            cdet_f [dict get $quantities cdet] ci_f $ci sizing $sizing tables $tables \
+            cdet_f [dict get $conditions cdet] ci_f $ci sizing $sizing tables $tables \
             resistances [dict get $point state resistances]]
         if {[catch {largesignal::check $corner_values} result]} {
             dict set results $name [dict create error $result]
@@ -476,10 +470,22 @@ proc size::prediction_rows {verdict} {
     return $rows
 }
 
-proc size::run {sizing_path out} {
+# The specification of a limits file, whose corners the reference module
+# takes too, with its detector pulse and weighting given to the chain
+proc size::specification {limits tables} {
+    set specification [spec::read $limits $tables]
+    set reference::limits $limits
+    chain::configure [dict get $specification conditions]
+    return $specification
+}
+
+proc size::run {sizing_path out {limits {}}} {
     variable root
     variable paper_ratio
-    set specification [spec::read [file join $root sizer specification.tcl] [file join $root build tables]]
+    if {$limits eq ""} {
+        set limits [file join $root signoff channel.limits.toml]
+    }
+    set specification [specification $limits [file join $root build tables]]
     set sizing [params::read $sizing_path]
     set report [list "starting sizing: [file tail $sizing_path]"]
 
@@ -606,17 +612,19 @@ proc size::run {sizing_path out} {
 if {[info exists argv0] && [file tail $argv0] eq "size.tcl"} {
     set sizing [file join $size_root sizer first_cut.tcl]
     set out [file join $size_root build sizing]
+    set limits ""
     for {set index 0} {$index < [llength $argv]} {incr index} {
         switch -- [lindex $argv $index] {
             --sizing { set sizing [lindex $argv [incr index]] }
             --out { set out [lindex $argv [incr index]] }
+            --limits { set limits [lindex $argv [incr index]] }
             default {
                 puts stderr "size: unknown argument '[lindex $argv $index]'"
                 exit 1
             }
         }
     }
-    if {[catch {size::run $sizing $out} report]} {
+    if {[catch {size::run $sizing $out $limits} report]} {
         puts stderr "size: $report"
         exit 1
     }

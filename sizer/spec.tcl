@@ -1,112 +1,320 @@
-# Reader of the sizer's specification file. Quantities come back in SI units.
+# Reader of the specification's limits file, the one place where the corners
+# and test conditions are written. The sizer reads the copy under signoff/.
 
 namespace eval spec {
-    # required quantities and their unit
-    variable required {
-        cdet F cload F qmip C qfull C te s th s tshape s
-    }
-    variable prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1 k 1e3 M 1e6}
+    # test conditions that the sizer needs, the corners' params in SI units
+    variable conditions {cdet cload qmip qfull te th tshape ileak}
+
+    # keys of a corner, with the defaults of those that may be left out
+    variable corner_keys {name process vdd temp res cap params}
+    variable corner_defaults {res typ cap typ}
+    variable processes {tt ss ff sf fs}
+    variable resistor_corners {typ low high}
+
+    variable number {[-+]?[0-9][0-9_]*(?:\.[0-9][0-9_]*)?(?:[eE][-+]?[0-9][0-9_]*)?}
+    variable bare_key {[A-Za-z0-9_-]+}
 }
 
-# A number with its unit, in SI, or an error naming what is wrong.
-proc spec::value {number unit expected} {
-    variable prefixes
-    if {![string is double -strict $number]} {
-        error "'$number' is no number"
-    }
-    if {$unit eq ""} {
-        error "$number has no unit, and $expected is required"
-    }
-    if {$expected eq "degC"} {
-        if {$unit ne "degC"} {
-            error "unit '$unit' is not degC"
-        }
-        return [expr {double($number)}]
-    }
-    set prefix [string range $unit 0 end-[string length $expected]]
-    if {[string range $unit end-[expr {[string length $expected] - 1}] end] ne $expected ||
-        ![dict exists $prefixes $prefix]} {
-        error "unit '$unit' is not a multiple of $expected"
-    }
-    return [expr {$number * [dict get $prefixes $prefix]}]
-}
-
-# The specification file as a dict: quantity values by name, and corners by
-# name with process, temperature and supply. Every corner's process needs
-# the three device tables in the table folder.
-proc spec::read {path table_folder} {
-    variable required
+proc spec::read_text {path} {
     if {![file isfile $path] || ![file readable $path]} {
-        error "$path: cannot read the specification"
+        error "$path: cannot read the limits file"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
 
-    set faults {}
-    set quantities [dict create]
-    set corners [dict create]
-    set number 0
-    foreach raw [split $text \n] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![string is list $line]} {
-            lappend faults "$path:$number: cannot read '$line'"
-            continue
-        }
-        switch -- [lindex $line 0] {
-            quantity {
-                if {[llength $line] ni {3 4}} {
-                    lappend faults "$path:$number: expected quantity NAME NUMBER UNIT"
-                    continue
-                }
-                lassign $line -> name amount unit
-                if {![dict exists $required $name]} {
-                    lappend faults "$path:$number: unknown quantity '$name'"
-                } elseif {[catch {value $amount $unit [dict get $required $name]} result]} {
-                    lappend faults "$path:$number: $name: $result"
-                } else {
-                    dict set quantities $name $result
-                }
+# A line less its comment. A # inside a string is kept.
+proc spec::strip_comment {line} {
+    set quote ""
+    for {set index 0} {$index < [string length $line]} {incr index} {
+        set character [string index $line $index]
+        if {$quote eq ""} {
+            if {$character eq "#"} {
+                return [string range $line 0 [expr {$index - 1}]]
             }
-            corner {
-                if {[llength $line] != 7} {
-                    lappend faults "$path:$number: expected corner NAME PROCESS TEMPERATURE degC SUPPLY V"
-                    continue
-                }
-                lassign $line -> name process temperature temperature_unit supply supply_unit
-                if {[catch {
-                    set celsius [value $temperature $temperature_unit degC]
-                    set volts [value $supply $supply_unit V]
-                } result]} {
-                    lappend faults "$path:$number: corner $name: $result"
-                    continue
-                }
-                foreach device {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {
-                    if {![file readable [file join $table_folder $process $device.tsv]]} {
-                        lappend faults "$path:$number: corner $name: no table of $device for process '$process' in $table_folder"
-                    }
-                }
-                dict set corners $name [dict create process $process temperature $celsius supply $volts]
+            if {$character in {\" '}} {
+                set quote $character
             }
-            default {
-                lappend faults "$path:$number: cannot read '$line'"
-            }
+        } elseif {$character eq "\\" && $quote eq "\""} {
+            incr index
+        } elseif {$character eq $quote} {
+            set quote ""
         }
     }
-    foreach name [dict keys $required] {
-        if {![dict exists $quantities $name]} {
-            lappend faults "$path: quantity $name is missing"
+    return $line
+}
+
+# Index of the first character at or after index that is no blank.
+proc spec::skip {text index} {
+    while {$index < [string length $text] && [string is space [string index $text $index]]} {
+        incr index
+    }
+    return $index
+}
+
+# One TOML value at index, as {kind value next_index}. Kinds are string,
+# number, boolean, array (a list of {kind value}) and table (a dict of
+# {kind value}). Running out of text inside an array throws the code more.
+proc spec::value {text index} {
+    variable number
+    set index [skip $text $index]
+    set character [string index $text $index]
+    switch -- $character {
+        "" {
+            return -code error -errorcode more "a value is missing"
         }
+        "\"" {
+            set result ""
+            for {incr index} {$index < [string length $text]} {incr index} {
+                set character [string index $text $index]
+                if {$character eq "\""} {
+                    return [list string $result [expr {$index + 1}]]
+                }
+                if {$character eq "\\"} {
+                    set escaped [string index $text [incr index]]
+                    if {![dict exists {\" \" \\ \\ n \n t \t} $escaped]} {
+                        error "unknown escape \\$escaped in a string"
+                    }
+                    set character [dict get {\" \" \\ \\ n \n t \t} $escaped]
+                }
+                append result $character
+            }
+            error "a string is not closed"
+        }
+        "'" {
+            set end [string first ' $text [expr {$index + 1}]]
+            if {$end < 0} {
+                error "a string is not closed"
+            }
+            return [list string [string range $text [expr {$index + 1}] [expr {$end - 1}]] [expr {$end + 1}]]
+        }
+        "\[" {
+            set items {}
+            set index [skip $text [expr {$index + 1}]]
+            while {[string index $text $index] ne "\]"} {
+                if {$index >= [string length $text]} {
+                    return -code error -errorcode more "an array is not closed"
+                }
+                lassign [value $text $index] kind item index
+                lappend items [list $kind $item]
+                set index [skip $text $index]
+                switch -- [string index $text $index] {
+                    , { set index [skip $text [expr {$index + 1}]] }
+                    "\]" {}
+                    "" { return -code error -errorcode more "an array is not closed" }
+                    default { error "expected , or \] in an array at '[string range $text $index end]'" }
+                }
+            }
+            return [list array $items [expr {$index + 1}]]
+        }
+        "\{" {
+            set items [dict create]
+            set index [skip $text [expr {$index + 1}]]
+            while {[string index $text $index] ne "\}"} {
+                lassign [key $text $index] name index
+                if {[dict exists $items $name]} {
+                    error "key $name is given twice in an inline table"
+                }
+                lassign [value $text $index] kind item index
+                dict set items $name [list $kind $item]
+                set index [skip $text $index]
+                switch -- [string index $text $index] {
+                    , { set index [skip $text [expr {$index + 1}]] }
+                    "\}" {}
+                    default { error "expected , or \} in an inline table at '[string range $text $index end]'" }
+                }
+            }
+            return [list table $items [expr {$index + 1}]]
+        }
+    }
+    if {[regexp {\A(?:true|false)(?![A-Za-z0-9_])} [string range $text $index end] word]} {
+        return [list boolean [expr {$word eq "true"}] [expr {$index + [string length $word]}]]
+    }
+    if {[regexp "\\A$number" [string range $text $index end] word] &&
+        ![regexp {\A[A-Za-z0-9_.:]} [string range $text [expr {$index + [string length $word]}] end]]} {
+        return [list number [string map {_ ""} $word] [expr {$index + [string length $word]}]]
+    }
+    error "cannot read the value '[string range $text $index end]'"
+}
+
+# A key and its = at index, as {name next_index}.
+proc spec::key {text index} {
+    variable bare_key
+    set index [skip $text $index]
+    if {[string index $text $index] eq "\""} {
+        lassign [value $text $index] -> name index
+    } elseif {[regexp "\\A$bare_key" [string range $text $index end] name]} {
+        incr index [string length $name]
+    } else {
+        error "expected a key at '[string range $text $index end]'"
+    }
+    set index [skip $text $index]
+    if {[string index $text $index] ne "="} {
+        error "expected = after the key $name"
+    }
+    return [list $name [expr {$index + 1}]]
+}
+
+# The limits file as a list of tables {header line values}, the first of
+# them the file's top level with the header "". A line that is not TOML of
+# the kinds above fails with its number.
+proc spec::parse {path} {
+    set tables [list [list "" 0 [dict create]]]
+    set lines [split [read_text $path] \n]
+    set count [llength $lines]
+    for {set number 1} {$number <= $count} {incr number} {
+        set start $number
+        set line [string trim [strip_comment [lindex $lines $number-1]]]
+        if {$line eq ""} {
+            continue
+        }
+
+        # table headers
+        if {[regexp {^\[\[\s*([A-Za-z0-9_-]+)\s*\]\]$} $line -> name] ||
+            [regexp {^\[\s*([A-Za-z0-9_-]+)\s*\]$} $line -> name]} {
+            lappend tables [list $name $number [dict create]]
+            continue
+        }
+
+        # key = value, an array running on over the lines below
+        while 1 {
+            if {![catch {key $line 0} result] && ![catch {value $line [lindex $result 1]} parsed]} {
+                break
+            }
+            if {[info exists parsed] && $::errorCode eq "more" && $number < $count} {
+                unset parsed
+                append line " " [string trim [strip_comment [lindex $lines $number]]]
+                incr number
+                continue
+            }
+            set reason [expr {[info exists parsed] ? $parsed : $result}]
+            error "$path:$start: cannot read '[string trim [lindex $lines $start-1]]': $reason"
+        }
+        lassign $result name
+        lassign $parsed kind item index
+        unset parsed
+        if {[string trim [string range $line $index end]] ne ""} {
+            error "$path:$start: cannot read '[string trim [lindex $lines $start-1]]': text after the value"
+        }
+        lassign [lindex $tables end] header table_line values
+        if {[dict exists $values $name]} {
+            error "$path:$start: key $name is given twice"
+        }
+        dict set values $name [list $kind $item]
+        lset tables end [list $header $table_line $values]
+    }
+    return $tables
+}
+
+# One field of a corner of a given kind.
+proc spec::field {where values name kind} {
+    lassign [dict get $values $name] found item
+    if {$found ne $kind} {
+        error "$where has $name of kind $found, where a $kind is needed"
+    }
+    return $item
+}
+
+# Corners of a limits file: name -> {process vdd temp res cap conditions},
+# the conditions a dict of the corner's params.
+proc spec::corners {path} {
+    variable corner_keys
+    variable corner_defaults
+    variable processes
+    variable resistor_corners
+    variable conditions
+    set corners [dict create]
+    foreach table [parse $path] {
+        lassign $table header line values
+        if {$header ne "corner"} {
+            continue
+        }
+        set where "$path:$line: the corner"
+        foreach name [dict keys $values] {
+            if {$name ni $corner_keys} {
+                error "$where has an unknown key $name"
+            }
+        }
+        foreach {name text} $corner_defaults {
+            if {![dict exists $values $name]} {
+                dict set values $name [list string $text]
+            }
+        }
+        foreach name $corner_keys {
+            if {![dict exists $values $name]} {
+                error "$where gives no $name"
+            }
+        }
+        set name [field $where $values name string]
+        set where "$path:$line: corner $name"
+        if {[dict exists $corners $name]} {
+            error "$where is given twice"
+        }
+        set corner [dict create]
+        foreach key {process res cap} known [list $processes $resistor_corners $resistor_corners] {
+            set item [field $where $values $key string]
+            if {$item ni $known} {
+                error "$where has $key '$item' (known: $known)"
+            }
+            dict set corner $key $item
+        }
+        set vdd [field $where $values vdd number]
+        if {$vdd <= 0} {
+            error "$where has vdd $vdd, no positive supply"
+        }
+        dict set corner vdd $vdd
+        dict set corner temp [field $where $values temp number]
+        set given [dict create]
+        dict for {key entry} [field $where $values params table] {
+            lassign $entry kind item
+            if {$kind ne "number"} {
+                error "$where has the param $key of kind $kind, where a number is needed"
+            }
+            dict set given $key $item
+        }
+        foreach key $conditions {
+            if {![dict exists $given $key]} {
+                error "$where gives no param $key"
+            }
+            if {[dict get $given $key] <= 0} {
+                error "$where has $key [dict get $given $key], where a positive value is needed"
+            }
+        }
+        dict set corner conditions $given
+        dict set corners $name $corner
     }
     if {![dict size $corners]} {
-        lappend faults "$path: no corner is given"
+        error "$path: no corner is given"
+    }
+    return $corners
+}
+
+# The sizer's specification: the corners, and the test conditions that every
+# corner shares. Every corner's process needs the three device tables.
+proc spec::read {path table_folder} {
+    variable conditions
+    set corners [corners $path]
+    set first [lindex [dict keys $corners] 0]
+    set shared [dict get $corners $first conditions]
+    set faults {}
+    dict for {name corner} $corners {
+        foreach key $conditions {
+            if {[dict get $corner conditions $key] != [dict get $shared $key]} {
+                lappend faults "$path: $key is [dict get $corner conditions $key] at $name and\
+                    [dict get $shared $key] at $first, and the sizer takes one value for every corner"
+            }
+        }
+        foreach device {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {
+            if {![file readable [file join $table_folder [dict get $corner process] $device.tsv]]} {
+                lappend faults "$path: corner $name: no table of $device for process\
+                    '[dict get $corner process]' in $table_folder"
+            }
+        }
     }
     if {[llength $faults]} {
         error [join $faults \n]
     }
-    return [dict create quantities $quantities corners $corners]
+    return [dict create corners $corners conditions [dict filter $shared script {key item} {expr {$key in $conditions}}]]
 }

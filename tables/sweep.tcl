@@ -1,7 +1,5 @@
-# Device tables: one ngspice session per process corner, models loaded once,
-# devices walked with alterparam, alter and set temp.
-#
-#   tclsh tables/sweep.tcl ?--jobs N? ?--grid full|reduced? ?--out DIR? CORNER ...
+# Device tables from one ngspice session per process corner, which loads the
+# models once and walks the devices with alterparam, alter and set temp.
 
 namespace eval sweep {
     variable kit sky130A

@@ -1,5 +1,8 @@
 source [file join $root sizer chain.tcl]
 
+# the weighting and pulse that these worked answers assume
+chain::configure {tshape 25e-9 te 7e-9 th 20e-9}
+
 # "ok", or the value against what was expected
 proc chain_near {value expected tolerance} {
     if {abs($value / $expected - 1.0) <= $tolerance} {
@@ -247,3 +250,27 @@ test chain-pulse-order {a pulse with times out of order is refused} -body {
 test chain-silent-densities {densities that are all zero are refused} -body {
     chain::enc $chain_cut {input_a2_hz 0 after_a2_hz 0 series_v2_hz 0}
 } -returnCodes error -result {every density is zero, so there is no noise to refer to the input}
+
+# configuration
+test chain-configure-order {a pulse whose electron time is not shorter than the hole time is refused} -body {
+    chain::configure {tshape 25e-9 te 20e-9 th 7e-9}
+} -returnCodes error -result {te 20e-9 is not shorter than th 7e-9}
+
+test chain-configure-missing {conditions without the shaping time are refused} -body {
+    chain::configure {te 7e-9 th 20e-9}
+} -returnCodes error -result {the test conditions give no tshape}
+
+test chain-configure-none {a pulse asked for before any configuration is refused} -body {
+    set saved [list $chain::electron_time_s $chain::hole_time_s]
+    set chain::electron_time_s {}
+    set result [catch {chain::detector_pulse} message]
+    lassign $saved chain::electron_time_s chain::hole_time_s
+    list $result $message
+} -result {1 {the detector pulse is not configured; call chain::configure}}
+
+test chain-configure-follows {a longer hole time moves the pulse's last break} -body {
+    chain::configure {tshape 25e-9 te 7e-9 th 30e-9}
+    set end [lindex [chain::detector_pulse] end-1]
+    chain::configure {tshape 25e-9 te 7e-9 th 20e-9}
+    list $end [lindex [chain::detector_pulse] end-1]
+} -result {30e-9 20e-9}

@@ -3,18 +3,20 @@
 
 source [file join $root benches reading.tcl]
 source [file join $root benches predicted.tcl]
+source [file join $root sizer spec.tcl]
 
 proc case {name} {
     return [file join $::root tests cases $name]
 }
 
-# the corner's test conditions as signoff gives them
-set plan_params {vdd 1.5 cdet 5e-12 cload 0.5e-12 qmip 4e-15 qfull 400e-15 te 7e-9 th 20e-9 ileak 10e-6 tshape 25e-9}
+# the typical corner's supply and test conditions, as signoff gives them
+set typical_corner [dict get [spec::corners [file join $root signoff channel.limits.toml]] tt]
+set plan_params [dict merge [list vdd [dict get $typical_corner vdd]] [dict get $typical_corner conditions]]
 
 # The deck of a bench on a channel file, in a folder of its own, with the
 # lines of the deck and of the channel changed by the maps of options
 # (deck_map, channel_map) and the conditions of params. The ideal channels
-# have none of the core's nodes and devices, so the deck's .nodeset lines and
+# have none of the core's nodes and devices, so the deck's starting guesses and
 # the noise bench's device contributions are left out. Returns the figures
 # that the deck printed, and runs each folder once.
 set deck_runs {}
@@ -40,8 +42,14 @@ proc deck_run {folder bench channel {options {}}} {
     }
     lappend deck ".include channel.spice"
     foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.nodeset\M} $line] || [regexp -nocase {^\s*\.include\s+noise_contributions\.sp} $line]} {
+        if {[regexp -nocase {^\s*\.nodeset\M} $line] ||
+            [regexp -nocase {^\s*\.include\s+(nodeset_\w+|noise_contributions)\.sp} $line]} {
             continue
+        }
+
+        # the bench's own includes, from the benches folder
+        if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> head name]} {
+            set line "$head[file normalize [file join $::root benches $name]]"
         }
         lappend deck $line
     }

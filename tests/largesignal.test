@@ -1,6 +1,9 @@
 source [file join $root sizer largesignal.tcl]
 source [file join $root layout params.tcl]
 
+# the weighting and pulse of the plan's bench
+chain::configure {tshape 25e-9 te 7e-9 th 20e-9}
+
 proc case {name} {
     return [file join $::root tests cases $name]
 }

@@ -132,21 +132,6 @@ test reference-unknown-corner {an unknown corner is refused} -body {
     reference::current nowhere
 } -returnCodes error -match glob -result {unknown corner 'nowhere' in *channel.limits.toml (known: tt ss_cold ss_hot ff_hot ff_cold)}
 
-test reference-limits-garbled {a corner line that is no key = value pair is refused} -body {
-    reference::read_corners [case reference_limits_garbled.toml]
-} -returnCodes error -match glob -result {*reference_limits_garbled.toml:7: cannot read 'vdd 1.5'}
-
-test reference-limits-no-temp {a corner without a temperature is refused} -body {
-    reference::read_corners [case reference_limits_no_temp.toml]
-} -returnCodes error -match glob -result {*reference_limits_no_temp.toml:4: corner gives no temp}
-
-test reference-limits-process {a corner of an unknown process is refused} -body {
-    reference::read_corners [case reference_limits_process.toml]
-} -returnCodes error -match glob -result {*:4: corner slow has process 'xx' (known: tt ss ff sf fs)}
-
-test reference-limits-missing {a missing limits file is refused} -body {
-    reference::read_corners [case reference_no_such_limits.toml]
-} -returnCodes error -match glob -result {*reference_no_such_limits.toml: cannot read the limits file}
 
 # figures of the core notes
 test reference-notes {the core notes give the simulated reference and node B} -body {

@@ -69,3 +69,59 @@ test size-resistors-families {the source family, the half units and the mirrors 
     list [dict get $sizing Rp1 length] [dict get $sizing Rb4 length] [dict get $sizing Rb17 length] \
         [dict get $sizing Rn3 length] [dict get $sizing Rp4 length]
 } -result {20 20 40 18 12}
+
+# the sizer follows the limits file
+set size_slice_folder {}
+proc size_slice {} {
+    if {[info commands ::slice] ne ""} {
+        return [::slice]
+    }
+    if {$::size_slice_folder eq ""} {
+        source [file join $::root tables sweep.tcl]
+        set folder [file join $::root build tests size_tables]
+        file delete -force $folder
+        sweep::run {tt} 1 slice $folder
+        set ::size_slice_folder $folder
+    }
+    return $::size_slice_folder
+}
+
+# Table files of every process for the specification's check, and the tt
+# slice for the operating point
+proc size_predict {limits} {
+    set saved [list $reference::limits $reference::tables $reference::folder]
+    set empty [file join $::root build tests size_empty_tables]
+    foreach process $spec::processes {
+        file mkdir [file join $empty $process]
+        foreach device {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {
+            close [open [file join $empty $process $device.tsv] w]
+        }
+    }
+    set specification [size::specification $limits $empty]
+    set reference::tables [size_slice]
+    set reference::folder [file join $::root build tests size_run]
+    set sizing [params::read [file join $::root design fcicon_params.tcl]]
+    set failed [catch {size::evaluate [size::corner_state $sizing tt 0.86] $specification {vref 0.86 load_ohm 15000}} result]
+    lassign $saved reference::limits reference::tables reference::folder
+    reference::forget
+    chain::configure [dict get [spec::corners $reference::limits] tt conditions]
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+test size-follows-limits {with cdet doubled in a copy of the limits, the input pole follows Ri (cdet + Ci)} -body {
+    set plain [size_predict [file join $::root signoff channel.limits.toml]]
+    set doubled [size_predict [file join $::root tests cases limits_cdet_doubled.toml]]
+    set ci [expr {1e-12 * [dict get $plain ci_pf]}]
+    set expected [expr {(10e-12 + $ci) / (5e-12 + $ci)}]
+    list [expr {abs([dict get $doubled tau_in_ns] / [dict get $plain tau_in_ns] / $expected - 1) < 1e-9}] \
+        [expr {[dict get $doubled gain_mv] < [dict get $plain gain_mv]}] \
+        [expr {[dict get $doubled enc_e] > [dict get $plain enc_e]}]
+} -result {1 1 1}
+
+test size-limits-garbled {the sizer refuses a garbled limits file before it sizes anything} -body {
+    size::run [file join $::root sizer first_cut.tcl] [file join $::root build tests size_garbled] \
+        [file join $::root tests cases limits_garbled.toml]
+} -returnCodes error -match glob -result {*limits_garbled.toml:7: cannot read 'vdd 1.5'*}

@@ -1,0 +1,16 @@
+# Limits with an array over three lines, with a comment and a # in a string.
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.5
+temp = 27
+params = {cdet = 5e-12, cload = 0.5e-12, qmip = 4e-15, qfull = 400e-15, te = 7e-9, th = 20e-9, ileak = 10e-6, tshape = 25e-9}
+
+[[spec]]
+name = "gain_pos"
+about = "the # here is text"
+corners = ["tt",   # the typical corner
+    "ss_cold",
+]

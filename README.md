@@ -44,7 +44,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 
 `signoff/channel.limits.toml` and `signoff/column.limits.toml` are copies of
 the locked specification and are never edited here. `make spec` refreshes
-them from the lock.
+them from the lock. The sizer reads its corners and test conditions from the
+channel's copy, and `tclsh sizer/size.tcl --limits FILE` sizes for another
+limits file.
 
 ## Layout of the repository
 
