@@ -1,7 +1,5 @@
 # Wall time of one sizing run of sizer/size.tcl once the device tables exist.
 # This is a benchmark and judges nothing.
-#
-#   tclsh sizer/bench.tcl ?SIZING? ?FOLDER?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 

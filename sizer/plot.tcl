@@ -1,6 +1,4 @@
 # Area against ENC of the Ci/Cdet trade, drawn by gnuplot.
-#
-#   tclsh sizer/plot.tcl PARETO PNG
 
 lassign $argv pareto png
 if {$png eq "" || ![file readable $pareto]} {

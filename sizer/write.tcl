@@ -1,6 +1,4 @@
 # Netlist and parameter-file writers of the sizer.
-#
-#   tclsh sizer/write.tcl SIZING OUTPUT_FOLDER
 
 set write_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $write_root layout params.tcl]

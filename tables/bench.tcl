@@ -1,8 +1,6 @@
 # Time of the table sweep against one ngspice launch per (device, L, VSB)
 # point, on the reduced grid of one corner. This is a benchmark and judges
 # nothing.
-#
-#   tclsh tables/bench.tcl ?CORNER? ?FOLDER?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tables sweep.tcl]

@@ -1,7 +1,5 @@
 # Pelgrom coefficients of the three device types at tt and 27 C, fitted to
 # fixed-seed mismatch runs of device pairs.
-#
-#   tclsh tables/pelgrom.tcl ?--jobs N? ?--out DIR?
 
 namespace eval pelgrom {
     variable kit sky130A

@@ -1,6 +1,4 @@
 # gm/ID plots of the device tables for the design notes, drawn by gnuplot.
-#
-#   tclsh tables/plot.tcl TABLE_FOLDER CORNER DEVICE PNG
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tables lookup.tcl]
