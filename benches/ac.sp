@@ -25,6 +25,7 @@ set noaskquit
 
 * operating point check
 * Branch b, free in this bench, shows the leakage loop at work.
+op
 set checked = outb
 .include false_point.sp
 let hold_ua = 1e6*i(vhold)

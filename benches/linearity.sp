@@ -34,15 +34,15 @@ Gdet 0 in shape 0 {qfull}
 
 .control
 set noaskquit
-
-* operating point check
 set checked = out
-.include false_point.sp
 
 foreach step -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8
   let charge = $step*full/8
   alter @gdet[gain] = charge
   tran 0.02n $&finish 0 0.1n
+
+  * operating point check
+  .include false_point.sp
 
   * resting point
   let before = (time ge first-20e-9) and (time le first)

@@ -48,12 +48,12 @@ Xsecond buffered weighted average
 .control
 set noaskquit
 
+* one mip through the channel and the triangle
+tran 0.02n $&finish 0 0.1n
+
 * operating point check
 set checked = out
 .include false_point.sp
-
-* one mip through the channel and the triangle
-tran 0.02n $&finish 0 0.1n
 
 * filtered peak
 * The channel inverts, so the peak is the baseline minus the lowest point.

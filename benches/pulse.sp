@@ -34,12 +34,11 @@ Idet 0 in pwl(0 0 {first} 0 {first+rise} {start_a} {first+te} {knee_a} {first+th
 
 .control
 set noaskquit
+tran 0.02n $&finish 0 0.05n
 
 * operating point check
 set checked = out
 .include false_point.sp
-
-tran 0.02n $&finish 0 0.05n
 
 * positive mip
 * The baseline is the mean of the 20 ns before each pulse. The channel
