@@ -202,8 +202,8 @@ so in a mismatch run only the node voltages and the supply current are exact.
 
 The tables give the schematic first and the extracted core second. The
 extracted figures come from the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit 15ef80a on 2026-12-23, and the schematic's from
-``signoff sim signoff/channel.toml core_op --schematic`` in the same clone.
+clone of commit 302e6a8 on 2026-12-23, and the schematic's from
+``signoff sim signoff/channel.toml core_op --schematic`` on the same commit.
 The sizer's reference module reads the first two tables.
 
 .. table:: Nodes in V, schematic / extracted
@@ -232,7 +232,7 @@ The sizer's reference module reads the first two tables.
    outb          14.5 / 14.5    14.2 / 14.2    11.7 / 11.7    14.0 / 13.9    18.9 / 18.9
    reference     5.69 / 5.72    5.46 / 5.54    4.74 / 4.80    6.14 / 6.13    7.08 / 7.06
    leakage loop  1.6 / 1.6      5.2 / 5.3      1.2 / 1.3      0.8 / 0.6      2.4 / 2.2
-   supply        322.7 / 322.7  290.7 / 290.6  263.9 / 263.7  347.8 / 347.9  410.4 / 410.8
+   supply        322.7 / 322.7  290.7 / 290.6  263.9 / 263.7  347.8 / 347.9  410.4 / 410.9
    ============  =============  =============  =============  =============  =============
 
 .. table:: Vds beyond Vdsat and other figures in mV, schematic / extracted
@@ -248,13 +248,13 @@ The sizer's reference module reads the first two tables.
    Mnc          492 / 492  547 / 549    444 / 447  504 / 502    544 / 542
    Mn2          105 / 105  52 / 51      78 / 77    172 / 173    130 / 131
    Mp2          106 / 106  75 / 72      98 / 96    112 / 114    111 / 112
-   Mn3          390 / 390  407 / 406    401 / 400  413 / 413    375 / 375
-   Mp3          332 / 331  269 / 268    242 / 241  409 / 409    420 / 420
+   Mn3          390 / 390  407 / 406    400 / 400  412 / 412    375 / 375
+   Mp3          332 / 332  269 / 268    242 / 241  410 / 410    420 / 420
    Mn4          388 / 388  408 / 407    399 / 399  407 / 407    374 / 373
    Mp4          333 / 333  268 / 267    243 / 242  415 / 416    422 / 422
    Mln          361 / 361  504 / 505    345 / 346  212 / 211    394 / 394
    Mlp          322 / 323  597 / 599    294 / 296  81 / 80      376 / 375
-   outa - vref  3.3 / 3.3  -2.0 / -2.1  2.8 / 2.8  12.3 / 12.3  3.3 / 3.3
+   outa - vref  3.0 / 3.0  -1.9 / -1.9  2.5 / 2.6  11.2 / 11.2  3.0 / 3.0
    Mrn Vds      198 / 199  272 / 272    154 / 155  169 / 169    242 / 242
    ===========  =========  ===========  =========  ===========  =========
 
