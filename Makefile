@@ -40,7 +40,7 @@ SIZING := build/sizing/chosen.tcl
 
 sizing: build/sizing/fcicon.spice
 
-build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/core_op.sp build/sizing/channel.spice build/sizing/channel_params.spice &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl benches/core_op.template.sp
+build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/core_op.sp build/sizing/channel.spice build/sizing/channel_params.spice &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl benches/core_op.template.sp sizer/spec.tcl signoff/channel.limits.toml
 	$(TCLSH) sizer/write.tcl $(SIZING) build/sizing build/sizing/design.tcl
 
 # Predictions of the sizing in use and the Ci/Cdet trade

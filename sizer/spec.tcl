@@ -291,11 +291,13 @@ proc spec::corners {path} {
     return $corners
 }
 
-# The sizer's specification: the corners, and the test conditions that every
-# corner shares. Every corner's process needs the three device tables.
-proc spec::read {path table_folder} {
+# Test conditions that every corner of a limits file shares, as the sizer
+# takes one value of each
+proc spec::conditions {path {corners {}}} {
     variable conditions
-    set corners [corners $path]
+    if {$corners eq ""} {
+        set corners [corners $path]
+    }
     set first [lindex [dict keys $corners] 0]
     set shared [dict get $corners $first conditions]
     set faults {}
@@ -306,6 +308,20 @@ proc spec::read {path table_folder} {
                     [dict get $shared $key] at $first, and the sizer takes one value for every corner"
             }
         }
+    }
+    if {[llength $faults]} {
+        error [join $faults \n]
+    }
+    return [dict filter $shared script {key item} {expr {$key in $conditions}}]
+}
+
+# The sizer's specification: the corners and their shared test conditions.
+# Every corner's process needs the three device tables.
+proc spec::read {path table_folder} {
+    set corners [corners $path]
+    set shared [conditions $path $corners]
+    set faults {}
+    dict for {name corner} $corners {
         foreach device {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {
             if {![file readable [file join $table_folder [dict get $corner process] $device.tsv]]} {
                 lappend faults "$path: corner $name: no table of $device for process\
@@ -316,5 +332,5 @@ proc spec::read {path table_folder} {
     if {[llength $faults]} {
         error [join $faults \n]
     }
-    return [dict create corners $corners conditions [dict filter $shared script {key item} {expr {$key in $conditions}}]]
+    return [dict create corners $corners conditions $shared]
 }
