@@ -6,13 +6,15 @@
 # figures here are those of simulation. The silicon estimate applies the model
 # card's coefficients on top of them.
 
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
+
 namespace eval reference {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable kit sky130A
 
     # inputs
-    variable limits [file join $root signoff channel.limits.toml]
+    variable limits $spec::limits
     variable parameters [file join $root design fcicon_params.tcl]
     variable notes [file join $root doc fcicon.rst]
     variable tables [file join $root build tables]
@@ -45,7 +47,6 @@ namespace eval reference {
 
 source [file join $reference::root tables lookup.tcl]
 source [file join $reference::root layout params.tcl]
-source [file join $reference::root sizer spec.tcl]
 
 proc reference::kit_root {} {
     variable kit

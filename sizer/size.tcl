@@ -483,7 +483,7 @@ proc size::run {sizing_path out {limits {}}} {
     variable root
     variable paper_ratio
     if {$limits eq ""} {
-        set limits [file join $root signoff channel.limits.toml]
+        set limits $spec::limits
     }
     set specification [specification $limits [file join $root build tables]]
     set sizing [params::read $sizing_path]

@@ -2,6 +2,9 @@
 # and test conditions are written. The sizer reads the copy under signoff/.
 
 namespace eval spec {
+    # the channel's limits copy
+    variable limits [file join [file dirname [file dirname [file normalize [info script]]]] signoff channel.limits.toml]
+
     # test conditions that the sizer needs, the corners' params in SI units
     variable conditions {cdet cload qmip qfull te th tshape ileak}
 
@@ -157,6 +160,16 @@ proc spec::key {text index} {
     return [list $name [expr {$index + 1}]]
 }
 
+# One key = value entry of a line, as {name kind value}
+proc spec::entry {text} {
+    lassign [key $text 0] name index
+    lassign [value $text $index] kind item index
+    if {[string trim [string range $text $index end]] ne ""} {
+        error "text after the value"
+    }
+    return [list $name $kind $item]
+}
+
 # The limits file as a list of tables {header line values}, the first of
 # them the file's top level with the header "". A line that is not TOML of
 # the kinds above fails with its number.
@@ -179,25 +192,14 @@ proc spec::parse {path} {
         }
 
         # key = value, an array running on over the lines below
-        while 1 {
-            if {![catch {key $line 0} result] && ![catch {value $line [lindex $result 1]} parsed]} {
-                break
+        while {[catch {entry $line} parsed options]} {
+            if {[dict get $options -errorcode] ne "more" || $number == $count} {
+                error "$path:$start: cannot read '[string trim [lindex $lines $start-1]]': $parsed"
             }
-            if {[info exists parsed] && $::errorCode eq "more" && $number < $count} {
-                unset parsed
-                append line " " [string trim [strip_comment [lindex $lines $number]]]
-                incr number
-                continue
-            }
-            set reason [expr {[info exists parsed] ? $parsed : $result}]
-            error "$path:$start: cannot read '[string trim [lindex $lines $start-1]]': $reason"
+            incr number
+            append line " " [string trim [strip_comment [lindex $lines $number-1]]]
         }
-        lassign $result name
-        lassign $parsed kind item index
-        unset parsed
-        if {[string trim [string range $line $index end]] ne ""} {
-            error "$path:$start: cannot read '[string trim [lindex $lines $start-1]]': text after the value"
-        }
+        lassign $parsed name kind item
         lassign [lindex $tables end] header table_line values
         if {[dict exists $values $name]} {
             error "$path:$start: key $name is given twice"

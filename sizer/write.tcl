@@ -187,7 +187,7 @@ namespace eval write {
     variable ohm_per_um 7376.0
     variable ohm_offset -214.0
     variable mim_f_per_um2 2e-15
-    variable limits [file join $::write_root signoff channel.limits.toml]
+    variable limits $spec::limits
 }
 
 proc write::read_design {path} {

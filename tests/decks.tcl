@@ -10,7 +10,7 @@ proc case {name} {
 }
 
 # the typical corner's supply and test conditions, as signoff gives them
-set typical_corner [dict get [spec::corners [file join $root signoff channel.limits.toml]] tt]
+set typical_corner [dict get [spec::corners $spec::limits] tt]
 set plan_params [dict merge [list vdd [dict get $typical_corner vdd]] [dict get $typical_corner conditions]]
 
 # The deck of a bench on a channel file, in a folder of its own, with the

@@ -1,5 +1,6 @@
 source [file join $root sizer largesignal.tcl]
 source [file join $root layout params.tcl]
+source [file join $root tests slice.tcl]
 
 # the weighting and pulse of the plan's bench
 chain::configure {tshape 25e-9 te 7e-9 th 20e-9}
@@ -8,21 +9,10 @@ proc case {name} {
     return [file join $::root tests cases $name]
 }
 
-# Slice tables at tt, swept afresh because make test runs before the full
-# tables exist. A failed sweep fails every test that needs them.
-set largesignal_folder [file join $root build tests largesignal_tables]
-file delete -force $largesignal_folder
-set largesignal_sweep [catch {
-    exec [info nameofexecutable] [file join $root tables sweep.tcl] --grid slice \
-        --out $largesignal_folder tt 2>@1
-} largesignal_sweep_message]
-
+# slice tables at tt, loaded once
 proc slice_tables {} {
     if {![info exists ::largesignal_tables]} {
-        if {$::largesignal_sweep} {
-            error "the slice sweep failed: $::largesignal_sweep_message"
-        }
-        set ::largesignal_tables [largesignal::load_tables $::largesignal_folder tt]
+        set ::largesignal_tables [largesignal::load_tables [slice] tt]
     }
     return $::largesignal_tables
 }
@@ -205,7 +195,7 @@ test largesignal-missing-table {a corner without the native's table is refused} 
 } -returnCodes error -result {corner slice: no table of nfet_03v3_nvt is loaded for Mni}
 
 test largesignal-missing-file {a table file that is not there is refused} -body {
-    largesignal::load_tables $::largesignal_folder ss
+    largesignal::load_tables [slice] ss
 } -returnCodes error -match glob -result {*ss/nfet_01v8_lvt.tsv: cannot read table}
 
 test largesignal-wrong-process {tt tables are refused for an ss corner} -body {

@@ -1,5 +1,5 @@
 source [file join $root sizer reference.tcl]
-source [file join $root tables sweep.tcl]
+source [file join $root tests slice.tcl]
 
 proc case {name} {
     return [file join $::root tests cases $name]
@@ -13,19 +13,6 @@ set reference_inputs [list $reference::limits $reference::notes $reference::tabl
 proc restore_inputs {} {
     lassign $::reference_inputs reference::limits reference::notes reference::tables
     reference::forget
-}
-
-# make test runs before make, so the tables of the current tests are a
-# slice of tt swept here (200 mV steps, 27 and 85 C), once per run.
-set slice_folder {}
-proc slice {} {
-    if {$::slice_folder eq ""} {
-        set folder [file join $::reference_build tables]
-        file delete -force $folder
-        sweep::run {tt} 1 slice $folder
-        set ::slice_folder $folder
-    }
-    return $::slice_folder
 }
 
 # The card's numbers, copied from the model card resbody of

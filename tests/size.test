@@ -1,4 +1,5 @@
 source [file join $root sizer size.tcl]
+source [file join $root tests slice.tcl]
 
 # least area among the rows that meet every target
 proc row {ratio area faults} {
@@ -71,21 +72,6 @@ test size-resistors-families {the source family, the half units and the mirrors 
 } -result {20 20 40 18 12}
 
 # the sizer follows the limits file
-set size_slice_folder {}
-proc size_slice {} {
-    if {[info commands ::slice] ne ""} {
-        return [::slice]
-    }
-    if {$::size_slice_folder eq ""} {
-        source [file join $::root tables sweep.tcl]
-        set folder [file join $::root build tests size_tables]
-        file delete -force $folder
-        sweep::run {tt} 1 slice $folder
-        set ::size_slice_folder $folder
-    }
-    return $::size_slice_folder
-}
-
 # Table files of every process for the specification's check, and the tt
 # slice for the operating point
 proc size_predict {limits} {
@@ -98,7 +84,7 @@ proc size_predict {limits} {
         }
     }
     set specification [size::specification $limits $empty]
-    set reference::tables [size_slice]
+    set reference::tables [slice]
     set reference::folder [file join $::root build tests size_run]
     set sizing [params::read [file join $::root design fcicon_params.tcl]]
     set failed [catch {size::evaluate [size::corner_state $sizing tt 0.86] $specification {vref 0.86 load_ohm 15000}} result]

@@ -1,11 +1,9 @@
-source [file join $root tables sweep.tcl]
 source [file join $root tables lookup.tcl]
+source [file join $root tests slice.tcl]
 
-# A fresh sweep on the coarse slice grid at tt, so that the comparison
-# judges the present sweep code and not a stored table.
-set sweep_folder [file join $root build tests tables_check]
-file delete -force $sweep_folder
-sweep::run {tt} 1 slice $sweep_folder
+# The suite's fresh slice at tt, so that the comparison judges the present
+# sweep code and not a stored table
+set sweep_folder [slice]
 
 # One bias point per device: temperature, length, vsb, vgs, vds
 set check_points {
