@@ -4,12 +4,13 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := fcicon
 LAYOUTS := fcicon
-CORNERS := tt ss ff sf fs
+CORNERS := tt ss ff
+CROSSING_CORNERS := sf fs
 TABLE_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
 TABLE_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
 PLOTS := $(TABLE_DEVICES:%=doc/tables_%.png)
 
-.PHONY: all tables sizing trade update-design netlists layout test spec signoff clean bench-tables bench-sizer plots
+.PHONY: all tables tables-all sizing trade update-design netlists layout test spec signoff clean bench-tables bench-sizer plots
 .DELETE_ON_ERROR:
 
 all: tables trade sizing netlists layout
@@ -19,6 +20,13 @@ tables: build/tables/done build/tables/pelgrom.tsv
 
 build/tables/done: tables/sweep.tcl
 	$(TCLSH) tables/sweep.tcl --jobs $(TABLE_JOBS) --out build/tables $(CORNERS)
+	touch $@
+
+# The mixed corners serve the crossings study and are left out of make
+tables-all: tables build/tables/crossings.done
+
+build/tables/crossings.done: tables/sweep.tcl
+	$(TCLSH) tables/sweep.tcl --jobs $(TABLE_JOBS) --out build/tables $(CROSSING_CORNERS)
 	touch $@
 
 build/tables/pelgrom.tsv: tables/pelgrom.tcl

@@ -44,10 +44,13 @@ runs first after each ``reset`` with only the drain noise terms saved, since
 a save list of operating-point values would hide the noise terms and looking
 each of them up among all noise terms costs more than the analysis.
 
-``make`` runs ``tables/sweep.tcl`` on all five corners, one ngspice thread
-each and up to five at a time, and writes one file per corner and device
-under ``build/tables``. In ``make tables`` on 2026-12-22 the five corners took
-24.6 minutes of processor time and 6.8 minutes with five at a time.
+``make`` runs ``tables/sweep.tcl`` on the corners tt, ss and ff, one ngspice
+thread each and up to three at a time, and writes one file per corner and
+device under ``build/tables``. ``make tables-all`` adds sf and fs for the
+crossings, which CI does not build, so that the tables keep within their
+share of the CI budget on two cores (the plan's section Budgets). In
+``make tables`` on 2026-12-22 the five corners took 24.6 minutes of
+processor time and 6.8 minutes with five at a time.
 
 Columns
 -------
