@@ -13,7 +13,7 @@ PLOTS := $(TABLE_DEVICES:%=doc/tables_%.png)
 .PHONY: all tables tables-all sizing trade update-design netlists layout test spec signoff clean bench-tables bench-sizer plots
 .DELETE_ON_ERROR:
 
-all: tables trade sizing netlists layout
+all: tables trade sizing netlists layout area
 
 # Device tables, all corners in one run, and the Pelgrom fit
 tables: build/tables/done build/tables/pelgrom.tsv
@@ -48,13 +48,13 @@ SIZING := build/sizing/chosen.tcl
 
 sizing: build/sizing/fcicon.spice
 
-build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/core_op.sp build/sizing/channel.spice build/sizing/channel_params.spice &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl benches/core_op.template.sp sizer/spec.tcl signoff/channel.limits.toml
+build/sizing/fcicon.spice build/sizing/fcicon_params.tcl build/sizing/core_op.sp build/sizing/channel.spice build/sizing/channel_params.spice &: $(SIZING) sizer/write.tcl sizer/topology.tcl layout/params.tcl benches/core_op.template.sp sizer/spec.tcl sizer/equations.tcl signoff/channel.limits.toml
 	$(TCLSH) sizer/write.tcl $(SIZING) build/sizing build/sizing/design.tcl
 
 # Predictions of the sizing in use and the Ci/Cdet trade
 trade: build/sizing/pareto.tsv doc/sizer_pareto.png
 
-build/sizing/pareto.tsv build/sizing/predictions.tsv build/sizing/chosen.tcl build/sizing/design.tcl &: build/tables/done sizer/first_cut.tcl sizer/size.tcl sizer/operating.tcl sizer/largesignal.tcl sizer/spec.tcl signoff/channel.limits.toml sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl
+build/sizing/pareto.tsv build/sizing/predictions.tsv build/sizing/chosen.tcl build/sizing/design.tcl &: build/tables/done sizer/first_cut.tcl sizer/size.tcl sizer/operating.tcl sizer/largesignal.tcl sizer/spec.tcl signoff/channel.limits.toml sizer/equations.tcl sizer/chain.tcl sizer/reference.tcl sizer/area.tcl sizer/area_model.tcl
 	@mkdir -p build/sizing
 	$(TCLSH) sizer/size.tcl --sizing sizer/first_cut.tcl --out build/sizing > build/sizing/report.txt; \
 	status=$$?; cat build/sizing/report.txt; exit $$status
@@ -85,6 +85,23 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/params.tcl layout/placement.
 	@mkdir -p $(@D)
 	@rm -f $@
 	LAYOUT_SCRIPT=$< $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null > build/$*_layout.log 2>&1 || { tail -30 build/$*_layout.log; exit 1; }
+
+# Boxes of the drawn core and its devices, read back from the GDS by Magic
+build/area/fcicon_boxes.txt: build/gds/fcicon.gds layout/area_boxes.tcl layout/batch.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	LAYOUT_SCRIPT=layout/area_boxes.tcl $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null > build/fcicon_area_boxes.log 2>&1 || { tail -30 build/fcicon_area_boxes.log; exit 1; }
+
+# Drawn core against the frozen area model
+.PHONY: area area-fit
+area: build/area/fcicon_boxes.txt sizer/area.tcl sizer/area_model.tcl design/fcicon_params.tcl layout/params.tcl
+	$(TCLSH) sizer/area.tcl fcicon design/fcicon_params.tcl build/area/fcicon_boxes.txt
+
+# Refit of the area model, never run by make, make test or CI (R26). It
+# needs the name of the layout it fits, such as AREA_FIT_LAYOUT="step 4
+# core", which the model's first line records.
+area-fit: build/area/fcicon_boxes.txt
+	$(TCLSH) sizer/area_fit.tcl --name "$(AREA_FIT_LAYOUT)" fcicon design/fcicon_params.tcl build/area/fcicon_boxes.txt sizer/area_model.tcl
 
 # Extracted against drawn length of the bent resistors, held against the
 # corrections in layout/placement.tcl

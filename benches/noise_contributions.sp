@@ -2,8 +2,9 @@
 * Each group adds the integrated noise of its units, taken from the density
 * on the band's grid as for the total. The unit counts follow
 * design/fcicon_params.tcl, and a unit that is not there stops the run with
-* no such vector. The bodies of res_xhigh_po have no noise in ngspice, so
-* R_L and the gate filters' resistors are not listed.
+* no such vector. The res_xhigh_po resistors are not listed here, because
+* their bodies are noisy only through the injectors that the bench's command
+* adds, and the command prints their shares.
 
 * Mp1
 let power = 0

@@ -9,11 +9,8 @@ namespace eval predicted {
     variable pairs {
         ac {{ri_ohm ri_ohm ri_error_pct} {ro_ohm ro_ohm ro_error_pct}}
         pulse {{gain_pos_mv gain_mv gain_error_pct}}
-        noise {{enc_e enc_simulated_e enc_error_pct}}
+        noise {{enc_e enc_e enc_error_pct}}
     }
-
-    # ENC column when the predictions lack the simulated one
-    variable enc_fallback enc_e
 
     variable default_predictions [file join build sizing predictions.tsv]
 }
@@ -77,7 +74,6 @@ proc predicted::figures {path} {
 # Lines 'name = number' of a bench's prediction errors in percent.
 proc predicted::compare {bench corner log predictions} {
     variable pairs
-    variable enc_fallback
     if {![dict exists $pairs $bench]} {
         error "no predictions for bench '$bench' (known: [dict keys $pairs])"
     }
@@ -86,11 +82,6 @@ proc predicted::compare {bench corner log predictions} {
     set lines {}
     foreach pair [dict get $pairs $bench] {
         lassign $pair figure column name
-
-        # the ENC as ngspice can see it, where the sizer gives it
-        if {$column eq "enc_simulated_e" && ![dict exists $row $column]} {
-            set column $enc_fallback
-        }
         if {![dict exists $row $column]} {
             error "$predictions: no column $column"
         }

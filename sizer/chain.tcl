@@ -24,6 +24,10 @@ namespace eval chain {
     # noise paths and their densities' keys
     variable paths {input input_a2_hz after after_a2_hz series series_v2_hz}
 
+    # Paths behind a gate filter: current at nodes A and B from a bias
+    # line, and series voltage from a gate of the input pair.
+    variable filtered_paths {bias gate}
+
     # eight-point Gauss-Legendre rule on [-1, 1]
     variable gauss_nodes {
         -0.9602898564975363 -0.7966664774136267 -0.5255324099163290
@@ -301,12 +305,18 @@ proc chain::power_gain {channel path frequency_hz {averaged 0}} {
         input { return [expr {$gain * $input_pole}] }
         after { return $gain }
         bias {
-            set corner [field $channel bias_corner_hz]
+            set corner [field $channel filter_corner_hz]
             return [expr {$gain / (1.0 + ($frequency_hz / $corner) ** 2)}]
         }
         series {
             set admittance [expr {$omega * [dict get $channel capacitance_f]}]
             return [expr {$gain * $input_pole * $admittance * $admittance}]
+        }
+        gate {
+            set corner [field $channel filter_corner_hz]
+            set admittance [expr {$omega * [dict get $channel capacitance_f]}]
+            return [expr {$gain * $input_pole * $admittance * $admittance
+                / (1.0 + ($frequency_hz / $corner) ** 2)}]
         }
     }
     error "unknown noise path '$path'"
@@ -362,13 +372,14 @@ proc chain::exponent {channel path frequency_hz averaged} {
 # sin^4 gets its own panel, and above the last lobe sin^4 is replaced by its
 # mean and the panels are log-spaced again. The two ends are power laws.
 proc chain::integral {channel path per_decade lobes} {
+    variable filtered_paths
     set shaping [dict get $channel shaping_s]
     set first_zero [expr {1.0 / $shaping}]
     set corners [list $first_zero \
         [expr {1.0 / (2.0 * acos(-1) * [dict get $channel tau_in_s])}] \
         [expr {1.0 / (2.0 * acos(-1) * [dict get $channel tau_out_s])}]]
-    if {$path eq "bias"} {
-        lappend corners [field $channel bias_corner_hz]
+    if {$path in $filtered_paths} {
+        lappend corners [field $channel filter_corner_hz]
     }
     set bottom [expr {1e-3 * [tcl::mathfunc::min {*}$corners]}]
     set last_lobe [expr {$lobes * $first_zero}]
@@ -404,9 +415,10 @@ proc chain::integral {channel path per_decade lobes} {
 # done twice at different resolutions, and a disagreement is an error.
 proc chain::noise_gain {channel path} {
     variable paths
+    variable filtered_paths
     variable integral_tolerance
-    if {![dict exists $paths $path] && $path ne "bias"} {
-        error "unknown noise path '$path' (known: [dict keys $paths])"
+    if {![dict exists $paths $path] && $path ni $filtered_paths} {
+        error "unknown noise path '$path' (known: [dict keys $paths] $filtered_paths)"
     }
     foreach key {load_ohm tau_in_s tau_out_s capacitance_f shaping_s} {
         field $channel $key
@@ -470,16 +482,28 @@ proc chain::enc {channel densities {pulse {}}} {
     return $result
 }
 
-# ENC in electrons of a bias line's gate noise, current densities at node A
-# or B behind the line's RC filter, one result for each density given.
-proc chain::bias_enc {channel densities corner_hz {pulse {}}} {
-    dict set channel bias_corner_hz [equations::positive corner_hz $corner_hz]
+# ENC in electrons of noise behind a gate filter of corner_hz, on the path
+# bias (current densities at node A or B) or gate (voltage densities on a
+# gate of the input pair, referred to the input node), one result for each
+# density given.
+proc chain::filtered_enc {channel path densities corner_hz {pulse {}}} {
+    variable filtered_paths
+    if {$path ni $filtered_paths} {
+        error "unknown filtered path '$path' (known: $filtered_paths)"
+    }
+    dict set channel filter_corner_hz [equations::positive corner_hz $corner_hz]
     set peak_per_electron [expr {[peak_per_charge $channel $pulse] * $equations::electron_c}]
-    set gain [noise_gain $channel bias]
+    set gain [noise_gain $channel $path]
     set result {}
     foreach density $densities {
         equations::non_negative density $density
         lappend result [expr {sqrt($density * $gain) / $peak_per_electron}]
     }
     return $result
+}
+
+# ENC in electrons of an output noise power in V^2 behind the triangle
+proc chain::power_enc {channel power_v2 {pulse {}}} {
+    equations::non_negative power_v2 $power_v2
+    return [expr {sqrt($power_v2) / ([peak_per_charge $channel $pulse] * $equations::electron_c)}]
 }

@@ -10,6 +10,9 @@ namespace eval equations {
     variable boltzmann_j_per_k 1.380649e-23
     variable electron_c 1.602176634e-19
 
+    # MIM capacitance of cap_mim_m3_1, area term only
+    variable mim_f_per_um2 2e-15
+
     # keys of the terms of the parallel sum
     variable term_keys {
         source   {required {sid_a2_hz gm_s rs_ohm} optional {}}
@@ -246,6 +249,35 @@ proc equations::enc_parallel_c2 {parallel_a2_hz measure_time_s} {
     positive parallel_a2_hz $parallel_a2_hz
     positive measure_time_s $measure_time_s
     return [expr {$parallel_a2_hz * $measure_time_s / 3.0}]
+}
+
+# MIM capacitor of a width and length in um
+proc equations::mim_capacitance {width_um length_um} {
+    variable mim_f_per_um2
+    return [expr {[positive width_um $width_um] * [positive length_um $length_um] * $mim_f_per_um2}]
+}
+
+# Output noise power in V^2 of the leakage loop's integrator, whose
+# transconductor runs in weak inversion. Below the loop's crossover the loop
+# copies the transconductor's input noise to outb, and branch a carries it to
+# out with the gain ratio R_L / Rbs, ratio being branch a's units over branch
+# b's. Above the crossover it falls with one pole. Four devices of shot noise
+# 2qI over gm = I/(n UT) give the input density, and the crossover grows with
+# gm, so the transconductor's current drops out of the product. The shaping
+# is taken as flat, because the crossover lies four decades below 1/tshape,
+# and the devices' flicker noise is left out.
+proc equations::integrator_noise_v2 {temperature_k slope_factor sink_gm_s ratio load_ohm sense_ohm capacitance_f} {
+    variable boltzmann_j_per_k
+    positive temperature_k $temperature_k
+    positive slope_factor $slope_factor
+    positive sink_gm_s $sink_gm_s
+    positive ratio $ratio
+    positive load_ohm $load_ohm
+    positive sense_ohm $sense_ohm
+    positive capacitance_f $capacitance_f
+    set thermal_j [expr {$boltzmann_j_per_k * $temperature_k}]
+    return [expr {2.0 * $slope_factor * $thermal_j * $sink_gm_s * $ratio * $load_ohm * $load_ohm
+        / ($sense_ohm * $capacitance_f)}]
 }
 
 # charge in electrons

@@ -357,6 +357,26 @@ proc operating::margins {point swing} {
     return $result
 }
 
+# Slope factor n of a device type in weak inversion, from the highest gm/ID
+# of its longest table at the corner's temperature
+proc operating::slope_factor {state type} {
+    set table [dict get $state tables $type]
+    set length [lindex [dict get $table lengths] end]
+    set thermal_v [expr {$equations::boltzmann_j_per_k * [dict get $state kelvin] / $equations::electron_c}]
+    set highest 0.0
+    foreach vgs [dict get $table vgs] {
+        set current [lookup::current $table [dict get $state temp] $length 0 $vgs 0.5]
+        if {$current > 1e-15} {
+            set ratio [expr {[lookup::value $table gm_s [dict get $state temp] $length 0 $vgs 0.5] / $current}]
+            set highest [expr {max($highest, $ratio)}]
+        }
+    }
+    if {$highest <= 0} {
+        error "$type: no gm/ID in the table to take the slope factor from"
+    }
+    return [expr {1.0 / ($highest * $thermal_v)}]
+}
+
 # Small-signal figures and noise terms at the operating point
 proc operating::signal {point} {
     variable oxide_f_per_um2
@@ -413,10 +433,12 @@ proc operating::signal {point} {
     # Bias network: the diode's and its feed's noise at the gate line, each
     # line behind its RC filter, copied by the units of Mn1 and Mp1. The
     # filter resistor's own thermal noise is kept apart, because ngspice
-    # gives the body of res_xhigh_po none and a bench cannot see it.
+    # gives the body of res_xhigh_po none and only the noise bench's
+    # injectors let a bench see it.
     set kelvin [dict get $state kelvin]
     set four_kt [expr {4.0 * $equations::boltzmann_j_per_k * $kelvin}]
     set bias {}
+    set lines {}
     foreach {line diode feed filter capacitor units gate drain} [list \
             n Mb2 Mb1 Rf1 Cf1 Mn1 $nbias $b p Mb4 Mb3 Rf2 Cf2 Mp1 $pdrop [expr {$vdd - $a}]] {
         set diode_values [degenerated_noise $state $diode $gate $gate]
@@ -425,8 +447,12 @@ proc operating::signal {point} {
         if {$feed eq "Mb1"} {
             set feed_values [small_signal $state Mb1 $mirror_drop [expr {$vdd - $nbias}]]
             set feed_density [dict get $feed_values sid]
+            set feed_gain [expr {[dict get $feed_values id] / $reference}]
         } else {
-            set feed_density [dict get [degenerated_noise $state $feed $nbias [expr {$vdd - $pdrop}]] density]
+            set feed_values [degenerated_noise $state $feed $nbias [expr {$vdd - $pdrop}]]
+            set feed_density [dict get $feed_values density]
+            set feed_gain [expr {[dict get $feed_values gm] / (1.0 + ([dict get $feed_values gm]
+                + [dict get $feed_values gmbs]) * [dict get $state resistances R[string range $feed 1 end]])}]
         }
         set devices [expr {([dict get $diode_values density] + $feed_density) * $impedance * $impedance}]
         set resistor [expr {$four_kt * [dict get $state resistances $filter]}]
@@ -437,10 +463,56 @@ proc operating::signal {point} {
         set gate_capacitance [expr {[dict get $sizing $capacitor width] * [dict get $sizing $capacitor length]
             * $oxide_f_per_um2 + [dict get $sizing $units units] * [dict get $unit cgg]}]
         set corner [expr {1.0 / (2.0 * acos(-1) * [dict get $state resistances $filter] * $gate_capacitance)}]
-        lappend bias [dict create line $line density [expr {$devices * $transconductance ** 2}] \
+        lappend bias [dict create line $line filter $filter density [expr {$devices * $transconductance ** 2}] \
             filter_density [expr {$resistor * $transconductance ** 2}] corner_hz $corner]
+        dict set lines $line [dict create impedance $impedance transconductance $transconductance \
+            feed_gain $feed_gain corner_hz $corner]
+    }
+
+    # Rr's noise current moves the reference, and through Mb1 the n line and
+    # through Mb3 the p line. Equal changes of Mn1 and Mp1 cancel at the
+    # output, so only the difference of the two copies counts. It is taken
+    # behind the mean of the two filters.
+    set n_line [dict get $lines n]
+    set p_line [dict get $lines p]
+    set n_gate [expr {[dict get $n_line feed_gain] * [dict get $n_line impedance]}]
+    set p_gate [expr {$n_gate * [dict get $p_line feed_gain] * [dict get $p_line impedance]}]
+    set difference [expr {$n_gate * [dict get $n_line transconductance]
+        - $p_gate * [dict get $p_line transconductance]}]
+    set reference_noise [dict create density [expr {$four_kt / [dict get $state resistances Rr]
+        * $difference ** 2}] corner_hz [expr {([dict get $n_line corner_hz] + [dict get $p_line corner_hz]) / 2}]]
+
+    # The replica's gate filters: a gate's noise moves the input node as a
+    # series voltage of the gate's share of the pair's gms.
+    set gates {}
+    set gms [expr {$gms_ni + $gms_pi}]
+    foreach {filter capacitor values} [list Rf3 Cf3 $ni Rf4 Cf4 $pi] {
+        set resistance [dict get $state resistances $filter]
+        set capacitance [expr {[equations::mim_capacitance [dict get $sizing $capacitor width] \
+            [dict get $sizing $capacitor length]] + [dict get $values cgg]}]
+        lappend gates [dict create filter $filter \
+            density [expr {$four_kt * $resistance * ([dict get $values gm] / $gms) ** 2}] \
+            corner_hz [expr {1.0 / (2.0 * acos(-1) * $resistance * $capacitance)}]]
+    }
+
+    # The leakage loop's integrator: its sink's degenerated gm, the sense
+    # resistor, the capacitance and the slope factor of its pair
+    set integrator {}
+    if {[dict size $feedback]} {
+        set sink [degenerated_noise $state Mfn [dict get $feedback lcc] $in]
+        set sink_gm [expr {[dict get $sink gm] / (1.0 + ([dict get $sink gm] + [dict get $sink gmbs])
+            * [dict get $state resistances Rfn])}]
+        set capacitance 0.0
+        foreach capacitor {Ci Cj} {
+            set capacitance [expr {$capacitance + [equations::mim_capacitance \
+                [dict get $sizing $capacitor width] [dict get $sizing $capacitor length]]}]
+        }
+        set integrator [dict create slope_factor [slope_factor $state [dict get $sizing Ma1 type]] \
+            sink_gm_s $sink_gm sense_ohm [dict get $state resistances Rbs] capacitance_f $capacitance \
+            ratio [expr {double([dict get $sizing Mn3 units]) / [dict get $sizing Mn4 units]}]]
     }
 
     return [dict create ni $ni pi $pi gms_ni $gms_ni gms_pi $gms_pi terms $terms bias $bias \
+        reference_noise $reference_noise gates $gates integrator $integrator \
         output_conductance $output_conductance mirror_pole_s $mirror_pole mirror_poles_s $poles]
 }

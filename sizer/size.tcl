@@ -10,6 +10,7 @@ source [file join $size_root sizer chain.tcl]
 source [file join $size_root sizer reference.tcl]
 source [file join $size_root sizer operating.tcl]
 source [file join $size_root sizer largesignal.tcl]
+source [file join $size_root sizer area.tcl]
 
 namespace eval size {
     variable root $::size_root
@@ -42,9 +43,8 @@ namespace eval size {
     variable loads {15e3}
     variable paper_ratio [expr {1.0 / 3}]
 
-    # area of the drawn first cut and the footprint sum it was fitted to
-    variable drawn_area_um2 23277
-    variable drawn_footprint_um2 {}
+    # res_xhigh_po bodies whose noise the predictions give one by one
+    variable resistor_columns {R_L Rf1 Rf2 Rf3 Rf4 Rr}
 
     # resistors that share the source family's length, and the half units
     variable source_family {Rp1 Rn1 Rb2 Rb3 Rb4 Rfp}
@@ -110,20 +110,43 @@ proc size::evaluate {corner_state specification design} {
         [dict get $signal gms_ni] [dict get $signal gms_pi]]
     set enc [chain::enc $channel [dict create input_a2_hz 0.0 after_a2_hz $after series_v2_hz $series]]
     set bias_e 0.0
-    set filter_e 0.0
+    set resistors [dict create R_L [expr {[chain::output_rms $channel after [dict get $contributions R_L]]
+        / ([chain::peak_per_charge $channel] * $equations::electron_c)}]]
     foreach line [dict get $signal bias] {
-        lassign [chain::bias_enc $channel [list [dict get $line density] [dict get $line filter_density]] \
+        lassign [chain::filtered_enc $channel bias [list [dict get $line density] [dict get $line filter_density]] \
             [dict get $line corner_hz]] devices filter
         set bias_e [expr {sqrt($bias_e ** 2 + $devices ** 2)}]
-        set filter_e [expr {sqrt($filter_e ** 2 + $filter ** 2)}]
+        dict set resistors [dict get $line filter] $filter
     }
-    set total [expr {sqrt([dict get $enc total] ** 2 + $bias_e ** 2 + $filter_e ** 2)}]
+    foreach gate [dict get $signal gates] {
+        dict set resistors [dict get $gate filter] [lindex [chain::filtered_enc $channel gate \
+            [list [dict get $gate density]] [dict get $gate corner_hz]] 0]
+    }
+    set reference_noise [dict get $signal reference_noise]
+    dict set resistors Rr [lindex [chain::filtered_enc $channel bias \
+        [list [dict get $reference_noise density]] [dict get $reference_noise corner_hz]] 0]
 
-    # As ngspice sees it: no thermal noise in the xhigh_po bodies of the
-    # gate filters and of R_L.
-    set load_e [expr {[chain::output_rms $channel after [dict get $contributions R_L]]
-        / ([chain::peak_per_charge $channel] * $equations::electron_c)}]
-    set simulated [expr {sqrt(max(0.0, [dict get $enc total] ** 2 - $load_e ** 2) + $bias_e ** 2)}]
+    # the leakage loop's integrator, with branch b's output resistance
+    # across Rbs
+    set integrator_e 0.0
+    set integrator [dict get $signal integrator]
+    if {[dict size $integrator]} {
+        set ratio [dict get $integrator ratio]
+        set sense [equations::parallel_resistance [dict get $integrator sense_ohm] [expr {$ratio * $ro}]]
+        set integrator_e [chain::power_enc $channel [equations::integrator_noise_v2 $kelvin \
+            [dict get $integrator slope_factor] [dict get $integrator sink_gm_s] $ratio $load $sense \
+            [dict get $integrator capacitance_f]]]
+    }
+
+    # with and without the res_xhigh_po bodies, which only the noise
+    # bench's injectors let ngspice see
+    set resistors_e 0.0
+    foreach value [dict values $resistors] {
+        set resistors_e [expr {sqrt($resistors_e ** 2 + $value ** 2)}]
+    }
+    set without [expr {sqrt(max(0.0, [dict get $enc total] ** 2 - [dict get $resistors R_L] ** 2)
+        + $bias_e ** 2 + $integrator_e ** 2)}]
+    set total [expr {sqrt($without ** 2 + $resistors_e ** 2)}]
 
     # margins with the full-scale swing on the output devices
     set swing [expr {1e-3 * $gain * [dict get $conditions qfull] / [dict get $conditions qmip]}]
@@ -135,7 +158,8 @@ proc size::evaluate {corner_state specification design} {
         ri_ohm $ri ci_pf [expr {1e12 * $ci}] tau_in_ns [expr {1e9 * $tau_in}] ro_ohm $ro \
         mirror_pole_ns [expr {1e9 * [dict get $signal mirror_pole_s]}] \
         gain_mv $gain enc_e $total enc_series_e [dict get $enc series] enc_after_e [dict get $enc after] \
-        enc_bias_e $bias_e enc_filter_e $filter_e enc_simulated_e $simulated contributions $contributions margins $margins margin_min_v $tightest \
+        enc_bias_e $bias_e enc_integrator_e $integrator_e enc_resistors_e $resistors_e enc_without_resistors_e $without \
+        resistors $resistors contributions $contributions margins $margins margin_min_v $tightest \
         swing_v $swing vref $vref load_ohm [dict get $design load_ohm] output_f $output_f \
         node_in [dict get $point in] node_a [dict get $point a] node_b [dict get $point b] \
         loop_offset_ua [expr {1e6 * [dict get $point offset]}]]
@@ -144,29 +168,6 @@ proc size::evaluate {corner_state specification design} {
 # Predictions of one sizing at one corner for a design
 proc size::predict {sizing specification corner_name design} {
     return [evaluate [corner_state $sizing $corner_name [dict get $design vref]] $specification $design]
-}
-
-# Footprint of a sizing: gate area plus a fixed overhead per device, scaled
-# by one routing factor fitted to the drawn first cut.
-proc size::footprint {sizing} {
-    set sum 0.0
-    dict for {name entry} $sizing {
-        set units [dict get $entry units]
-        set width [dict get $entry width]
-        set length [dict get $entry length]
-        switch -glob -- [dict get $entry type] {
-            res_* { set area [expr {0.83 * $length + 20}] }
-            cap_* { set area [expr {($width + 1.5) * ($length + 1.5)}] }
-            default { set area [expr {($width + 1.0) * ($length + 1.2) + 6 * [dict get $entry fingers]}] }
-        }
-        set sum [expr {$sum + $units * $area}]
-    }
-    return $sum
-}
-
-proc size::area {sizing reference_sizing} {
-    variable drawn_area_um2
-    return [expr {$drawn_area_um2 * [footprint $sizing] / [footprint $reference_sizing]}]
 }
 
 # The sizing with the input pair and its replica scaled by a factor. The
@@ -355,7 +356,7 @@ proc size::electrical {sizing specification} {
                 foreach filter $filters {
                     set candidate [variant [resistors $sizing $source $nmirror $plength] $pwidth $filter]
                     set choice [dict create source $source nmirror $nmirror pmirror $pmirror filter $filter \
-                        sizing $candidate area [area $candidate $sizing]]
+                        sizing $candidate area [area::core $candidate]]
                     if {[catch {states $candidate $specification [lindex $vrefs 0]} states]} {
                         lappend rows [dict merge $choice [dict create error $states \
                             design [dict create vref [lindex $vrefs 0] load_ohm [lindex $loads 0]]]]
@@ -394,7 +395,7 @@ proc size::trade {sizing specification design} {
         }
         set actual [expr {1e-12 * [dict get $verdict corners tt ci_pf] / $cdet}]
         lappend rows [dict create ratio $ratio actual $actual sizing $candidate verdict $verdict \
-            area [area $candidate $sizing] design $design]
+            area [area::core $candidate] design $design]
     }
     return $rows
 }
@@ -457,11 +458,14 @@ proc size::write_table {path header rows} {
 }
 
 proc size::prediction_rows {verdict} {
+    variable resistor_columns
     set rows {}
     dict for {name prediction} [dict get $verdict corners] {
         lappend rows [list $name [format %.1f [dict get $prediction ri_ohm]] [format %.3g [dict get $prediction ro_ohm]] \
             [format %.3f [dict get $prediction gain_mv]] [format %.0f [dict get $prediction enc_e]] \
-            [format %.0f [dict get $prediction enc_simulated_e]] [format %.0f [dict get $prediction enc_filter_e]] \
+            [format %.0f [dict get $prediction enc_without_resistors_e]] \
+            [format %.0f [dict get $prediction enc_integrator_e]] \
+            {*}[lmap resistor $resistor_columns {format %.0f [dict get $prediction resistors $resistor]}] \
             [format %.2f [dict get $prediction tau_in_ns]] [format %.2f [dict get $prediction ci_pf]] \
             [format %.1f [dict get $prediction i_total_ua]] [format %.1f [dict get $prediction i_in_ua]] \
             [format %.1f [dict get $prediction i_bm_ua]] [format %.0f [expr {1e3 * [dict get $prediction margin_min_v]}]] \
@@ -482,6 +486,7 @@ proc size::specification {limits tables} {
 proc size::run {sizing_path out {limits {}}} {
     variable root
     variable paper_ratio
+    variable resistor_columns
     if {$limits eq ""} {
         set limits $spec::limits
     }
@@ -583,12 +588,14 @@ proc size::run {sizing_path out {limits {}}} {
     # predictions of the chosen sizing
     set verdict $final_verdict
     write_table [file join $out predictions.tsv] \
-        {corner ri_ohm ro_ohm gain_mv enc_e enc_simulated_e enc_filter_e tau_in_ns ci_pf i_total_ua i_in_ua i_bm_ua margin_mv vref_v load_ohm} \
+        [list corner ri_ohm ro_ohm gain_mv enc_e enc_without_resistors_e enc_integrator_e \
+            {*}[lmap resistor $resistor_columns {string cat enc_ [string tolower [string map {_ {}} $resistor]] _e}] tau_in_ns ci_pf i_total_ua i_in_ua i_bm_ua margin_mv vref_v load_ohm] \
         [prediction_rows $verdict]
     dict for {name prediction} [dict get $verdict corners] {
-        lappend report [format "  %-8s Ri %6.1f Ohm  Ro %8.3g Ohm  gain %.3f mV  ENC %5.0f e  tau_in %.2f ns  margin %3.0f mV" $name \
+        lappend report [format "  %-8s Ri %6.1f Ohm  Ro %8.3g Ohm  gain %.3f mV  ENC %5.0f e (%5.0f e without the resistors)  tau_in %.2f ns  margin %3.0f mV" $name \
             [dict get $prediction ri_ohm] [dict get $prediction ro_ohm] [dict get $prediction gain_mv] \
-            [dict get $prediction enc_e] [dict get $prediction tau_in_ns] [expr {1e3 * [dict get $prediction margin_min_v]}]]
+            [dict get $prediction enc_e] [dict get $prediction enc_without_resistors_e] \
+            [dict get $prediction tau_in_ns] [expr {1e3 * [dict get $prediction margin_min_v]}]]
     }
 
     # the chosen sizing for the writers

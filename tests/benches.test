@@ -258,13 +258,13 @@ test benches-predicted-ac {Ri and Ro errors against the predictions of ss_cold} 
     lindex [run_predicted ac ac ss_cold bench_ac_log.txt [case predictions_good.tsv]] 1
 } -result "ri_predicted = 940.4 from column ri_ohm\nri_error_pct = 5.96\nro_predicted = 154000.0 from column ro_ohm\nro_error_pct = 23"
 
-test benches-predicted-enc {the ENC is compared with the simulated column where there is one} -body {
+test benches-predicted-enc {the ENC with the resistors and the integrator is compared with enc_e} -body {
     lindex [run_predicted noise noise tt bench_noise_log.txt [case predictions_good.tsv]] 1
-} -result "enc_predicted = 3802.0 from column enc_simulated_e\nenc_error_pct = 4.95"
-
-test benches-predicted-enc-fallback {without the simulated column the ENC is compared with enc_e} -body {
-    lindex [run_predicted noise_fallback noise tt bench_noise_log.txt [case predictions_no_simulated.tsv]] 1
 } -result "enc_predicted = 4111.0 from column enc_e\nenc_error_pct = 2.775"
+
+test benches-predicted-no-enc {a prediction file without enc_e fails for the noise bench} -body {
+    run_predicted no_enc noise tt bench_noise_log.txt [case predictions_no_enc.tsv]
+} -match glob -result {1 {*no column enc_e}}
 
 test benches-predicted-no-file {a missing prediction file fails} -body {
     run_predicted no_file ac tt bench_ac_log.txt [case predictions_absent.tsv]

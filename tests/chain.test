@@ -154,6 +154,29 @@ foreach chain_path {input after series} {
     } -result ok
 }
 
+# paths behind a gate filter
+proc chain_filtered_gain {path corner_hz} {
+    chain::noise_gain [dict replace $::chain_cut filter_corner_hz $corner_hz] $path
+}
+
+test chain-filtered-open {a filter corner far above the channel leaves the bias and gate paths as after and series} -body {
+    list [chain_near [chain_filtered_gain bias 1e13] [chain::noise_gain $chain_cut after] 1e-3] \
+        [chain_near [chain_filtered_gain gate 1e13] [chain::noise_gain $chain_cut series] 1e-3]
+} -result {ok ok}
+
+test chain-filtered-low {a 1 kHz corner passes R_L^2 times pi/2 times 1 kHz on the bias path} -body {
+    chain_near [chain_filtered_gain bias 1e3] [expr {16e3 ** 2 * acos(-1) / 2 * 1e3}] 1e-3
+} -result ok
+
+test chain-filtered-path {an unknown filtered path is refused} -body {
+    chain::filtered_enc $chain_cut after {1e-24} 1e5
+} -returnCodes error -match glob -result {unknown filtered path 'after'*}
+
+test chain-power-enc {an output noise of 100 uV over the peak of one electron} -body {
+    chain_near [chain::power_enc $chain_cut 1e-8] \
+        [expr {1e-4 / ([chain::peak_per_charge $chain_cut] * $equations::electron_c)}] 1e-12
+} -result ok
+
 test chain-shape-detector {the detector pulse through a fast channel agrees with the convolution} -body {
     set channel [chain::channel 10e3 1e-12 1e-12 1e-12]
     set second [chain_convolution $channel [chain::detector_pulse]]

@@ -185,6 +185,47 @@ test equations-term-resistor {a resistor of zero Ohm is refused} -body {
     equations::parallel_density 300 1e6 {{kind resistor resistance_ohm 0}}
 } -returnCodes error -result {resistance_ohm must be positive, got 0.0}
 
+# the leakage loop's integrator at 300 K, n = 1.4, a 50 uS sink, branch a
+# four times branch b, 13.75 kOhm on out, 30 kOhm on outb and 3.6 pF
+set equations_integrator {300 1.4 50e-6 4 13.75e3 30e3 3.6e-12}
+
+test equations-integrator-hand {the integrator's output noise against a hand value of 63.72 uV} -body {
+    equations_near [expr {sqrt([equations::integrator_noise_v2 {*}$equations_integrator])}] 63.72e-6 1e-3
+} -result ok
+
+# The same figure built up from the loop: the input density of four devices
+# of shot noise, the gain R_L/(Rbs/4) below the crossover, and one pole
+# above it. The transconductor's current must drop out.
+proc equations_loop_power {current_a} {
+    lassign $::equations_integrator kelvin slope sink ratio load sense capacitance
+    set thermal_v [expr {$equations::boltzmann_j_per_k * $kelvin / $equations::electron_c}]
+    set gm [expr {$current_a / ($slope * $thermal_v)}]
+    set density [expr {8.0 * $equations::electron_c * $current_a / ($gm * $gm)}]
+    set gain [expr {$ratio * $load / $sense}]
+    set crossover [expr {$gm * $sink * $sense / ($ratio * 2 * acos(-1) * $capacitance)}]
+    return [expr {$density * $gain * $gain * $crossover * acos(-1) / 2}]
+}
+
+test equations-integrator-loop {the closed form agrees with the loop at 5 nA and at 20 nA} -body {
+    set closed [equations::integrator_noise_v2 {*}$equations_integrator]
+    list [equations_near [equations_loop_power 5e-9] $closed 1e-9] \
+        [equations_near [equations_loop_power 20e-9] $closed 1e-9]
+} -result {ok ok}
+
+test equations-integrator-capacitance {doubled capacitance halves the integrator's power} -body {
+    set doubled [lreplace $equations_integrator 6 6 7.2e-12]
+    equations_near [expr {[equations::integrator_noise_v2 {*}$doubled]
+        / [equations::integrator_noise_v2 {*}$equations_integrator]}] 0.5 1e-9
+} -result ok
+
+test equations-integrator-sink {a sink of zero gm is refused} -body {
+    equations::integrator_noise_v2 {*}[lreplace $equations_integrator 2 2 0]
+} -returnCodes error -match glob -result {sink_gm_s must be positive*}
+
+test equations-mim {a MIM capacitor of 30 by 30 um gives 1.8 pF} -body {
+    equations_near [equations::mim_capacitance 30 30] 1.8e-12 1e-9
+} -result ok
+
 test equations-zero-capacitance {equation 8 with zero capacitance is refused} -body {
     equations::enc_series_c2 1e-18 0 25e-9
 } -returnCodes error -result {capacitance_f must be positive, got 0.0}

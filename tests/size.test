@@ -37,10 +37,10 @@ test size-gain-inside {gain of 1.6 mV passes} -body {
     size::faults 1.6 4000
 } -result {}
 
-# footprint scales with the devices
-test size-area-scale {a sizing with twice the input pair fingers has more area} -body {
+# the frozen area model grows with the devices
+test size-area-scale {a sizing with twice the input pair's width has more area} -body {
     set sizing [params::read [file join $::root sizer first_cut.tcl]]
-    expr {[size::area [size::scaled $sizing 2] $sizing] > [size::area $sizing $sizing]}
+    expr {[area::core [size::scaled $sizing 2]] > [area::core $sizing]}
 } -result 1
 
 # margins and the column's range just past their limits
