@@ -122,26 +122,25 @@ proc area::model {{path ""}} {
     return [dict get $models $path]
 }
 
-# A constants file read in full, or an error with every fault it holds.
-proc area::read_model {path} {
-    variable terms
-    variable classes
+# The records of a generated file, each {number line}, with the faults of
+# its generator line and of lines that are no Tcl list
+proc area::records {path what generator} {
     if {![file isfile $path] || ![file readable $path]} {
-        error "$path: cannot read the area model; it is made by make area-fit"
+        error "$path: cannot read $what"
     }
     set channel [open $path r]
-    set text [read $channel]
+    set lines [split [read $channel] \n]
     close $channel
-    set lines [split $text \n]
     set faults {}
-
-    # generator line
-    if {![regexp -nocase {^#.*\m(generated|written)\M.*sizer/area_fit\.tcl} [lindex $lines 0]]} {
-        lappend faults "$path:1: the first line does not name sizer/area_fit.tcl as its generator"
+    set pattern [regsub -all {[][\\.*+?(){}^$|]} $generator {\\&}]
+    if {![regexp -nocase "^#.*\\m(generated|written)\\M.*$pattern" [lindex $lines 0]]} {
+        if {$generator eq ""} {
+            lappend faults "$path:1: the first line is no comment that names the generator"
+        } else {
+            lappend faults "$path:1: the first line does not name $generator as its generator"
+        }
     }
-
-    set routing ""
-    set boxes [dict create]
+    set records {}
     set number 0
     foreach raw $lines {
         incr number
@@ -153,6 +152,21 @@ proc area::read_model {path} {
             lappend faults "$path:$number: cannot read '$line'"
             continue
         }
+        lappend records [list $number $line]
+    }
+    return [list $records $faults]
+}
+
+# A constants file read in full, or an error with every fault it holds.
+proc area::read_model {path} {
+    variable terms
+    variable classes
+    lassign [records $path "the area model; it is made by make area-fit" sizer/area_fit.tcl] records faults
+
+    set routing ""
+    set boxes [dict create]
+    foreach record $records {
+        lassign $record number line
         switch -- [lindex $line 0] {
             routing {
                 if {[llength $line] != 2 || ![is_number [lindex $line 1]] || [lindex $line 1] <= 0} {
@@ -219,29 +233,10 @@ proc area::read_model {path} {
 # Lines of a boxes file that Magic wrote from a GDS, each {kind name cell x1
 # y1 x2 y2}, or an error with every fault.
 proc area::read_boxes {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: cannot read the drawn boxes; they are made by make area"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines [split $text \n]
-    set faults {}
-    if {![regexp -nocase {^#.*\m(generated|written)\M} [lindex $lines 0]]} {
-        lappend faults "$path:1: the first line is no comment that names the generator"
-    }
+    lassign [records $path "the drawn boxes; they are made by make area" {}] records faults
     set boxes {}
-    set number 0
-    foreach raw $lines {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![string is list $line]} {
-            lappend faults "$path:$number: cannot read '$line'"
-            continue
-        }
+    foreach record $records {
+        lassign $record number line
         switch -- [lindex $line 0] {
             core {
                 set fields [list core [lindex $line 1] "" {*}[lrange $line 2 end]]
