@@ -50,8 +50,8 @@ core's notes (*The FCICON core*, section Operating point).
    ==================================  =====================  ===================  =================
    gain at +4 fC and -4 fC             at least 1.5 mV        1.663 mV (ss_hot)    1.663 to 1.779 mV
    peaking time                        at most 25 ns          19.8 ns (ss_hot)     13.8 to 19.8 ns
-   ENC                                 at most 5000 e         4710 e (ff_hot)      3869 to 4710 e
-   ENC, stretch row                    at most 2500 e         missed               3869 to 4710 e
+   ENC                                 at most 5000 e         4985 e (ff_hot)      4111 to 4985 e
+   ENC, stretch row                    at most 2500 e         missed               4111 to 4985 e
    INL                                 at most 1 %            0.91 % (ss_hot)      0.005 to 0.91 %
    gain change with 10 uA of leakage   at most 5 %            0.054 % (ss_hot)     0.012 to 0.054 %
    reference 20 us after power-up      at most 2 %            8e-5 % (ff_cold)     2e-5 to 8e-5 %
@@ -66,10 +66,12 @@ core's notes (*The FCICON core*, section Operating point).
    out 100 us after power-up (R20)     at most 15 mV          9.4 mV (ff_hot)      1.7 to 9.4 mV
    ==================================  =====================  ===================  =================
 
-ENC does not count the thermal noise of the ``res_xhigh_po`` bodies, which
-ngspice leaves out (the plan, section Noise that the simulator leaves out).
-A probe put that noise at 1315 to 1649 e in quadrature, which leaves the ENC
-row almost no margin. Both stretch rows are missed, and every miss stands on
+The ENC row now counts the thermal noise of the ``res_xhigh_po`` bodies
+(section Noise), and its figures come from the ``signoff run`` of
+``.ci/run`` on a clean clone of commit 0879e9a on 2026-12-23. The other
+rows' figures are the same in both runs. At ff_hot the row keeps only 15 e
+of margin on the schematic, before extraction adds capacitance at the input.
+Both stretch rows are missed, and every miss stands on
 the project's pending list with its reason.
 
 Benches
@@ -97,7 +99,7 @@ of their bodies (plan, section The resistor's temperature coefficient).
    =========  ================  =======================  ===============================================================
    pulse      ``pulse.sp``      ``predicted.tcl pulse``  gain and peaking time at +4 fC and -4 fC, and a 2 ns test pulse
    linearity  ``linearity.sp``  ``linearity.tcl``        INL over 17 charges, the input's excursion, the mirror currents
-   noise      ``noise.sp``      ``predicted.tcl noise``  ENC behind the triangular weighting, and each device's share
+   noise      ``noise.sp``      command                  ENC behind the triangular weighting, and each device's share
    ac         ``ac.sp``         ``predicted.tcl ac``     Ri and Ro of the core alone
    op         ``op.sp``                                  branch and supply currents and ``out`` minus ``vref`` at rest
    leakage    ``leakage.sp``    ``leakage_margin.tcl``   gain with ``ileak`` of each sign, and the loop's range
@@ -108,8 +110,8 @@ of their bodies (plan, section The resistor's temperature coefficient).
 The post script ``benches/predicted.tcl`` reads the sizer's predictions for
 the corner from ``build/sizing/predictions.tsv`` and the bench's figures from
 its log, and prints each error as the distance from the simulated value in
-percent of it. For ENC it uses the column ``enc_simulated_e``, the ENC as
-ngspice can see it, and ``enc_e`` only where that column is missing. A
+percent of it. For ENC it uses the column ``enc_e``, which counts the
+integrator and the ``res_xhigh_po`` bodies as the noise bench does. A
 missing file, corner, column or figure, or a number it cannot read, ends the
 script with an error. The sizer's notes give the predictions themselves
 (*The sizer*, section Predictions and the trade).
@@ -188,26 +190,52 @@ fell near a zero of the triangle. The triangle passes DC, so the leakage
 loop's own noise below its crossing counts in full, and the bench also
 prints the ENC above 100 kHz.
 
-.. table:: Noise bench
+.. table:: Noise bench without the resistors' bodies, run of 15ef80a
 
-   =======  ==================  ========  =======  =====================  ==============  =============
-   Corner   Filtered peak (mV)  rms (uV)  ENC (e)  ENC above 100 kHz (e)  Integrator (e)  ENC error (%)
-   =======  ==================  ========  =======  =====================  ==============  =============
-   tt       1.259               217       4311     4046                   1268            6.5
-   ss_cold  1.306               202       3869     3646                   1018            7.0
-   ss_hot   1.290               236       4570     4306                   1286            7.1
-   ff_hot   1.182               223       4710     4390                   1518            6.7
-   ff_cold  1.188               191       4005     3743                   1226            6.2
-   =======  ==================  ========  =======  =====================  ==============  =============
+   =======  ==================  ========  =======  =====================  ==============
+   Corner   Filtered peak (mV)  rms (uV)  ENC (e)  ENC above 100 kHz (e)  Integrator (e)
+   =======  ==================  ========  =======  =====================  ==============
+   tt       1.259               217       4311     4046                   1268
+   ss_cold  1.306               202       3869     3646                   1018
+   ss_hot   1.290               236       4570     4306                   1286
+   ff_hot   1.182               223       4710     4390                   1518
+   ff_cold  1.188               191       4005     3743                   1226
+   =======  ==================  ========  =======  =====================  ==============
 
-The bench also prints each device's share of ENC, the device and its source
-resistor taken together below. The sizer's share of each comes from its
-equation 7 terms through the bench's chain, worked out at the chosen point
-on the tables of the same clone. The two agree within 4 % for each device
-with its resistor and within 10 % for the input pair's series noise. The
-sizer leaves out the leakage loop's integrator, which accounts for most of
-the difference in the total. Neither total holds the thermal noise of
-R_L and the gate filters' resistors, which ngspice cannot show.
+The bench runs as a command, ``benches/resistor_noise.tcl``, because
+ngspice gives the body of ``res_xhigh_po`` no thermal noise. The command
+writes its own copy of the netlist under test, in which each such instance
+keeps its kit device and gains an injector. The injector is a plain
+resistor of the body's value R_body from a private node to ground and a
+current source of 1/R_total times that node's voltage across the instance,
+so its density is 4kT R_body / R_total^2, the body's noise as the heads pass
+it to the terminals. It carries no DC current, so only the noise analysis
+sees it. A short deck measures R_body and R_total of each distinct resistor
+at the corner beforehand. The command then runs the deck above and prints
+each resistor's share and the ENC without them, the root of the total's
+square less the shares' squares. The method tests hold one injected
+resistor against 4kT R_total within 1 %, catch an injector of twice the
+gain at four times the power, leave a netlist without such resistors
+unchanged and fail on a line they cannot read. The shares take the
+schematic's names, which the command finds by cell and nets on an extracted
+netlist as well.
+
+.. table:: Noise bench with the resistors' bodies (e), run of 0879e9a
+
+   =======  ====  ==============  ===  ===  ====  ===  ===  ==  ==========  =============
+   Corner   ENC   Without bodies  R_L  Rf1  Rf2   Rf3  Rf4  Rr  Integrator  ENC error (%)
+   =======  ====  ==============  ===  ===  ====  ===  ===  ==  ==========  =============
+   tt       4564  4311            823  810  930   156  149  42  1268        1.4
+   ss_cold  4111  3869            700  802  876   134  134  47  1018        2.6
+   ss_hot   4861  4570            882  901  1055  133  135  47  1286        3.0
+   ff_hot   4985  4710            946  867  964   203  212  53  1518        1.2
+   ff_cold  4217  4005            751  699  792   182  158  37  1226        0.2
+   =======  ====  ==============  ===  ===  ====  ===  ===  ==  ==========  =============
+
+The ENC error is the sizer's ENC, which counts the same bodies and the
+integrator, against the bench's (*The sizer*, section ENC against the noise
+bench). The device shares below come from the earlier run of 15ef80a, and
+the new run gave the same values.
 
 .. table:: ENC by device (e), the noise bench against the sizer
 

@@ -4,7 +4,7 @@ Design review
 The design review (*Design review of the plan*) read the plan against the
 statement of work before any design work began, and a second review, a review
 of the changed plan and probe decks of the whole core brought its findings up
-to R22. The failing case and the fix of every finding are now part of the plan
+to R22. A review of the step 5 plan added R23 to R28, without severities. The failing case and the fix of every finding are now part of the plan
 (*arlfrontsizer architecture*), and the design review gives them in full. The
 table below names the bench, test or run that must show each fix, and where it
 stands. The schematic figures of R1, R16, R20, R21 and R22 come from the
@@ -269,6 +269,67 @@ the changed plan, which the design review lists without a number.
        ``spec:model_enc`` holds the sizer's ENC within 6.2 to 7.1 % of it
        (step 4, built). The sizer finds the bias filters' thermal noise,
        which ngspice does not simulate, at 1200 to 1500 e.
+   * - R23
+     - The area estimate and the capacitors that sit over the filters
+     - Summed as listed, the plan's savings counted a corner of the core twice
+       and freed the filters' 3840 um2 although MIM capacitors sit over them.
+     - not given
+     - The plan gives the savings in sequence on the shrinking core, about
+       19500 um2 by layout alone, and counts the MIM's new place.
+     - ``make`` prints the drawn channel area and signoff's area row judges
+       it. Not built yet, step 5c.
+   * - R24
+     - The trade's verification rejects every candidate the model accepts
+     - The sizer left out the integrator's 1268 to 1518 e, so a candidate
+       at its 4500 e target measured about 4750 e.
+     - not given
+     - Equation 7 counts the integrator and the ``res_xhigh_po`` bodies, and
+       the trade verifies up to six candidates.
+     - The model's part is built (step 5a). The equations tests hold the
+       integrator's closed form against a hand value and against the loop
+       built up step by step, and the noise bench's method tests hold its
+       injectors against 4kT R. In the ``signoff run`` of ``.ci/run`` on a
+       clean clone of 0879e9a, ``spec:model_enc`` gives 0.2 to 3.0 % on the
+       schematic. The trade's printout comes in step 5b and the row after
+       extraction in step 5d.
+   * - R25
+     - A pseudo-resistor filter cannot hold its line at the slow corners
+     - Two diode-connected PMOS moved the filtered node by 4.2 mV at ss_hot
+       and let it run to vdd at ss_cold.
+     - not given
+     - Such an element is accepted only where a DC check at five corners
+       and two gmin values holds Mp1 and Mn1 within 1 %.
+     - The ``op`` bench's row of Mp1 and Mn1 against their diode legs. Not
+       built yet, step 5b.
+   * - R26
+     - An area model refitted to the layout it is judged on
+     - A model refitted to each layout passes a 10 % test by construction.
+     - not given
+     - The model is fitted once to the step 4 core and its constants are
+       committed.
+     - Built (step 5a). ``make area`` holds the drawn core within 10 % of the
+       frozen model and fails on a missing or garbled figure, and the area
+       tests hold both limits. Only ``make area-fit`` refits, and no build
+       or test runs it. The step 4 core gives 31562 um2 drawn and predicted.
+       Layouts outside the fit are judged in steps 5b and 5c.
+   * - R27
+     - ``vref`` carries R_L's return current
+     - About 0.37 pC a pulse returns to ``vref``, enough to move it by 37 mV
+       through the write bench's planned decoupling.
+     - not given
+     - ``vref`` comes from the tile's reference buffer, and the write bench
+       models it behind 200 Ohm.
+     - The channel's ports table names the return. The write bench comes in
+       step 8.
+   * - R28
+     - The CI budget on two cores
+     - Tables, channel benches and the trade's verification would take 36 to
+       43 minutes before the column and the faults.
+     - not given
+     - Each part of CI has a budget on two cores, and ``make`` builds the
+       tables of tt, ss and ff only.
+     - Built (step 5a). ``make tables-all`` adds sf and fs. ``taskset -c 0,1
+       .ci/run`` on a clean clone of 0879e9a took 16 min 51 s.
    * - S1
      - The column loads the write bus like a 125 kOhm resistor
      - A 0.2 pF cell reset 40 million times a second lowers a slowly varying

@@ -190,26 +190,66 @@ Noise and Ri and Ro).
 
 .. table:: Predictions of the chosen point
 
-   =======  ========  =========  =================  =======  ====================  ==========================  ========================
-   Corner   Ri (Ohm)  Ro (kOhm)  Gain at 4 fC (mV)  ENC (e)  ENC as simulated (e)  Filter resistors alone (e)  Input time constant (ns)
-   =======  ========  =========  =================  =======  ====================  ==========================  ========================
-   tt       814       165        1.563              4332     4033                  1333                        4.12
-   ss_cold  941       147        1.615              3857     3596                  1199                        4.75
-   ss_hot   1037      154        1.568              4542     4247                  1339                        5.25
-   ff_hot   661       182        1.503              4732     4394                  1458                        3.35
-   ff_cold  607       150        1.536              4057     3758                  1312                        3.07
-   =======  ========  =========  =================  =======  ====================  ==========================  ========================
+   =======  ========  =========  =================  =======  ========================  ========================
+   Corner   Ri (Ohm)  Ro (kOhm)  Gain at 4 fC (mV)  ENC (e)  ENC without R bodies (e)  Input time constant (ns)
+   =======  ========  =========  =================  =======  ========================  ========================
+   tt       814       165        1.563              4502     4211                      4.12
+   ss_cold  941       147        1.615              4003     3748                      4.75
+   ss_hot   1037      154        1.568              4713     4424                      5.25
+   ff_hot   661       182        1.503              4926     4597                      3.35
+   ff_cold  607       150        1.536              4225     3935                      3.07
+   =======  ========  =========  =================  =======  ========================  ========================
 
-ENC as simulated leaves out what ngspice cannot see, the thermal noise of
-the ``res_xhigh_po`` bodies of R_L and of the gate filters Rf1 and Rf2. The
-last column is the part of the filters alone. Each filter leaves kT/C of its
-line's capacitance on the gate line below its corner near 100 kHz. The 25 ns
-triangle passes such slow noise, and the leakage loop removes it only below
-its crossover under 10 kHz. With the first cut's 24/5 capacitors it came to
-3300 to 4000 e for both lines, and the gate capacitance of the source units
-counts too, which is why the core carries 96/20 capacitors. Taking the
-filter's corner below the loop's crossover would remove this noise for less
-area, which the next sizing takes up.
+The figures of this section come from the sizing in ``.ci/run`` on a clean
+clone of commit 0879e9a on 2026-12-23. ENC now counts the leakage loop's
+integrator and the thermal noise of every ``res_xhigh_po`` body (R_L, the
+gate filters Rf1 to Rf4 and the reference's Rr), which the noise bench
+counts through its injectors (*The amplifier channel*, section Noise). The
+second ENC column leaves the bodies out. Each filter leaves kT/C of its
+line's capacitance on the gate line below its corner near 7 kHz, and the
+leakage loop removes it only below its crossover under 10 kHz, which is why
+the core carries 96/20 capacitors. Taking the filter's corner well below the
+loop's crossover would remove this noise for less area, which the next
+sizing takes up.
+
+ENC against the noise bench
+---------------------------
+
+The integrator's transconductor Ma1 to Ma4 runs at about 9 nA a side, deep
+in weak inversion. Below the loop's crossover the loop copies its input noise
+to ``outb``, and branch a takes it to ``out`` with four times R_L over Rbs.
+Above the crossover the loop's gain falls with one pole. Four devices of
+shot noise give an input density of 8qI/gm^2, and the crossover grows with
+gm, so the current cancels and the output noise power comes to 2 n kT g_fn
+k R_L^2 / (Rbs C). Here g_fn is the degenerated gm of the sink Mfn, k is
+branch a's units over branch b's, C is Ci plus Cj and n is the slope factor
+that the NMOS table gives in weak inversion. The replica's gate filters Rf3
+and Rf4 act on the input pair's gates, where a gate's noise moves the input
+node like a series voltage of that gate's share of the pair's gms. Rr moves
+the reference and through it both bias lines at once, and equal changes of
+Mn1 and Mp1 cancel at the output, so only the difference of the two copies
+counts. The model leaves out the devices' flicker noise. Its integrator lies
+between 4 % over the bench's (ss_cold) and 11 % under it (ff_hot).
+
+.. table:: ENC by source (e), the sizer against the noise bench
+
+   ==========  =========  ==========  ==============  ===============
+   Source      Sizer, tt  Bench, tt   Sizer, ff_hot   Bench, ff_hot
+   ==========  =========  ==========  ==============  ===============
+   integrator  1212       1268        1352            1518
+   R_L         849        823         979             946
+   Rf1         1003       810         1106            867
+   Rf2         879        930         950             964
+   Rf3         153        156         171             203
+   Rf4         108        149         125             212
+   Rr          27         42          35              53
+   total       4502       4564        4926            4985
+   ==========  =========  ==========  ==============  ===============
+
+``spec:model_enc`` compares the two totals and gives 0.2 to 3.0 % over the
+five corners in the same run. The sizer splits Rf1 and Rf2 differently from
+the bench, and their sum in quadrature lies 8 % over the bench's at tt and
+12 % over it at ff_hot.
 
 .. image:: sizer_pareto.png
    :width: 70%
@@ -236,6 +276,74 @@ tool's 0.8 % bound at four corners and misses it at ss_hot, where Mp3 nears
 the edge of its headroom at -400 fC with the output near 1.04 V under 1.4 V.
 The linearity bench gives 0.91 % there (*The amplifier channel*, section
 Linearity), under the specification's 1 %.
+
+Area model
+----------
+
+We estimate the core's area from the boxes that the kit's generators draw
+for its devices. Each unit of a device gets a box whose width and height are
+linear in its sizes, with constants for each device type, and the predicted
+core area is the sum of these boxes times one routing factor. The factor
+carries everything else in the core, such as the tap rings, the routing
+channels, the row-end dummies and the ragged ends of the rows. The MOS gate
+capacitors are drawn by the MOS generators and fall on the MOS lines, so they
+need no class of their own. The MIM capacitors count in full although they
+sit over other rows. ``area::core`` in ``sizer/area.tcl`` gives the
+prediction for a sizing.
+
+The constants were fitted once to the step 4 core, drawn from the parameter
+file at commit 5205833, and they are frozen in ``sizer/area_model.tcl``,
+because a model judged on the layout it was fitted to agrees by construction
+(*Design review of the plan*, R26). ``make area-fit
+AREA_FIT_LAYOUT="step 4 core"`` reads every device box and the core's box
+back from the GDS with Magic, fits each type by least squares over its
+units, and prints the residual of every device. A refit is a change of its
+own, and neither ``make``, ``make test`` nor CI runs it. The fit reads the
+core as 124.465 by 253.585 um, or 31562 um2, because Magic reads two edges of
+the GDS 5 nm further out than KLayout, which gave the 31561 um2 of the plan
+(*arlfrontsizer architecture*, section Area). The devices' boxes sum to
+13122 um2, so the routing factor is 2.405.
+
+.. list-table:: Classes of the area model (n fingers or segments, W and L in um)
+   :header-rows: 1
+
+   * - Device types
+     - Box width (um)
+     - Box height (um)
+     - Residual over the class (rms)
+   * - ``nfet_01v8_lvt``, ``nfet_03v3_nvt``
+     - 0.550 + 0.290 n + 1.000 n L
+     - 0.880 + 1.000 W / n
+     - none
+   * - ``pfet_01v8_lvt``
+     - 0.565 + 0.339 n + 0.998 n L
+     - 1.081 + 0.996 W / n
+     - 0.15 um wide, 0.24 um high, 5.7 % of area
+   * - ``res_high_po_0p35``
+     - -0.608 + 0.910 n
+     - 1.093 + 1.039 L / n
+     - 0.47 um wide, 0.63 um high, 18 % of area
+   * - ``res_xhigh_po_0p35``
+     - 1.080 + 0.830 n
+     - 3.400 + 1.030 L / n
+     - none
+   * - ``cap_mim_m3_1``
+     - 1.860 + 1.000 W
+     - 0.400 + 1.000 L
+     - none
+
+The NMOS, xhigh_po and MIM boxes fit exactly. The PMOS and high_po classes
+each mix devices that carry their own tap ring (Mpi and Mrp, and Ra, Rb, Rc,
+Rd and Rbs) with devices that share the ring of their row, and the model
+cannot tell them apart from the sizing. Their fit therefore misses Mrp by
+32 % and the ringed resistors by up to 60 % of their box, and the bare
+source resistors come out 4 to 13 % off. Over each class the sums still agree
+to 0.2 % and 1.7 %.
+
+``make`` runs ``make area`` after the layout. It prints the predicted and
+the drawn area of the core and their difference, and it fails when the drawn
+core lies more than 10 % from the frozen model's prediction for the
+committed parameter file, or when the boxes or the constants cannot be read.
 
 Writers
 -------
