@@ -133,3 +133,9 @@ picture: doc/fcicon_layout.png
 
 doc/fcicon_layout.png: build/gds/fcicon.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
+# Pseudo-resistor in place of Rf1 and Rf2 at the five corners and two gmin
+# values (R25). A study, never run by make, make test or CI.
+.PHONY: study-filter
+study-filter:
+	$(TCLSH) benches/filter_element.tcl

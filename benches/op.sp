@@ -14,6 +14,26 @@ Cload out 0 {cload}
 * starting guess of the main nodes
 .include nodeset_channel.sp
 
+* one unit of Mn1 and of Mp1 on its diode leg
+* Each probe unit takes its gate straight from the diode node and its drain
+* from the units' own drain, both through ideal buffers, so it carries what a
+* unit would carry if its filtered gate line had no DC error. The probes have
+* rails of their own, so that idd_ua stays the channel's.
+* L = 2 um lies on the edge between two of the kit's model bins. Under
+* signoff's ngbehavior=hsa, ngspice puts a line of plain numbers in the
+* upper bin and a line that holds any {expression} in the lower one, so at
+* the ss and ff corners a probe sits up to 0.07 % off a unit of the core.
+Vprobe_vdd probe_vdd 0 {vdd}
+Vprobe_vss probe_vss 0 0
+En1_probe_gate n1_probe_gate 0 xch.xcore.nbias 0 1
+En1_probe_drain n1_probe_drain 0 xch.xcore.b 0 1
+XMn1_probe n1_probe_drain n1_probe_gate n1_probe_source probe_vss sky130_fd_pr__nfet_01v8_lvt W={unit_n_w} L={unit_n_l} nf={unit_n_nf}
+XRn1_probe n1_probe_source probe_vss probe_vss sky130_fd_pr__res_high_po_0p35 L={unit_n_r}
+Ep1_probe_gate p1_probe_gate 0 xch.xcore.pbias 0 1
+Ep1_probe_drain p1_probe_drain 0 xch.xcore.a 0 1
+XMp1_probe p1_probe_drain p1_probe_gate p1_probe_source probe_vdd sky130_fd_pr__pfet_01v8_lvt W={unit_p_w} L={unit_p_l} nf={unit_p_nf}
+XRp1_probe p1_probe_source probe_vdd probe_vss sky130_fd_pr__res_high_po_0p35 L={unit_p_r}
+
 .control
 set noaskquit
 op
@@ -34,7 +54,13 @@ echo "idd_ua = $&idd_ua"
 
 * signal branches from vdd
 * Devices are probed by their schematic names, so this deck needs the schematic.
-let i_p1_ua = 1e6*(abs(@m.xch.xcore.xmp1_1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmp1_2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmp1_3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmp1_4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmp1_5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmp1_6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmp1_7.msky130_fd_pr__pfet_01v8_lvt[id]))
+* Mp1 and Mn1 are summed unit by unit, so that the probes below know the count.
+let i_p1_ua = 0
+let p1_units = 0
+foreach unit @m.xch.xcore.xmp1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xch.xcore.xmp1_2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xch.xcore.xmp1_3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xch.xcore.xmp1_4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xch.xcore.xmp1_5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xch.xcore.xmp1_6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xch.xcore.xmp1_7.msky130_fd_pr__pfet_01v8_lvt[id]
+  let i_p1_ua = i_p1_ua + 1e6*abs($unit)
+  let p1_units = p1_units + 1
+end
 echo "i_p1_ua = $&i_p1_ua"
 let i_p2_ua = 1e6*(abs(@m.xch.xcore.xmp2_1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmp2_2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmp2_3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmp2_4.msky130_fd_pr__pfet_01v8_lvt[id]))
 echo "i_p2_ua = $&i_p2_ua"
@@ -74,7 +100,12 @@ let i_pc_ua = 1e6*abs(@m.xch.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[id])
 echo "i_pc_ua = $&i_pc_ua"
 let i_nc_ua = 1e6*abs(@m.xch.xcore.xmnc.msky130_fd_pr__nfet_01v8_lvt[id])
 echo "i_nc_ua = $&i_nc_ua"
-let i_n1_ua = 1e6*(abs(@m.xch.xcore.xmn1_1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmn1_2.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmn1_3.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmn1_4.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmn1_5.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmn1_6.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmn1_7.msky130_fd_pr__nfet_01v8_lvt[id]))
+let i_n1_ua = 0
+let n1_units = 0
+foreach unit @m.xch.xcore.xmn1_1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xmn1_2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xmn1_3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xmn1_4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xmn1_5.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xmn1_6.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xmn1_7.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i_n1_ua = i_n1_ua + 1e6*abs($unit)
+  let n1_units = n1_units + 1
+end
 echo "i_n1_ua = $&i_n1_ua"
 let i_n3_ua = 1e6*(abs(@m.xch.xcore.xmn3_1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmn3_2.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmn3_3.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xch.xcore.xmn3_4.msky130_fd_pr__nfet_01v8_lvt[id]))
 echo "i_n3_ua = $&i_n3_ua"
@@ -82,6 +113,24 @@ let i_n4_ua = 1e6*abs(@m.xch.xcore.xmn4.msky130_fd_pr__nfet_01v8_lvt[id])
 echo "i_n4_ua = $&i_n4_ua"
 let i_ref_ua = 1e6*abs(@m.xch.xcore.xmr2.msky130_fd_pr__nfet_03v3_nvt[id])
 echo "i_ref_ua = $&i_ref_ua"
+
+* current sources against their diode legs (R25)
+let i_n1_probe_ua = 1e6*abs(@m.xmn1_probe.msky130_fd_pr__nfet_01v8_lvt[id])
+echo "i_n1_probe_ua = $&i_n1_probe_ua"
+let i_p1_probe_ua = 1e6*abs(@m.xmp1_probe.msky130_fd_pr__pfet_01v8_lvt[id])
+echo "i_p1_probe_ua = $&i_p1_probe_ua"
+echo "n1_units = $&n1_units"
+echo "p1_units = $&p1_units"
+let mn1_of_diode_pct = 100*(i_n1_ua/(n1_units*i_n1_probe_ua) - 1)
+echo "mn1_of_diode_pct = $&mn1_of_diode_pct"
+let mp1_of_diode_pct = 100*(i_p1_ua/(p1_units*i_p1_probe_ua) - 1)
+echo "mp1_of_diode_pct = $&mp1_of_diode_pct"
+
+* DC drops of the filtered gate lines
+let n1_gate_drop_mv = 1000*(v(xch.xcore.n1_gate) - v(xch.xcore.nbias))
+echo "n1_gate_drop_mv = $&n1_gate_drop_mv"
+let p1_gate_drop_mv = 1000*(v(xch.xcore.p1_gate) - v(xch.xcore.pbias))
+echo "p1_gate_drop_mv = $&p1_gate_drop_mv"
 .endc
 
 .end

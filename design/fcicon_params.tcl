@@ -2,8 +2,8 @@
 # Widths and lengths in um. The fingers of a resistor are its segments, an even count,
 # so that both of its ends lie at its foot.
 #      name  type               width  length  fingers  units
-device Mni   nfet_03v3_nvt      60     0.5     10       1
-device Mpi   pfet_01v8_lvt      120    0.35    20       1
+device Mni   nfet_03v3_nvt      92.9   0.5     10       1
+device Mpi   pfet_01v8_lvt      185.8  0.35    20       1
 device Mp1   pfet_01v8_lvt      32     2       4        7
 device Rp1   res_high_po_0p35   0.35   21.6    4        7
 device Mn1   nfet_01v8_lvt      12     2       2        7
@@ -20,11 +20,11 @@ device Mln   nfet_01v8_lvt      24     0.5     4        1
 device Mb17  pfet_01v8_lvt      16     2       2        1
 device Rb17  res_high_po_0p35   0.35   43.2    4        1
 device Mp2   pfet_01v8_lvt      16     1       2        4
-device Rp2   res_high_po_0p35   0.35   8       2        4
+device Rp2   res_high_po_0p35   0.35   6       2        4
 device Mp3   pfet_01v8_lvt      16     1       2        4
-device Rp3   res_high_po_0p35   0.35   8       2        4
+device Rp3   res_high_po_0p35   0.35   6       2        4
 device Mp4   pfet_01v8_lvt      16     1       2        1
-device Rp4   res_high_po_0p35   0.35   8       2        1
+device Rp4   res_high_po_0p35   0.35   6       2        1
 device Mlp   pfet_01v8_lvt      24     0.35    4        1
 device Mb18  nfet_01v8_lvt      6      2       1        1
 device Rb18  res_high_po_0p35   0.35   43.2    4        1
@@ -45,16 +45,16 @@ device Mb3   nfet_01v8_lvt      12     2       2        1
 device Rb3   res_high_po_0p35   0.35   21.6    4        1
 device Mb4   pfet_01v8_lvt      32     2       4        1
 device Rb4   res_high_po_0p35   0.35   21.6    4        1
-device Rf1   res_xhigh_po_0p35  0.35   200     10       1
-device Cf1   nfet_01v8_lvt      96     20      4        1
-device Rf2   res_xhigh_po_0p35  0.35   200     10       1
-device Cf2   pfet_01v8_lvt      96     20      4        1
+device Rf1   res_xhigh_po_0p35  0.35   800     40       1
+device Cf1   nfet_01v8_lvt      95.24  20      4        1
+device Rf2   res_xhigh_po_0p35  0.35   800     40       1
+device Cf2   pfet_01v8_lvt      95.24  20      4        1
 device Mb10  pfet_01v8_lvt      20     1       2        1
 device Mb11  nfet_01v8_lvt      6      2       1        1
 device Mb13  nfet_01v8_lvt      6      2       1        1
 device Mb15  pfet_01v8_lvt      16     2       2        1
-device Mrn   nfet_03v3_nvt      12     0.5     2        1
-device Mrp   pfet_01v8_lvt      24     0.35    4        1
+device Mrn   nfet_03v3_nvt      18.58  0.5     2        1
+device Mrp   pfet_01v8_lvt      37.16  0.35    4        1
 device Mb5   pfet_01v8_lvt      16     2       2        2
 device Mrk   pfet_01v8_lvt      6      0.35    1        1
 device Mb19  nfet_01v8_lvt      6      2       1        1

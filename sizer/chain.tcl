@@ -25,7 +25,9 @@ namespace eval chain {
     variable paths {input input_a2_hz after after_a2_hz series series_v2_hz}
 
     # Paths behind a gate filter: current at nodes A and B from a bias
-    # line, and series voltage from a gate of the input pair.
+    # line, and series voltage from a gate of the input pair. A channel
+    # that gives the leakage loop's crossover as loop_corner_hz has the
+    # bias path's current removed below it, as the loop corrects it there.
     variable filtered_paths {bias gate}
 
     # eight-point Gauss-Legendre rule on [-1, 1]
@@ -306,7 +308,12 @@ proc chain::power_gain {channel path frequency_hz {averaged 0}} {
         after { return $gain }
         bias {
             set corner [field $channel filter_corner_hz]
-            return [expr {$gain / (1.0 + ($frequency_hz / $corner) ** 2)}]
+            set gain [expr {$gain / (1.0 + ($frequency_hz / $corner) ** 2)}]
+            if {[dict exists $channel loop_corner_hz]} {
+                set loop [dict get $channel loop_corner_hz]
+                set gain [expr {$gain * $frequency_hz ** 2 / ($frequency_hz ** 2 + $loop ** 2)}]
+            }
+            return $gain
         }
         series {
             set admittance [expr {$omega * [dict get $channel capacitance_f]}]
@@ -380,6 +387,9 @@ proc chain::integral {channel path per_decade lobes} {
         [expr {1.0 / (2.0 * acos(-1) * [dict get $channel tau_out_s])}]]
     if {$path in $filtered_paths} {
         lappend corners [field $channel filter_corner_hz]
+    }
+    if {$path eq "bias" && [dict exists $channel loop_corner_hz]} {
+        lappend corners [dict get $channel loop_corner_hz]
     }
     set bottom [expr {1e-3 * [tcl::mathfunc::min {*}$corners]}]
     set last_lobe [expr {$lobes * $first_zero}]

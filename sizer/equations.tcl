@@ -257,6 +257,17 @@ proc equations::mim_capacitance {width_um length_um} {
     return [expr {[positive width_um $width_um] * [positive length_um $length_um] * $mim_f_per_um2}]
 }
 
+# Crossover in Hz of the leakage loop. A current at the input node reaches
+# outb as 1/ratio of it across the sense resistance, the transconductor
+# integrates outb on C, and the sink's gm returns the current. The loop gain
+# is gm_ota R g_sink / (ratio s C).
+proc equations::loop_crossover {transconductance_s sink_gm_s sense_ohm ratio capacitance_f} {
+    foreach name {transconductance_s sink_gm_s sense_ohm ratio capacitance_f} {
+        positive $name [set $name]
+    }
+    return [expr {$transconductance_s * $sense_ohm * $sink_gm_s / ($ratio * $capacitance_f * 2.0 * acos(-1))}]
+}
+
 # Output noise power in V^2 of the leakage loop's integrator, whose
 # transconductor runs in weak inversion. Below the loop's crossover the loop
 # copies the transconductor's input noise to outb, and branch a carries it to

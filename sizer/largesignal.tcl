@@ -189,25 +189,60 @@ proc largesignal::degenerated_gate {corner device current} {
 }
 
 # The array's current for a gate and a drain from its rail, each unit's
-# source node found by bisection.
+# source node found where the unit's current meets the resistor's. The
+# bracket closes by false position with the Illinois step, which takes a
+# handful of table reads where bisection took thirty, and the result
+# agrees with bisection's to its 30th step.
 proc largesignal::degenerated_current {corner device gate drain} {
     variable unit_bisections
     set units [units $corner $device]
     set resistance [resistor $corner $device]
     set low 0.0
     set high [expr {max(0.0, min($gate, $drain, [lindex [span $device vsbs] 1]))}]
-    for {set step 0} {$step < $unit_bisections} {incr step} {
-        set source [expr {($low + $high) / 2}]
-        set vds [expr {$drain - $source}]
-        set unit [expr {$vds <= 0 ? 0.0 : [current $device $source [expr {$gate - $source}] \
-            [expr {min($vds, [lindex [span $device vds] 1])}]] / $units}]
-        if {$unit > $source / $resistance} {
+    set width [expr {$high / (1 << $unit_bisections)}]
+    set f_low [unit_excess $device $units $resistance $gate $drain $low]
+    set f_high [unit_excess $device $units $resistance $gate $drain $high]
+    if {$f_low <= 0} {
+        return 0.0
+    }
+    if {$f_high >= 0} {
+        return [expr {$units * $high / $resistance}]
+    }
+    set side 0
+    for {set step 0} {$step < 4 * $unit_bisections && $high - $low > $width} {incr step} {
+        set source [expr {$low + ($high - $low) * $f_low / ($f_low - $f_high)}]
+        if {$source <= $low || $source >= $high} {
+            set source [expr {($low + $high) / 2}]
+        }
+        set f [unit_excess $device $units $resistance $gate $drain $source]
+        if {$f > 0} {
             set low $source
+            set f_low $f
+            if {$side == 1} {
+                set f_high [expr {$f_high / 2}]
+            }
+            set side 1
+        } elseif {$f < 0} {
+            set high $source
+            set f_high $f
+            if {$side == -1} {
+                set f_low [expr {$f_low / 2}]
+            }
+            set side -1
         } else {
+            set low $source
             set high $source
         }
     }
     return [expr {$units * ($low + $high) / 2 / $resistance}]
+}
+
+# A unit's current less its resistor's at a source voltage
+proc largesignal::unit_excess {device units resistance gate drain source} {
+    set vds [expr {$drain - $source}]
+    set unit [expr {$vds <= 0 ? 0.0 : [current $device $source [expr {$gate - $source}] \
+        [expr {min($vds, [lindex [span $device vds] 1])}]] / $units}]
+    return [expr {$unit - $source / $resistance}]
 }
 
 # The tightest of several bounds {value reason ...}.

@@ -321,7 +321,7 @@ proc operating::point {sizing corner_name vref} {
         unit_n [dict get $source_n current] total_p $total_p total_n $total_n input_n $ni input_p $pi \
         branch_n $branch_n branch_p $branch_p lv_n $lv_n lv_p $lv_p offset $offset \
         in $input a $node_a b $node_b n2 $n2 p2 $p2 n2_gate $n2_gate p2_drop $p2_drop \
-        pc_gate $pc_gate pc_high $pc_high nc_gate $nc_gate nbias $nbias pdrop $pdrop vgn $vgn vgp $vgp mid $mid \
+        pc_gate $pc_gate pc_high $pc_high nc_gate $nc_gate nbias $nbias nplain $nplain pdrop $pdrop vgn $vgn vgp $vgp mid $mid \
         vref $vref mirror_drop $mirror_drop feedback $feedback replica_n $replica_n replica_p $replica_p unit_mirror_n $unit_n unit_mirror_p $unit_p]
 }
 
@@ -377,9 +377,23 @@ proc operating::slope_factor {state type} {
     return [expr {1.0 / ($highest * $thermal_v)}]
 }
 
+# Capacitance in F of a capacitor entry: a MIM plate, or the gate of a MOS
+# with source, drain and bulk on one rail, taken at its full oxide
+# capacitance, as its line holds it in inversion.
+proc operating::capacitance {entry} {
+    variable oxide_f_per_um2
+    set type [dict get $entry type]
+    if {[string match cap_mim_* $type]} {
+        return [equations::mim_capacitance [dict get $entry width] [dict get $entry length]]
+    }
+    if {$type ni {nfet_01v8_lvt pfet_01v8_lvt}} {
+        error "no capacitance rule for a capacitor of type $type"
+    }
+    return [expr {[dict get $entry units] * [dict get $entry width] * [dict get $entry length] * $oxide_f_per_um2}]
+}
+
 # Small-signal figures and noise terms at the operating point
 proc operating::signal {point} {
-    variable oxide_f_per_um2
     set state [dict get $point state]
     set vdd [dict get $state vdd]
     set sizing [dict get $state sizing]
@@ -460,8 +474,8 @@ proc operating::signal {point} {
         set transconductance [expr {[dict get $sizing $units units] * [dict get $unit gm]
             / (1.0 + ([dict get $unit gm] + [dict get $unit gmbs])
             * [dict get $state resistances R[string range $units 1 end]])}]
-        set gate_capacitance [expr {[dict get $sizing $capacitor width] * [dict get $sizing $capacitor length]
-            * $oxide_f_per_um2 + [dict get $sizing $units units] * [dict get $unit cgg]}]
+        set gate_capacitance [expr {[capacitance [dict get $sizing $capacitor]]
+            + [dict get $sizing $units units] * [dict get $unit cgg]}]
         set corner [expr {1.0 / (2.0 * acos(-1) * [dict get $state resistances $filter] * $gate_capacitance)}]
         lappend bias [dict create line $line filter $filter density [expr {$devices * $transconductance ** 2}] \
             filter_density [expr {$resistor * $transconductance ** 2}] corner_hz $corner]
@@ -488,8 +502,7 @@ proc operating::signal {point} {
     set gms [expr {$gms_ni + $gms_pi}]
     foreach {filter capacitor values} [list Rf3 Cf3 $ni Rf4 Cf4 $pi] {
         set resistance [dict get $state resistances $filter]
-        set capacitance [expr {[equations::mim_capacitance [dict get $sizing $capacitor width] \
-            [dict get $sizing $capacitor length]] + [dict get $values cgg]}]
+        set capacitance [expr {[capacitance [dict get $sizing $capacitor]] + [dict get $values cgg]}]
         lappend gates [dict create filter $filter \
             density [expr {$four_kt * $resistance * ([dict get $values gm] / $gms) ** 2}] \
             corner_hz [expr {1.0 / (2.0 * acos(-1) * $resistance * $capacitance)}]]
@@ -507,9 +520,17 @@ proc operating::signal {point} {
             set capacitance [expr {$capacitance + [equations::mim_capacitance \
                 [dict get $sizing $capacitor width] [dict get $sizing $capacitor length]]}]
         }
-        set integrator [dict create slope_factor [slope_factor $state [dict get $sizing Ma1 type]] \
+        # The tail's two long devices in series are read as one of twice
+        # the length, and each side of the pair takes half of it.
+        set slope [slope_factor $state [dict get $sizing Ma1 type]]
+        set tail_state $state
+        dict set tail_state sizing Ma5 length [expr {[dict get $sizing Ma5 length] + [dict get $sizing Ma6 length]}]
+        set tail [current $tail_state Ma5 $nplain 0.3]
+        set thermal_v [expr {$equations::boltzmann_j_per_k * $kelvin / $equations::electron_c}]
+        set integrator [dict create slope_factor $slope \
             sink_gm_s $sink_gm sense_ohm [dict get $state resistances Rbs] capacitance_f $capacitance \
-            ratio [expr {double([dict get $sizing Mn3 units]) / [dict get $sizing Mn4 units]}]]
+            ratio [expr {double([dict get $sizing Mn3 units]) / [dict get $sizing Mn4 units]}] \
+            tail_a $tail transconductance_s [expr {$tail / 2.0 / ($slope * $thermal_v)}]]
     }
 
     return [dict create ni $ni pi $pi gms_ni $gms_ni gms_pi $gms_pi terms $terms bias $bias \

@@ -43,6 +43,9 @@ namespace eval reference {
     variable sheets [dict create]
     variable solutions [dict create]
     variable biases [dict create]
+
+    # corners of the project's own beside each limits file's, by name
+    variable extra [dict create]
 }
 
 source [file join $reference::root tables lookup.tcl]
@@ -64,14 +67,48 @@ proc reference::read_text {path what} {
     return $text
 }
 
-# Corners of the limits file, by the specification's reader
+# Corners of the limits file, by the specification's reader, and those of
+# the project's own
 proc reference::corners {} {
     variable limits
     variable corner_files
+    variable extra
     if {![dict exists $corner_files $limits]} {
         dict set corner_files $limits [spec::corners $limits]
     }
-    return [dict get $corner_files $limits]
+    set own [expr {[dict exists $extra $limits] ? [dict get $extra $limits] : {}}]
+    return [dict merge [dict get $corner_files $limits] $own]
+}
+
+# A corner of the project's own: a corner of the limits file with some of
+# its keys changed. The name may not be one of the limits file's.
+proc reference::add_corner {name base changes} {
+    variable limits
+    variable corner_files
+    variable extra
+    corners
+    set locked [dict get $corner_files $limits]
+    if {[dict exists $locked $name]} {
+        error "corner '$name' is the limits file's own and cannot be redefined"
+    }
+    if {![dict exists $locked $base]} {
+        error "unknown corner '$base' in $limits (known: [dict keys $locked])"
+    }
+    set corner [dict get $locked $base]
+    dict for {key value} $changes {
+        if {$key ni {vdd temp res cap}} {
+            error "corner '$name' changes '$key', and only vdd, temp, res and cap may change"
+        }
+        if {$key in {res cap} && $value ni $spec::resistor_corners} {
+            error "corner '$name' has $key '$value' (known: $spec::resistor_corners)"
+        }
+        if {$key in {vdd temp} && ![string is double -strict $value]} {
+            error "corner '$name' has $key '$value', no number"
+        }
+        dict set corner $key $value
+    }
+    dict set extra $limits $name $corner
+    return $corner
 }
 
 proc reference::corner {name} {

@@ -11,6 +11,7 @@ source [file join $size_root sizer reference.tcl]
 source [file join $size_root sizer operating.tcl]
 source [file join $size_root sizer largesignal.tcl]
 source [file join $size_root sizer area.tcl]
+source [file join $size_root sizer verify.tcl]
 
 namespace eval size {
     variable root $::size_root
@@ -31,20 +32,57 @@ namespace eval size {
     variable column_range {0.68 1.16}
 
     # The trade's choices
-    # The electrical choices hold only the point that the channel's benches
-    # confirmed. Near it the model's gain and margins lie too low to tell the
-    # nearby points apart.
-    variable ratios {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
+    # The pair runs in weak inversion near Ci/Cdet 0.012, so the ratios lie
+    # around it and far below the paper's 0.05 to 0.5, where the pair's
+    # gates leave the tables.
+    variable ratios {0.012 0.018 0.027}
     variable source_lengths {21.6}
     variable nmirror_lengths {20}
-    variable pmirrors {{16 8}}
-    variable filters {{96 20 4}}
+    variable pmirrors {{16 8} {16 6}}
+    variable filters {{200 16e-12} {400 8e-12} {800 8e-12} {800 16e-12}}
     variable vrefs {0.86}
     variable loads {15e3}
     variable paper_ratio [expr {1.0 / 3}]
 
+    # Gate filters of Mn1 and Mp1, resistor length in um and capacitance in
+    # F. A MOS pseudo-resistor held neither line at ss_cold (R25), so each
+    # keeps a res_xhigh_po of 20 um segments and the trade sets its length
+    # against the line's capacitance. Each line
+    # may take a MOS gate on its own rail, which its bias holds in
+    # inversion, or a MIM plate, and takes the one of least area.
+    variable filter_segment_um 20
+    variable filter_types {Cf1 {nfet_01v8_lvt cap_mim_m3_1} Cf2 {pfet_01v8_lvt cap_mim_m3_1}}
+
+    # MOS gate capacitors: fingers at most this wide, at this length
+    variable gate_finger_um 24
+    variable gate_length_um 20
+
     # res_xhigh_po bodies whose noise the predictions give one by one
     variable resistor_columns {R_L Rf1 Rf2 Rf3 Rf4 Rr}
+
+    # Crossings of the specification's ranges that the locked corners leave
+    # out (R33), each a locked corner with another supply or other passives
+    variable crossings {
+        ff_hot_1v4      ff_hot  {vdd 1.4}
+        ff_hot_1v4_high ff_hot  {vdd 1.4 res high cap high}
+        ss_cold_low     ss_cold {res low cap low}
+        ss_hot_low      ss_hot  {res low cap low}
+    }
+
+    # The trade's bench verification (R24): rounds of candidates up the
+    # front, and a count of large-signal checks that it may spend
+    variable verify_round 3
+    variable verify_rounds 2
+    variable large_signal_checks 12
+
+    # benches at two locked corners, and those at the worst two crossings
+    variable bench_corners {ss_hot {pulse linearity} ff_hot {noise}}
+    variable crossing_benches {linearity noise}
+
+    # caches of a run: the corner states of each DC choice and the
+    # large-signal results
+    variable solved_states {}
+    variable large_signal_results [dict create]
 
     # resistors that share the source family's length, and the half units
     variable source_family {Rp1 Rn1 Rb2 Rb3 Rb4 Rfp}
@@ -98,6 +136,18 @@ proc size::evaluate {corner_state specification design} {
     set bare [chain::channel $load $tau_in $tau_out $capacitance 1e-12]
     set gain [expr {1e3 * [dict get $conditions qmip] * [chain::peak_per_charge $bare]}]
 
+    # The leakage loop's crossover, with branch b's output resistance
+    # across Rbs. Below it the loop removes the bias lines' noise.
+    set loop_hz 0.0
+    set integrator [dict get $signal integrator]
+    if {[dict size $integrator]} {
+        set ratio [dict get $integrator ratio]
+        set sense [equations::parallel_resistance [dict get $integrator sense_ohm] [expr {$ratio * $ro}]]
+        set loop_hz [equations::loop_crossover [dict get $integrator transconductance_s] \
+            [dict get $integrator sink_gm_s] $sense $ratio [dict get $integrator capacitance_f]]
+        dict set channel loop_corner_hz $loop_hz
+    }
+
     # noise
     set after [expr {4.0 * $equations::boltzmann_j_per_k * $kelvin / $load_ohm}]
     set contributions [dict create R_L $after]
@@ -126,13 +176,9 @@ proc size::evaluate {corner_state specification design} {
     dict set resistors Rr [lindex [chain::filtered_enc $channel bias \
         [list [dict get $reference_noise density]] [dict get $reference_noise corner_hz]] 0]
 
-    # the leakage loop's integrator, with branch b's output resistance
-    # across Rbs
+    # the leakage loop's integrator
     set integrator_e 0.0
-    set integrator [dict get $signal integrator]
     if {[dict size $integrator]} {
-        set ratio [dict get $integrator ratio]
-        set sense [equations::parallel_resistance [dict get $integrator sense_ohm] [expr {$ratio * $ro}]]
         set integrator_e [chain::power_enc $channel [equations::integrator_noise_v2 $kelvin \
             [dict get $integrator slope_factor] [dict get $integrator sink_gm_s] $ratio $load $sense \
             [dict get $integrator capacitance_f]]]
@@ -157,7 +203,7 @@ proc size::evaluate {corner_state specification design} {
         i_in_ua [expr {1e6 * [dict get $point input_n]}] i_bm_ua [expr {1e6 * [dict get $point branch_n]}] \
         ri_ohm $ri ci_pf [expr {1e12 * $ci}] tau_in_ns [expr {1e9 * $tau_in}] ro_ohm $ro \
         mirror_pole_ns [expr {1e9 * [dict get $signal mirror_pole_s]}] \
-        gain_mv $gain enc_e $total enc_series_e [dict get $enc series] enc_after_e [dict get $enc after] \
+        loop_crossover_hz $loop_hz gain_mv $gain enc_e $total enc_series_e [dict get $enc series] enc_after_e [dict get $enc after] \
         enc_bias_e $bias_e enc_integrator_e $integrator_e enc_resistors_e $resistors_e enc_without_resistors_e $without \
         resistors $resistors contributions $contributions margins $margins margin_min_v $tightest \
         swing_v $swing vref $vref load_ohm [dict get $design load_ohm] output_f $output_f \
@@ -209,18 +255,62 @@ proc size::resistors {sizing source nmirror pmirror} {
     return $sizing
 }
 
-# The sizing with PMOS mirror units of a width and with gate filter
-# capacitors of a size
-proc size::variant {sizing pmirror_width filter} {
+# The sizing with PMOS mirror units of a width
+proc size::variant {sizing pmirror_width} {
     foreach name {Mp2 Mp3 Mp4} {
         dict set sizing $name width [format %g $pmirror_width]
         dict set sizing $name fingers [expr {$pmirror_width > 8 ? 2 : 1}]
     }
-    lassign $filter width length fingers
-    foreach name {Cf1 Cf2} {
-        dict set sizing $name width $width
-        dict set sizing $name length $length
-        dict set sizing $name fingers $fingers
+    return $sizing
+}
+
+# A capacitor entry of a type and a capacitance in F
+proc size::capacitor {type capacitance} {
+    variable gate_finger_um
+    variable gate_length_um
+    if {$capacitance <= 0} {
+        error "a capacitor of [format %g $capacitance] F"
+    }
+    if {[string match cap_mim_* $type]} {
+        set side [expr {ceil(10.0 * sqrt($capacitance / ($equations::mim_f_per_um2 * 1.0))) / 10.0}]
+        return [dict create type $type width [format %g $side] length [format %g $side] fingers 1 units 1]
+    }
+    set probe [dict create type $type width 1 length $gate_length_um fingers 1 units 1]
+    set width [expr {$capacitance / [operating::capacitance $probe]}]
+    set fingers [expr {max(1, int(ceil($width / $gate_finger_um)))}]
+    set finger [expr {ceil(100.0 * $width / $fingers) / 100.0}]
+    return [dict create type $type width [format %g [expr {round(100.0 * $finger * $fingers) / 100.0}]] \
+        length [format %g $gate_length_um] fingers $fingers units 1]
+}
+
+# The entry of least area among types for a capacitance, with the area of
+# each type as the area model gives it
+proc size::capacitor_choice {types capacitance} {
+    set best ""
+    set areas [dict create]
+    foreach type $types {
+        set entry [capacitor $type $capacitance]
+        set area [area::core [dict create probe $entry]]
+        dict set areas $type $area
+        if {$best eq "" || $area < [dict get $areas [dict get $best type]]} {
+            set best $entry
+        }
+    }
+    return [list $best $areas]
+}
+
+# The sizing with gate filters of Mn1 and Mp1 of a resistor length and a
+# capacitance in F
+proc size::filtered {sizing length capacitance} {
+    variable filter_segment_um
+    variable filter_types
+    set segments [expr {max(2, 2 * int(round($length / (2.0 * $filter_segment_um))))}]
+    foreach name {Rf1 Rf2} {
+        dict set sizing $name length [format %g $length]
+        dict set sizing $name fingers $segments
+    }
+    dict for {name types} $filter_types {
+        dict set sizing $name [lindex [capacitor_choice $types $capacitance] 0]
     }
     return $sizing
 }
@@ -229,32 +319,46 @@ proc size::variant {sizing pmirror_width filter} {
 # it meets the targets. Corner states may be given to spare their solving.
 proc size::judge {sizing specification design {states {}}} {
     set corners [dict create]
+    set crossings [dict create]
     set worst_enc 0
     set lowest_gain 1e9
     set tightest 1e9
     set highest 0
     set lowest 1e9
-    dict for {name corner} [dict get $specification corners] {
+    foreach name [judged $specification] {
         if {[dict exists $states $name]} {
             set prediction [evaluate [dict get $states $name] $specification $design]
         } else {
             set prediction [predict $sizing $specification $name $design]
         }
-        dict set corners $name $prediction
+        if {[dict exists $specification corners $name]} {
+            dict set corners $name $prediction
+        } else {
+            dict set crossings $name $prediction
+        }
         set worst_enc [expr {max($worst_enc, [dict get $prediction enc_e])}]
         set lowest_gain [expr {min($lowest_gain, [dict get $prediction gain_mv])}]
         set tightest [expr {min($tightest, [dict get $prediction margin_min_v])}]
         set highest [expr {max($highest, [dict get $design vref] + [dict get $prediction swing_v])}]
         set lowest [expr {min($lowest, [dict get $design vref] - [dict get $prediction swing_v])}]
     }
-    return [dict create corners $corners worst_enc $worst_enc lowest_gain $lowest_gain \
+    return [dict create corners $corners crossings $crossings worst_enc $worst_enc lowest_gain $lowest_gain \
         margin_min_v $tightest span [list $lowest $highest] \
         faults [faults $lowest_gain $worst_enc $tightest [list $lowest $highest]]]
 }
 
+# Names of the locked corners and of the crossings that the tool judges
+proc size::judged {specification} {
+    set names [dict keys [dict get $specification corners]]
+    if {[dict exists $specification crossings]} {
+        lappend names {*}[dict keys [dict get $specification crossings]]
+    }
+    return $names
+}
+
 proc size::states {sizing specification vref} {
     set states [dict create]
-    foreach name [dict keys [dict get $specification corners]] {
+    foreach name [judged $specification] {
         dict set states $name [corner_state $sizing $name $vref]
     }
     return $states
@@ -307,106 +411,459 @@ proc size::shortfall {verdict} {
     return $sum
 }
 
-# Of rows that meet nothing in full, the one that falls shortest; the first
-# of two equal ones in the order given.
-proc size::closest {rows} {
-    set best ""
-    foreach row $rows {
-        if {[dict exists $row error]} {
-            continue
+# Rows in order of their shortfall against the model's targets, least
+# first, and by area where it ties
+proc size::nearest {rows} {
+    set scored [lmap row $rows {dict merge $row [dict create shortfall [shortfall [dict get $row verdict]]]}]
+    return [lsort -command {apply {{a b} {
+        foreach key {shortfall area} {
+            set x [dict get $a $key]
+            set y [dict get $b $key]
+            if {$x != $y} {
+                return [expr {$x < $y ? -1 : 1}]
+            }
         }
-        set miss [shortfall [dict get $row verdict]]
-        if {$best eq "" || $miss < [dict get $best shortfall]} {
-            set best [dict merge $row [dict create shortfall $miss]]
-        }
-    }
-    return $best
+        return 0
+    }}} $scored]
 }
 
-# Least area among the rows that meet every target; the first of two equal
-# areas in the order given.
-proc size::choose {rows} {
-    set best ""
-    foreach row $rows {
-        if {[dict exists $row error] || [llength [dict get $row verdict faults]]} {
-            continue
-        }
-        if {$best eq "" || [dict get $row area] < [dict get $best area]} {
-            set best $row
-        }
+# Corner states of a sizing whose DC point is that of the states given:
+# only the gate filters differ, so the signal is worked out again on the
+# same point.
+proc size::refiltered {states sizing} {
+    set result [dict create]
+    dict for {name state} $states {
+        set point [dict get $state point]
+        set inner [dict get $point state]
+        dict set inner sizing $sizing
+        dict set inner resistances [operating::resistors $name $sizing]
+        dict set point state $inner
+        dict set state point $point
+        dict set state signal [operating::signal $point]
+        dict set result $name $state
     }
-    return $best
+    return $result
 }
 
-# The electrical choices at the starting pair: source and mirror resistors,
-# PMOS mirror units, gate filter capacitors, vref and R_L. Returns one row
-# per choice.
-proc size::electrical {sizing specification} {
+# Every candidate of the trade: Ci/Cdet, source and mirror resistors, PMOS
+# mirror units, gate filters, vref and R_L. The DC point is solved once for
+# each choice of the devices that set it, at the first vref. Returns one row
+# per candidate with its model verdict, small-signal only.
+proc size::candidates {sizing specification} {
+    variable ratios
     variable source_lengths
     variable nmirror_lengths
     variable pmirrors
     variable filters
     variable vrefs
     variable loads
+    set cdet [dict get $specification conditions cdet]
+    set first [predict $sizing $specification tt [dict create vref [lindex $vrefs 0] load_ohm [lindex $loads 0]]]
+    set first_ratio [expr {1e-12 * [dict get $first ci_pf] / $cdet}]
     set rows {}
-    foreach source $source_lengths {
-        foreach nmirror $nmirror_lengths {
-            foreach pmirror $pmirrors {
-                lassign $pmirror pwidth plength
-                foreach filter $filters {
-                    set candidate [variant [resistors $sizing $source $nmirror $plength] $pwidth $filter]
-                    set choice [dict create source $source nmirror $nmirror pmirror $pmirror filter $filter \
-                        sizing $candidate area [area::core $candidate]]
-                    if {[catch {states $candidate $specification [lindex $vrefs 0]} states]} {
-                        lappend rows [dict merge $choice [dict create error $states \
-                            design [dict create vref [lindex $vrefs 0] load_ohm [lindex $loads 0]]]]
+    set dc_states {}
+    foreach ratio $ratios {
+        set paired [scaled $sizing [expr {$ratio / $first_ratio}]]
+        foreach source $source_lengths {
+            foreach nmirror $nmirror_lengths {
+                foreach pmirror $pmirrors {
+                    lassign $pmirror pwidth plength
+                    set base [variant [resistors $paired $source $nmirror $plength] $pwidth]
+                    set choice [dict create ratio $ratio source $source nmirror $nmirror pmirror $pmirror \
+                        dc [llength $dc_states]]
+                    if {[catch {states $base $specification [lindex $vrefs 0]} states]} {
+                        lappend rows [dict merge $choice [dict create error $states sizing $base \
+                            filter - design [dict create vref [lindex $vrefs 0] load_ohm [lindex $loads 0]]]]
                         continue
                     }
-                    foreach vref $vrefs {
-                        foreach load $loads {
-                            set row [dict merge $choice [dict create design [dict create vref $vref load_ohm $load]]]
-                            if {[catch {judge $candidate $specification [dict get $row design] $states} verdict]} {
-                                dict set row error $verdict
-                            } else {
-                                dict set row verdict $verdict
+                    lappend dc_states $states
+                    foreach filter $filters {
+                        set candidate [filtered $base {*}$filter]
+                        if {[catch {refiltered $states $candidate} filtered_states]} {
+                            lappend rows [dict merge $choice [dict create error $filtered_states sizing $candidate \
+                                filter $filter design [dict create vref [lindex $vrefs 0] load_ohm [lindex $loads 0]]]]
+                            continue
+                        }
+                        set area [area::core $candidate]
+                        foreach vref $vrefs {
+                            foreach load $loads {
+                                set row [dict merge $choice [dict create filter $filter sizing $candidate area $area \
+                                    design [dict create vref $vref load_ohm $load]]]
+                                if {[catch {judge $candidate $specification [dict get $row design] $filtered_states} verdict]} {
+                                    dict set row error $verdict
+                                } else {
+                                    dict set row verdict $verdict
+                                    dict set row actual [expr {1e-12 * [dict get $verdict corners tt ci_pf] / $cdet}]
+                                }
+                                lappend rows $row
                             }
-                            lappend rows $row
                         }
                     }
                 }
             }
         }
     }
+    variable solved_states $dc_states
     return $rows
 }
 
-# The trade over Ci/Cdet for one design. Returns one row per ratio.
-proc size::trade {sizing specification design} {
-    variable ratios
-    set cdet [dict get $specification conditions cdet]
-    set first [predict $sizing $specification tt $design]
-    set first_ratio [expr {1e-12 * [dict get $first ci_pf] / $cdet}]
-    set rows {}
-    foreach ratio $ratios {
-        set candidate [scaled $sizing [expr {$ratio / $first_ratio}]]
-        if {[catch {judge $candidate $specification $design} verdict]} {
-            lappend rows [dict create ratio $ratio sizing $candidate error $verdict]
+# Corner states of a candidate: those of its DC choice with its own filters,
+# or solved afresh for a row without them
+proc size::row_states {row specification} {
+    variable solved_states
+    if {[dict exists $row dc] && [dict get $row dc] < [llength $solved_states]
+            && [dict get $row design vref] == [lindex $size::vrefs 0]} {
+        return [refiltered [lindex $solved_states [dict get $row dc]] [dict get $row sizing]]
+    }
+    return [states [dict get $row sizing] $specification [dict get $row design vref]]
+}
+
+# A candidate in words
+proc size::describe {row} {
+    set text [format "Ci/Cdet %s, source resistors %s um, NMOS mirror resistors %s um, PMOS mirror units %s um with %s um,\
+        gate filters %s um and %s pF, vref %s V, R_L %.0f Ohm" [dict get $row ratio] [dict get $row source] \
+        [dict get $row nmirror] {*}[dict get $row pmirror] [lindex [dict get $row filter] 0] \
+        [format %g [expr {1e12 * [lindex [dict get $row filter] 1]}]] [dict get $row design vref] \
+        [dict get $row design load_ohm]]
+    if {[dict exists $row area]} {
+        append text [format ", %.0f um2" [dict get $row area]]
+    }
+    return $text
+}
+
+# A line of candidates.tsv
+proc size::candidate_row {row} {
+    set design [dict get $row design]
+    set filter [dict get $row filter]
+    set head [list [dict get $row ratio] [dict get $row source] [dict get $row nmirror] \
+        [join [dict get $row pmirror] /] \
+        [expr {$filter eq "-" ? "-" : [format "%s/%g" [lindex $filter 0] [expr {1e12 * [lindex $filter 1]}]]}] \
+        [dict get $design vref] [format %.0f [dict get $design load_ohm]]]
+    if {[dict exists $row error]} {
+        return [concat $head - - - - no [list [dict get $row error]]]
+    }
+    set faults [dict get $row verdict faults]
+    return [concat $head [format %.0f [dict get $row area]] [format %.0f [dict get $row verdict worst_enc]] \
+        [format %.3f [dict get $row verdict lowest_gain]] [format %.0f [expr {1e3 * [dict get $row verdict margin_min_v]}]] \
+        [expr {[llength $faults] ? "no" : "yes"}] [list [expr {[llength $faults] ? [join $faults {, }] : "-"}]]]
+}
+
+# Rows on the front of area against worst ENC: least area first, each with
+# less ENC than every row before it. Equal areas keep the order given.
+proc size::front {rows} {
+    set sorted [lsort -command {apply {{a b} {
+        expr {[dict get $a area] < [dict get $b area] ? -1 : [dict get $a area] > [dict get $b area] ? 1 : 0}
+    }}} $rows]
+    set result {}
+    set lowest Inf
+    foreach row $sorted {
+        set enc [dict get $row verdict worst_enc]
+        if {$enc < $lowest} {
+            lappend result $row
+            set lowest $enc
+        }
+    }
+    return $result
+}
+
+# Rows the model solved, and those of them that meet every target
+proc size::solved {rows} {
+    return [lsearch -all -inline -not -exact [lmap row $rows {expr {[dict exists $row error] ? "-" : $row}}] -]
+}
+
+proc size::accepted {rows} {
+    set result {}
+    foreach row [solved $rows] {
+        if {![llength [dict get $row verdict faults]]} {
+            lappend result $row
+        }
+    }
+    return $result
+}
+
+# The two crossings that the model finds worst for a candidate: the highest
+# of large-signal INL and ENC, each against its target. Ties go by name.
+proc size::worst_crossings {row specification} {
+    variable enc_max_e
+    variable enc_margin
+    set scores {}
+    foreach name [lsort [dict keys [dict get $specification crossings]]] {
+        set enc [dict get $row verdict crossings $name enc_e]
+        set score [expr {$enc / ($enc_margin * $enc_max_e)}]
+        if {[dict exists $row large results $name inl_pct]} {
+            set score [expr {max($score, [dict get $row large results $name inl_pct] / $largesignal::inl_limit_pct)}]
+        }
+        lappend scores [list $name $score]
+    }
+    return [lmap item [lrange [lsort -real -decreasing -index 1 $scores] 0 1] {lindex $item 0}]
+}
+
+# The model's predictions of a verdict at every corner it judged
+proc size::prediction_text {verdict} {
+    variable resistor_columns
+    set merged [dict create corners [dict merge [dict get $verdict corners] [dict get $verdict crossings]]]
+    set lines [list "# Generated by tclsh sizer/size.tcl: the model's predictions of a candidate." \
+        [join [list corner ri_ohm ro_ohm gain_mv enc_e enc_without_resistors_e enc_integrator_e \
+            {*}[lmap resistor $resistor_columns {string cat enc_ [string tolower [string map {_ {}} $resistor]] _e}] \
+            tau_in_ns ci_pf i_total_ua i_in_ua i_bm_ua margin_mv vref_v load_ohm] \t]]
+    foreach row [prediction_rows $merged] {
+        lappend lines [join $row \t]
+    }
+    return [join $lines \n]\n
+}
+
+# Bench figures of one candidate against the tool's targets: the misses and
+# their summed shortfall, each relative to its target. A bench that failed is
+# a miss of its own.
+proc size::bench_verdict {figures} {
+    variable gain_min_mv
+    variable enc_max_e
+    variable enc_margin
+    set misses {}
+    set shortfall 0.0
+    set enc_limit [expr {$enc_margin * $enc_max_e}]
+    dict for {key result} $figures {
+        lassign $key corner bench
+        if {[dict exists $result error]} {
+            lappend misses "$bench at $corner failed: [dict get $result error]"
+            set shortfall [expr {$shortfall + 1.0}]
             continue
         }
-        set actual [expr {1e-12 * [dict get $verdict corners tt ci_pf] / $cdet}]
-        lappend rows [dict create ratio $ratio actual $actual sizing $candidate verdict $verdict \
-            area [area::core $candidate] design $design]
+        switch -- $bench {
+            pulse {
+                set gain [expr {min([dict get $result gain_pos_mv], [dict get $result gain_neg_mv])}]
+                if {$gain < $gain_min_mv} {
+                    lappend misses [format "gain %.3f mV at %s under %.2f mV" $gain $corner $gain_min_mv]
+                    set shortfall [expr {$shortfall + 1.0 - $gain / $gain_min_mv}]
+                }
+            }
+            linearity {
+                set inl [dict get $result inl_pct]
+                if {$inl > $largesignal::inl_limit_pct} {
+                    lappend misses [format "INL %.2f %% at %s over %.2f %%" $inl $corner $largesignal::inl_limit_pct]
+                    set shortfall [expr {$shortfall + $inl / $largesignal::inl_limit_pct - 1.0}]
+                }
+            }
+            noise {
+                set enc [dict get $result enc_e]
+                if {$enc > $enc_limit} {
+                    lappend misses [format "ENC %.0f e at %s over %.0f e" $enc $corner $enc_limit]
+                    set shortfall [expr {$shortfall + $enc / $enc_limit - 1.0}]
+                }
+            }
+            default {
+                error "no target for bench $bench"
+            }
+        }
     }
-    return $rows
+    return [dict create misses $misses shortfall $shortfall]
+}
+
+# Bench figures of one candidate in words
+proc size::bench_text {figures} {
+    set parts {}
+    dict for {key result} $figures {
+        lassign $key corner bench
+        if {[dict exists $result error]} {
+            lappend parts "$bench at $corner failed"
+            continue
+        }
+        switch -- $bench {
+            pulse { lappend parts [format "gain %.3f/%.3f mV at %s" [dict get $result gain_pos_mv] [dict get $result gain_neg_mv] $corner] }
+            linearity { lappend parts [format "INL %.2f %% at %s" [dict get $result inl_pct] $corner] }
+            noise { lappend parts [format "ENC %.0f e at %s" [dict get $result enc_e] $corner] }
+        }
+    }
+    return [join $parts ", "]
+}
+
+# One round of candidates through the short benches, side by side. Each row
+# comes back with its figures and bench verdict.
+proc size::bench_round {rows specification folder first} {
+    variable bench_corners
+    variable crossing_benches
+    set jobs {}
+    set plans {}
+    set index $first
+    foreach row $rows {
+        set candidate [file join $folder candidate_$index]
+        set plan $bench_corners
+        foreach name [worst_crossings $row $specification] {
+            dict set plan $name $crossing_benches
+        }
+        verify::prepare $candidate [dict get $row sizing] [dict get $row design] \
+            [prediction_text [dict get $row verdict]] [dict keys $plan]
+        dict for {corner benches} $plan {
+            foreach bench $benches {
+                lappend jobs [list $candidate $corner $bench]
+            }
+        }
+        lappend plans [list $candidate $plan]
+        incr index
+    }
+    set jobs_at_once 2
+    if {[info exists ::env(SIZER_JOBS)] && [string is integer -strict $::env(SIZER_JOBS)] && $::env(SIZER_JOBS) > 0} {
+        set jobs_at_once $::env(SIZER_JOBS)
+    }
+    set results [verify::run_jobs $jobs $jobs_at_once]
+    set done {}
+    foreach row $rows item $plans {
+        lassign $item candidate plan
+        set figures [dict create]
+        dict for {corner benches} $plan {
+            foreach bench $benches {
+                dict set figures [list $corner $bench] [dict get $results [list $candidate $corner $bench]]
+            }
+        }
+        dict set row folder $candidate
+        dict set row figures $figures
+        dict set row bench [bench_verdict $figures]
+        lappend done $row
+    }
+    return $done
+}
+
+# The walk up the front: the large-signal check on each candidate the model
+# accepts, least area first, and the benches on those it passes, in rounds.
+# The first candidate whose benches meet every target is chosen. If none
+# does, the one of least bench shortfall is kept and its misses listed. If
+# the model accepts none, its closest candidate is benched alone.
+proc size::verification {rows specification folder} {
+    variable verify_round
+    variable verify_rounds
+    variable large_signal_checks
+    set folder [file normalize $folder]
+    file delete -force $folder
+    set report {}
+    set simulated {}
+    set walk [front [accepted $rows]]
+    set strict [llength $walk]
+    lappend report "trade: [llength [accepted $rows]] candidates meet the model's small-signal targets,\
+        [llength $walk] of them on the front of area against ENC"
+    if {!$strict} {
+        set walk [nearest [solved $rows]]
+        lappend report "trade: so the benches take the candidates that the model finds closest to the targets"
+    }
+    set queue {}
+    set checked 0
+    set round 0
+    set chosen ""
+    set walk_index 0
+    while {$chosen eq "" && $round < $verify_rounds} {
+        # fill a round
+        while {[llength $queue] < $verify_round && $walk_index < [llength $walk] && $checked < $large_signal_checks} {
+            set row [lindex $walk $walk_index]
+            incr walk_index
+            incr checked
+            set states [row_states $row $specification]
+            set large [large_signal [dict get $row sizing] $specification [dict get $row design] $states]
+            dict set row large $large
+            lassign [dict get $large verdict] accepted reason
+            if {$strict && !$accepted} {
+                lappend report "  refused by the large-signal check: [describe $row]: $reason"
+                continue
+            }
+            lappend queue $row
+        }
+        if {![llength $queue]} {
+            break
+        }
+        incr round
+        set benched [bench_round $queue $specification $folder [expr {[llength $simulated] + 1}]]
+        set queue {}
+        foreach row $benched {
+            dict set row round $round
+            lappend simulated $row
+            if {$chosen eq "" && ![llength [dict get $row bench misses]]} {
+                set chosen $row
+            }
+        }
+    }
+
+    set misses {}
+    if {![llength $simulated]} {
+        error "no candidate reached the benches; see candidates.tsv"
+    }
+    if {$chosen eq ""} {
+        set chosen [lindex [lsort -command {apply {{a b} {
+            set x [dict get $a bench shortfall]
+            set y [dict get $b bench shortfall]
+            expr {$x < $y ? -1 : $x > $y ? 1 : 0}
+        }}} $simulated] 0]
+        set misses [dict get $chosen bench misses]
+        lappend report "trade: no benched candidate meets every target, so the one of least shortfall is kept"
+    }
+
+    # every benched candidate with the model's figures and the benches'
+    foreach row $simulated {
+        set verdict [dict get $row verdict]
+        set worst_inl [expr {[dict exists $row large] ? [worst_inl [dict get $row large]] : "-"}]
+        if {$row eq $chosen} {
+            set outcome "taken"
+            if {[llength $misses]} {
+                append outcome ", short: [join $misses {; }]"
+            }
+        } elseif {[llength [dict get $row bench misses]]} {
+            set outcome "refused: [join [dict get $row bench misses] {; }]"
+        } else {
+            set outcome "refused: a candidate of less area passed first"
+        }
+        lappend report "  candidate [file tail [dict get $row folder]] (round [dict get $row round]): [describe $row]" \
+            [format "    model: worst ENC %.0f e, lowest gain %.3f mV, margin %.0f mV, large-signal INL %s" \
+                [dict get $verdict worst_enc] [dict get $verdict lowest_gain] [expr {1e3 * [dict get $verdict margin_min_v]}] $worst_inl] \
+            "    benches: [bench_text [dict get $row figures]]" \
+            "    $outcome"
+    }
+    return [dict create chosen $chosen report $report simulated $simulated misses $misses]
+}
+
+# Worst large-signal INL of a check, with its corner
+proc size::worst_inl {large} {
+    set worst -1
+    set where -
+    dict for {name result} [dict get $large results] {
+        if {[dict exists $result inl_pct] && [dict get $result inl_pct] > $worst} {
+            set worst [dict get $result inl_pct]
+            set where $name
+        }
+    }
+    return [expr {$worst < 0 ? "-" : [format "%.2f %% at %s" $worst $where]}]
+}
+
+# Rows of pareto.tsv: the front of every solved candidate and each benched
+# one, marked
+proc size::front_rows {rows simulated} {
+    set marked [dict create]
+    foreach row $simulated {
+        dict set marked [dict get $row sizing] [dict get $row design] [list [dict get $row round] \
+            [expr {[llength [dict get $row bench misses]] ? "miss" : "pass"}]]
+    }
+    set front [front [solved $rows]]
+    set listed {}
+    set result {}
+    foreach row [concat $front [lmap row $simulated {dict remove $row large figures bench round folder}]] {
+        set key [list [dict get $row sizing] [dict get $row design]]
+        if {$key in $listed} {
+            continue
+        }
+        lappend listed $key
+        set on_front [expr {[lsearch -exact [lmap item $front {list [dict get $item sizing] [dict get $item design]}] $key] >= 0}]
+        lassign [expr {[dict exists $marked {*}$key] ? [dict get $marked {*}$key] : {- -}}] round outcome
+        lappend result [list [format %.0f [dict get $row area]] [format %.0f [dict get $row verdict worst_enc]] \
+            [format %.3f [dict get $row verdict lowest_gain]] \
+            [expr {[llength [dict get $row verdict faults]] ? "no" : "yes"}] [expr {$on_front ? "yes" : "no"}] $round $outcome]
+    }
+    return [lsort -real -index 0 $result]
 }
 
 # Large-signal check at every corner
 # Corner states may be given to spare their solving.
 proc size::large_signal {sizing specification design {states {}}} {
     variable output_pole_s
+    variable large_signal_results
     set conditions [dict get $specification conditions]
     set results [dict create]
-    dict for {name corner} [dict get $specification corners] {
+    foreach name [judged $specification] {
         if {[dict exists $states $name]} {
             set state [dict get $states $name]
         } else {
@@ -429,11 +886,20 @@ proc size::large_signal {sizing specification design {states {}}} {
             output_f [expr {$output_pole_s / [dict get $design load_ohm]}] \
             cdet_f [dict get $conditions cdet] ci_f $ci sizing $sizing tables $tables \
             resistances [dict get $point state resistances]]
+        # The check does not see the gate filters, so candidates that differ
+        # only there share its result.
+        set key [list $name [dict remove $corner_values sizing tables resistances] \
+            [dict remove $sizing Rf1 Rf2 Cf1 Cf2] [dict remove [dict get $corner_values resistances] Rf1 Rf2]]
+        if {[dict exists $large_signal_results $key]} {
+            dict set results $name [dict get $large_signal_results $key]
+            continue
+        }
         if {[catch {largesignal::check $corner_values} result]} {
             dict set results $name [dict create error $result]
         } else {
             dict set results $name $result
         }
+        dict set large_signal_results $key [dict get $results $name]
     }
     set judged [dict filter $results script {name result} {expr {![dict exists $result error]}}]
     if {[dict size $judged] != [dict size $results]} {
@@ -444,6 +910,18 @@ proc size::large_signal {sizing specification design {states {}}} {
         set verdict [largesignal::accept $judged]
     }
     return [dict create results $results verdict $verdict]
+}
+
+# A sizing as a parameter file
+proc size::sizing_text {sizing what} {
+    set lines [list "# Generated by tclsh sizer/size.tcl $what." \
+        "# Widths and lengths in um. The fingers of a resistor are its segments, an even count." \
+        "#      name  type               width  length  fingers  units"]
+    dict for {name entry} $sizing {
+        lappend lines [format "device %-5s %-18s %-6s %-7s %-8s %s" $name [dict get $entry type] \
+            [dict get $entry width] [dict get $entry length] [dict get $entry fingers] [dict get $entry units]]
+    }
+    return [join $lines \n]\n
 }
 
 proc size::write_table {path header rows} {
@@ -477,9 +955,15 @@ proc size::prediction_rows {verdict} {
 # The specification of a limits file, whose corners the reference module
 # takes too, with its detector pulse and weighting given to the chain
 proc size::specification {limits tables} {
+    variable crossings
     set specification [spec::read $limits $tables]
     set reference::limits $limits
     chain::configure [dict get $specification conditions]
+    set judged [dict create]
+    foreach {name base changes} $crossings {
+        dict set judged $name [reference::add_corner $name $base $changes]
+    }
+    dict set specification crossings $judged
     return $specification
 }
 
@@ -490,84 +974,45 @@ proc size::run {sizing_path out {limits {}}} {
     if {$limits eq ""} {
         set limits $spec::limits
     }
+    set started [clock milliseconds]
     set specification [specification $limits [file join $root build tables]]
     set sizing [params::read $sizing_path]
     set report [list "starting sizing: [file tail $sizing_path]"]
 
     # tables and resistor runs of every corner, side by side
-    set corners [dict get $specification corners]
+    set corners [dict merge [dict get $specification corners] [dict get $specification crossings]]
     reference::preload [lmap corner [dict values $corners] {dict get $corner process}] [dict keys $corners]
 
-    # electrical choices at the starting pair
-    set choices [electrical $sizing $specification]
-    set rows {}
-    foreach row $choices {
-        set design [dict get $row design]
-        set head [list [dict get $row source] [dict get $row nmirror] [join [dict get $row pmirror] /] \
-            [join [dict get $row filter] /] [dict get $design vref] [format %.0f [dict get $design load_ohm]] \
-            [format %.0f [dict get $row area]]]
-        if {[dict exists $row error]} {
-            lappend rows [concat $head - - - no [list [dict get $row error]]]
-            continue
-        }
-        set faults [dict get $row verdict faults]
-        lappend rows [concat $head [format %.0f [dict get $row verdict worst_enc]] \
-            [format %.3f [dict get $row verdict lowest_gain]] [format %.0f [expr {1e3 * [dict get $row verdict margin_min_v]}]] \
-            [expr {[llength $faults] ? "no" : "yes"}] [list [expr {[llength $faults] ? [join $faults {, }] : "-"}]]]
-    }
-    write_table [file join $out choices.tsv] \
-        {source_um nmirror_um pmirror_unit_um/resistor_um filter_w/l/fingers vref_v load_ohm area_um2 worst_enc_e lowest_gain_mv margin_mv meets faults} $rows
-    set electrical [choose $choices]
-    set label "electrical choice"
-    if {$electrical eq ""} {
-        set electrical [closest $choices]
-        set label [format "no electrical choice meets every target, so the closest (short by %.3f)" \
-            [dict get $electrical shortfall]]
-    }
-    if {$electrical eq ""} {
-        error "every electrical choice failed to solve; see choices.tsv"
-    }
-    set design [dict get $electrical design]
-    set start [dict get $electrical sizing]
-    lappend report [format "%s: source resistors %s um, mirror resistors %s and %s um,\
-        PMOS mirror units %s um wide, gate filters %s, vref %.2f V, R_L %.0f Ohm" $label \
-        [dict get $electrical source] [dict get $electrical nmirror] [lindex [dict get $electrical pmirror] 1] \
-        [lindex [dict get $electrical pmirror] 0] [join [dict get $electrical filter] /] \
-        [dict get $design vref] [dict get $design load_ohm]]
+    # every candidate by the model
+    set rows [candidates $sizing $specification]
+    write_table [file join $out candidates.tsv] {ci_cdet source_um nmirror_um pmirror_unit_um/resistor_um \
+        filter_um/pf vref_v load_ohm area_um2 worst_enc_e lowest_gain_mv margin_mv meets faults} \
+        [lmap row $rows {candidate_row $row}]
+    set solved [llength [lsearch -all -not [lmap row $rows {dict exists $row error}] 1]]
+    lappend report "trade: [llength $rows] candidates, $solved solved by the model"
 
-    # the trade over Ci/Cdet
-    set trade [trade $start $specification $design]
-    set rows {}
-    foreach row $trade {
-        if {[dict exists $row error]} {
-            lappend rows [list [dict get $row ratio] - - - - no "[dict get $row error]"]
-            continue
-        }
-        set faults [dict get $row verdict faults]
-        lappend rows [list [dict get $row ratio] [format %.3f [dict get $row actual]] [format %.0f [dict get $row area]] \
-            [format %.0f [dict get $row verdict worst_enc]] [format %.3f [dict get $row verdict lowest_gain]] \
-            [expr {[llength $faults] ? "no" : "yes"}] [expr {[llength $faults] ? [join $faults {, }] : "-"}]]
-    }
-    write_table [file join $out pareto.tsv] {ci_cdet ci_cdet_actual area_um2 worst_enc_e lowest_gain_mv meets faults} $rows
-    set chosen [choose $trade]
-    if {$chosen eq ""} {
-        lappend report "trade: no Ci/Cdet from [lindex $size::ratios 0] to [lindex $size::ratios end] meets every target;\
-            the starting pair stays"
-        set final $start
-    } else {
-        set final [dict get $chosen sizing]
-        lappend report "trade: least area at Ci/Cdet = [dict get $chosen ratio]"
-    }
-    set states [states $final $specification [dict get $design vref]]
+    # the large-signal check up the front, and the benches in rounds
+    set walk [verification $rows $specification [file join $out verify]]
+    lappend report {*}[dict get $walk report]
+    set chosen [dict get $walk chosen]
+    set final [dict get $chosen sizing]
+    set design [dict get $chosen design]
+    set states [row_states $chosen $specification]
     set final_verdict [judge $final $specification $design $states]
-
-    # The large-signal check judges the chosen point last, as it takes a
-    # transient of every charge at every corner.
-    set large [large_signal $final $specification $design $states]
+    if {[dict exists $chosen large]} {
+        set large [dict get $chosen large]
+    } else {
+        set large [large_signal $final $specification $design $states]
+    }
     lassign [dict get $large verdict] accepted reason
     if {!$accepted} {
         dict lappend final_verdict faults "large-signal check: $reason"
     }
+    foreach miss [dict get $walk misses] {
+        dict lappend final_verdict faults "benches: $miss"
+    }
+    write_table [file join $out pareto.tsv] {area_um2 worst_enc_e lowest_gain_mv meets front simulated bench} \
+        [front_rows $rows [dict get $walk simulated]]
     set rows {}
     dict for {name result} [dict get $large results] {
         if {[dict exists $result error]} {
@@ -579,7 +1024,8 @@ proc size::run {sizing_path out {limits {}}} {
             [format %.2f [expr {0.25e6 * [dict get $result bm_a]}]] [format %.3f [dict get $result highest_v]]]
     }
     write_table [file join $out largesignal.tsv] {corner inl_pct lowest_branch_ua quarter_bm_ua highest_v} $rows
-    lappend report "large-signal check: $reason"
+    lappend report "chosen: [describe $chosen]"
+    lappend report "large-signal check of the chosen point: $reason"
     if {[llength [dict get $final_verdict faults]]} {
         lappend report "the chosen point misses: [join [dict get $final_verdict faults] {, }]"
     }
@@ -600,13 +1046,7 @@ proc size::run {sizing_path out {limits {}}} {
 
     # the chosen sizing for the writers
     set channel [open [file join $out chosen.tcl] w]
-    puts $channel "# Generated by tclsh sizer/size.tcl from [file tail $sizing_path]: the trade's chosen point."
-    puts $channel "# Widths and lengths in um. The fingers of a resistor are its segments, an even count."
-    puts $channel "#      name  type               width  length  fingers  units"
-    dict for {name entry} $final {
-        puts $channel [format "device %-5s %-18s %-6s %-7s %-8s %s" $name [dict get $entry type] \
-            [dict get $entry width] [dict get $entry length] [dict get $entry fingers] [dict get $entry units]]
-    }
+    puts -nonewline $channel [sizing_text $final "from [file tail $sizing_path]: the trade's chosen point"]
     close $channel
     set channel [open [file join $out design.tcl] w]
     puts $channel "# Generated by tclsh sizer/size.tcl: vref, R_L and the output pole of the chosen point."
@@ -614,6 +1054,7 @@ proc size::run {sizing_path out {limits {}}} {
     puts $channel "load_ohm [format %.0f [dict get $design load_ohm]]"
     puts $channel "output_pole_s $size::output_pole_s"
     close $channel
+    lappend report [format "sizing run: %.0f s wall" [expr {([clock milliseconds] - $started) / 1000.0}]]
     return [join $report \n]
 }
 

@@ -168,6 +168,19 @@ test chain-filtered-low {a 1 kHz corner passes R_L^2 times pi/2 times 1 kHz on t
     chain_near [chain_filtered_gain bias 1e3] [expr {16e3 ** 2 * acos(-1) / 2 * 1e3}] 1e-3
 } -result ok
 
+# the leakage loop below its crossover
+test chain-loop-equal {a loop corner on the filter's 1 kHz corner passes R_L^2 times pi/4 times 1 kHz} -body {
+    chain_near [chain::noise_gain [dict replace $::chain_cut filter_corner_hz 1e3 loop_corner_hz 1e3] bias] \
+        [expr {16e3 ** 2 * acos(-1) / 4 * 1e3}] 1e-3
+} -result ok
+
+test chain-loop-sense {a faster loop removes more of the bias path, and the after path not at all} -body {
+    set slow [chain::noise_gain [dict replace $::chain_cut filter_corner_hz 1e3 loop_corner_hz 1e2] bias]
+    set fast [chain::noise_gain [dict replace $::chain_cut filter_corner_hz 1e3 loop_corner_hz 1e4] bias]
+    list [expr {$fast < $slow}] [chain_near [chain::noise_gain [dict replace $::chain_cut loop_corner_hz 1e4] after] \
+        [chain::noise_gain $::chain_cut after] 1e-9]
+} -result {1 ok}
+
 test chain-filtered-path {an unknown filtered path is refused} -body {
     chain::filtered_enc $chain_cut after {1e-24} 1e5
 } -returnCodes error -match glob -result {unknown filtered path 'after'*}

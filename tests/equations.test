@@ -206,6 +206,14 @@ proc equations_loop_power {current_a} {
     return [expr {$density * $gain * $gain * $crossover * acos(-1) / 2}]
 }
 
+test equations-loop-crossover {the loop's crossover against a hand value of 1657.9 Hz at 100 nS} -body {
+    equations_near [equations::loop_crossover 1e-7 50e-6 30e3 4 3.6e-12] 1657.9 1e-4
+} -result ok
+
+test equations-loop-crossover-zero {a loop without capacitance is refused} -body {
+    equations::loop_crossover 1e-7 50e-6 30e3 4 0
+} -returnCodes error -match glob -result {capacitance_f must be positive*}
+
 test equations-integrator-loop {the closed form agrees with the loop at 5 nA and at 20 nA} -body {
     set closed [equations::integrator_noise_v2 {*}$equations_integrator]
     list [equations_near [equations_loop_power 5e-9] $closed 1e-9] \

@@ -51,8 +51,9 @@ proc verdict_result {inl lowest bm} {
 # sizes
 test largesignal-scale {a device's factor is its width times its units over 5 um} -body {
     set corner [first_cut_tt]
-    list [dict get [largesignal::device $corner Mp2] scale] [dict get [largesignal::device $corner Mni] scale]
-} -result {12.8 12.0}
+    list [format %.4g [dict get [largesignal::device $corner Mp2] scale]] \
+        [format %.4g [dict get [largesignal::device $corner Mni] scale]]
+} -result {12.8 18.58}
 
 test largesignal-types {the signal path of the first cut needs three tables} -body {
     lsort [largesignal::sizing_types [params::read [file join $::root design fcicon_params.tcl]]]

@@ -1,25 +1,6 @@
 source [file join $root sizer size.tcl]
 source [file join $root tests slice.tcl]
 
-# least area among the rows that meet every target
-proc row {ratio area faults} {
-    return [dict create ratio $ratio area $area verdict [dict create faults $faults]]
-}
-
-test size-choose-order {the smaller area wins in either order} -body {
-    set small [row 0.2 9000 {}]
-    set large [row 0.3 12000 {}]
-    list [dict get [size::choose [list $small $large]] ratio] [dict get [size::choose [list $large $small]] ratio]
-} -result {0.2 0.2}
-
-test size-choose-faults {a smaller row that misses a target is passed over} -body {
-    dict get [size::choose [list [row 0.1 5000 {{ENC 4600 e over 4500 e}}] [row 0.3 12000 {}]]] ratio
-} -result 0.3
-
-test size-choose-none {no row that meets every target gives no choice} -body {
-    size::choose [list [row 0.1 5000 {{gain 1.500 mV under 1.60 mV}}]]
-} -result {}
-
 # targets just inside and just past
 test size-enc-inside {ENC just inside its margin passes} -body {
     size::faults 1.7 4499

@@ -131,6 +131,13 @@ test write-bench-parameters {the benches' parameter file carries the design's vr
         [regexp -line {^\.param vref=0.85 load_ohm=16500$} $text]
 } -result {1 1}
 
+test write-bench-units {the benches' parameter file gives one unit of Mn1 and of Mp1 with its source resistor} -body {
+    set sizing [params::read [file join $::root sizer first_cut.tcl]]
+    set text [write::bench_parameters [dict create vref 0.85 load_ohm 15000] test $sizing]
+    list [regexp -line {^\.param unit_n_w=12 unit_n_l=2 unit_n_nf=2 unit_n_r=21.6$} $text] \
+        [regexp -line {^\.param unit_p_w=32 unit_p_l=2 unit_p_nf=4 unit_p_r=21.6$} $text]
+} -result {1 1}
+
 test write-bench-parameters-follow {a written design's vref reaches the parameter file} -body {
     set design_path [file join $::write_folder design_vref.tcl]
     set channel [open $design_path w]
