@@ -36,43 +36,50 @@ The channel inverts. Positive charge into ``in`` makes ``out`` fall below
 Results on the schematic
 ------------------------
 
-The ``signoff run`` of ``.ci/run`` on a clean clone of commit 15ef80a on
-2026-12-23 gave the figures of this note on the schematic, unless a table
-names another run. The channel has no layout yet, so signoff holds each of
-its rows on the pending list with the schematic's figure, and the sections
-from Benches on give the figures by corner. The core's own rows are in the
-core's notes (*The FCICON core*, section Operating point).
+The ``signoff run`` of ``.ci/run`` on a clean clone of commit 5f1901c on
+2026-12-23 gave the rows below on the schematic. That commit holds the
+sizing of step 5b (*The sizer*, section The trade). The tables by corner in
+the sections from Benches on come from the same kind of run on commit
+15ef80a, which held the step 4 sizes, unless a table names 5f1901c. The
+channel has no layout yet, so signoff holds each of its rows on the pending
+list with the schematic's figure. The core's own rows are in the
+core's notes (*The FCICON core*, section Operating point), except the
+headroom row, which the same run missed at ff_hot (41.5 mV on Mlp against
+50 mV).
 
 .. table:: The channel's rows on the schematic over the five corners
 
    ==================================  =====================  ===================  =================
    Row                                 Limit                  Worst                Range
    ==================================  =====================  ===================  =================
-   gain at +4 fC and -4 fC             at least 1.5 mV        1.663 mV (ss_hot)    1.663 to 1.779 mV
-   peaking time                        at most 25 ns          19.8 ns (ss_hot)     13.8 to 19.8 ns
-   ENC                                 at most 5000 e         4985 e (ff_hot)      4111 to 4985 e
-   ENC, stretch row                    at most 2500 e         missed               4111 to 4985 e
-   INL                                 at most 1 %            0.91 % (ss_hot)      0.005 to 0.91 %
-   gain change with 10 uA of leakage   at most 5 %            0.054 % (ss_hot)     0.012 to 0.054 %
+   gain at +4 fC and -4 fC             at least 1.5 mV        1.669 mV (ss_hot)    1.669 to 1.779 mV
+   peaking time                        at most 25 ns          19.5 ns (ss_hot)     13.6 to 19.5 ns
+   ENC                                 at most 5000 e         4924 e (ff_hot)      4088 to 4924 e
+   ENC, stretch row                    at most 2500 e         missed               4088 to 4924 e
+   INL                                 at most 1 %            0.61 % (ss_hot)      0.017 to 0.61 %
+   gain change with 10 uA of leakage   at most 5 %            0.054 % (ss_hot)     0.024 to 0.054 %
    reference 20 us after power-up      at most 2 %            8e-5 % (ff_cold)     2e-5 to 8e-5 %
-   supply current, stretch row         at most 150 uA         missed               264 to 410 uA
-   prediction of Ri, Ro, gain and ENC  within 25 %            22.8 % (Ro, ss_hot)  4.9 to 22.8 %
-   output at -400 fC                   at most 1.16 V         1.043 V (ff_hot)     1.026 to 1.043 V
-   output at +400 fC                   at least 0.68 V        0.686 V (ff_cold)    0.686 to 0.696 V
-   least current of Mp2 and Mn2        at least 0.25 of rest  0.63 (Mn2, ss_cold)  0.63 to 0.76
-   out - vref, 30 samples at tt        within 60 mV           -29.5 mV             -29.5 to 28.5 mV
-   leakage range left (R17)            at least 0             6.6 uA (ss_cold)     6.6 to 18.7 uA
-   loop crossover                      at most 10 kHz         8.24 kHz (ff_cold)   2.18 to 8.24 kHz
+   supply current, stretch row         at most 150 uA         missed               262 to 409 uA
+   prediction of Ri, Ro, gain and ENC  within 25 %            20.7 % (Ro, ss_hot)  2.6 to 20.7 %
+   output at -400 fC                   at most 1.16 V         1.044 V (ff_hot)     1.027 to 1.044 V
+   output at +400 fC                   at least 0.68 V        0.686 V (ff_cold)    0.686 to 0.695 V
+   least current of Mp2 and Mn2        at least 0.25 of rest  0.62 (Mn2, ss_cold)  0.62 to 0.76
+   out - vref, 30 samples at tt        within 60 mV           -29.1 mV             -29.1 to 26.4 mV
+   leakage range left (R17)            at least 0             6.7 uA (ss_cold)     6.7 to 18.6 uA
+   loop crossover                      at most 10 kHz         8.18 kHz (ff_cold)   2.17 to 8.18 kHz
    out 100 us after power-up (R20)     at most 15 mV          9.4 mV (ff_hot)      1.7 to 9.4 mV
+   Mn1 and Mp1 against diode legs      within 1 %             0.066 % (Mp1)        -0.043 to 0.066 %
    ==================================  =====================  ===================  =================
 
-The ENC row now counts the thermal noise of the ``res_xhigh_po`` bodies
-(section Noise), and its figures come from the ``signoff run`` of
-``.ci/run`` on a clean clone of commit 0879e9a on 2026-12-23. The other
-rows' figures are the same in both runs. At ff_hot the row keeps only 15 e
-of margin on the schematic, before extraction adds capacitance at the input.
-Both stretch rows are missed, and every miss stands on
-the project's pending list with its reason.
+Against the step 4 channel, ENC fell by 61 e at ff_hot and INL from 0.91 %
+to 0.61 % at ss_hot, because the gate filters are longer and the PMOS mirror
+resistors shorter. Both stretch rows are missed, and every miss stands on
+the project's pending list with its reason. The crossings of the
+specification's ranges are not rows yet. The sizer's short benches put the
+chosen point at 1.42 % INL and 4968 e at the fast process, 85 C and 1.4 V,
+and at 0.85 % and 5200 e at the slow process, 85 C and 1.4 V with low
+passives (*The sizer*, section The trade), which is over the specification's
+5000 e.
 
 Benches
 -------
@@ -190,17 +197,17 @@ fell near a zero of the triangle. The triangle passes DC, so the leakage
 loop's own noise below its crossing counts in full, and the bench also
 prints the ENC above 100 kHz.
 
-.. table:: Noise bench without the resistors' bodies, run of 15ef80a
+.. table:: Noise bench, run of 5f1901c
 
-   =======  ==================  ========  =======  =====================  ==============
-   Corner   Filtered peak (mV)  rms (uV)  ENC (e)  ENC above 100 kHz (e)  Integrator (e)
-   =======  ==================  ========  =======  =====================  ==============
-   tt       1.259               217       4311     4046                   1268
-   ss_cold  1.306               202       3869     3646                   1018
-   ss_hot   1.290               236       4570     4306                   1286
-   ff_hot   1.182               223       4710     4390                   1518
-   ff_cold  1.188               191       4005     3743                   1226
-   =======  ==================  ========  =======  =====================  ==============
+   =======  ==================  ========  =======  ==============  =====================  ==============  =============
+   Corner   Filtered peak (mV)  rms (uV)  ENC (e)  Without bodies  ENC above 100 kHz (e)  Integrator (e)  ENC error (%)
+   =======  ==================  ========  =======  ==============  =====================  ==============  =============
+   tt       1.255               228       4533     4370            4203                   1265            3.2
+   ss_cold  1.297               212       4088     3936            3801                   1017            4.5
+   ss_hot   1.289               249       4821     4619            4462                   1283            4.5
+   ff_hot   1.181               233       4924     4741            4543                   1515            2.9
+   ff_cold  1.182               199       4209     4079            3905                   1225            2.6
+   =======  ==================  ========  =======  ==============  =====================  ==============  =============
 
 The bench runs as a command, ``benches/resistor_noise.tcl``, because
 ngspice gives the body of ``res_xhigh_po`` no thermal noise. The command
@@ -220,22 +227,24 @@ unchanged and fail on a line they cannot read. The shares take the
 schematic's names, which the command finds by cell and nets on an extracted
 netlist as well.
 
-.. table:: Noise bench with the resistors' bodies (e), run of 0879e9a
+.. table:: Shares of the resistors' bodies (e), run of 5f1901c
 
-   =======  ====  ==============  ===  ===  ====  ===  ===  ==  ==========  =============
-   Corner   ENC   Without bodies  R_L  Rf1  Rf2   Rf3  Rf4  Rr  Integrator  ENC error (%)
-   =======  ====  ==============  ===  ===  ====  ===  ===  ==  ==========  =============
-   tt       4564  4311            823  810  930   156  149  42  1268        1.4
-   ss_cold  4111  3869            700  802  876   134  134  47  1018        2.6
-   ss_hot   4861  4570            882  901  1055  133  135  47  1286        3.0
-   ff_hot   4985  4710            946  867  964   203  212  53  1518        1.2
-   ff_cold  4217  4005            751  699  792   182  158  37  1226        0.2
-   =======  ====  ==============  ===  ===  ====  ===  ===  ==  ==========  =============
+   =======  ===  ===  ===  ===  ===  ==
+   Corner   R_L  Rf1  Rf2  Rf3  Rf4  Rr
+   =======  ===  ===  ===  ===  ===  ==
+   tt       823  559  649  147  139  25
+   ss_cold  701  563  621  119  114  21
+   ss_hot   881  677  802  126  129  25
+   ff_hot   945  594  666  191  204  34
+   ff_cold  752  445  510  170  143  25
+   =======  ===  ===  ===  ===  ===  ==
 
 The ENC error is the sizer's ENC, which counts the same bodies and the
 integrator, against the bench's (*The sizer*, section ENC against the noise
-bench). The device shares below come from the earlier run of 15ef80a, and
-the new run gave the same values.
+bench). With Rf1 and Rf2 four times longer than in step 4 their shares fell
+from 810 and 930 e to 559 and 649 e at tt, and ENC from 4564 e to 4533 e,
+while the larger pair added series noise. The device shares below come from
+the run of 15ef80a, on the step 4 sizes.
 
 .. table:: ENC by device (e), the noise bench against the sizer
 
@@ -338,6 +347,64 @@ Mean and spread together reach 42 mV above ``vref``, on the side where
 ``out`` rises for negative charges and Mp3 runs out of headroom. With the
 signal of -400 fC on top, ``out`` then reaches about 1.07 V, within the
 1.16 V of the output-range row.
+
+Gate filters
+------------
+
+The gate lines of Mn1 and Mp1 are filtered by ``res_xhigh_po_0p35`` of
+800 um and MOS gate capacitors of 16 pF, which the sizer chose by area. The
+plan's Area section suggests a MOS pseudo-resistor instead, whose far higher
+resistance would put the filter's corner well below the leakage loop's
+crossover with much less capacitance. Such an element passes almost no
+current, so the leakage of every junction on the filtered node moves the
+gate line (R25), and we hold each choice to a DC check.
+
+The ``op`` deck adds one probe unit of Mn1 and one of Mp1, each with its
+source resistor. Ideal buffers give the probe's gate the diode node
+(``nbias`` or ``pbias``) and its drain the units' own drain, so the probe
+carries what a unit would carry with no DC error on its filtered line. The
+rows ``filter_line_n`` and ``filter_line_p`` hold the units' mean current
+within 1 % of the probe's at every corner. With the poly resistor the lines
+drop by under 1 uV, and the rows read -0.043 to 0.066 %. Most of that is not
+the filter. L = 2 um lies on the edge between two of the kit's model bins,
+and ngspice places the probe's line, which holds expressions, in the lower
+bin and the core's plain numbers in the upper one. Run at a gmin of 1e-15
+instead of 1e-12 the figures moved by under 0.0003 %.
+
+``make study-filter`` (``benches/filter_element.tcl``) writes a copy of the
+core with Rf1 and Rf2 each replaced by two diode-connected
+``pfet_01v8_lvt`` of 1/2 um in series, wells at ``vdd``, and runs the same
+deck at the five corners and at gmin of 1e-12 and 1e-15. The kit's device
+subcircuits leave the diffusion areas at zero, so the copy gives the element
+and the preset switches Mw1 and Mw2 the areas that the kit's symbols compute.
+The study is not part of CI. Its run on commit 5f1901c gave the
+table below.
+
+.. table:: Pseudo-resistor filter against the diode legs
+
+   =======  ======  ==========  ==========  ==================  ==================
+   Corner   gmin    Mn1 (%)     Mp1 (%)     n1_gate drop (mV)   p1_gate drop (mV)
+   =======  ======  ==========  ==========  ==================  ==================
+   tt       1e-12   6.11        -72.2       406                 331
+   tt       1e-15   2.28        -4.05       8.5                 16.7
+   ss_cold  1e-12   2.92        -90.0       487                 394
+   ss_cold  1e-15   2.42        -93.7       389                 427
+   ss_hot   1e-12   11.1        -54.3       261                 231
+   ss_hot   1e-15   19.4        72.1        69                  -407
+   ff_hot   1e-12   5.07        -1.12       20.3                4.9
+   ff_hot   1e-15   0.45        0.94        2.0                 -4.3
+   ff_cold  1e-12   10.9        -54.6       531                 244
+   ff_cold  1e-15   2.51        -87.0       296                 432
+   =======  ======  ==========  ==========  ==================  ==================
+
+The element holds both lines within 1 % only at ff_hot with the lower gmin,
+and the two gmin values disagree at every corner, because gmin across each
+junction (about 0.6 pA at 1e-12) is larger than most of the junctions' own
+leakage. At the slow corners the element passes so little that the lines run
+toward the rails, as R25 found. We therefore refused it, and the filters
+keep the poly resistor, whose length the sizer trades against the
+capacitor. The preset's switches short the resistor at power-on, and the
+power-up rows still hold.
 
 Leakage loop
 ------------

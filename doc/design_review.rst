@@ -4,7 +4,7 @@ Design review
 The design review (*Design review of the plan*) read the plan against the
 statement of work before any design work began, and a second review, a review
 of the changed plan and probe decks of the whole core brought its findings up
-to R22. A review of the step 5 plan added R23 to R28, without severities. The failing case and the fix of every finding are now part of the plan
+to R22. A review of the step 5 plan added R23 to R28 and R33, without severities. The failing case and the fix of every finding are now part of the plan
 (*arlfrontsizer architecture*), and the design review gives them in full. The
 table below names the bench, test or run that must show each fix, and where it
 stands. The schematic figures of R1, R16, R20, R21 and R22 come from the
@@ -288,10 +288,13 @@ the changed plan, which the design review lists without a number.
      - The model's part is built (step 5a). The equations tests hold the
        integrator's closed form against a hand value and against the loop
        built up step by step, and the noise bench's method tests hold its
-       injectors against 4kT R. In the ``signoff run`` of ``.ci/run`` on a
-       clean clone of 0879e9a, ``spec:model_enc`` gives 0.2 to 3.0 % on the
-       schematic. The trade's printout comes in step 5b and the row after
-       extraction in step 5d.
+       injectors against 4kT R. The trade's printout is built (step 5b). In
+       the ``make`` of ``.ci/run`` on a clean clone of 5f1901c the model
+       accepted no candidate, and the six that the short benches ran all
+       missed. For the kept candidate the model's ENC lies 3 to 5 % under
+       the bench's at ff_hot, ``ff_hot_1v4`` and ``ss_hot_low`` (*The sizer*, section The trade). ``spec:model_enc``
+       gives 2.6 to 4.5 % on the schematic in the same run. The row after
+       extraction comes in step 5d.
    * - R25
      - A pseudo-resistor filter cannot hold its line at the slow corners
      - Two diode-connected PMOS moved the filtered node by 4.2 mV at ss_hot
@@ -299,8 +302,13 @@ the changed plan, which the design review lists without a number.
      - not given
      - Such an element is accepted only where a DC check at five corners
        and two gmin values holds Mp1 and Mn1 within 1 %.
-     - The ``op`` bench's row of Mp1 and Mn1 against their diode legs. Not
-       built yet, step 5b.
+     - Built (step 5b). The ``op`` bench's rows ``filter_line_n`` and
+       ``filter_line_p`` give -0.043 to 0.066 % with the poly resistor at
+       the five corners in the ``signoff run`` of 5f1901c. ``make
+       study-filter`` puts the pseudo-resistor of R25 in its place, with
+       the junctions' areas in the netlist, at two gmin values. It misses
+       1 % at every corner and its gmin runs disagree, so it was refused
+       (*The amplifier channel*, section Gate filters).
    * - R26
      - An area model refitted to the layout it is judged on
      - A model refitted to each layout passes a 10 % test by construction.
@@ -311,7 +319,9 @@ the changed plan, which the design review lists without a number.
        frozen model and fails on a missing or garbled figure, and the area
        tests hold both limits. Only ``make area-fit`` refits, and no build
        or test runs it. The step 4 core gives 31562 um2 drawn and predicted.
-       Layouts outside the fit are judged in steps 5b and 5c.
+       The core of step 5b, outside the fit, is drawn at 31561 um2 against
+       34558 um2 by the model, 8.7 % under it, in ``make area`` of the
+       ``.ci/run`` of 5f1901c. The dense core is judged in step 5c.
    * - R27
      - ``vref`` carries R_L's return current
      - About 0.37 pC a pulse returns to ``vref``, enough to move it by 37 mV
@@ -330,6 +340,20 @@ the changed plan, which the design review lists without a number.
        tables of tt, ss and ff only.
      - Built (step 5a). ``make tables-all`` adds sf and fs. ``taskset -c 0,1
        .ci/run`` on a clean clone of 0879e9a took 16 min 51 s.
+   * - R33
+     - The channel fails at the crossings of the specification's ranges
+     - The step 4 channel missed INL at all four crossings tried (1.20 to
+       2.30 %) and ENC at the slow process, 85 C and 1.4 V with low
+       passives (5178 e).
+     - not given
+     - The tool judges its candidates at the four crossings and verifies
+       at the worst two from step 5b, and the crossings become rows after
+       extraction in step 5d.
+     - The trade's judgement and short benches at the crossings are built
+       (step 5b). In the ``.ci/run`` of 5f1901c the kept candidate gave
+       1.42 % INL and 4968 e at ``ff_hot_1v4`` and 0.85 % and 5200 e at
+       ``ss_hot_low``, so the crossings still miss INL and ENC. The trade's
+       tests hold the crossings' definitions. The rows come in step 5d.
    * - S1
      - The column loads the write bus like a 125 kOhm resistor
      - A 0.2 pF cell reset 40 million times a second lowers a slowly varying

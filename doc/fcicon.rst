@@ -62,13 +62,13 @@ resistor of twice the length.
    =============  ====================================  =============================  =======  ======================
    Device         Type                                  W/L (um)                       Units    Source resistor L (um)
    =============  ====================================  =============================  =======  ======================
-   Mni            ``nfet_03v3_nvt``                     60/0.5, 10 fingers             1        none
-   Mpi            ``pfet_01v8_lvt``                     120/0.35, 20 fingers           1        none
+   Mni            ``nfet_03v3_nvt``                     92.9/0.5, 10 fingers           1        none
+   Mpi            ``pfet_01v8_lvt``                     185.8/0.35, 20 fingers         1        none
    Mp1            ``pfet_01v8_lvt``                     32/2, 4 fingers                7        21.6
    Mn1            ``nfet_01v8_lvt``                     12/2, 2 fingers                7        21.6
    Mpc, Mnc       ``pfet_01v8_lvt``, ``nfet_01v8_lvt``  48/0.35 and 48/0.5, 8 fingers  1 each   none
    Mn2, Mn3, Mn4  ``nfet_01v8_lvt``                     6/2                            4, 4, 1  20
-   Mp2, Mp3, Mp4  ``pfet_01v8_lvt``                     16/1, 2 fingers                4, 4, 1  8
+   Mp2, Mp3, Mp4  ``pfet_01v8_lvt``                     16/1, 2 fingers                4, 4, 1  6
    Mln, Mlp       ``nfet_01v8_lvt``, ``pfet_01v8_lvt``  24/0.5 and 24/0.35, 4 fingers  1 each   none
    =============  ====================================  =============================  =======  ======================
 
@@ -121,11 +121,13 @@ Two plain diode lines, ``nplain`` and ``pplain``, feed the replica, the
 follower and the start-up.
 
 Every bias gate in the signal path is filtered. Mp1 and Mn1 see a
-``res_xhigh_po_0p35`` of L = 200 um (Rf1, Rf2) and a MOS gate capacitor of
-96/20 (Cf1, Cf2), and the two replica outputs see the same resistor (Rf3,
-Rf4) and a 25 by 25 um MIM capacitor (R4, R8, R10). The gate capacitors are
-that large because each filter leaves kT/C of its line on the gate below its
-corner (*The sizer*, section Predictions and the trade).
+``res_xhigh_po_0p35`` of L = 800 um in 40 segments (Rf1, Rf2) and a MOS gate
+capacitor of 95.24/20 in four fingers (Cf1, Cf2), and the two replica outputs
+see a resistor of L = 200 um (Rf3, Rf4) and a 25 by 25 um MIM capacitor (R4,
+R8, R10). The sizer chose the filters' length and capacitance by area at its
+noise target (*The sizer*, section The trade). A MOS pseudo-resistor in
+place of Rf1 and Rf2 was tried and refused (*The amplifier channel*, section
+Gate filters).
 
 Leakage loop
 ------------
@@ -204,7 +206,11 @@ The tables give the schematic first and the extracted core second. The
 extracted figures come from the ``signoff run`` of ``.ci/run`` on a clean
 clone of commit 302e6a8 on 2026-12-23, and the schematic's from
 ``signoff sim signoff/channel.toml core_op --schematic`` on the same commit.
-The sizer's reference module reads the first two tables.
+The sizer's reference module reads the first two tables. These runs hold the
+step 4 sizes. The sizing of step 5b, with its wider pair, 6 um PMOS mirror
+resistors and longer gate filters, has not been run into them. Its headroom
+row, which Mlp now misses at ff_hot, is in the channel's notes (*The
+amplifier channel*, section Results on the schematic).
 
 .. table:: Nodes in V, schematic / extracted
 

@@ -43,9 +43,14 @@ Design
        resistors as ngspice simulates them
      - built and tested
    * - predictions and trade
-     - Ri, Ro, the gain and ENC at every corner, the choice of source
-       and mirror resistors, vref and R_L, and the Ci/Cdet trade
-     - built, but no point meets every target
+     - Ri, Ro, the gain and ENC at the five corners and four crossings,
+       and the trade over Ci/Cdet, the PMOS mirror resistors and the gate
+       filters, with the filters' capacitors chosen by area
+     - built, but no candidate meets every target
+   * - bench verification
+     - short forms of the pulse, linearity and noise benches on each
+       candidate's schematic, in rounds of three up the front (R24)
+     - built and tested, and the six candidates it ran all miss
    * - large-signal check
      - INL and the smallest branch current at full scale (R1, R16, R21),
        with the source resistors of the mirrors
@@ -55,13 +60,14 @@ Design
        file and the operating-point bench from a sizing
      - built and tested, and they write the committed design files
 
-``make`` runs ``tclsh sizer/size.tcl``, which reads the tables of the five
-corners, makes the electrical choices, runs the Ci/Cdet trade and the
-large-signal check on the chosen point, and writes the chosen sizing, the
-predictions and the Pareto front to the build folder. The writers then draw
-the netlists and the parameter file from that sizing. Unless a table names
-another run, the figures of this note come from ``make`` in the ``.ci/run``
-of a clean clone of commit 15ef80a on 2026-12-23.
+``make`` runs ``tclsh sizer/size.tcl``, which reads the tables of the three
+processes, judges every candidate of the trade by the model, runs the
+large-signal check and the short benches on the candidates it walks, and
+writes the chosen sizing, the predictions and the Pareto front to the build
+folder. The writers then draw the netlists and the parameter file from that
+sizing. Unless a table names another run, the figures of this note come from
+``make`` in the ``.ci/run`` of a clean clone of commit 5f1901c on
+2026-12-23.
 
 Equations and the bench's chain
 -------------------------------
@@ -149,8 +155,8 @@ nodes within 55 mV and the loop's standing current within 1.7 uA. The margins us
 above BSIM's Vdsat in this core. The trade therefore asks 20 mV of that
 estimate where the project's row asks 50 mV of the simulation.
 
-Predictions and the trade
--------------------------
+Predictions
+-----------
 
 ``tclsh sizer/size.tcl`` predicts Ri, Ro, the gain at 4 fC and ENC through
 the chain at every corner. The output pole is the plan's 18 ns, R_L times
@@ -162,55 +168,120 @@ each with its source resistor, R_L, the pair's series noise, and each bias
 line's noise behind its RC filter. The feedback pair's gate is solved where
 its net current supplies what the input pair leaves over.
 
-The trade first makes the electrical choices at the starting pair, then
-scales the pair and its replica for Ci/Cdet from 0.05 to 0.5. A point must
-meet, at every corner, a gain of 1.6 mV, 90 % of the 5000 e limit, a margin
-of 20 mV beyond the Vdsat estimate with the full-scale swing on the output
-devices, and an output inside the column's range of 0.68 to 1.16 V. The
-choices file and the Pareto file in the build folder list every point with
-its faults.
+The trade
+---------
 
-With wide grids (source resistors of 21.6 and 25 um, PMOS mirror resistors
-of 8 to 16.5 um, gate filters of 24/5 to 96/20, vref of 0.85 to 0.92 V and
-R_L of 15 to 17.5 kOhm) no point met every target, and the point that fell
-shortest by the model missed INL and the output's range in the linearity
-bench. At this edge the model's gain lies 5 to 14 % below the benches' and
-its margins 20 to 50 mV below, so it cannot tell the nearby points apart.
-We therefore narrowed the electrical choices to the point that the
-channel's benches confirmed. It has source resistors of 21.6 um, mirror
-resistors of 20 um (NMOS) and 8 um (PMOS), PMOS mirror units of 16/1 and
-gate filters of 96/20, with vref and R_L as the channel's notes give them
-(*The amplifier channel*, section Design). By the model it still misses the
-1.6 mV gain at four corners, 90 % of the ENC limit at ff_hot and the tool's
-0.8 % INL bound at ss_hot. Every ratio of the Ci/Cdet trade misses as well,
-so the starting pair stays, at a Ci/Cdet near 0.012 because the pair runs in
-weak inversion. The writers draw this point. The channel's notes compare
-each prediction with its bench (*The amplifier channel*, sections Pulse,
-Noise and Ri and Ro).
+The tool judges each candidate at the five locked corners and at four
+crossings of the specification's ranges that no locked corner covers (R33).
+Each crossing is a locked corner with another supply or other passives.
+
+.. table:: Crossings that the trade judges
+
+   ===================  ===========  =======  =====  ========
+   Name                 Based on     Supply   Temp   Passives
+   ===================  ===========  =======  =====  ========
+   ``ff_hot_1v4``       ``ff_hot``   1.4 V    85 C   low
+   ``ff_hot_1v4_high``  ``ff_hot``   1.4 V    85 C   high
+   ``ss_cold_low``      ``ss_cold``  1.4 V    -40 C  low
+   ``ss_hot_low``       ``ss_hot``   1.4 V    85 C   low
+   ===================  ===========  =======  =====  ========
+
+A candidate must give, at all nine, a gain of 1.6 mV, an ENC with the
+resistors' bodies of 4500 e, a margin of 20 mV beyond the Vdsat estimate
+with the full-scale swing on the output devices, and an output inside the
+column's range of 0.68 to 1.16 V. The large-signal check then asks 0.8 % of
+INL and a quarter of I_bm in the branches. The candidates span Ci/Cdet of
+0.012, 0.018 and 0.027, PMOS mirror resistors of 6 and 8 um, and four gate
+filters for Mn1 and Mp1 (200 um with 16 pF, 400 um with 8 pF, and 800 um
+with 8 and 16 pF). The pair runs in weak inversion near a Ci/Cdet of 0.012,
+and the paper's range of 0.05 to 0.5 puts its gates outside the tables, so
+the ratios lie around the starting pair. Source and NMOS mirror resistors,
+vref and R_L keep the values that the step 4 benches confirmed, because the
+output's range at full scale leaves vref and the gain no room.
+
+Each gate filter keeps a ``res_xhigh_po_0p35`` in segments of 20 um, because
+a MOS pseudo-resistor failed the DC check of R25 (*The amplifier channel*,
+section Gate filters). Its capacitor takes the type of least area under the
+frozen area model among those its line allows, a MOS gate on the line's own
+rail or a ``cap_mim_m3_1`` plate. The gate's 8.4 fF/um2 beats the plate's
+2 fF/um2 at every size, so both lines take MOS gates. The two-layer MIM is
+not offered yet, because the layout generator does not draw it. Below the
+leakage loop's crossover the loop removes the noise of the bias lines, so
+the model now gives each line's noise the loop's high-pass as well as the
+filter's low-pass. The loop's crossover comes from the transconductor's
+weak-inversion gm, Rbs in parallel with branch b's output resistance, the
+sink's degenerated gm and Ci plus Cj.
+
+.. table:: Crossover of the leakage loop (kHz), the model against the loop bench
+
+   =======  =====  =====
+   Corner   Model  Bench
+   =======  =====  =====
+   tt       5.12   4.17
+   ss_cold  5.92   3.34
+   ss_hot   3.42   2.17
+   ff_hot   4.80   5.30
+   ff_cold  8.56   8.18
+   =======  =====  =====
+
+The model's crossover lies up to 77 % over the bench's at the slow corners,
+so it credits the loop with more of the bias lines' noise there than the
+bench finds.
+
+The model solves the DC point once for each choice of pair and mirrors and
+then works out the signal for each filter, which leaves the point unchanged.
+No candidate meets every target. The walk then takes the candidates in
+order of the model's shortfall, least first, and runs the large-signal
+check and the short benches on them in rounds of three. A round passes
+when a candidate meets every target in its benches. The short benches are
+the pulse at ss_hot, five charges of the linearity bench at ss_hot, the
+noise bench with the resistors' injectors at ff_hot, and linearity and
+noise at the two crossings that the model finds worst. They run on the
+candidate's own schematic, two at a time, in a folder of the candidate laid
+out like the repository. When no round passes after two, the candidate of
+least shortfall in its bench figures is kept and its misses are listed. The
+predictions stay the model's own.
+
+.. table:: Candidates that the short benches ran
+
+   ===  =======  =======  ======  ==========  =============  =============  ==================  =============  =====================
+   No.  Ci/Cdet  Rp (um)  Filter  Area (um2)  Model ENC (e)  Model INL (%)  Bench ENC (e)       Bench INL (%)  Outcome
+   ===  =======  =======  ======  ==========  =============  =============  ==================  =============  =====================
+   1    0.018    8        800/16  34586       4910           1.48           4858 / 4901 / 5121  1.65 / 1.20    refused
+   2    0.018    6        800/16  34558       4980           1.20           4927 / 4968 / 5200  1.42 / 0.85    kept, least shortfall
+   3    0.018    8        200/16  31711       4995           1.48           4962 / 5002 / 5225  1.65 / 1.20    refused
+   4    0.018    8        800/8   29755       5029           1.48           5014 / 5057 / 5310  1.64 / 1.17    refused
+   5    0.018    6        200/16  31683       5063           1.20           5030 / 5068 / 5303  1.42 / 0.85    refused
+   6    0.018    6        800/8   29728       5097           1.20           5081 / 5122 / 5388  1.40 / 0.82    refused
+   ===  =======  =======  ======  ==========  =============  =============  ==================  =============  =====================
+
+The filter is given as length in um over capacitance in pF. The bench's ENC
+is given at ff_hot, ff_hot_1v4 and ss_hot_low, and its INL at ff_hot_1v4 and
+ss_hot_low, the two crossings that the model found worst. Every candidate
+gave 1.67 mV of gain and 0.43 to 0.63 % INL at ss_hot. For the kept candidate the model's ENC lies
+3 to 5 % under the bench's at ff_hot and at the two crossings. None meets the 4500 e at
+ff_hot, and INL at the fast process with 1.4 V stays over 1.4 %, where the
+pair's larger currents take the output branch's headroom. The kept
+candidate has the 6 um PMOS mirror resistors, which help INL at the
+crossings but take Mlp's drain to 41.5 mV beyond Vdsat at ff_hot, under the
+core's 50 mV row. The sizing run took 7 min 29 s of wall time with two
+bench jobs on an 8-processor machine, against the 5 min that the plan's
+budget gives it. ``make bench-sizer`` times the same run.
+
+.. image:: sizer_pareto.png
+   :width: 70%
 
 .. table:: Predictions of the chosen point
 
    =======  ========  =========  =================  =======  ========================  ========================
    Corner   Ri (Ohm)  Ro (kOhm)  Gain at 4 fC (mV)  ENC (e)  ENC without R bodies (e)  Input time constant (ns)
    =======  ========  =========  =================  =======  ========================  ========================
-   tt       814       165        1.563              4502     4211                      4.12
-   ss_cold  941       147        1.615              4003     3748                      4.75
-   ss_hot   1037      154        1.568              4713     4424                      5.25
-   ff_hot   661       182        1.503              4926     4597                      3.35
-   ff_cold  607       150        1.536              4225     3935                      3.07
+   tt       763       155        1.580              4386     4252                      3.88
+   ss_cold  885       140        1.631              3904     3800                      4.49
+   ss_hot   970       154        1.592              4604     4457                      4.93
+   ff_hot   592       174        1.527              4780     4613                      3.02
+   ff_cold  556       137        1.551              4099     3983                      2.83
    =======  ========  =========  =================  =======  ========================  ========================
-
-The figures of this section come from the sizing in ``.ci/run`` on a clean
-clone of commit 0879e9a on 2026-12-23. ENC now counts the leakage loop's
-integrator and the thermal noise of every ``res_xhigh_po`` body (R_L, the
-gate filters Rf1 to Rf4 and the reference's Rr), which the noise bench
-counts through its injectors (*The amplifier channel*, section Noise). The
-second ENC column leaves the bodies out. Each filter leaves kT/C of its
-line's capacitance on the gate line below its corner near 7 kHz, and the
-leakage loop removes it only below its crossover under 10 kHz, which is why
-the core carries 96/20 capacitors. Taking the filter's corner well below the
-loop's crossover would remove this noise for less area, which the next
-sizing takes up.
 
 ENC against the noise bench
 ---------------------------
@@ -229,53 +300,60 @@ node like a series voltage of that gate's share of the pair's gms. Rr moves
 the reference and through it both bias lines at once, and equal changes of
 Mn1 and Mp1 cancel at the output, so only the difference of the two copies
 counts. The model leaves out the devices' flicker noise. Its integrator lies
-between 4 % over the bench's (ss_cold) and 11 % under it (ff_hot).
+between 3 % over the bench's (ss_cold) and 11 % under it (ff_hot).
 
 .. table:: ENC by source (e), the sizer against the noise bench
 
    ==========  =========  ==========  ==============  ===============
    Source      Sizer, tt  Bench, tt   Sizer, ff_hot   Bench, ff_hot
    ==========  =========  ==========  ==============  ===============
-   integrator  1212       1268        1352            1518
-   R_L         849        823         979             946
-   Rf1         1003       810         1106            867
-   Rf2         879        930         950             964
-   Rf3         153        156         171             203
-   Rf4         108        149         125             212
-   Rr          27         42          35              53
-   total       4502       4564        4926            4985
+   integrator  1204       1265        1342            1515
+   R_L         845        823         974             945
+   Rf1         486        559         585             594
+   Rf2         418        649         491             666
+   Rf3         148        147         166             191
+   Rf4         106        139         122             204
+   Rr          7          25          9               34
+   total       4386       4533        4780            4924
    ==========  =========  ==========  ==============  ===============
 
-``spec:model_enc`` compares the two totals and gives 0.2 to 3.0 % over the
-five corners in the same run. The sizer splits Rf1 and Rf2 differently from
-the bench, and their sum in quadrature lies 8 % over the bench's at tt and
-12 % over it at ff_hot.
+``spec:model_enc`` compares the two totals and gives 2.6 to 4.5 % over the
+five corners in the same run. With the loop's high-pass the model now gives
+Rf1 and Rf2 less than the bench does, 25 % less in quadrature at tt and
+14 % less at ff_hot. Part of the gap is Rf2's line, which also feeds the
+feedback source Mfp at the input node and the low-voltage bias Mb17, which
+the model does not pass Rf2's noise through.
 
-.. image:: sizer_pareto.png
-   :width: 70%
-
-The large-signal check runs last, on the chosen point, because it takes a
-transient of all 17 charges at every corner. It solves each mirror unit with
-its source resistor, so the output devices' conductance and Mp3's headroom
-enter as they do in the circuit.
+The large-signal check judges each candidate that the walk takes, at the
+five corners and the four crossings. It solves each mirror unit with its
+source resistor, so the output devices' conductance and Mp3's headroom enter
+as they do in the circuit. The unit's source node is found by false position
+with the Illinois step, which needs a few table reads where bisection needed
+thirty, and a test holds it to bisection's current within 1e-6. Candidates
+that differ only in their gate filters share one check.
 
 .. table:: Large-signal check of the chosen point
 
-   =======  =======  ============================  ====================  =====================
-   Corner   INL (%)  Smallest branch current (uA)  Quarter of I_bm (uA)  Output at -400 fC (V)
-   =======  =======  ============================  ====================  =====================
-   tt       0.27     28.1                          13.5                  1.038
-   ss_cold  0.37     25.9                          13.4                  1.038
-   ss_hot   0.92     20.1                          10.9                  1.037
-   ff_hot   0.07     25.9                          13.0                  1.036
-   ff_cold  0.16     40.8                          17.6                  1.035
-   =======  =======  ============================  ====================  =====================
+   ===================  =======  ============================  ====================  =====================
+   Corner               INL (%)  Smallest branch current (uA)  Quarter of I_bm (uA)  Output at -400 fC (V)
+   ===================  =======  ============================  ====================  =====================
+   tt                   0.14     27.0                          13.4                  1.040
+   ss_cold              0.33     25.4                          13.4                  1.040
+   ss_hot               0.77     19.0                          10.8                  1.040
+   ff_hot               0.08     22.8                          12.4                  1.039
+   ff_cold              0.19     40.0                          17.5                  1.037
+   ``ff_hot_1v4``       1.20     24.6                          13.3                  1.031
+   ``ff_hot_1v4_high``  0.88     8.1                           8.8                   1.047
+   ``ss_cold_low``      0.40     44.2                          18.4                  1.024
+   ``ss_hot_low``       1.17     34.5                          15.1                  1.026
+   ===================  =======  ============================  ====================  =====================
 
-The branches keep well over a quarter of I_bm everywhere. INL passes the
-tool's 0.8 % bound at four corners and misses it at ss_hot, where Mp3 nears
-the edge of its headroom at -400 fC with the output near 1.04 V under 1.4 V.
-The linearity bench gives 0.91 % there (*The amplifier channel*, section
-Linearity), under the specification's 1 %.
+At the locked corners INL now passes the tool's 0.8 % bound everywhere, and
+the linearity bench gives 0.61 % at ss_hot (*The amplifier channel*, section
+Results on the schematic). At the fast crossings the pair's larger currents
+leave the branches less headroom at 1.4 V, and INL reaches 1.20 % with low
+passives, where the short bench gave 1.42 %. With high passives Mn2 keeps
+8.1 uA against a quarter of I_bm, 8.8 uA.
 
 Area model
 ----------
@@ -345,6 +423,14 @@ the drawn area of the core and their difference, and it fails when the drawn
 core lies more than 10 % from the frozen model's prediction for the
 committed parameter file, or when the boxes or the constants cannot be read.
 
+The core of step 5b is the first layout outside the fit. The model predicts
+34558 um2 for it and the GDS measures 31561 um2, 8.7 % under the model and
+inside the 10 %. The core's box did not grow, because its width is set by
+the NMOS mirror row and the wider pair and the longer gate filters still fit
+beside their rows, while the model adds their boxes in full. A core drawn
+tighter would follow the model more closely, and the next part of step 5
+judges the dense core the same way.
+
 Writers
 -------
 
@@ -359,19 +445,21 @@ into the design and bench folders after a change of the sizing.
 Open points
 -----------
 
-- No point of the trade meets every target by the model, and its electrical
-  choices are narrowed to the point that the benches confirmed. The model's
-  gain and margins need calibrating against the benches at this edge.
-- The large-signal INL of the chosen point is 0.92 % at ss_hot, over the
-  tool's bound.
-- The gain model has the mirrors' pole but not the dynamics of the
-  low-voltage input loops.
-- ENC leaves out the leakage loop's integrator, and the predictions are
-  compared with a bench that leaves out the resistors' noise.
-- ``make bench-sizer`` timed one sizing run at 35.4 s in the same clone on
-  an 8-processor machine, against the 10 s asked. Most of it goes to the
-  operating-point solves of the 16 electrical choices and the 10 ratios at
-  five corners each, and to the large-signal transients.
+- No candidate of the trade meets every target, by the model or by the
+  short benches. The kept candidate misses 4500 e at ff_hot and at two
+  crossings and 0.8 % INL at two crossings, and at the slow crossing with
+  low passives its ENC of 5200 e is over the specification's 5000 e.
+- The kept candidate takes Mlp to 41.5 mV beyond Vdsat at ff_hot, under
+  the core's 50 mV row. The model saw it, but the walk's benches do not run
+  the headroom.
+- The large-signal INL is 1.20 % at the fast crossing, over the tool's
+  bound. The model's lowest gain, 1.46 mV at ``ss_hot_low``, misses the
+  tool's 1.6 mV at a crossing where no short bench measures the gain.
+- The model's loop crossover lies up to 77 % over the loop bench's at the
+  slow corners.
+- The sizing run takes 7 min 29 s against the plan's 5 min.
+- The two-layer MIM is not offered, because the layout generator does not
+  draw it yet.
 - The reference module's mirror chain leaves out the source resistors.
 
 Each of these stands on the project's pending list.

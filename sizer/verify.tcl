@@ -34,16 +34,6 @@ namespace eval verify {
         }
     }
 
-    # benches of each role
-    variable roles {
-        gain {pulse}
-        inl {linearity}
-        enc {noise}
-    }
-
-    # the tool's targets, as size.tcl gives them
-    variable targets {gain_mv {min 1.6} inl_pct {max 0.8} enc_e {max 4500}}
-
     # ngspice start-up of every run, one thread
     variable spiceinit {set num_threads=1
 set ng_nomodcheck

@@ -27,7 +27,7 @@ set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables of the corners tt, ss and ff (about 15 minutes of one core, spread over up to three; `make tables-all` adds sf and fs for the crossings), runs the sizer's trade on the default specification, writes and checks the chosen design's netlists and draws its layouts, all under `build/` |
+| `make` | builds the device tables of the corners tt, ss and ff (about 15 minutes of one core, spread over up to three; `make tables-all` adds sf and fs for the crossings), runs the sizer's trade on the default specification with its short benches on the candidates' schematics (about 8 minutes), writes and checks the chosen design's netlists and draws its layouts, all under `build/` |
 | `make test` | runs the tcltest suite, which ends with a line `N passed, N failed` |
 
 `.ci/run` installs what is missing, runs both, and then runs
