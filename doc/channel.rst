@@ -76,10 +76,10 @@ to 0.61 % at ss_hot, because the gate filters are longer and the PMOS mirror
 resistors shorter. Both stretch rows are missed, and every miss stands on
 the project's pending list with its reason. The crossings of the
 specification's ranges are not rows yet. The sizer's short benches put the
-chosen point at 1.42 % INL and 4968 e at the fast process, 85 C and 1.4 V,
-and at 0.85 % and 5200 e at the slow process, 85 C and 1.4 V with low
-passives (*The sizer*, section The trade), which is over the specification's
-5000 e.
+chosen point at 1.77 % INL and 4968 e at the fast process, 85 C and 1.4 V,
+and at 1.11 % and 5200 e at the slow process, 85 C and 1.4 V with low
+passives (*The sizer*, section The trade). Both INL figures and the slow
+crossing's ENC are over the specification's limits of 1 % and 5000 e.
 
 Benches
 -------

@@ -351,7 +351,7 @@ the changed plan, which the design review lists without a number.
        extraction in step 5d.
      - The trade's judgement and short benches at the crossings are built
        (step 5b). In the ``.ci/run`` of 5f1901c the kept candidate gave
-       1.42 % INL and 4968 e at ``ff_hot_1v4`` and 0.85 % and 5200 e at
+       1.77 % INL and 4968 e at ``ff_hot_1v4`` and 1.11 % and 5200 e at
        ``ss_hot_low``, so the crossings still miss INL and ENC. The trade's
        tests hold the crossings' definitions. The rows come in step 5d.
    * - S1

@@ -234,7 +234,7 @@ No candidate meets every target. The walk then takes the candidates in
 order of the model's shortfall, least first, and runs the large-signal
 check and the short benches on them in rounds of three. A round passes
 when a candidate meets every target in its benches. The short benches are
-the pulse at ss_hot, five charges of the linearity bench at ss_hot, the
+the pulse at ss_hot, nine charges of the linearity bench at ss_hot, the
 noise bench with the resistors' injectors at ff_hot, and linearity and
 noise at the two crossings that the model finds worst. They run on the
 candidate's own schematic, two at a time, in a folder of the candidate laid
@@ -247,26 +247,34 @@ predictions stay the model's own.
    ===  =======  =======  ======  ==========  =============  =============  ==================  =============  =====================
    No.  Ci/Cdet  Rp (um)  Filter  Area (um2)  Model ENC (e)  Model INL (%)  Bench ENC (e)       Bench INL (%)  Outcome
    ===  =======  =======  ======  ==========  =============  =============  ==================  =============  =====================
-   1    0.018    8        800/16  34586       4910           1.48           4858 / 4901 / 5121  1.65 / 1.20    refused
-   2    0.018    6        800/16  34558       4980           1.20           4927 / 4968 / 5200  1.42 / 0.85    kept, least shortfall
-   3    0.018    8        200/16  31711       4995           1.48           4962 / 5002 / 5225  1.65 / 1.20    refused
-   4    0.018    8        800/8   29755       5029           1.48           5014 / 5057 / 5310  1.64 / 1.17    refused
-   5    0.018    6        200/16  31683       5063           1.20           5030 / 5068 / 5303  1.42 / 0.85    refused
-   6    0.018    6        800/8   29728       5097           1.20           5081 / 5122 / 5388  1.40 / 0.82    refused
+   1    0.018    8        800/16  34586       4910           1.48           4858 / 4901 / 5121  2.08 / 1.57    refused
+   2    0.018    6        800/16  34558       4980           1.20           4927 / 4968 / 5200  1.77 / 1.11    kept, least shortfall
+   3    0.018    8        200/16  31711       4995           1.48           4962 / 5002 / 5225  2.08 / 1.57    refused
+   4    0.018    8        800/8   29755       5029           1.48           5014 / 5057 / 5310  2.06 / 1.53    refused
+   5    0.018    6        200/16  31683       5063           1.20           5030 / 5068 / 5303  1.77 / 1.11    refused
+   6    0.018    6        800/8   29728       5097           1.20           5081 / 5122 / 5388  1.76 / 1.08    refused
    ===  =======  =======  ======  ==========  =============  =============  ==================  =============  =====================
 
 The filter is given as length in um over capacitance in pF. The bench's ENC
 is given at ff_hot, ff_hot_1v4 and ss_hot_low, and its INL at ff_hot_1v4 and
 ss_hot_low, the two crossings that the model found worst. Every candidate
-gave 1.67 mV of gain and 0.43 to 0.63 % INL at ss_hot. For the kept candidate the model's ENC lies
-3 to 5 % under the bench's at ff_hot and at the two crossings. None meets the 4500 e at
-ff_hot, and INL at the fast process with 1.4 V stays over 1.4 %, where the
-pair's larger currents take the output branch's headroom. The kept
-candidate has the 6 um PMOS mirror resistors, which help INL at the
-crossings but take Mlp's drain to 41.5 mV beyond Vdsat at ff_hot, under the
-core's 50 mV row. The sizing run took 7 min 29 s of wall time with two
-bench jobs on an 8-processor machine, against the 5 min that the plan's
-budget gives it. ``make bench-sizer`` times the same run.
+gave 1.67 mV of gain at ss_hot and 0.54 to 0.80 % INL there. For the kept
+candidate the model's ENC lies 3 to 5 % under the bench's at ff_hot and at
+the two crossings. None meets the 4500 e at ff_hot, and INL at the fast
+process with 1.4 V stays over 1.7 %, where the pair's larger currents take
+the output branch's headroom. The kept candidate has the 6 um PMOS mirror
+resistors, which help INL at the crossings but take Mlp's drain to 41.5 mV
+beyond Vdsat at ff_hot, under the core's 50 mV row.
+
+We compared the short forms with the full benches once, on the kept
+candidate. The short pulse gave 1.669 mV at ss_hot as the full one does, and
+the noise bench at 25 points a decade gave 4927 e at ff_hot against the full
+bench's 4924 e. INL is the one that moves. Taken through the same fit, nine
+of the full bench's seventeen points at ss_hot give 0.556 % against its
+0.614 %, and five gave 0.445 %, so the short form reads INL about a tenth
+low and the tool's 0.8 % bound keeps that margin under the specification's
+1 %. The sizing run's time, which its report prints last, is given with the
+run of CI in the notes of the step.
 
 .. image:: sizer_pareto.png
    :width: 70%
@@ -352,7 +360,7 @@ At the locked corners INL now passes the tool's 0.8 % bound everywhere, and
 the linearity bench gives 0.61 % at ss_hot (*The amplifier channel*, section
 Results on the schematic). At the fast crossings the pair's larger currents
 leave the branches less headroom at 1.4 V, and INL reaches 1.20 % with low
-passives, where the short bench gave 1.42 %. With high passives Mn2 keeps
+passives, where the short bench gave 1.77 %. With high passives Mn2 keeps
 8.1 uA against a quarter of I_bm, 8.8 uA.
 
 Area model

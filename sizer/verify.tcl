@@ -16,7 +16,9 @@ namespace eval verify {
 
     # The short forms: each line of a bench that changes, and what it
     # becomes. A line that is not found is an error, so a bench edited
-    # since stops the trade instead of running in full or not at all.
+    # since stops the trade instead of running in full or not at all. Nine
+    # charges give an INL about a tenth under the seventeen of the full
+    # bench, where five gave a quarter under.
     variable short_forms {
         pulse.sp {
             {.param rise=0.2n first=200n spacing=500n test_width=2n}
@@ -24,7 +26,7 @@ namespace eval verify {
         }
         linearity.sp {
             {foreach step -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8}
-            {foreach step -8 -4 0 4 8}
+            {foreach step -8 -6 -4 -2 0 2 4 6 8}
             {.param rise=0.2n first=50n finish={first+250n}}
             {.param rise=0.2n first=50n finish={first+150n}}
         }

@@ -38,7 +38,9 @@ test trade-crossing-number {a supply that is no number is refused} -body {
     reference::add_corner test_other ss_hot {vdd low}
 } -returnCodes error -result {corner 'test_other' has vdd 'low', no number}
 
-test trade-crossings-judged {the specification judges the four crossings after the locked corners} -body {
+# The specification's copy with empty table files, which its reader only
+# looks for
+proc trade_specification {} {
     set empty [file join $::root build tests trade_empty_tables]
     foreach process $spec::processes {
         file mkdir [file join $empty $process]
@@ -46,7 +48,11 @@ test trade-crossings-judged {the specification judges the four crossings after t
             close [open [file join $empty $process $device.tsv] w]
         }
     }
-    size::judged [size::specification $spec::limits $empty]
+    return [size::specification $spec::limits $empty]
+}
+
+test trade-crossings-judged {the specification judges the four crossings after the locked corners} -body {
+    size::judged [trade_specification]
 } -result {tt ss_cold ss_hot ff_hot ff_cold ff_hot_1v4 ff_hot_1v4_high ss_cold_low ss_hot_low}
 
 # capacitors by area
@@ -158,9 +164,9 @@ test trade-bench-shortfall {two misses add their relative shortfalls} -body {
 } -result 0.600
 
 # short forms of the benches
-test trade-short-linearity {the linearity bench's short form runs five charges over 150 ns} -body {
+test trade-short-linearity {the linearity bench's short form runs nine charges over 150 ns} -body {
     set text [verify::short linearity.sp [reading::text [file join $::root benches linearity.sp] bench]]
-    list [regexp -line {^foreach step -8 -4 0 4 8$} $text] [regexp -line {finish=\{first\+150n\}} $text] \
+    list [regexp -line {^foreach step -8 -6 -4 -2 0 2 4 6 8$} $text] [regexp -line {finish=\{first\+150n\}} $text] \
         [regexp -line {^foreach step -8 -7} $text]
 } -result {1 1 0}
 
@@ -198,3 +204,93 @@ test trade-degenerated-bisection {false position gives bisection's current to 1e
     set slow [expr {$units * $low / 20e3}]
     list [expr {abs($fast / $slow - 1) < 1e-6}] [expr {$slow > 1e-6}]
 } -result {1 1}
+
+# decks of a candidate
+test trade-deck-includes {a candidate's deck takes its header, its cells and its own benches' includes} -body {
+    set folder [file join $::root build tests trade_candidate]
+    file delete -force $folder
+    file mkdir [file join $folder benches]
+    set channel [open [file join $folder benches pulse.sp] w]
+    puts $channel "Title line\n.include ../design/channel_params.spice\n.include nodeset_channel.sp\n.end"
+    close $channel
+    set lines [split [verify::deck $folder ss_hot pulse] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4]
+} -result [list "Title line" ".include [file join $::root build tests trade_candidate ss_hot header.spice]" \
+    ".include [file join $::root build tests trade_candidate ss_hot cells.spice]" \
+    ".include [file join $::root build tests trade_candidate design channel_params.spice]" \
+    ".include [file join $::root build tests trade_candidate benches nodeset_channel.sp]"]
+
+test trade-header-crossing {a crossing's header has its own supply and the kit's low passives} -body {
+    trade_specification
+    set text [verify::header ss_hot_low]
+    list [regexp -line {^\.param vdd=1.4$} $text] [regexp -line {^\.temp 85$} $text] \
+        [regexp {res_low__cap_low} $text] [regexp -line {^\.param cdet=5e-12$} $text]
+} -result {1 1 1 1}
+
+# The walk with the model's checks and the benches stood in for. Each
+# candidate's bench shortfall is given by name, and a shortfall of zero
+# passes.
+proc trade_walk {rows shortfalls {accepted 1}} {
+    set ::trade_shortfalls $shortfalls
+    set ::trade_accepted $accepted
+    rename size::row_states trade_saved_states
+    rename size::large_signal trade_saved_large
+    rename size::bench_round trade_saved_round
+    proc size::row_states {row specification} { return {} }
+    proc size::large_signal {sizing specification design states} {
+        return [dict create results {} verdict [list $::trade_accepted "stood in"]]
+    }
+    proc size::bench_round {rows specification folder first} {
+        set done {}
+        set index $first
+        foreach row $rows {
+            set miss [dict get $::trade_shortfalls [dict get $row name]]
+            dict set row folder candidate_$index
+            dict set row figures {}
+            dict set row bench [dict create shortfall $miss misses [expr {$miss > 0 ? [list "short by $miss"] : {}}]]
+            lappend done $row
+            incr index
+        }
+        return $done
+    }
+    set failed [catch {size::verification $rows {} [file join $::root build tests trade_walk]} result]
+    rename size::row_states {}
+    rename size::large_signal {}
+    rename size::bench_round {}
+    rename trade_saved_states size::row_states
+    rename trade_saved_large size::large_signal
+    rename trade_saved_round size::bench_round
+    if {$failed} {
+        error $result
+    }
+    return [list [dict get $result chosen name] [lmap row [dict get $result simulated] {dict get $row name}]]
+}
+
+proc walk_row {name area enc} {
+    return [dict merge [trade_row $name $area $enc] [dict create ratio 0.012 source 21.6 nmirror 20 \
+        pmirror {16 8} filter {200 16e-12} sizing [dict create name $name] design {vref 0.86 load_ohm 15000}]]
+}
+
+test trade-walk-first {the first candidate up the front that passes its benches is taken} -body {
+    set rows [list [walk_row a 100 4400] [walk_row b 200 4300] [walk_row c 300 4200] [walk_row d 400 4100]]
+    trade_walk $rows {a 0.2 b 0 c 0 d 0}
+} -result {b {a b c}}
+
+test trade-walk-second-round {with no pass in the first three, three more run} -body {
+    set rows [lmap name {a b c d e f g} area {100 200 300 400 500 600 700} enc {4490 4480 4470 4460 4450 4440 4430} {
+        walk_row $name $area $enc
+    }]
+    trade_walk $rows {a 0.3 b 0.2 c 0.1 d 0.4 e 0 f 0 g 0}
+} -result {e {a b c d e f}}
+
+test trade-walk-least {with no pass in six, the least shortfall is kept, in either order} -body {
+    set rows [lmap name {a b c d e f} area {100 200 300 400 500 600} enc {4490 4480 4470 4460 4450 4440} {
+        walk_row $name $area $enc
+    }]
+    list [lindex [trade_walk $rows {a 0.3 b 0.05 c 0.1 d 0.4 e 0.2 f 0.6}] 0] \
+        [lindex [trade_walk $rows {a 0.6 b 0.2 c 0.4 d 0.1 e 0.05 f 0.3}] 0]
+} -result {b e}
+
+test trade-walk-refused {a candidate that the large-signal check refuses never reaches the benches} -body {
+    trade_walk [list [walk_row a 100 4400]] {a 0} 0
+} -returnCodes error -result {no candidate reached the benches; see candidates.tsv}
