@@ -277,7 +277,7 @@ proc filter_element::junctions_of {text {where netlist}} {
     return $result
 }
 
-# Control lines that print each junction current in fA.
+# Junction current prints
 proc filter_element::junction_lines {junctions} {
     variable core_path
     set lines [list "* junctions of the element and the switches, written by benches/filter_element.tcl"]
@@ -332,7 +332,7 @@ proc filter_element::check_params {} {
     }
 }
 
-# The deck of one corner and gmin.
+# Deck of one corner and gmin
 proc filter_element::deck {name corner gmin cells body} {
     set lines [list "Channel operating point with a pseudo-resistor filter at $name, gmin $gmin, written by benches/filter_element.tcl" \
         [reference::models [dict get $corner process] [dict get $corner res] [dict get $corner cap]] \
@@ -372,7 +372,7 @@ proc filter_element::run {folder deck names} {
     return $result
 }
 
-# The cells with the element, written into the run folder.
+# Cells with the element
 proc filter_element::cells {out} {
     variable root
     variable core

@@ -237,7 +237,7 @@ proc largesignal::degenerated_current {corner device gate drain} {
     return [expr {$units * ($low + $high) / 2 / $resistance}]
 }
 
-# A unit's current less its resistor's at a source voltage
+# Unit current less resistor current
 proc largesignal::unit_excess {device units resistance gate drain source} {
     set vds [expr {$drain - $source}]
     set unit [expr {$vds <= 0 ? 0.0 : [current $device $source [expr {$gate - $source}] \

@@ -67,8 +67,7 @@ proc reference::read_text {path what} {
     return $text
 }
 
-# Corners of the limits file, by the specification's reader, and those of
-# the project's own
+# Locked and own corners
 proc reference::corners {} {
     variable limits
     variable corner_files

@@ -255,7 +255,7 @@ proc size::resistors {sizing source nmirror pmirror} {
     return $sizing
 }
 
-# The sizing with PMOS mirror units of a width
+# PMOS mirror units of a width
 proc size::variant {sizing pmirror_width} {
     foreach name {Mp2 Mp3 Mp4} {
         dict set sizing $name width [format %g $pmirror_width]
@@ -264,7 +264,7 @@ proc size::variant {sizing pmirror_width} {
     return $sizing
 }
 
-# A capacitor entry of a type and a capacitance in F
+# Capacitor entry of a capacitance
 proc size::capacitor {type capacitance} {
     variable gate_finger_um
     variable gate_length_um
@@ -283,8 +283,7 @@ proc size::capacitor {type capacitance} {
         length [format %g $gate_length_um] fingers $fingers units 1]
 }
 
-# The entry of least area among types for a capacitance, with the area of
-# each type as the area model gives it
+# Least-area capacitor type
 proc size::capacitor_choice {types capacitance} {
     set best ""
     set areas [dict create]
@@ -299,8 +298,7 @@ proc size::capacitor_choice {types capacitance} {
     return [list $best $areas]
 }
 
-# The sizing with gate filters of Mn1 and Mp1 of a resistor length and a
-# capacitance in F
+# Gate filters of Mn1 and Mp1
 proc size::filtered {sizing length capacitance} {
     variable filter_segment_um
     variable filter_types
@@ -347,7 +345,7 @@ proc size::judge {sizing specification design {states {}}} {
         faults [faults $lowest_gain $worst_enc $tightest [list $lowest $highest]]]
 }
 
-# Names of the locked corners and of the crossings that the tool judges
+# Corners the tool judges
 proc size::judged {specification} {
     set names [dict keys [dict get $specification corners]]
     if {[dict exists $specification crossings]} {
@@ -411,8 +409,7 @@ proc size::shortfall {verdict} {
     return $sum
 }
 
-# Rows in order of their shortfall against the model's targets, least
-# first, and by area where it ties
+# Least model shortfall first, then area
 proc size::nearest {rows} {
     set scored [lmap row $rows {dict merge $row [dict create shortfall [shortfall [dict get $row verdict]]]}]
     return [lsort -command {apply {{a b} {
@@ -507,8 +504,7 @@ proc size::candidates {sizing specification} {
     return $rows
 }
 
-# Corner states of a candidate: those of its DC choice with its own filters,
-# or solved afresh for a row without them
+# Corner states of a candidate
 proc size::row_states {row specification} {
     variable solved_states
     if {[dict exists $row dc] && [dict get $row dc] < [llength $solved_states]
@@ -566,7 +562,7 @@ proc size::front {rows} {
     return $result
 }
 
-# Rows the model solved, and those of them that meet every target
+# Solved and accepted rows
 proc size::solved {rows} {
     return [lsearch -all -inline -not -exact [lmap row $rows {expr {[dict exists $row error] ? "-" : $row}}] -]
 }
@@ -598,7 +594,7 @@ proc size::worst_crossings {row specification} {
     return [lmap item [lrange [lsort -real -decreasing -index 1 $scores] 0 1] {lindex $item 0}]
 }
 
-# The model's predictions of a verdict at every corner it judged
+# Predictions at every judged corner
 proc size::prediction_text {verdict} {
     variable resistor_columns
     set merged [dict create corners [dict merge [dict get $verdict corners] [dict get $verdict crossings]]]
@@ -659,7 +655,7 @@ proc size::bench_verdict {figures} {
     return [dict create misses $misses shortfall $shortfall]
 }
 
-# Bench figures of one candidate in words
+# Bench figures in words
 proc size::bench_text {figures} {
     set parts {}
     dict for {key result} $figures {
@@ -677,8 +673,7 @@ proc size::bench_text {figures} {
     return [join $parts ", "]
 }
 
-# One round of candidates through the short benches, side by side. Each row
-# comes back with its figures and bench verdict.
+# One round of short benches
 proc size::bench_round {rows specification folder first} {
     variable bench_corners
     variable crossing_benches
@@ -727,7 +722,8 @@ proc size::bench_round {rows specification folder first} {
 # accepts, least area first, and the benches on those it passes, in rounds.
 # The first candidate whose benches meet every target is chosen. If none
 # does, the one of least bench shortfall is kept and its misses listed. If
-# the model accepts none, its closest candidate is benched alone.
+# the model accepts none, the walk takes the candidates of least model
+# shortfall instead, and the large-signal check refuses none of them.
 proc size::verification {rows specification folder} {
     variable verify_round
     variable verify_rounds
@@ -817,7 +813,7 @@ proc size::verification {rows specification folder} {
     return [dict create chosen $chosen report $report simulated $simulated misses $misses]
 }
 
-# Worst large-signal INL of a check, with its corner
+# Worst large-signal INL
 proc size::worst_inl {large} {
     set worst -1
     set where -
@@ -830,8 +826,7 @@ proc size::worst_inl {large} {
     return [expr {$worst < 0 ? "-" : [format "%.2f %% at %s" $worst $where]}]
 }
 
-# Rows of pareto.tsv: the front of every solved candidate and each benched
-# one, marked
+# Rows of pareto.tsv
 proc size::front_rows {rows simulated} {
     set marked [dict create]
     foreach row $simulated {
@@ -912,7 +907,7 @@ proc size::large_signal {sizing specification design {states {}}} {
     return [dict create results $results verdict $verdict]
 }
 
-# A sizing as a parameter file
+# Sizing as a parameter file
 proc size::sizing_text {sizing what} {
     set lines [list "# Generated by tclsh sizer/size.tcl $what." \
         "# Widths and lengths in um. The fingers of a resistor are its segments, an even count."]

@@ -1,8 +1,7 @@
-# Short runs of the channel's pulse, linearity and noise benches on a
-# candidate's schematic, for the trade's verification (R24). Each candidate
-# gets a folder laid out like the repository, with its own design files and
-# copies of the benches, so that the decks' relative includes and the noise
-# bench's injectors find the candidate and not the committed design.
+# Short benches on the trade's candidates (R24). Each candidate's folder is
+# laid out like the repository, so that the decks' relative includes and
+# the noise bench's injectors find its own design files and not the
+# committed ones.
 
 set verify_here [file dirname [file normalize [info script]]]
 source [file join $verify_here reference.tcl]
@@ -52,7 +51,7 @@ proc verify::write_file {path text} {
     file rename -force $path.part $path
 }
 
-# A bench's text in its short form
+# Short form of a bench
 proc verify::short {name text} {
     variable short_forms
     if {![dict exists $short_forms $name]} {
@@ -69,8 +68,7 @@ proc verify::short {name text} {
     return $text
 }
 
-# The header of a corner: the kit's cards with the corner's passives, the
-# temperature, the supply and the test conditions
+# Header of a corner
 proc verify::header {corner_name} {
     set corner [reference::corner $corner_name]
     set lines [list "* $corner_name, written by sizer/verify.tcl" \
@@ -82,8 +80,7 @@ proc verify::header {corner_name} {
     return [join $lines \n]\n
 }
 
-# The candidate's folder: design files from the writers, the benches in
-# their short forms, a header for each corner and the start-up file
+# Folder of a candidate
 proc verify::prepare {folder sizing design predictions corners} {
     variable root
     variable spiceinit
@@ -110,8 +107,7 @@ proc verify::prepare {folder sizing design predictions corners} {
     }
 }
 
-# A bench deck of the candidate: its header, its cells and the bench with
-# its relative includes made absolute from the candidate's benches
+# Deck of a candidate's bench
 proc verify::deck {folder corner bench} {
     set lines [split [reading::text [file join $folder benches $bench.sp] "the bench"] \n]
     set body {}
@@ -125,7 +121,7 @@ proc verify::deck {folder corner bench} {
         ".include [file join $folder $corner cells.spice]"] $body] \n]\n
 }
 
-# One bench at one corner in the calling process. Returns its figure lines.
+# One bench at one corner
 proc verify::bench {folder corner bench} {
     set run [file join $folder $corner $bench]
     file mkdir $run
@@ -189,7 +185,7 @@ proc verify::run_jobs {jobs count} {
     return $results
 }
 
-# Figure lines of a finished job as a dict
+# Figures of a finished job
 proc verify::figures {path} {
     set result [dict create]
     foreach line [split [reading::text $path "the bench's figures"] \n] {
