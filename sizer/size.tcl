@@ -466,13 +466,13 @@ proc size::candidates {sizing specification} {
                 foreach pmirror $pmirrors {
                     lassign $pmirror pwidth plength
                     set base [variant [resistors $paired $source $nmirror $plength] $pwidth]
-                    set choice [dict create ratio $ratio source $source nmirror $nmirror pmirror $pmirror \
-                        dc [llength $dc_states]]
+                    set choice [dict create ratio $ratio source $source nmirror $nmirror pmirror $pmirror]
                     if {[catch {states $base $specification [lindex $vrefs 0]} states]} {
                         lappend rows [dict merge $choice [dict create error $states sizing $base \
                             filter - design [dict create vref [lindex $vrefs 0] load_ohm [lindex $loads 0]]]]
                         continue
                     }
+                    dict set choice dc [llength $dc_states]
                     lappend dc_states $states
                     foreach filter $filters {
                         set candidate [filtered $base {*}$filter]
@@ -722,12 +722,9 @@ proc size::bench_round {rows specification folder first} {
 # accepts, least area first, and the benches on those it passes, in rounds.
 # The first candidate whose benches meet every target is chosen. If none
 # does, the one of least bench shortfall is kept and its misses listed. If
-# the model accepts none, the walk takes the candidates of least model
-# shortfall instead, and the large-signal check refuses none of them.
+# the model accepts none, or the check refuses all it takes, the walk takes
+# the candidates of least model shortfall instead and refuses none of them.
 proc size::verification {rows specification folder} {
-    variable verify_round
-    variable verify_rounds
-    variable large_signal_checks
     set folder [file normalize $folder]
     file delete -force $folder
     set report {}
@@ -740,40 +737,15 @@ proc size::verification {rows specification folder} {
         set walk [nearest [solved $rows]]
         lappend report "trade: so the benches take the candidates that the model finds closest to the targets"
     }
-    set queue {}
-    set checked 0
-    set round 0
-    set chosen ""
-    set walk_index 0
-    while {$chosen eq "" && $round < $verify_rounds} {
-        # fill a round
-        while {[llength $queue] < $verify_round && $walk_index < [llength $walk] && $checked < $large_signal_checks} {
-            set row [lindex $walk $walk_index]
-            incr walk_index
-            incr checked
-            set states [row_states $row $specification]
-            set large [large_signal [dict get $row sizing] $specification [dict get $row design] $states]
-            dict set row large $large
-            lassign [dict get $large verdict] accepted reason
-            if {$strict && !$accepted} {
-                lappend report "  refused by the large-signal check: [describe $row]: $reason"
-                continue
-            }
-            lappend queue $row
-        }
-        if {![llength $queue]} {
-            break
-        }
-        incr round
-        set benched [bench_round $queue $specification $folder [expr {[llength $simulated] + 1}]]
-        set queue {}
-        foreach row $benched {
-            dict set row round $round
-            lappend simulated $row
-            if {$chosen eq "" && ![llength [dict get $row bench misses]]} {
-                set chosen $row
-            }
-        }
+    lassign [walk_rounds $walk $strict $specification $folder] chosen simulated lines
+    lappend report {*}$lines
+
+    # every candidate refused by the large-signal check: the closest instead
+    if {![llength $simulated] && $strict} {
+        lappend report "trade: the large-signal check refused every candidate it took, so the benches take\
+            the candidates that the model finds closest to the targets"
+        lassign [walk_rounds [nearest [solved $rows]] 0 $specification $folder] chosen simulated lines
+        lappend report {*}$lines
     }
 
     set misses {}
@@ -811,6 +783,54 @@ proc size::verification {rows specification folder} {
             "    $outcome"
     }
     return [dict create chosen $chosen report $report simulated $simulated misses $misses]
+}
+
+# Rounds of the walk: up to three candidates a round, each through the
+# large-signal check and then the short benches, until one passes. A strict
+# walk passes over a candidate that the check refuses. Returns the chosen
+# row or nothing, the benched rows and the report's lines.
+proc size::walk_rounds {walk strict specification folder} {
+    variable verify_round
+    variable verify_rounds
+    variable large_signal_checks
+    set report {}
+    set simulated {}
+    set queue {}
+    set checked 0
+    set round 0
+    set chosen ""
+    set walk_index 0
+    while {$chosen eq "" && $round < $verify_rounds} {
+        # fill a round
+        while {[llength $queue] < $verify_round && $walk_index < [llength $walk] && $checked < $large_signal_checks} {
+            set row [lindex $walk $walk_index]
+            incr walk_index
+            incr checked
+            set states [row_states $row $specification]
+            set large [large_signal [dict get $row sizing] $specification [dict get $row design] $states]
+            dict set row large $large
+            lassign [dict get $large verdict] accepted reason
+            if {$strict && !$accepted} {
+                lappend report "  refused by the large-signal check: [describe $row]: $reason"
+                continue
+            }
+            lappend queue $row
+        }
+        if {![llength $queue]} {
+            break
+        }
+        incr round
+        set benched [bench_round $queue $specification $folder [expr {[llength $simulated] + 1}]]
+        set queue {}
+        foreach row $benched {
+            dict set row round $round
+            lappend simulated $row
+            if {$chosen eq "" && ![llength [dict get $row bench misses]]} {
+                set chosen $row
+            }
+        }
+    }
+    return [list $chosen $simulated $report]
 }
 
 # Worst large-signal INL

@@ -238,7 +238,11 @@ proc trade_walk {rows shortfalls {accepted 1}} {
     rename size::bench_round trade_saved_round
     proc size::row_states {row specification} { return {} }
     proc size::large_signal {sizing specification design states} {
-        return [dict create results {} verdict [list $::trade_accepted "stood in"]]
+        set accepted $::trade_accepted
+        if {[info exists ::trade_refused] && [dict get $sizing name] eq $::trade_refused} {
+            set accepted 0
+        }
+        return [dict create results {} verdict [list $accepted "stood in"]]
     }
     proc size::bench_round {rows specification folder first} {
         set done {}
@@ -291,6 +295,17 @@ test trade-walk-least {with no pass in six, the least shortfall is kept, in eith
         [lindex [trade_walk $rows {a 0.6 b 0.2 c 0.4 d 0.1 e 0.05 f 0.3}] 0]
 } -result {b e}
 
-test trade-walk-refused {a candidate that the large-signal check refuses never reaches the benches} -body {
+test trade-walk-refused {a candidate that the large-signal check refuses is passed over while another is not} -body {
+    set ::trade_refused a
+    set result [trade_walk [list [walk_row a 100 4400] [walk_row b 200 4300]] {a 0 b 0.1}]
+    unset ::trade_refused
+    set result
+} -result {b b}
+
+test trade-walk-all-refused {with every candidate refused by the check, the closest by the model are benched} -body {
     trade_walk [list [walk_row a 100 4400]] {a 0} 0
+} -result {a a}
+
+test trade-walk-none {rows that the model could not solve leave nothing to bench, which stops the trade} -body {
+    trade_walk [list [dict create name a error oops]] {a 0}
 } -returnCodes error -result {no candidate reached the benches; see candidates.tsv}
