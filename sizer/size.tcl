@@ -700,7 +700,7 @@ proc size::bench_round {rows specification folder first} {
     if {[info exists ::env(SIZER_JOBS)] && [string is integer -strict $::env(SIZER_JOBS)] && $::env(SIZER_JOBS) > 0} {
         set jobs_at_once $::env(SIZER_JOBS)
     }
-    set results [verify::run_jobs $jobs $jobs_at_once]
+    set results [verify::run_jobs $jobs $jobs_at_once $reference::limits]
     set done {}
     foreach row $rows item $plans {
         lassign $item candidate plan

@@ -152,10 +152,10 @@ proc verify::bench {folder corner bench} {
     return $lines
 }
 
-# Jobs {folder corner bench} as child processes, at most jobs at once. Each
-# writes its figures beside its run. Returns a dict job -> figures or
-# {error message}.
-proc verify::run_jobs {jobs count} {
+# Jobs {folder corner bench} as child processes, at most count at once,
+# under a limits file. Each writes its figures beside its run. Returns a
+# dict job -> figures or {error message}.
+proc verify::run_jobs {jobs count limits} {
     set results [dict create]
     variable script
     set running {}
@@ -165,7 +165,7 @@ proc verify::run_jobs {jobs count} {
             set job [lindex $queue 0]
             set queue [lrange $queue 1 end]
             lassign $job folder corner bench
-            set channel [open |[list [info nameofexecutable] $script $folder $corner $bench 2>@1] r]
+            set channel [open |[list [info nameofexecutable] $script $folder $corner $bench $limits 2>@1] r]
             lappend running [list $job $channel]
         }
         lassign [lindex $running 0] job channel
@@ -203,14 +203,14 @@ proc verify::figures {path} {
 # one job, as run_jobs starts it
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]] && ![info exists ::verify_child]} {
     set ::verify_child 1
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh sizer/verify.tcl FOLDER CORNER BENCH"
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh sizer/verify.tcl FOLDER CORNER BENCH LIMITS"
         exit 2
     }
-    lassign $argv folder corner bench
+    lassign $argv folder corner bench limits
     if {[catch {
         source [file join $verify_here size.tcl]
-        size::specification $spec::limits [file join $verify::root build tables]
+        size::specification $limits [file join $verify::root build tables]
         set lines [verify::bench $folder $corner $bench]
         verify::write_file [file join $folder $corner $bench figures.txt] [join $lines \n]\n
     } message]} {

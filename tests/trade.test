@@ -309,3 +309,15 @@ test trade-walk-all-refused {with every candidate refused by the check, the clos
 test trade-walk-none {rows that the model could not solve leave nothing to bench, which stops the trade} -body {
     trade_walk [list [dict create name a error oops]] {a 0}
 } -returnCodes error -result {no candidate reached the benches; see candidates.tsv}
+
+# jobs of the benches
+test trade-job-usage {a job without its four arguments stops with its usage} -body {
+    list [catch {exec [info nameofexecutable] [file join $::root sizer verify.tcl] a b} message] \
+        [string match *usage:* $message]
+} -result {1 1}
+
+test trade-job-missing {a job whose candidate folder is missing comes back as an error, never as figures} -body {
+    set job [list [file join $::root build tests trade_nowhere] ss_hot pulse]
+    set results [verify::run_jobs [list $job] 1 $spec::limits]
+    list [dict exists $results $job error] [string match {*cannot read*} [dict get $results $job error]]
+} -result {1 1}
