@@ -273,8 +273,10 @@ bench's 4924 e. INL is the one that moves. Taken through the same fit, nine
 of the full bench's seventeen points at ss_hot give 0.556 % against its
 0.614 %, and five gave 0.445 %, so the short form reads INL about a tenth
 low and the tool's 0.8 % bound keeps that margin under the specification's
-1 %. The sizing run's time, which its report prints last, is given with the
-run of CI in the notes of the step.
+1 %. The sizing run's report ends with its wall time, which was 446 s in
+the ``make`` of ``.ci/run`` on two cores on a clean clone of d2a5c8f,
+against the 5 min that the plan's budget gives sizing. ``make bench-sizer``
+times the same run.
 
 .. image:: sizer_pareto.png
    :width: 70%
@@ -465,7 +467,7 @@ Open points
   tool's 1.6 mV at a crossing where no short bench measures the gain.
 - The model's loop crossover lies up to 77 % over the loop bench's at the
   slow corners.
-- The sizing run takes 7 min 29 s against the plan's 5 min.
+- The sizing run takes 446 s against the plan's 5 min.
 - The two-layer MIM is not offered, because the layout generator does not
   draw it yet.
 - The reference module's mirror chain leaves out the source resistors.
