@@ -195,9 +195,12 @@ INL and a quarter of I_bm in the branches. The candidates span Ci/Cdet of
 filters for Mn1 and Mp1 (200 um with 16 pF, 400 um with 8 pF, and 800 um
 with 8 and 16 pF). The pair runs in weak inversion near a Ci/Cdet of 0.012,
 and the paper's range of 0.05 to 0.5 puts its gates outside the tables, so
-the ratios lie around the starting pair. Source and NMOS mirror resistors,
-vref and R_L keep the values that the step 4 benches confirmed, because the
-output's range at full scale leaves vref and the gain no room.
+the ratios lie around the starting pair. vref and R_L keep the values that
+the step 4 benches confirmed, because the output's range at full scale
+leaves vref and the gain no room. The source and NMOS mirror resistors also
+keep one value each, 21.6 and 20 um, only to hold the sizing run's time,
+since each further value doubles the DC solves and the walk's large-signal
+checks.
 
 Each gate filter keeps a ``res_xhigh_po_0p35`` in segments of 20 um, because
 a MOS pseudo-resistor failed the DC check of R25 (*The amplifier channel*,
@@ -467,7 +470,9 @@ Open points
   tool's 1.6 mV at a crossing where no short bench measures the gain.
 - The model's loop crossover lies up to 77 % over the loop bench's at the
   slow corners.
-- The sizing run takes 446 s against the plan's 5 min.
+- The sizing run takes 446 s against the plan's 5 min, and for that
+  reason the trade leaves the source and NMOS mirror resistors at one value
+  each.
 - The two-layer MIM is not offered, because the layout generator does not
   draw it yet.
 - The reference module's mirror chain leaves out the source resistors.
