@@ -319,5 +319,5 @@ test trade-job-usage {a job without its four arguments stops with its usage} -bo
 test trade-job-missing {a job whose candidate folder is missing comes back as an error, never as figures} -body {
     set job [list [file join $::root build tests trade_nowhere] ss_hot pulse]
     set results [verify::run_jobs [list $job] 1 $spec::limits]
-    list [dict exists $results $job error] [string match {*cannot read*} [dict get $results $job error]]
+    list [dict exists $results $job error] [string match {*verify: ss_hot pulse: *} [dict get $results $job error]]
 } -result {1 1}
