@@ -63,8 +63,7 @@ namespace eval filter_element {
     }
 }
 
-# Diffusion areas (um2) and perimeters (um) of a device of W um in nf
-# fingers, as key value pairs.
+# Diffusion of a device
 proc filter_element::diffusion_params {width fingers} {
     variable diffusion
     set finger [expr {double($width) / $fingers}]
@@ -121,7 +120,7 @@ proc filter_element::instances {text} {
     return $result
 }
 
-# One instance that the study rewrites, or an error naming the file.
+# One instance to rewrite
 proc filter_element::instance {found name where} {
     set key [string tolower $name]
     if {![dict exists $found $key]} {
@@ -206,8 +205,7 @@ proc filter_element::switch_line {name entry where} {
     return $line
 }
 
-# The core's netlist with the element in place of each filter resistor and
-# the preset switches given their junctions. Returns the new text.
+# Core netlist with the element
 proc filter_element::rewrite {text {where netlist}} {
     variable filters
     variable switches
@@ -289,26 +287,12 @@ proc filter_element::junction_lines {junctions} {
     return $lines
 }
 
-# The op bench's lines after its title, its includes made absolute, and
-# the junction lines before the end of its control section.
+# Op bench with the junction prints
 proc filter_element::bench_lines {extra} {
     variable root
     variable bench
     set path [file join $root $bench]
-    set lines [split [reading::text $path "the op bench"] \n]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^(\s*\.include\s+)"?([^"\s]+)"?\s*$} $line -> head name] && [file pathtype $name] ne "absolute"} {
-            set line "$head[file normalize [file join $root [file dirname $bench] $name]]"
-        }
-        lappend body $line
-    }
-    set ends [lsearch -all -regexp -nocase $body {^\s*\.endc\s*$}]
-    if {[llength $ends] != 1} {
-        error "$path has [llength $ends] ends of its control section, not one"
-    }
-    set end [lindex $ends 0]
-    return [concat [lrange $body 0 $end-1] $extra [lrange $body $end end]]
+    return [reading::before_endc [reading::deck_body $path "the op bench"] $extra $path]
 }
 
 # The probe units' parameters that the op bench takes from the writer's
@@ -346,7 +330,7 @@ proc filter_element::deck {name corner gmin cells body} {
     return [join [concat $lines $body] \n]\n
 }
 
-# One run in its own folder. Returns the named figures of its log.
+# One run in its own folder
 proc filter_element::run {folder deck names} {
     variable startup
     file mkdir $folder
@@ -394,8 +378,7 @@ proc filter_element::cells {out} {
     return $written
 }
 
-# Every corner at both gmin values. Returns the printed lines and whether
-# the element is accepted.
+# Every corner at both gmin values
 proc filter_element::study {} {
     variable root
     variable folder

@@ -394,33 +394,19 @@ proc resistor_noise::share_lines {injected names paths} {
     return $lines
 }
 
-# The bench's lines after its title, with its relative includes made
-# absolute from the benches folder.
+# Body of the noise bench
 proc resistor_noise::bench_body {} {
     variable root
     variable bench
-    set lines [split [reading::text [file join $root $bench] "the noise bench"] \n]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^(\s*\.include\s+)"?([^"\s]+)"?\s*$} $line -> head name] && [file pathtype $name] ne "absolute"} {
-            set line "$head[file normalize [file join $root [file dirname $bench] $name]]"
-        }
-        lappend body $line
-    }
-    return $body
+    return [reading::deck_body [file join $root $bench] "the noise bench"]
 }
 
 # The run deck: a title, the header, the rewritten netlist and the bench,
 # with the shares before the end of its control section.
 proc resistor_noise::run_deck {header netlist body shares} {
-    set ends [lsearch -all -regexp -nocase $body {^\s*\.endc\s*$}]
-    if {[llength $ends] != 1} {
-        error "the noise bench has [llength $ends] ends of its control section, not one"
-    }
-    set end [lindex $ends 0]
     set deck [list "Equivalent noise charge of the channel with the bodies of its res_xhigh_po, written by benches/resistor_noise.tcl" \
         ".include $header" ".include $netlist"]
-    lappend deck {*}[lrange $body 0 $end-1] {*}$shares {*}[lrange $body $end end]
+    lappend deck {*}[reading::before_endc $body $shares "the noise bench"]
     return [join $deck \n]\n
 }
 

@@ -109,16 +109,10 @@ proc verify::prepare {folder sizing design predictions corners} {
 
 # Deck of a candidate's bench
 proc verify::deck {folder corner bench} {
-    set lines [split [reading::text [file join $folder benches $bench.sp] "the bench"] \n]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^(\s*\.include\s+)"?([^"\s]+)"?\s*$} $line -> head name] && [file pathtype $name] ne "absolute"} {
-            set line "$head[file normalize [file join $folder benches $name]]"
-        }
-        lappend body $line
-    }
-    return [join [concat [list [lindex $lines 0] ".include [file join $folder $corner header.spice]" \
-        ".include [file join $folder $corner cells.spice]"] $body] \n]\n
+    set path [file join $folder benches $bench.sp]
+    set title [lindex [split [reading::text $path "the bench"] \n] 0]
+    return [join [concat [list $title ".include [file join $folder $corner header.spice]" \
+        ".include [file join $folder $corner cells.spice]"] [reading::deck_body $path "the bench"]] \n]\n
 }
 
 # One bench at one corner
