@@ -98,6 +98,9 @@ the run with an error when either lies outside. A positive leakage is a current 
 direction in which a positive charge arrives. The resistors run at their 25
 C values at every corner, because ngspice drops the temperature coefficient
 of their bodies (plan, section The resistor's temperature coefficient).
+With the coefficient applied, the channel with its core extracted fails the
+specification's INL at ss_cold, so the schematic figures of the table of the
+channel's rows do not hold for silicon at that corner.
 
 .. table:: Benches of the channel
 
@@ -126,12 +129,16 @@ script with an error. The sizer's notes give the predictions themselves
 Pulse
 -----
 
-The pulse bench injects the detector current into ``in``. The gain is the
-baseline minus the output's lowest point for +4 fC and the highest point
-minus the baseline for -4 fC, with the baseline taken over the 20 ns before
-each pulse. The peaking time runs from the start of the injection to that
-extremum. The pulses follow each other 500 ns apart, which is many output
-time constants.
+The pulse bench injects the detector current into ``in``. The sizer and every
+bench take this current as the sum of the electron and hole currents of a
+uniform track across the pad, in which each carrier's current falls linearly
+to zero over its collection time. The current rises in 0.2 ns to
+Q (1/te + 1/th), falls linearly to Q (1 - te/th)/th at te and reaches zero at
+th. The gain is the baseline minus the output's lowest point for +4 fC and
+the highest point minus the baseline for -4 fC, with the baseline taken over
+the 20 ns before each pulse. The peaking time runs from the start of the
+injection to that extremum. The pulses follow each other 500 ns apart,
+which is many output time constants.
 
 .. table:: Pulse bench
 
@@ -609,9 +616,6 @@ Limits of the benches and open points
   shares through the schematic's device names, which extraction renumbers.
   A run on the extracted channel needs figures from nodes that survive
   extraction, or copies of the probed devices as ``core_op`` has.
-- ngspice gives the body of ``res_xhigh_po`` no thermal noise, so R_L and the
-  gate filters' resistors are missing from ENC. The noise bench does not yet
-  add it.
 - The leakage range and the power-up are to be repeated with the resistors'
   temperature coefficient in the crossings study.
 - The channel has no layout, so no row is judged after extraction yet.

@@ -228,7 +228,10 @@ the changed plan, which the design review lists without a number.
        beside them, and the crossings study applies the coefficients.
      - The reference tests hold the tool's silicon factor against the model
        card at -40 C and 85 C, with a case just past each (step 3, built).
-       The crossings study comes in step 10.
+       With each body run as a plain resistor carrying the card's
+       coefficients, the channel with its core extracted fails INL at
+       ss_cold, where R_L rises and the mirror inputs' wiring capacitance
+       adds its error. The rest of the crossings study comes in step 10.
    * - R20
      - The power-up row watches the reference and not the channel
      - With its integrator discharged, ``out`` starts up to 240 mV from
@@ -239,8 +242,8 @@ the changed plan, which the design review lists without a number.
      - The power-up bench at the five corners prints ``out_settle_mv``, and
        the project's row holds it under 15 mV. A power-on timer in the core
        bypasses the gate filters and speeds up the integrator for its first
-       14 to 32 us, and the row is met on the schematic at 1.7 to 9.4 mV
-       (step 4, built). The method is tested on a synthetic channel.
+       14 to 32 us after the bench's 1 us ramp, and the row is met on the
+       schematic at 1.7 to 9.4 mV (step 4, built). The method is tested on a synthetic channel.
    * - R21
      - INL of the whole core fails at the slow corners
      - With 20 kOhm and 0.9 pF, Mp3 ran out of headroom and INL reached

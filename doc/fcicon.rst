@@ -166,8 +166,8 @@ Power-on preset
 At power-up the integrator starts discharged, and the gate filters of Mp1
 and Mn1 need some tens of microseconds. The loop alone would leave ``out``
 far from ``vref`` when the first samples are read back (R20), so a power-on
-timer holds a preset for the first tens of microseconds after the supply
-ramp.
+timer holds a preset for some tens of microseconds after a fast supply ramp,
+such as the benches' 1 us ramp.
 
 Mt1, a long PMOS (0.42/6) on the reference's mirror gate, charges the MIM
 capacitor Ct (20 by 20 um). Until the reference runs it carries nothing, so
@@ -187,6 +187,13 @@ The switches are off with no voltage across them, so they add no noise, and
 the DC point of every bench has the preset off. The channel's notes give the
 power-up results and a hand check of the timer (*The amplifier channel*,
 section Power-up).
+
+The preset needs the supply to rise faster than the timer. After a slow
+ramp, such as one of 1 ms, or after a short dip of the supply, the timer
+follows the supply and the preset is absent or short. ``out`` then settles
+at the leakage loop's own slow rate. The specification's start-up row is
+defined after a 1 us ramp, and no requirement sets a start-up time after a
+slower one.
 
 Operating point
 ---------------
