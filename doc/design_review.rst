@@ -243,7 +243,8 @@ the changed plan, which the design review lists without a number.
        the project's row holds it under 15 mV. A power-on timer in the core
        bypasses the gate filters and speeds up the integrator for its first
        14 to 32 us after the bench's 1 us ramp, and the row is met on the
-       schematic at 1.7 to 9.4 mV (step 4, built). The method is tested on a synthetic channel.
+       schematic at 1.7 to 9.4 mV (step 4, built). The method is tested on
+       a synthetic channel.
    * - R21
      - INL of the whole core fails at the slow corners
      - With 20 kOhm and 0.9 pF, Mp3 ran out of headroom and INL reached
